@@ -1,0 +1,47 @@
+SHELL := bash
+.SHELLFLAGS := -e -o pipefail -c
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BEHAVIOURAL := bias_gen,pfd,cp_track,cp_acq,vco,fb_path,out_buf
+
+.PHONY: all netlists test signoff behavioural loop plots clean
+all: netlists divider
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME, and undo in memory when several start at once
+build/xschem/%.spice: cells/%.sch xschemrc
+	@mkdir -p $(@D) build/home/.xschem
+	HOME=$(abspath build/home) xschem -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; cat $@.log; exit 1; }
+
+# synthesised logic and its SPICE netlist
+-include syn/*.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pll.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+signoff: all
+	signoff run signoff/pll.toml
+
+# the loop with every block behavioural but the kit's filter, at typical
+behavioural: netlists
+	$(PYTHON) benches/loop.py --corner typical --out build/loop/behavioural --models $(BEHAVIOURAL)
+
+# the whole transistor loop at one corner, outside signoff
+CORNER ?= typical
+loop: all
+	$(PYTHON) benches/loop.py --corner $(CORNER) --out build/loop/$(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""The closed loop at N = 32 from a preset band and control voltage, with a 0.5 ns step on the reference.
+
+Run by signoff as a command bench (SIGNOFF_* set), or by make with --corner and --out.
+
+--form two (the default) is the two-run form: the oscillator is fitted at the corner, the settling
+run has that fitted oscillator and behavioural dividers with every other block on transistors, and
+ten reference cycles on transistors alone, started in lock, show the count and the correction.
+--form whole is the whole transistor loop. --models swaps named blocks for their behavioural
+stand-ins in spice/behavioural/models.spice.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vco as oscillator  # noqa: E402
+from pll import lock, spur, tuning, waveform  # noqa: E402
+
+REFERENCE_HZ = 31.25e6
+PERIOD = 1 / REFERENCE_HZ
+TARGET_HZ = 1e9
+RATIO = 32
+BLOCKS = {
+    "bias_gen": (["bias_gen"], []),
+    "pfd": (["pfd"], []),
+    "cp_track": (["cp_track"], []),
+    "cp_acq": (["cp_acq"], []),
+    "loop_filter": (["loop_filter"], []),
+    "vco": (["vco_vi", "ring_core", "ring_level"], ["spice/vco.spice"]),
+    "fb_path": (["tspc_div2", "fb_retime"], ["spice/fb_chain.spice", "build/logic/fb_divider.spice", "spice/fb_path.spice"]),
+    "out_buf": (["out_buf"], []),
+}
+MODEL_BLOCKS = ("bias_gen", "pfd", "cp_track", "cp_acq", "vco", "fb_path", "out_buf")
+SETTLING_MODELS = ("vco", "fb_path", "out_buf")
+MODEL_FIT = {"band": 3, "vc": 0.6923, "fc": 1e9, "k1": 650e6, "beta": -0.3}
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PROBES = {"ref": "v(ref_clk)", "fb": "v(xpll.fb)", "clk": "v(xpll.clk)", "isup": "i(vsup)", "vcp": "v(xpll.vcp)",
+          "vcz": "v(xpll.vcz)", "perr": "v(phase_err)", "trk": "v(trk_en)", "acq": "v(acq_en)"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_header(name):
+    """Model cards of a corner of the locked limits, for runs outside signoff."""
+    limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    corners = {entry["name"]: entry for entry in limits["corner"]}
+    if name not in corners:
+        raise BenchError(f"no corner {name!r}; there are {', '.join(corners)}")
+    corner = corners[name]
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+             f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+             f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n", float(corner["vdd"])
+
+
+def spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in names))
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def core(models, parameters):
+    """spice/pll.spice with the named blocks swapped for their behavioural stand-ins."""
+    text = (ROOT / "spice/pll.spice").read_text()
+    for block in models:
+        values = " ".join(f"{name}={value:.6g}" for name, value in parameters.get(block, {}).items())
+        text, count = re.subn(rf"^(x\w+ .* ){block}$", rf"\1{block}_model {values}".rstrip(), text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"spice/pll.spice has {count} instances of {block}, where one was expected")
+    return text
+
+
+def clock(first, vdd, rise=100e-12):
+    """Reference source: rising edges from first on, every reference period, 100 ps edges."""
+    return f"pulse(0 {vdd} {first:.6e} {rise:.3e} {rise:.3e} {PERIOD / 2 - rise:.6e} {PERIOD:.6e})"
+
+
+class Loop:
+    def __init__(self, folder, header, netlist, vdd, band, vc):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.band, self.vc = band, vc
+        self.cpu = 0.0
+        self.steps = 0
+
+    def deck(self, name, models, parameters, stop, ref_first, enable_at, probes, step):
+        (self.folder / f"{name}.core.spice").write_text(core(models, parameters))
+        levels = {"bias_en": 1, "rst_n": 1, "pre": 0, "trk_en": None, "acq_en": 0, "nsel": 1,
+                  "band0": self.band & 1, "band1": self.band >> 1 & 1, "band2": self.band >> 2 & 1, "out_en": 1}
+        lines = [f"pll loop, {name}", f".include {self.header}", f".include {self.netlist}"]
+        for block, (cells, files) in BLOCKS.items():
+            if block not in models:
+                lines += [f".include {ROOT / path}" for path in files]
+        if "fb_path" not in models:
+            lines.append(f".include {Path(os.environ['PDK_ROOT'], STDCELLS)}")
+        if models:
+            lines.append(f".include {ROOT / 'spice/behavioural/models.spice'}")
+        lines += [f".include {self.folder / (name + '.core.spice')}", "",
+                  "vsup vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
+                  f"vsource refsrc 0 {clock(ref_first, self.vdd)}" if ref_first is not None else "vsource refsrc 0 0",
+                  "xdrive1 refsrc refmid vdrive 0 drive_inv", "xdrive2 refmid ref_clk vdrive 0 drive_inv"]
+        for net, level in levels.items():
+            if level is None:
+                value = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {{vdd}})" if enable_at is not None else "0"
+            else:
+                value = "{vdd}" if level else "0"
+            lines.append(f"v{net} {net} 0 {value}")
+        lines += ["xpll ref_clk clk_out tap phase_err bias_en rst_n pre trk_en acq_en nsel band0 band1 band2 out_en vdd 0 pll_core",
+                  "cload clk_out 0 150f",
+                  f".ic v(xpll.vcp)={self.vc:.6f} v(xpll.vcz)={self.vc:.6f}"]
+        if "vco" not in models:
+            # the ring's balanced operating point would not start by itself
+            lines.append(f".ic v(xpll.xvco.outp)=0 v(xpll.xvco.outn)={0.6 * self.vdd:.4g}")
+        lines += ["", ".subckt drive_inv a y vdd vss",
+                  "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends",
+                  "", ".control", "set num_threads=1",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                  f"wrdata {self.folder / (name + '.txt')} " + " ".join(PROBES[probe] for probe in probes),
+                  ".endc", ".end"]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def simulate(self, path, probes):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = path.with_suffix(".log")
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        text = log.read_text(errors="replace")
+        if done.returncode or re.search(r"^Error", text, re.M) or "imestep too small" in text:
+            raise BenchError(f"ngspice failed on {path.name}; see {log}")
+        time, values = waveform.read_wrdata(path.with_suffix(".txt"), list(probes))
+        self.steps += len(time)
+        return time, values
+
+    def step_run(self, name, models, parameters, lead, cycles, probes, step):
+        """A free run with the pump off finds the first feedback edge and the driver's delay; then the
+        reference leads that edge by lead, and the pump is enabled 4 ns after the first pair."""
+        free = self.deck(f"{name}_free", models, parameters, 120e-9, 60e-9, None, ["fb", "ref"], step)
+        time, values = self.simulate(free, ["fb", "ref"])
+        first = waveform.crossings(time, values["fb"], self.vdd / 2, "rise")
+        driver = waveform.crossings(time, values["ref"], self.vdd / 2, "rise")
+        if len(first) < 1 or len(driver) < 1:
+            raise BenchError(f"{name}: no feedback or reference edge in 120 ns of free run")
+        start = first[0]
+        delay = driver[0] - (60e-9 + 50e-12)
+        stop = start - lead + cycles * PERIOD + PERIOD / 4
+        deck = self.deck(name, models, parameters, stop, start - lead - delay - 50e-12, start + 4e-9, probes, step)
+        time, values = self.simulate(deck, probes)
+        edges = {probe: waveform.crossings(time, values[probe], self.vdd / 2, "rise") for probe in ("ref", "fb", "clk")}
+        edges["ref"] = edges["ref"][edges["ref"] > start - lead - PERIOD / 2]
+        edges["enable"] = start + 4e-9
+        return time, values, edges
+
+
+def oscillator_fit(folder, header, netlist, vdd):
+    """Band and control voltage for 1.0 GHz, and K1 and beta there, from the ring on transistors."""
+    sim = oscillator.Simulator(folder, header, netlist, vdd)
+    vmid = vdd / 2
+    curves = oscillator.sweep(sim, control=[vmid - 0.15, vmid, vmid + 0.15], tag="fit")
+    band = tuning.holding_band(curves, TARGET_HZ, vmid)
+    vc = tuning.control_for(curves[band], TARGET_HZ)
+    frequency, _ = sim.point("fit_check", band, vc, vc, TARGET_HZ)
+    k1, beta = oscillator.gains(sim, band, vc, frequency, "fit")
+    return {"band": band, "vc": vc, "fc": frequency, "k1": k1, "beta": beta}
+
+
+def settling(loop, fit, models, args, step):
+    parameters = {"vco": {"fc": fit["fc"], "vc": fit["vc"], "bc": fit["band"], "k1": fit["k1"], "beta": fit["beta"]},
+                  "fb_path": {"n": RATIO}}
+    probes = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr", "trk", "acq"]
+    time, values, edges = loop.step_run("settle", models, parameters, args.step_ps * 1e-12, args.cycles, probes, step)
+    result = lock.judge(edges["ref"], edges["fb"], edges["clk"], RATIO, step_time=edges["ref"][0])
+    window = (edges["ref"][-17], edges["ref"][-1])
+    paired, error = lock.offsets(edges["ref"], edges["fb"])
+    after = time > edges["enable"] + 1e-9
+    changes = sum(len(waveform.crossings(time[after], values[probe][after], loop.vdd / 2, edge))
+                  for probe in ("trk", "acq") for edge in ("rise", "fall"))
+    return {
+        "locked": result.locked, "reason": result.reason,
+        "settling_us": result.settling * 1e6,
+        "static_phase_ps": abs(result.static_phase) * 1e12,
+        "static_phase_signed_ps": result.static_phase * 1e12,
+        "step_ps": (error[0] - result.static_phase) * 1e12,
+        "spread_ps": result.spread * 1e12,
+        "spur_dbc": spur.spur_dbc(edges["clk"], REFERENCE_HZ, *window),
+        "phase_err_flags": len(waveform.crossings(time, values["perr"], loop.vdd / 2, "rise")),
+        "pump_select_changes": changes,
+        "static": result.static_phase,
+    }
+
+
+def in_lock(loop, static, args, step):
+    """Ten reference cycles on transistors alone, started in lock with the reference leading by lead
+    more than the settled offset. Every period must hold RATIO cycles, and the error must shrink
+    while the combined control rises."""
+    lead = static + args.check_ps * 1e-12
+    probes = ["ref", "fb", "clk", "isup", "vcp", "vcz"]
+    time, values, edges = loop.step_run("transistors", [], {}, lead, 10, probes, step)
+    ref = edges["ref"]
+    counts = [int(((edges["clk"] >= a) & (edges["clk"] < b)).sum()) for a, b in zip(ref[:-1], ref[1:])]
+    paired, error = lock.offsets(ref, edges["fb"])
+    if len(paired) < 10:
+        raise BenchError(f"transistor run: {len(paired)} feedback edges paired in ten reference cycles")
+    control = values["vcp"] + loop.beta * values["vcz"]
+    rise = float(np.interp(paired[-1], time, control) - np.interp(paired[0], time, control))
+    shrink = (abs(error[-1] - static) < abs(error[0] - static))
+    power = -waveform.average(time, values["isup"], ref[1], ref[-1]) * loop.vdd
+    return {"counts": counts, "count_ok": all(count == RATIO for count in counts), "rise_mv": rise * 1e3,
+            "correction_ok": shrink and rise > 0, "first_ps": error[0] * 1e12, "last_ps": error[-1] * 1e12,
+            "power_mw": power * 1e3}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--form", choices=("two", "whole"), default="two")
+    parser.add_argument("--models", default="", help="blocks as behavioural stand-ins, with commas between them")
+    parser.add_argument("--cycles", type=int, default=80, help="reference cycles after the step")
+    parser.add_argument("--step-ps", type=float, default=500)
+    parser.add_argument("--check-ps", type=float, default=200, help="error at the start of the transistor run")
+    parser.add_argument("--steps-per-cycle", type=int, default=50)
+    args = parser.parse_args()
+
+    args.models = [word for word in args.models.split(",") if word]
+    if unknown := set(args.models) - set(MODEL_BLOCKS):
+        raise BenchError(f"no stand-in for {', '.join(sorted(unknown))}; there are {', '.join(MODEL_BLOCKS)}")
+    if not args.out:
+        raise BenchError("give --out, or run under signoff")
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        text, vdd = corner_header(args.corner)
+        header = folder / "header.spice"
+        header.write_text(text)
+        netlist = folder / "cells.spice"
+        cells = [cell for block, (names, files) in BLOCKS.items() if block not in args.models for cell in names]
+        missing = [cell for cell in cells if not (ROOT / f"build/xschem/{cell}.spice").is_file()]
+        if missing:
+            raise BenchError(f"no netlist of {', '.join(missing)}: run make netlists")
+        netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text() for cell in cells))
+        os.environ.update(spiceinit(folder))
+    step = 1 / (TARGET_HZ * args.steps_per_cycle)
+
+    if "vco" in args.models:
+        fit = MODEL_FIT
+    else:
+        fitting = folder / "fit"
+        fitting.mkdir(exist_ok=True)
+        fit = oscillator_fit(fitting, header, netlist, vdd)
+    loop = Loop(folder, header, netlist, vdd, fit["band"], fit["vc"])
+    loop.beta = fit["beta"]
+    print(f"# oscillator at the corner: band {fit['band']}, {fit['vc']:.4f} V for {fit['fc'] / 1e6:.2f} MHz, "
+          f"K1 {fit['k1'] / 1e6:.1f} MHz/V, beta {fit['beta']:.3f}")
+
+    if args.form == "whole" or args.models:
+        result = settling(loop, fit, args.models, args, step)
+        check = None
+    else:
+        result = settling(loop, fit, SETTLING_MODELS, args, step)
+        check = in_lock(loop, result["static"], args, step)
+        print(f"# transistor run: cycles per period {check['counts']}, error {check['first_ps']:.1f} to "
+              f"{check['last_ps']:.1f} ps, combined control {check['rise_mv']:+.3f} mV")
+    print(f"# settling run: {result['reason']}")
+
+    locked = result["locked"] and (check is None or (check["count_ok"] and check["correction_ok"]))
+    print(f"locked = {int(locked)}")
+    print(f"settling_us = {result['settling_us']:.4f}")
+    print(f"static_phase_ps = {result['static_phase_ps']:.2f}")
+    print(f"static_phase_signed_ps = {result['static_phase_signed_ps']:.2f}")
+    print(f"step_ps = {result['step_ps']:.1f}")
+    print(f"spread_ps = {result['spread_ps']:.2f}")
+    print(f"spur_dbc = {result['spur_dbc']:.2f}")
+    print(f"phase_err_flags = {result['phase_err_flags']}")
+    print(f"pump_select_changes = {result['pump_select_changes']}")
+    print(f"band = {fit['band']}")
+    print(f"vc_v = {fit['vc']:.4f}")
+    print(f"k1_mhz_per_v = {fit['k1'] / 1e6:.2f}")
+    print(f"beta = {fit['beta']:.4f}")
+    if check is not None:
+        print(f"count_ok = {int(check['count_ok'])}")
+        print(f"correction_ok = {int(check['correction_ok'])}")
+        print(f"power_mw = {check['power_mw']:.3f}")
+    print(f"steps = {loop.steps}")
+    print(f"cpu_min = {loop.cpu / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, oscillator.BenchError, tuning.TuningError, waveform.WaveformError, lock.LockError,
+            spur.SpurError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from pll.lock import LockError, judge, offsets
+
+PERIOD = 32e-9
+
+
+def loop(offset_of, cycles=60, ratio=32, skip=None):
+    ref = np.arange(cycles) * PERIOD + 10e-9
+    fb = np.array([edge + offset_of(index) for index, edge in enumerate(ref)])
+    vco = np.concatenate([edge + np.arange(ratio) * PERIOD / ratio + 0.1e-9 for edge in ref])
+    if skip is not None:
+        vco = np.delete(vco, skip)
+    return ref, fb, vco
+
+
+def settle(index):
+    return 30e-12 + 470e-12 * np.exp(-index / 5)
+
+
+def test_settled_loop():
+    ref, fb, vco = loop(settle)
+    result = judge(ref, fb, vco, 32, step_time=ref[0])
+    assert result.locked
+    assert result.static_phase == pytest.approx(30e-12, abs=1e-12)
+    # the error falls under 50 ps of 30 ps after 5 ln(470 / 50) = 11.2 cycles
+    assert result.settling == pytest.approx(12 * PERIOD)
+
+
+def test_sign_of_a_leading_feedback():
+    ref, fb, vco = loop(lambda index: -40e-12)
+    assert judge(ref, fb, vco, 32, step_time=ref[0]).static_phase == pytest.approx(-40e-12)
+
+
+def test_ringing_is_not_locked():
+    ref, fb, vco = loop(lambda index: 100e-12 * np.sin(index / 3))
+    result = judge(ref, fb, vco, 32, step_time=ref[0])
+    assert not result.locked
+    assert "spread" in result.reason
+
+
+def test_a_missing_oscillator_edge():
+    ref, fb, vco = loop(settle, skip=-40)
+    result = judge(ref, fb, vco, 32, step_time=ref[0])
+    assert not result.locked
+    assert "31" in result.reason
+
+
+def test_wrong_ratio():
+    ref, fb, vco = loop(settle, ratio=24)
+    assert not judge(ref, fb, vco, 32, step_time=ref[0]).locked
+    assert judge(ref, fb, vco, 24, step_time=ref[0]).locked
+
+
+def test_a_missing_feedback_edge():
+    ref, fb, vco = loop(settle)
+    fb = np.delete(fb, len(fb) - 5)
+    assert not judge(ref, fb, vco, 32, step_time=ref[0]).locked
+
+
+def test_offsets_pair_the_nearest_edge():
+    edges, error = offsets([0, 32e-9, 64e-9], [1e-9, 31e-9, 65e-9])
+    assert np.allclose(error, [1e-9, -1e-9, 1e-9])
+
+
+@pytest.mark.parametrize("ref", [[0.0], [0, 0, 1e-9], [0, float("nan"), 2e-9]])
+def test_garbled_edges(ref):
+    with pytest.raises(LockError):
+        offsets(ref, [1e-9])
