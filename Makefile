@@ -43,5 +43,11 @@ CORNER ?= typical
 loop: all
 	$(PYTHON) benches/loop.py --corner $(CORNER) --out build/loop/$(CORNER)
 
+# plots for the datasheet, from the vco and loop benches of the last signoff run at typical
+RUN := build/signoff/pll/spec
+plots:
+	$(PYTHON) doc/plots.py tuning $(RUN)/vco/typical/tuning.csv doc/img/tuning_typical.png
+	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/settle.txt doc/img/lock_typical.png
+
 clean:
 	rm -rf build

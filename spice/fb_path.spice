@@ -3,6 +3,5 @@
 xdiv8 clk tap vdd vss div8
 xlogic tap rst_n nsel tc vdd vss fb_divider
 xretime tap tc fb vdd vss fb_retime
-cwtap tap vss 5f
 cwtc tc vss 2f
 .ends
