@@ -175,12 +175,80 @@ def oscillator_fit(folder, header, netlist, vdd):
     """Band and control voltage for 1.0 GHz, and K1 and beta there, from the ring on transistors."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
-    curves = oscillator.sweep(sim, control=[vmid - 0.15, vmid, vmid + 0.15], tag="fit")
+    curves = oscillator.sweep(sim, control=[0.35, vmid, 0.85], tag="fit")
     band = tuning.holding_band(curves, TARGET_HZ, vmid)
     vc = tuning.control_for(curves[band], TARGET_HZ)
     frequency, _ = sim.point("fit_check", band, vc, vc, TARGET_HZ)
     k1, beta = oscillator.gains(sim, band, vc, frequency, "fit")
     return {"band": band, "vc": vc, "fc": frequency, "k1": k1, "beta": beta}
+
+
+OFFSET_DEVICE = ("cp_track", "XMnetup")
+BOUND_PCT = 20.0
+
+
+def scaled(netlist_text, factor):
+    """The cell netlists with the width of the device that sets CP_l's net up current scaled."""
+    cell, device = OFFSET_DEVICE
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist_text, re.S | re.M)
+    if not body:
+        raise BenchError(f"no subckt {cell} in the cell netlists")
+    line = re.search(rf"^{device} .* w=([0-9.eE+-]+)(u?)\b", body[0], re.M | re.I)
+    if not line:
+        raise BenchError(f"no device {device} with a width in {cell}")
+    width = float(line[1]) * (1e-6 if line[2] else 1)
+    new = line[0].replace(f"w={line[1]}{line[2]}", f"w={width * factor * 1e6:.6g}u", 1)
+    return netlist_text[:body.start()] + body[0].replace(line[0], new, 1) + netlist_text[body.end():]
+
+
+def pump_mismatch(folder, header, netlist_text, vdd, vc, name):
+    """Net mismatch of CP_l at N = 32 with both outputs held at vc, UP held in one copy and DN in another."""
+    folder = Path(folder).resolve()
+    cells = folder / f"{name}.cells.spice"
+    cells.write_text(netlist_text)
+    lines = [f"pump offset {name}", f".include {header}", f".include {cells}", "vsup vdd 0 {vdd}"]
+    for side, (up, dn) in {"u": (1, 0), "d": (0, 1)}.items():
+        levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+        lines += [f"v{side}{net} {side}{net} 0 {'{vdd}' if level else '0'}" for net, level in levels.items()]
+        lines += [f"xbias{side} vdd {side}mid {side}icpl {side}icph vdd 0 bias_gen",
+                  f"xcp{side} {side}up {side}upb {side}dn {side}dnb vdd vdd {side}icpl {side}p {side}z vdd 0 cp_track",
+                  f"v{side}p {side}p 0 {vc:.6f}", f"v{side}z {side}z 0 {vc:.6f}"]
+    lines += [".control", "set num_threads=1", "op",
+              "print i(vup) + i(vuz) i(vdp) + i(vdz)", ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"^i\(v(u|d)p\) \+ i\(v\1z\) = ([-+0-9.eE]+)", done.stdout, re.M)
+    if done.returncode or len(found) != 2:
+        raise BenchError(f"the pump offset run {name} failed; see {folder / (name + '.log')}")
+    up, down = float(found[0][1]), -float(found[1][1])
+    if not (up > 0 and down > 0):
+        raise BenchError(f"the pump offset run {name} gave net currents {up:.3g} and {down:.3g} A")
+    return 100 * (up - down) / ((up + down) / 2)
+
+
+def pump_offset(folder, header, netlist, vdd, vc):
+    """Width factor of CP_l's net up device that adds the pump row's bound in the sense of the
+    nominal mismatch, so that the static phase error grows."""
+    text = Path(netlist).read_text()
+    nominal = pump_mismatch(folder, header, text, vdd, vc, "offset_nominal")
+    target = nominal + (BOUND_PCT if nominal >= 0 else -BOUND_PCT)
+    probe = 1.1 if target > nominal else 0.9
+    moved = pump_mismatch(folder, header, scaled(text, probe), vdd, vc, "offset_probe")
+    if abs(moved - nominal) < 1:
+        raise BenchError(f"a width factor of {probe} moved the pump mismatch by only {moved - nominal:.2f}%")
+    points = [(1.0, nominal), (probe, moved)]
+    for attempt in range(3):
+        (first, low), (second, high) = points[-2:]
+        factor = second + (first - second) * (target - high) / (low - high)
+        reached = pump_mismatch(folder, header, scaled(text, factor), vdd, vc, f"offset_sized{attempt}")
+        points.append((factor, reached))
+        if abs(reached - target) < 0.5:
+            break
+    if abs(reached - target) > 0.5:
+        raise BenchError(f"the sized pump offset gave {reached:.2f}% where {target:.2f}% was sought")
+    return {"nominal": nominal, "target": target, "reached": reached, "factor": factor, "text": scaled(text, factor)}
 
 
 def settling(loop, fit, models, args, step):
@@ -271,6 +339,15 @@ def main():
         fitting = folder / "fit"
         fitting.mkdir(exist_ok=True)
         fit = oscillator_fit(fitting, header, netlist, vdd)
+    offset = None
+    if "cp_track" not in args.models:
+        offsetting = folder / "offset"
+        offsetting.mkdir(exist_ok=True)
+        offset = pump_offset(offsetting, header, netlist, vdd, fit["vc"])
+        netlist = folder / "cells_offset.spice"
+        netlist.write_text(offset["text"])
+        print(f"# CP_l net mismatch at {fit['vc']:.3f} V: {offset['nominal']:+.2f}% nominal, {offset['reached']:+.2f}% with "
+              f"XMnetup at {offset['factor']:.4f} of its width")
     loop = Loop(folder, header, netlist, vdd, fit["band"], fit["vc"])
     loop.beta = fit["beta"]
     print(f"# oscillator at the corner: band {fit['band']}, {fit['vc']:.4f} V for {fit['fc'] / 1e6:.2f} MHz, "
@@ -296,6 +373,9 @@ def main():
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"phase_err_flags = {result['phase_err_flags']}")
     print(f"pump_select_changes = {result['pump_select_changes']}")
+    if offset is not None:
+        print(f"pump_offset_pct = {offset['reached']:.2f}")
+        print(f"pump_offset_width_factor = {offset['factor']:.4f}")
     print(f"band = {fit['band']}")
     print(f"vc_v = {fit['vc']:.4f}")
     print(f"k1_mhz_per_v = {fit['k1'] / 1e6:.2f}")
@@ -303,7 +383,8 @@ def main():
     if check is not None:
         print(f"count_ok = {int(check['count_ok'])}")
         print(f"correction_ok = {int(check['correction_ok'])}")
-        print(f"power_mw = {check['power_mw']:.3f}")
+        # the power row wants the whole IP, logic included, and only fb_divider of the logic is built
+        print(f"power_core_mw = {check['power_mw']:.3f}")
     print(f"steps = {loop.steps}")
     print(f"cpu_min = {loop.cpu / 60:.2f}")
 

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Tuning bench of the ring oscillator over its eight bands and the control window."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll import tuning  # noqa: E402
+from pll.waveform import average, crossings, read_wrdata  # noqa: E402
+
+BANDS = range(8)
+CONTROL = [0.35, 0.475, 0.6, 0.725, 0.85]
+STEP_V = 0.025
+SETTLE = 10
+CYCLES = 20
+STEPS = 50
+RAMP = 100
+POWERUP = 1000
+TARGETS = {"n32": 1000e6, "n24": 750e6}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Simulator:
+    """Writes one deck for each operating point and runs ngspice on it, one at a time."""
+
+    def __init__(self, workdir, header, netlist, vdd, temp=None):
+        self.workdir = Path(workdir)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.temp = temp
+        self.runs = 0
+        self.steps = 0
+
+    def deck(self, name, band, vcp, vcz, period, powerup=False):
+        step = period / STEPS
+        settle = RAMP + POWERUP if powerup else SETTLE
+        stop = (settle + CYCLES + 4) * period
+        supply = f"pwl(0 0 {RAMP * period:.6e} {self.vdd:g})" if powerup else f"{self.vdd:g}"
+        bits = [(band >> k) & 1 for k in range(3)]
+        lines = [
+            f"vco operating point {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'spice' / 'vco.spice'}",
+        ]
+        # the header's own .temp comes first, and ngspice keeps the last one
+        if self.temp is not None:
+            lines.append(f".temp {self.temp:g}")
+        lines += [
+            f"vsup vdd 0 {supply}",
+            f"vp vcp 0 {vcp:.6f}",
+            f"vz vcz 0 {vcz:.6f}",
+        ]
+        lines += [f"vb{k} b{k} 0 {supply if bit else 0}" for k, bit in enumerate(bits)]
+        lines += [
+            "xvco vcp vcz b0 b1 b2 clk vdd 0 vco",
+            "cl clk 0 15f",
+        ]
+        # a run from the operating point needs a kick to start the ring
+        if not powerup:
+            lines.append(f".ic v(xvco.outp)=0 v(xvco.outn)={0.6 * self.vdd:g}")
+        lines += [
+            ".control",
+            "set num_threads=1",
+            f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+            f"wrdata {name}.txt v(clk) i(vsup)",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, band, vcp, vcz, period, powerup=False):
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text(self.deck(name, band, vcp, vcz, period, powerup))
+        log = self.workdir / f"{name}.log"
+        wave = self.workdir / f"{name}.txt"
+        if wave.exists():
+            wave.unlink()
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True, text=True,
+                                  timeout=600)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran over 10 minutes") from None
+        log.write_text(done.stdout + done.stderr)
+        self.runs += 1
+        if done.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+        temps = re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", done.stdout)
+        if not temps:
+            raise BenchError(f"{name}: no analysis ran, see {log}")
+        if self.temp is not None and any(abs(float(t) - self.temp) > 1e-6 for t in temps):
+            raise BenchError(f"{name}: ran at {temps[0]} C, not {self.temp} C")
+        return read_wrdata(wave, ["clk", "isup"])
+
+    def point(self, name, band, vcp, vcz, guess):
+        """Frequency and supply power at one point; the step follows the frequency found."""
+        period = 1 / guess
+        for _ in range(5):
+            t, wave = self.simulate(name, band, vcp, vcz, period)
+            edges = crossings(t, wave["clk"], self.vdd / 2, "rise")
+            try:
+                freq = tuning.frequency(t, wave["clk"], self.vdd / 2, SETTLE, CYCLES)
+            except tuning.TuningError:
+                if len(edges) >= 3:
+                    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+                else:
+                    period *= 3
+                continue
+            inside = (t >= edges[SETTLE]) & (t <= edges[SETTLE + CYCLES])
+            if inside.sum() >= 0.9 * STEPS * CYCLES:
+                self.steps += len(t)
+                power = -self.vdd * average(t, wave["isup"], edges[SETTLE], edges[SETTLE + CYCLES])
+                return freq, power
+            period = 1 / freq
+        raise BenchError(f"{name}: no steady oscillation with {STEPS} steps a cycle")
+
+    def powerup(self, name, band, vc, target):
+        """Frequency and supply power after a supply ramp from zero, measured at the end of the run.
+
+        The bias loop and the ring start by themselves here, so a bias that does not settle, or
+        settles elsewhere than the operating point of the sweep, shows as a frequency off target.
+        """
+        period = 1 / target
+        t, wave = self.simulate(name, band, vc, vc, period, powerup=True)
+        edges = crossings(t, wave["clk"], self.vdd / 2, "rise")
+        late = edges[edges > (RAMP + POWERUP) * period]
+        if len(late) < CYCLES + 1:
+            raise BenchError(f"{name}: {len(late)} edges after power-up, {CYCLES + 1} needed")
+        freq = tuning.frequency(t, wave["clk"], self.vdd / 2, len(edges) - CYCLES - 1, CYCLES)
+        inside = (t >= edges[-CYCLES - 1]) & (t <= edges[-1])
+        if inside.sum() < 0.9 * STEPS * CYCLES:
+            raise BenchError(f"{name}: fewer than {STEPS} steps a cycle after power-up")
+        power = -self.vdd * average(t, wave["isup"], edges[-CYCLES - 1], edges[-1])
+        self.steps += len(t)
+        return freq, power
+
+
+def environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in needed}
+
+
+def sweep(sim):
+    """Frequencies of each band at each control voltage, vcp = vcz."""
+    curves = {}
+    guess = 550e6
+    for band in BANDS:
+        points = []
+        for k, vc in enumerate(CONTROL):
+            freq, _ = sim.point(f"s_b{band}_v{k}", band, vc, vc, guess)
+            points.append((vc, freq))
+            guess = freq
+        curves[band] = points
+        guess = points[0][1] * 1.1
+    return curves
+
+
+def gains(sim, band, vmid, guess, tag):
+    up, _ = sim.point(f"k_{tag}_pu", band, vmid + STEP_V, vmid, guess)
+    down, _ = sim.point(f"k_{tag}_pd", band, vmid - STEP_V, vmid, guess)
+    z_up, _ = sim.point(f"k_{tag}_zu", band, vmid, vmid + STEP_V, guess)
+    z_down, _ = sim.point(f"k_{tag}_zd", band, vmid, vmid - STEP_V, guess)
+    k1 = tuning.gain(up, down, STEP_V)
+    return k1, tuning.gain(z_up, z_down, STEP_V) / k1
+
+
+def main():
+    env = environment()
+    start = time.time()
+    vdd = float(env["SIGNOFF_VDD"])
+    vmid = vdd / 2
+    sim = Simulator(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
+
+    curves = sweep(sim)
+    tuning.write_tuning_csv(Path(env["SIGNOFF_DIR"]) / "tuning.csv", curves)
+    f_low, f_high, overlap = tuning.coverage(curves)
+    figures = {"f_low_mhz": f_low / 1e6, "f_high_mhz": f_high / 1e6, "overlap_min_pct": overlap}
+
+    chosen = {}
+    for tag, target in TARGETS.items():
+        band = tuning.holding_band(curves, target, vmid)
+        vc = tuning.control_for(curves[band], target)
+        k1, beta = gains(sim, band, vmid, tuning.at(curves[band], vmid), tag)
+        chosen[tag] = (band, vc)
+        figures[f"k1_{tag}_mhz_per_v"] = k1 / 1e6
+        figures[f"beta_{tag}"] = beta
+        figures[f"band_{tag}"] = band
+        figures[f"vc_{tag}_v"] = vc
+
+    band, vc = chosen["n32"]
+    freq, power = sim.powerup("power_n32", band, vc, TARGETS["n32"])
+    if abs(freq / TARGETS["n32"] - 1) > 0.01:
+        raise BenchError(f"after power-up the oscillator runs at {freq / 1e6:.1f} MHz, not 1000 MHz")
+    figures["f_power_mhz"] = freq / 1e6
+    figures["power_vco_mw"] = power * 1e3
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"vco bench: {sim.runs} ngspice runs, {sim.steps} time points, {cpu / 60:.2f} CPU minutes, "
+          f"{(time.time() - start) / 60:.2f} minutes")
+    for band in BANDS:
+        print(f"band {band}: " + "  ".join(f"{vc:.3f} V {f / 1e6:7.1f} MHz" for vc, f in curves[band]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {cpu / 60:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, tuning.TuningError, OSError, ValueError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
