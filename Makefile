@@ -41,7 +41,7 @@ behavioural: netlists
 # the whole transistor loop at one corner, outside signoff
 CORNER ?= typical
 loop: all
-	$(PYTHON) benches/loop.py --corner $(CORNER) --out build/loop/$(CORNER)
+	$(PYTHON) benches/loop.py --form whole --corner $(CORNER) --out build/loop/whole_$(CORNER)
 
 # plots for the datasheet, from the vco and loop benches of the last signoff run at typical
 RUN := build/signoff/pll/spec

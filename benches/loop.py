@@ -126,7 +126,7 @@ class Loop:
                   f".ic v(xpll.vcp)={self.vc:.6f} v(xpll.vcz)={self.vc:.6f}"]
         if "vco" not in models:
             # the ring's balanced operating point would not start by itself
-            lines.append(f".ic v(xpll.xvco.outp)=0 v(xpll.xvco.outn)={0.6 * self.vdd:.4g}")
+            lines.append(f".ic v(xpll.xvco.outp)={0.25 * self.vdd:.4g} v(xpll.xvco.outn)={0.42 * self.vdd:.4g}")
         lines += ["", ".subckt drive_inv a y vdd vss",
                   "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends",
                   "", ".control", "set num_threads=1",
@@ -175,7 +175,14 @@ def oscillator_fit(folder, header, netlist, vdd):
     """Band and control voltage for 1.0 GHz, and K1 and beta there, from the ring on transistors."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
-    curves = oscillator.sweep(sim, control=[0.35, vmid, 0.85], tag="fit")
+    curves, guess = {}, 550e6
+    for band in range(8):
+        curves[band] = []
+        for index, vc in enumerate((0.35, vmid, 0.85)):
+            frequency, _ = sim.point(f"fit_b{band}_v{index}", band, vc, vc, guess)
+            curves[band].append((vc, frequency))
+            guess = frequency
+        guess = curves[band][0][1] * 1.1
     band = tuning.holding_band(curves, TARGET_HZ, vmid)
     vc = tuning.control_for(curves[band], TARGET_HZ)
     frequency, _ = sim.point("fit_check", band, vc, vc, TARGET_HZ)

@@ -23,3 +23,69 @@ Time step too small on the reference supply
 
 Loop filter bench with floating nodes
   The filter bench's operating point failed, because both capacitor nodes floated behind the open precharge switches. The precharge input is now high from the start, so the operating point is defined, and the nodes start from 0.35 and 0.85 V by initial conditions.
+
+Operating point of the whole transistor loop
+  The ten-cycle transistor run stopped at its first operating point (time step too small), because the initial conditions that start the ring forced one output to 0 V and the other to 0.72 V, a state that the ring's cross-coupled loads and the pumps' servo loops could not meet together. The ring outputs now start from 0.25 and 0.42 of vdd, which still starts the ring, and the operating point converges.
+
+Oscillator
+----------
+
+Reference lost its supply rejection
+  In the first reference of ``vco_vi`` (a Vgs/R loop with a follower) MP2 ran in triode at 1.14 V, so the reference moved 3.5 to 5.8% for 120 mV of supply, and the legs' channel-length modulation added about 2%. The loop was rebuilt with MN1, MN3 as its amplifier and MP5 copying the unit into R1. R1A lifts MP5's drain near the ring supply so that the legs' channel-length modulation cancels, and RC on ``zd`` cancels the control path's supply slope.
+
+Second operating point of the reference
+  The new reference loop had a second operating point at high current, and the DC solution landed on it. R3 degenerates MN3 and caps the loop current. The single solution was checked with ``.nodeset`` at three corners.
+
+Temperature drift that changed with band
+  The current-fed ring speeds up with temperature at a fixed current, by +12.9% at 0.6 mA and -4% at 4.6 mA, so one temperature coefficient of the reference left +4% at band 0 and -7.5% at band 7 over -40 to 125 °C. The step legs now use L = 0.2 µm against MP5's 0.5 µm so that the steps rise with temperature, the base legs use L = 1 µm, and MOFF runs above its zero-temperature-coefficient point so that the base current falls with temperature. The fixed-band drift is now 1.7 to 3.0% and the ``drift`` row holds at every corner.
+
+K1 spread and thin overlap at slow
+  K1 at the 1.0 GHz band spread -37% and +36% over the corners, and the overlap at slow was 5.09%, because the 1.0 GHz band moves up at slow where the ring gains less frequency per unit current. The control leg now grows 10% for each band (MC1, MC2, MC4, switched by the band bits), which leaves -26% and +24% and 8.2% of overlap.
+
+Reference loop oscillated
+  The reference loop oscillated at about 10 MHz, which a power-up run found and the 30-cycle frequency points had missed. MOFF's large gate on node ``a`` slowed the negative path, so MP2's direct path won. RA (about 104 kΩ) isolates MOFF's gate, and the ``vco`` bench now measures its 1.0 GHz point after a supply ramp and 1000 cycles of settling.
+
+PFD
+---
+
+Outputs short of full swing
+  The outputs reached only 0.3 to 0.9 of vdd, because the output chain was slow against a three-gate reset loop. The outputs are now taken from the loop inverter that starts the reset, through a short tapered driver.
+
+NOR reset too slow
+  The series PMOS of a NOR reset took about 55 ps. The reset is now a two-transistor NMOS stack inside each arm latch.
+
+Complement pair skew
+  A cross-coupled pair for the complements gave 31 to 43 ps of skew, or ``upb`` stopping 0.2 of vdd short. Each complement is now a pass gate and one inverter against two inverters, and the pairs cross within 10 ps at slow.
+
+Gain kink near zero
+  The gain had a kink of up to 28 ps at ±100 ps, because at reset the late side's nodes still carried the kick they got when the state gate fell. A faster set path, a weak long-channel arm pull-up and stacks with each side's own signal at the bottom left about 2 ps at ±20 and ±100 ps.
+
+Window threshold spread
+  The first window detector (L = 0.26 µm) took 0.3 to 0.6 ns to trip on the slow ramp at the slow corners. A minimum-length detector with a light load and a re-centred resistor hold the window at 1.14 to 1.79 ns over the corners.
+
+Dividers and output buffer
+--------------------------
+
+Runt from a plain latch and gate
+  The enable sweep found a runt at typical when ``en`` changed about 60 ps before ``in`` rose, because the latch still passed ``en`` when ``in`` rose and the gate's enable changed inside the high half. ``en`` is now sampled on the falling edge of ``in``, so the enable latch changes only early in the low half.
+
+Metastable sampling latch
+  A search toward the sampling instant at slow left a single sampling latch near 0.67 V for 300 to 500 ps, and the output then gave 250 to 300 ps pulses or one peaking at 1.0 V. A second sampling stage with full-strength clocked feedback was added, and the bench bisects toward the sampling instant. At the deepest point that the simulator resolves, the output gives a whole pulse or none.
+
+Slow feedback edge
+  The retiming flop's ``q`` rose in 64 to 77 ps at slow with a pass-gate slave and one output inverter. A clocked-inverter slave and a three-inverter taper give 44.5 ps.
+
+Output edge
+  An 8/16 µm last stage of ``out_buf`` rose in 80 ps into 150 fF at typical. A 10/20 µm last stage behind a 3.2/6.4 µm stage gives 68 ps.
+
+Hold at the retiming flop
+  The synthesised divider's terminal count changes 0.13 ns after the tap's rising edge at fast, inside the hold time of a flop clocked on the same edge. ``fb_retime`` captures on the tap's falling edge, which leaves about 2.8 ns of hold and 0.95 ns of setup at 200 MHz and slow.
+
+Feedback divider
+----------------
+
+Stale measures hid a wrong connection
+  The first divider bench ended its edge search on a failed measure, and a netlist whose wrap ignored ``nsel`` still printed ``divides_ok = 1``, because failed measures kept old values. The number of edges is now fixed by the reset timing, every measure starts at an impossible value and is tested, and a miss prints a figure far outside its limit.
+
+Reset released on a clock edge
+  The first divider bench released reset exactly on a clock edge, a race with the flops' recovery. Clock edges now fall on whole periods and reset is released a quarter period after one.

@@ -1,0 +1,67 @@
+# Ring PLL for the network-on-chip clock, IHP SG13G2
+
+This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by 24 or 32 and clocks the network-on-chip of a switch ASIC at 750 MHz or 1.0 GHz. It is built in IHP SG13G2 with the 1.2 V core devices and works from 1.14 to 1.26 V between -40 and 125 °C. The oscillator is a three-stage differential ring with two control inputs: the main input follows the loop filter's `vcp` node with gain K1, and a weaker input follows the `vcz` node with gain β·K1 (β < 0). Two gear-shifted charge pumps drive both nodes at once in a current ratio α, which raises the filter's effective capacitance. The acquisition pump CP_h acquires lock, and the matched tracking pump CP_l holds it.
+
+```
+                 +-----+  up/dn  +------+  vcp  +--------+        +-------+  clk   +---------+
+ ref_clk ------->|     |-------->| CP_l |------>|        |------->|       |------->| out_buf |--> clk_out
+                 | PFD |         | CP_h |------>| filter |  vcz   |  VCO  |        +---------+
+           fb +->|     |-------->|      |  vcz  | Rz, Cp,|------->| ring  |
+              |  +-----+         +------+       | Cz     |        | 8 bands|
+              |     | phase_err     ^           +--------+        +-------+
+              |     v               | bias_gen (unit currents, vmid)   |
+              |  [logic]                                               |
+              |                                                        v
+              +-- fb_retime <-- fb_divider (/3, /4) <-- tap <-- 3 x tspc_div2 (/8)
+```
+
+## Results
+
+Every figure here is from the schematic, because no block is drawn yet. The loop figures come from the two-run form of the `loop` bench: the settling run has the oscillator fitted at the corner and behavioural dividers, with the PFD, both pumps, the bias generator and the filter on transistors, and ten reference cycles then run on transistors alone, started in lock. The run named for them is `python3 benches/loop.py --corner CORNER`, which is the command that `signoff run` calls for that bench. The block figures come from `signoff sim signoff/pll.toml BENCH --corner CORNER`, and the pump's mismatch from `signoff sim signoff/pll.toml pump` with its 30 samples.
+
+| figure | typical | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lowest frequency of the lowest band, MHz | 492 | 434 | 581 | at most 750 | `vco` |
+| highest frequency of the highest band, MHz | 1464 | 1252 | 1691 | at least 1000 | `vco` |
+| least overlap of adjacent bands, % | 12.4 | 8.2 | 15.2 | at least 5 | `vco` |
+| net pump mismatch, 3σ of 30 samples, % | -15.0 to 16.5 | | | within ±20 | `pump` |
+| net pump mismatch, nominal devices, % | 0.44 | 2.16 | 0.31 | within ±10 (own row) | `pump` |
+| lock after a 0.5 ns step, pump bound added | locked | locked | locked | locked | `loop` |
+| settling to within 50 ps, µs | 0.51 | 0.83 | 0.45 | | `loop` |
+| static phase error with the pump bound added, ps | 95.5 | 60.7 | 102.3 | at most 200 | `loop` |
+| reference spur, dBc | -64.7 | -71.1 | -60.9 | at most -35 (stretch -45) | `loop` |
+| power of the analog core and feedback divider at 1.0 GHz, mW | 4.22 | 4.07 | 4.38 | 20 for the whole IP | `loop`, transistor run |
+| control left in the window after drift over -40 to 125 °C and ±5% supply, V | 0.071 | 0.192 | 0.171 | at least 0 (own row) | `drift` |
+| PFD reset overlap, ps | 114 | 158 | 85 | at most 200 (own row) | `pfd` |
+| lock window, ns | 1.43 | 1.78 | 1.14 | 1 to 2 (own row) | `pfd` |
+| runt pulses at `clk_out` over the enable sweep | 0 | 0 | 0 | 0 (own row) | `outbuf` |
+| tracking bandwidth and peaking at N = 32 | 0.86 MHz, 1.2 dB | 0.70 MHz, 1.2 dB | 0.96 MHz, 1.3 dB | 0.5 to 1.2 MHz, 2 dB | model, linear loop only |
+
+The loop uses the two-run form because the whole transistor loop takes well over 30 CPU minutes a corner. A run with only the PFD and the feedback path on transistors already took 36 CPU minutes for 90 reference cycles, against 19 to 20 minutes for the whole two-run bench. The whole transistor run is `make loop CORNER=typical`. The model rows, the jitter estimate, the model agreement, the logic's rows and the flow's rows are not built yet, and stand in `signoff/pending` with every other open item.
+
+## Using it
+
+The project needs the tools of this kind of machine on the path: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Set up and build everything from source (xschem netlists, the synthesised divider and its SPICE netlist):
+
+    make all
+
+Run the tests and the sign-off, and print the open items:
+
+    make test
+
+`.ci/run` installs the Python packages, builds, and runs `make test`. Other targets are `make behavioural` (the loop with every block behavioural except the kit's filter), `make loop CORNER=typical` (the whole transistor loop, which takes over an hour of CPU), and `make plots`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf schematics of the analog blocks |
+| `spice/` | hand-written SPICE above the leaf cells, and behavioural stand-ins |
+| `rtl/`, `syn/` | the feedback divider in SystemVerilog, its Yosys script and the converter to SPICE |
+| `benches/` | ngspice decks and command benches |
+| `pll/` | measurement code (edges, lock, spur, tuning, linear loop) |
+| `tests/` | pytest tests and their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failures and plots |
