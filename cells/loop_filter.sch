@@ -13,7 +13,7 @@ C {iopin.sym} 600 0 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RZ w=1u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l1 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 0 230 0 1 {name=l2 sig_type=std_logic lab=vcz}
-T {22 kohm zero resistor, set from the measured k1 and beta, 1 um wide like the pump's bias resistor} 120 180 0 0 0.2 0.2 {}
+T {22 kohm zero resistor, set from the measured k1 and beta, rppd like the pump's bias resistor so that icp rz holds over the resistor corner} 120 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CP1 model=cap_cmim w=40.2u l=40.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=l3 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 700 230 0 1 {name=l4 sig_type=std_logic lab=vss}

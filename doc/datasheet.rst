@@ -81,7 +81,7 @@ The measured K1 and β agree with the plan's 650 MHz/V and -0.3 within 2% at typ
 Blocks
 ------
 
-Each block has a bench of its own, run with ``signoff sim signoff/pll.toml BENCH --corner CORNER``. All figures in this table are from the schematic.
+Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs alone. All figures in this table are from the schematic. The oscillator, drift, PFD and output buffer figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 7b30057, and the divider, retiming flop and feedback divider figures from ``signoff sim`` of their benches, which no row runs in ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,12 @@ Plots
 -----
 
 ``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (schematic, ``vco`` bench). ``doc/img/lock_typical.png`` shows the error after the 0.5 ns step at typical (the settling run of the ``loop`` bench, two-run form). ``make plots`` makes both from the last ``signoff run``.
+
+Limitations
+-----------
+
+CP_l leaves a small charge on the filter at zero phase error, and it depends on the control voltage: +0.80 fC a cycle at 0.35 V, +0.09 fC at 0.6 V and -0.16 fC at 0.85 V at typical with a 150 ps overlap (schematic, pump scratch runs). That is about +330, +36 and -64 ps of static phase error, against 30 ps budgeted for injection. The loop's lock points at 1.0 GHz lie between 0.55 and 0.70 V at the three corners, where the ``static_phase`` row is met, but a lock near the low end of the window would miss it. CP_h leaves -2.4 fC a cycle during acquisition. Both stand in ``signoff/pending``.
+
+The pump servo needs up to 2.4 µs (CP_l) and 0.94 µs (CP_h) after the bias starts at slow, so the bias must stay enabled through relock.
+
+The ring's top band reaches 1464 MHz at typical, short of the plan's 1530 MHz, and an extracted ring runs at 0.45 to 0.8 of its schematic, so the cells will need resizing once the ring core is drawn.

@@ -67,10 +67,10 @@ The last column names the test or run that covers each fault in the current buil
    * - 11
      - The band search can leave the target 57 MHz off a band's centre. Locked at -40 °C and heated to 125 °C, a ring that drifts 0.05%/K needs 137 MHz of a band's 113 MHz, so lock is lost and the network clock stops during a new search. Every row chooses its band at its own temperature, so all pass.
      - serious, lock over the specified ranges
-     - Fixed-band drift over -40 to 125 °C and ±5% supply budgeted within the margin that the search leaves.
-     - ``drift`` bench at every corner: the band chosen at one extreme of temperature and supply is kept at the others (row ``drift_margin``).
+     - Fixed-band drift over -40 to 125 °C and ±5% supply is kept inside the margin that the search leaves. The oscillator's bias is shaped in temperature (a base current that falls with temperature, band steps that rise with it) and its reference rejects the supply, which leaves 1.7 to 3.0% of fixed-band drift.
+     - ``drift`` bench at every corner: the band chosen at one extreme of temperature and supply is kept at the others (row ``drift_margin``, 0.071 V left at typical, 0.192 V at slow, 0.171 V at fast).
    * - 12
      - The transfer path's PMOS-to-NMOS skew puts Ip - In into the filter with the same sign on UP and on DN, so it adds 2α/(1 - α) times the skew to the net mismatch, 8 times for CP_l. Mirrors of one current do not cancel it.
      - serious, ``pump_mismatch``, ``static_phase``
-     - The transfer path's PMOS current is servoed to its NMOS current in both pumps.
-     - ``pump`` bench at the window ends (``pump_mismatch``, ``pump_systematic``).
+     - The case held: without a servo, CP_l's nominal net mismatch at typical was +45% at 0.35 V and -35% at 0.85 V. In both pumps a replica branch held at the buffered node voltage now servoes the transfer path's PMOS sources to its NMOS sinks, which leaves 0.1 to 2.2% over the corners.
+     - ``pump`` bench at the window ends and mid-window (``pump_systematic`` at every corner, ``pump_mismatch`` over 30 samples, -15.0 to +16.5% at 3σ).

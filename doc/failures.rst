@@ -89,3 +89,27 @@ Stale measures hid a wrong connection
 
 Reset released on a clock edge
   The first divider bench released reset exactly on a clock edge, a race with the flops' recovery. Clock edges now fall on whole periods and reset is released a quarter period after one.
+
+Charge pumps
+------------
+
+Transfer path skew added to the net mismatch
+  A first CP_l whose transfer path had its two halves mirrored from one current gave a nominal net mismatch of +45% at 0.35 V and -35% at 0.85 V at typical, because the PMOS-to-NMOS skew of the transfer path enters the filter with the same sign on up and on down and is magnified 2α/(1 - α) times. A replica branch held at the buffered node voltage now servoes the transfer path's PMOS sources to its NMOS sinks in both pumps, which leaves 0.1 to 2.2% over the corners and -15.0 to +16.5% at 3σ over 30 samples.
+
+Servo amplifier out of its range
+  A plain complementary servo amplifier went into triode while driving the PMOS gate (0.5 to 0.7 V) with its input at a window end, so the replica node sat 106 mV off at slow and 0.85 V and the mismatch was -33%. The amplifier's outputs are now mirrored, so that its output level is free of its input level, and longer mirror loads took its offset from 4 mV to about 2 mV.
+
+Servo settling after every enable
+  The servo took 1.5 to 3 µs to settle after each enable, slewing through 2.7 pF of gates and its compensation capacitor. The pump cores now run whenever the bias runs, and ``en`` only gates the outputs.
+
+Start-up helpers conducting in the window
+  Start-up devices with their gates on ``vcp`` and sources on the replica node conducted at the top of the window and gave -42% at fast and 0.35 V. They were removed.
+
+Junction leakage at 125 °C
+  The idle pumps leaked 3.4 nA at slow and 0.35 V, mostly p+ junction leakage of about 70 pA for each µm of PMOS width. Wide series enable gates added more. Halving the gate PMOS and moving the enable into NAND and NOR gating of the pulses took it to 0.82 nA, and removing output dummies that had doubled it left 1.66 nA at slow in the pump bench.
+
+Shared transfer source
+  One transfer source shared by the up and down paths split its current between ``vcp`` and ``vcz`` while both pulses overlapped, and its drain moved 25 mV, which left -0.15 to +0.85 fC a cycle. Up and down now have transfer pairs of their own.
+
+Bias reference offset
+  bias_gen's reference was up to 27 mV (9%) off, from an input pair in triode, mirror drain-voltage mismatch and a leaking start-up device. A narrow long pair, a cascoded load and a long start-up device leave at most 3.5 mV at the three corners.

@@ -59,7 +59,7 @@ set facq = $&off
 let power_uw = -i(vsup)*vs*1e6
 echo "bias_pumps_power_uw = $&power_uw"
 
-* 30 steps per 100 ns, pumps and filter included
+* 3 ns steps, pumps and filter included
 tran 3n 8u uic
 let ecpl = abs(i(vscpl)/$fcpl - 1)
 let ecph = abs(i(vscph)/$fcph - 1)

@@ -17,27 +17,30 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-Every figure here is from the schematic, because no block is drawn yet. The loop figures come from the two-run form of the `loop` bench: the settling run has the oscillator fitted at the corner and behavioural dividers, with the PFD, both pumps, the bias generator and the filter on transistors, and ten reference cycles then run on transistors alone, started in lock. The run named for them is `python3 benches/loop.py --corner CORNER`, which is the command that `signoff run` calls for that bench. The block figures come from `signoff sim signoff/pll.toml BENCH --corner CORNER`, and the pump's mismatch from `signoff sim signoff/pll.toml pump` with its 30 samples.
+Every figure here is from the schematic, because no block is drawn yet. All of them come from one run of `.ci/run` (that is, `make test`, whose `signoff run signoff/pll.toml` ran every bench at typical, slow and fast) on a clean clone of commit 7b30057, except the last row, which is the linear loop of `pll/loopgain.py`. That run ended in SIGNOFF OPEN, with `lock_typical` met and every failing item in `signoff/pending`.
 
-| figure | typical | slow | fast | limit | run |
+| figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
 | lowest frequency of the lowest band, MHz | 492 | 434 | 581 | at most 750 | `vco` |
 | highest frequency of the highest band, MHz | 1464 | 1252 | 1691 | at least 1000 | `vco` |
-| least overlap of adjacent bands, % | 12.4 | 8.2 | 15.2 | at least 5 | `vco` |
-| net pump mismatch, 3σ of 30 samples, % | -15.0 to 16.5 | | | within ±20 | `pump` |
-| net pump mismatch, nominal devices, % | 0.44 | 2.16 | 0.31 | within ±10 (own row) | `pump` |
-| lock after a 0.5 ns step, pump bound added | locked | locked | locked | locked | `loop` |
+| least overlap of adjacent bands, % | 12.3 | 8.2 | 15.2 | at least 5 | `vco` |
+| net pump mismatch, 3σ about the mean of 30 samples, % | -13.2 to +14.4 | | | within ±20 | `pump` |
+| net pump mismatch, nominal devices, % | 0.44 | 2.14 | 0.31 | within ±10 (own row) | `pump` |
+| leakage onto the filter, CP_l idle and CP_h off, nA | 0.02 | 0.82 | 0.04 | at most 3 (own row) | `pump` |
+| lock after a 0.5 ns step with the pump bound added | locked | locked | locked | locked | `loop` |
 | settling to within 50 ps, µs | 0.51 | 0.83 | 0.45 | | `loop` |
-| static phase error with the pump bound added, ps | 95.5 | 60.7 | 102.3 | at most 200 | `loop` |
-| reference spur, dBc | -64.7 | -71.1 | -60.9 | at most -35 (stretch -45) | `loop` |
-| power of the analog core and feedback divider at 1.0 GHz, mW | 4.22 | 4.07 | 4.38 | 20 for the whole IP | `loop`, transistor run |
+| static phase error with the pump bound added, ps | 99.8 | 62.7 | 81.6 | at most 200 | `loop` |
+| reference spur, dBc | -64.3 | -70.7 | -62.6 | at most -35 (stretch -45) | `loop` |
+| power of the analog core and feedback divider at 1.0 GHz, mW | 4.26 | 4.10 | 4.43 | 20 for the whole IP | `loop`, transistor run |
 | control left in the window after drift over -40 to 125 °C and ±5% supply, V | 0.071 | 0.192 | 0.171 | at least 0 (own row) | `drift` |
 | PFD reset overlap, ps | 114 | 158 | 85 | at most 200 (own row) | `pfd` |
-| lock window, ns | 1.43 | 1.78 | 1.14 | 1 to 2 (own row) | `pfd` |
+| lock window, ns | 1.43 | 1.78 to 1.79 | 1.13 to 1.14 | 1 to 2 (own row) | `pfd` |
 | runt pulses at `clk_out` over the enable sweep | 0 | 0 | 0 | 0 (own row) | `outbuf` |
 | tracking bandwidth and peaking at N = 32 | 0.86 MHz, 1.2 dB | 0.70 MHz, 1.2 dB | 0.96 MHz, 1.3 dB | 0.5 to 1.2 MHz, 2 dB | model, linear loop only |
 
-The loop uses the two-run form because the whole transistor loop takes well over 30 CPU minutes a corner. A run with only the PFD and the feedback path on transistors already took 36 CPU minutes for 90 reference cycles, against 19 to 20 minutes for the whole two-run bench. The whole transistor run is `make loop CORNER=typical`. The model rows, the jitter estimate, the model agreement, the logic's rows and the flow's rows are not built yet, and stand in `signoff/pending` with every other open item.
+The loop rows use the two-run form. The settling run has the oscillator fitted at the corner (its band, its control voltage for 1.0 GHz, K1 and β, all from transistor runs of the ring) and behavioural dividers, while the PFD, both pumps, the bias generator and the filter are transistors. The pump row's bound is added as a width offset of CP_l's net up device, sized at each corner to +20% in the sense of the nominal mismatch. Ten reference cycles then run on transistors alone, started in lock, and show 32 oscillator cycles in every reference period and a correction of the right sign. The two-run form is used because the whole transistor loop takes well over 30 CPU minutes a corner: a run with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles, against 19 to 21 minutes for the whole two-run bench. The whole transistor run is `make loop CORNER=typical`.
+
+The model rows, the jitter estimate, the model agreement, the logic's rows, the flow's rows and the power of the whole IP with its logic are not built yet, and stand in `signoff/pending` with every other open item.
 
 ## Using it
 
