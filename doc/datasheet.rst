@@ -145,7 +145,7 @@ Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --
 Plots
 -----
 
-``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (schematic, ``vco`` bench). ``doc/img/lock_typical.png`` shows the error after the 0.5 ns step at typical (the settling run of the ``loop`` bench, two-run form). ``make plots`` makes both from the last ``signoff run``.
+``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (schematic, ``vco`` bench), and ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical with the pump bound added (schematic, settling run of the ``loop`` bench in the two-run form). Both were made by ``doc/plots.py`` (``make plots``) from the CI run of commit 7b30057.
 
 Limitations
 -----------

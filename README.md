@@ -38,7 +38,7 @@ Every figure here is from the schematic, because no block is drawn yet. All of t
 | runt pulses at `clk_out` over the enable sweep | 0 | 0 | 0 | 0 (own row) | `outbuf` |
 | tracking bandwidth and peaking at N = 32 | 0.86 MHz, 1.2 dB | 0.70 MHz, 1.2 dB | 0.96 MHz, 1.3 dB | 0.5 to 1.2 MHz, 2 dB | model, linear loop only |
 
-The loop rows use the two-run form. The settling run has the oscillator fitted at the corner (its band, its control voltage for 1.0 GHz, K1 and β, all from transistor runs of the ring) and behavioural dividers, while the PFD, both pumps, the bias generator and the filter are transistors. The pump row's bound is added as a width offset of CP_l's net up device, sized at each corner to +20% in the sense of the nominal mismatch. Ten reference cycles then run on transistors alone, started in lock, and show 32 oscillator cycles in every reference period and a correction of the right sign. The two-run form is used because the whole transistor loop takes well over 30 CPU minutes a corner: a run with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles, against 19 to 21 minutes for the whole two-run bench. The whole transistor run is `make loop CORNER=typical`.
+The loop rows use the two-run form. The settling run has the oscillator fitted at the corner (its band, its control voltage for 1.0 GHz, K1 and β, all from transistor runs of the ring) and behavioural dividers (the exact ratio and a fixed delay, which shifts only the oscillator's phase against the reference and enters no figure), while the PFD, both pumps, the bias generator and the filter are transistors. The pump row's bound is added as a width offset of CP_l's net up device, sized at each corner to +20% in the sense of the nominal mismatch. Ten reference cycles then run on transistors alone, started in lock, and show 32 oscillator cycles in every reference period and a correction of the right sign. The two-run form is used because the whole transistor loop takes well over 30 CPU minutes a corner: a run with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles, against 19 to 21 minutes for the whole two-run bench. The whole transistor run is `make loop CORNER=typical`.
 
 The model rows, the jitter estimate, the model agreement, the logic's rows, the flow's rows and the power of the whole IP with its logic are not built yet, and stand in `signoff/pending` with every other open item.
 
