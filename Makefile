@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BEHAVIOURAL := bias_gen,pfd,cp_track,cp_acq,vco,fb_path,out_buf
 
-.PHONY: all netlists test signoff behavioural loop plots clean
+.PHONY: all netlists test signoff behavioural loop loop-two plots clean
 all: netlists divider
 
 netlists: $(NETLISTS)
@@ -38,10 +38,13 @@ signoff: all
 behavioural: netlists
 	$(PYTHON) benches/loop.py --corner typical --out build/loop/behavioural --models $(BEHAVIOURAL)
 
-# the whole transistor loop at one corner, outside signoff
+# the loop at one corner outside signoff, whole on transistors, and in the two-run form
 CORNER ?= typical
 loop: all
 	$(PYTHON) benches/loop.py --form whole --corner $(CORNER) --out build/loop/whole_$(CORNER)
+
+loop-two: all
+	$(PYTHON) benches/loop.py --form two --corner $(CORNER) --out build/loop/two_$(CORNER)
 
 # plots for the datasheet, from the vco and loop benches of the last signoff run at typical
 RUN := build/signoff/pll/spec

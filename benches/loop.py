@@ -3,11 +3,11 @@
 
 Run by signoff as a command bench (SIGNOFF_* set), or by make with --corner and --out.
 
---form two (the default) is the two-run form: the oscillator is fitted at the corner, the settling
-run has that fitted oscillator and behavioural dividers with every other block on transistors, and
-ten reference cycles on transistors alone, started in lock, show the count and the correction.
---form whole is the whole transistor loop. --models swaps named blocks for their behavioural
-stand-ins in spice/behavioural/models.spice.
+--form whole (the default) is the whole transistor loop, preset from the ring's own fit at the
+corner. --form two is the two-run form: the settling run has that fitted oscillator and behavioural
+dividers with every other block on transistors, and ten reference cycles on transistors alone,
+started in lock, show the count and the correction. --models swaps named blocks for their
+behavioural stand-ins in spice/behavioural/models.spice.
 """
 
 import argparse
@@ -280,6 +280,7 @@ def settling(loop, fit, models, args, step):
         "phase_err_flags": len(waveform.crossings(time, values["perr"], loop.vdd / 2, "rise")),
         "pump_select_changes": changes,
         "static": result.static_phase,
+        "power_mw": -waveform.average(time, values["isup"], *window) * loop.vdd * 1e3,
     }
 
 
@@ -308,7 +309,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--form", choices=("two", "whole"), default="two")
+    parser.add_argument("--form", choices=("two", "whole"), default="whole")
     parser.add_argument("--models", default="", help="blocks as behavioural stand-ins, with commas between them")
     parser.add_argument("--cycles", type=int, default=80, help="reference cycles after the step")
     parser.add_argument("--step-ps", type=float, default=500)
@@ -387,11 +388,13 @@ def main():
     print(f"vc_v = {fit['vc']:.4f}")
     print(f"k1_mhz_per_v = {fit['k1'] / 1e6:.2f}")
     print(f"beta = {fit['beta']:.4f}")
+    # the power row wants the whole IP, logic included, and only fb_divider of the logic is built
     if check is not None:
         print(f"count_ok = {int(check['count_ok'])}")
         print(f"correction_ok = {int(check['correction_ok'])}")
-        # the power row wants the whole IP, logic included, and only fb_divider of the logic is built
         print(f"power_core_mw = {check['power_mw']:.3f}")
+    elif not args.models:
+        print(f"power_core_mw = {result['power_mw']:.3f}")
     print(f"steps = {loop.steps}")
     print(f"cpu_min = {loop.cpu / 60:.2f}")
 
