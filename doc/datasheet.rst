@@ -81,7 +81,7 @@ The measured K1 and β agree with the plan's 650 MHz/V and -0.3 within 2% at typ
 Blocks
 ------
 
-Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs alone. All figures in this table are from the schematic. The oscillator, drift, PFD and output buffer figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 7b30057, and the divider, retiming flop and feedback divider figures from ``signoff sim`` of their benches, which no row runs in ``signoff run``.
+Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs alone. All figures in this table are from the schematic. The oscillator, drift, PFD and output buffer figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit b65d2ed, and the divider, retiming flop and feedback divider figures from ``signoff sim`` of their benches, which no row runs in ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --
 Plots
 -----
 
-``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (schematic, ``vco`` bench), and ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical with the pump bound added (schematic, settling run of the ``loop`` bench in the two-run form). Both were made by ``doc/plots.py`` (``make plots``) from the CI run of commit 7b30057.
+``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (schematic, ``vco`` bench), and ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical with the pump bound added (schematic, the whole transistor loop of the ``loop`` bench). Both were made by ``doc/plots.py`` (``make plots``) from the CI run of commit b65d2ed.
 
 Limitations
 -----------

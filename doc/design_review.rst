@@ -28,7 +28,7 @@ The last column names the test or run that covers each fault in the current buil
      - About 330 PSP devices over 6.5 µs at 50 steps a cycle is 325,000 steps, so the ``loop`` command passes 30 minutes.
      - serious for CI
      - A 0.5 ns step, which settles sooner. The bench prints its time steps and CPU minutes. Over 30 minutes a corner, the two-run form replaces it.
-     - ``loop`` bench prints ``steps`` and ``cpu_min`` at every corner. A loop with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles, so the rows use the two-run form, which took 19 to 21 CPU minutes a corner in the CI run.
+     - ``loop`` bench prints ``steps`` and ``cpu_min`` at every corner. The whole transistor loop took 24 to 29 CPU minutes a corner in the CI run, so the rows use it, and the two-run form stays a make target.
    * - 4
      - CP_h at 4 times the tracking current puts fc at 1.6 MHz against a pole at 2.2 MHz, and its phase margin is 29° at slow with +30% gain.
      - moderate

@@ -24,6 +24,9 @@ Time step too small on the reference supply
 Loop filter bench with floating nodes
   The filter bench's operating point failed, because both capacitor nodes floated behind the open precharge switches. The precharge input is now high from the start, so the operating point is defined, and the nodes start from 0.35 and 0.85 V by initial conditions.
 
+Two-run form chosen on a loaded estimate
+  A loop with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles while five other simulations ran, so the two-run form was built first. The whole transistor loop, measured once every block existed, took 24 to 29 CPU minutes a corner for 80 cycles, and the rows now use it. The two-run form stays as ``make loop-two``.
+
 Operating point of the whole transistor loop
   The ten-cycle transistor run stopped at its first operating point (time step too small), because the initial conditions that start the ring forced one output to 0 V and the other to 0.72 V, a state that the ring's cross-coupled loads and the pumps' servo loops could not meet together. The ring outputs now start from 0.25 and 0.42 of vdd, which still starts the ring, and the operating point converges.
 
