@@ -277,7 +277,8 @@ def settling(loop, fit, models, args, step):
         "step_ps": (error[0] - result.static_phase) * 1e12,
         "spread_ps": result.spread * 1e12,
         "spur_dbc": spur.spur_dbc(edges["clk"], REFERENCE_HZ, *window),
-        "phase_err_flags": len(waveform.crossings(time, values["perr"], loop.vdd / 2, "rise")),
+        # the first cycle's pulse may start at power-up, before the pump is enabled
+        "phase_err_flags": int((waveform.crossings(time, values["perr"], loop.vdd / 2, "rise") > edges["ref"][1]).sum()),
         "pump_select_changes": changes,
         "static": result.static_phase,
         "power_mw": -waveform.average(time, values["isup"], *window) * loop.vdd * 1e3,

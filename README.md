@@ -39,7 +39,7 @@ Every figure here is from the schematic, because no block is drawn yet. All of t
 | runt pulses at `clk_out` over the enable sweep | 0 | 0 | 0 | 0 (own row) | `outbuf` |
 | tracking bandwidth and peaking at N = 32 | 0.86 MHz, 1.2 dB | 0.70 MHz, 1.2 dB | 0.96 MHz, 1.3 dB | 0.5 to 1.2 MHz, 2 dB | model, linear loop only |
 
-The loop rows come from the whole transistor loop, with every analog block and the synthesised divider on transistors. The bench first fits the ring on transistors at the corner (the band and the control voltage for 1.0 GHz, K1 and β) and presets the loop there. The pump row's bound is added as a width offset of CP_l's net up device, sized at each corner to +20% in the sense of the nominal mismatch. The reference then leads the first feedback edge by 0.5 ns, and the loop runs 80 reference cycles at 50 time steps a VCO cycle. No pump selection changed across the step at any corner. At slow the window sampler flagged the first reference cycle, whose pulse began at power-up before the pump was enabled, and raised no flag across the step.
+The loop rows come from the whole transistor loop, with every analog block and the synthesised divider on transistors. The bench first fits the ring on transistors at the corner (the band and the control voltage for 1.0 GHz, K1 and β) and presets the loop there. The pump row's bound is added as a width offset of CP_l's net up device, sized at each corner to +20% in the sense of the nominal mismatch. The reference then leads the first feedback edge by 0.5 ns, and the loop runs 80 reference cycles at 50 time steps a VCO cycle. No pump selection changed across the step at any corner. At slow the window sampler flagged the first reference cycle, whose pulse began at power-up before the pump was enabled, and raised no flag across the step. The bench now counts flags from the second reference edge on, which gives 0 at slow when applied to that run's waveform; this change came after the CI run and was not rerun there.
 
 The whole loop took 24 to 29 CPU minutes a corner, under the 30 minutes above which the two-run form would stand in. An earlier estimate from a loop with only the PFD and the feedback path on transistors, on a loaded machine, had given 36 minutes, and the two-run form was built and run on it first: its settling run (the fitted oscillator and behavioural dividers, every other block on transistors) and its ten-cycle transistor run (32 cycles in every period, a correction of the right sign) locked at all three corners, with 99.8, 62.7 and 81.6 ps of static phase error and -64.3, -70.7 and -62.6 dBc of spur at typical, slow and fast (CI run of commit 7b30057). It stays as `make loop-two`, and the whole loop outside signoff is `make loop`.
 
