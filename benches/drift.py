@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pll import tuning  # noqa: E402
+from measure import tuning  # noqa: E402
 from vco import BANDS, CONTROL, BenchError, Simulator, environment  # noqa: E402
 
 EXTREMES = [(-40.0, 1.14), (-40.0, 1.26), (125.0, 1.14), (125.0, 1.26)]

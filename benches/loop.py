@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import vco as oscillator  # noqa: E402
-from pll import lock, spur, tuning, waveform  # noqa: E402
+from measure import lock, spur, tuning, waveform  # noqa: E402
 
 REFERENCE_HZ = 31.25e6
 PERIOD = 1 / REFERENCE_HZ

@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll import tuning  # noqa: E402
-from pll.waveform import average, crossings, read_wrdata  # noqa: E402
+from measure import tuning  # noqa: E402
+from measure.waveform import average, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
 CONTROL = [0.35, 0.475, 0.6, 0.725, 0.85]

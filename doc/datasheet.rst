@@ -71,7 +71,7 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - set from the measured K1 and β; schematic, ``filter`` bench: 21.9 kΩ and 9.75 pF at typical
    * - Tracking loop, N = 32
      - crossover 0.51 MHz, phase margin 59°, -3 dB at 0.86 MHz, peaking 1.2 dB (typical); -3 dB 0.70 to 0.96 MHz and peaking 1.2 to 1.3 dB over the three corners
-     - model, linear loop of ``pll/loopgain.py`` with the corner's K1, β, Rz and C
+     - model, linear loop of ``model/linear.py`` with the corner's K1, β, Rz and C
    * - Acquisition loop, N = 32
      - crossover 1.07 MHz, phase margin 41° (typical), 41 to 42° over the corners
      - model, linear loop

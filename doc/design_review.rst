@@ -23,7 +23,7 @@ The last column names the test or run that covers each fault in the current buil
      - Holding Icp·Rz·K1/N within ±30% does not pin the zero, which follows Rz·C. At the fast corner RC falls to 0.80, and at 0.7 of nominal gain the tracking peaking is 2.3 dB.
      - serious, ``peaking_n24``, ``peaking_n32``
      - Unit current from a voltage across the same rppd as Rz. Rz and C set for 1.8 dB at worst over the spread. The linear model includes half a reference period of delay.
-     - ``bias`` bench (unit current times a 22 kΩ rppd over the resistor corners). The linear loop in ``pll/loopgain.py`` has unit tests. The ``model`` bench at each corner is not built yet.
+     - ``bias`` bench (unit current times a 22 kΩ rppd over the resistor corners). The linear loop in ``model/linear.py`` has unit tests. The ``model`` bench at each corner is not built yet.
    * - 3
      - About 330 PSP devices over 6.5 µs at 50 steps a cycle is 325,000 steps, so the ``loop`` command passes 30 minutes.
      - serious for CI
@@ -33,7 +33,7 @@ The last column names the test or run that covers each fault in the current buil
      - CP_h at 4 times the tracking current puts fc at 1.6 MHz against a pole at 2.2 MHz, and its phase margin is 29° at slow with +30% gain.
      - moderate
      - CP_h at 2.5 times the tracking current.
-     - Linear loop in ``pll/loopgain.py`` (41° nominal). The ``model`` bench and the cocotb lock case at slow are not built yet.
+     - Linear loop in ``model/linear.py`` (41° nominal). The ``model`` bench and the cocotb lock case at slow are not built yet.
    * - 5
      - A ring that drifts 5% slower after lock leaves its band with the count only 1.2% off, so no search runs and CP_h slips cycles.
      - serious, ``lock_corners``

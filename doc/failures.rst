@@ -7,7 +7,7 @@ Loop and benches
 ----------------
 
 Loop gain off by 2π in the linear model
-  The behavioural loop settled about six times more slowly than the linear model of ``pll/loopgain.py`` predicted. The model had multiplied the oscillator gain by 2π but left out the PFD's 1/2π, so it put the crossover at 2 MHz for the plan's values. The factors cancel, and the open-loop gain is Icp·K1·Z(s)/(N·s) with K1 in Hz/V. The model was corrected, a test evaluates G(s) by hand at 1 MHz, and the behavioural loop now settles as the model predicts.
+  The behavioural loop settled about six times more slowly than the linear model of ``model/linear.py`` predicted. The model had multiplied the oscillator gain by 2π but left out the PFD's 1/2π, so it put the crossover at 2 MHz for the plan's values. The factors cancel, and the open-loop gain is Icp·K1·Z(s)/(N·s) with K1 in Hz/V. The model was corrected, a test evaluates G(s) by hand at 1 MHz, and the behavioural loop now settles as the model predicts.
 
 Behavioural oscillator table with a negative frequency
   The behavioural oscillator's control table started below 0 Hz, which the simulator replaced with 1e-16 Hz, so the gain of the stand-in was 2% off and the loop pulled in from a wrong preset. The table now spans only positive frequencies.

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pll import lock, waveform  # noqa: E402
+from measure import lock, waveform  # noqa: E402
 
 PROBES = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr", "trk", "acq"]
 

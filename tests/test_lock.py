@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll.lock import LockError, judge, offsets
+from measure.lock import LockError, judge, offsets
 
 PERIOD = 32e-9
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll.spur import SpurError, spur_dbc
+from measure.spur import SpurError, spur_dbc
 
 CARRIER = 1e9
 REFERENCE = 31.25e6

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pll.tuning import (TuningError, at, band_range, control_for, coverage, frequency, gain, holding_band, margin,
+from measure.tuning import (TuningError, at, band_range, control_for, coverage, frequency, gain, holding_band, margin,
                         nearest_band, read_tuning_csv, write_tuning_csv)
 
 VC = [0.35, 0.475, 0.6, 0.725, 0.85]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll.waveform import WaveformError, average, crossings, read_wrdata
+from measure.waveform import WaveformError, average, crossings, read_wrdata
 
 
 def write(path, rows):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll.waveform import crossings
+from measure.waveform import crossings
 
 
 WINDOW = (0.35, 0.85)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from pll.loopgain import Loop, response
+from model.linear import Loop, response
 
 NOMINAL = Loop(icp=12e-6, alpha=0.8, k1=650e6, beta=-0.3, rz=22e3, c=9.7e-12, n=32)
 

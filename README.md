@@ -17,7 +17,7 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-Every figure here is from the schematic, because no block is drawn yet. All of them come from one run of `.ci/run` (that is, `make test`, whose `signoff run signoff/pll.toml` ran every bench at typical, slow and fast) on a clean clone of commit b65d2ed, except the last row, which is the linear loop of `pll/loopgain.py`. That run ended in SIGNOFF OPEN, with `lock_typical` and `lock_corners` met and every failing item in `signoff/pending`.
+Every figure here is from the schematic, because no block is drawn yet. All of them come from one run of `.ci/run` (that is, `make test`, whose `signoff run signoff/pll.toml` ran every bench at typical, slow and fast) on a clean clone of commit b65d2ed, except the last row, which is the linear loop of `model/linear.py`. That run ended in SIGNOFF OPEN, with `lock_typical` and `lock_corners` met and every failing item in `signoff/pending`.
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
@@ -67,7 +67,8 @@ Run the tests and the sign-off, and print the open items:
 | `spice/` | hand-written SPICE above the leaf cells, and behavioural stand-ins |
 | `rtl/`, `syn/` | the feedback divider in SystemVerilog, its Yosys script and the converter to SPICE |
 | `benches/` | ngspice decks and command benches |
-| `pll/` | measurement code (edges, lock, spur, tuning, linear loop) |
+| `measure/` | measurement code (edges, lock, spur, tuning) |
+| `model/` | the loop model (linear loop) |
 | `tests/` | pytest tests and their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
