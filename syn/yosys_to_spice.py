@@ -63,11 +63,15 @@ def convert(netlist, kit_ports, top):
     module = modules[top]
     names = net_names(module)
 
+    # a bus becomes one port a bit, least significant first (data_0, data_1, ...)
     ports = []
     for name, port in module["ports"].items():
-        if len(port["bits"]) != 1:
-            raise NetlistError(f"port {name} is a bus")
-        ports.append(names[port["bits"][0]])
+        for bit in port["bits"]:
+            if isinstance(bit, str):
+                raise NetlistError(f"port {name} is tied to constant {bit}, tie cells are expected")
+            if names[bit] in ports:
+                raise NetlistError(f"port {name} shares net {names[bit]} with another port")
+            ports.append(names[bit])
     lines = [f".subckt {top} {' '.join(ports)} vdd vss"]
 
     for instance, cell in module["cells"].items():

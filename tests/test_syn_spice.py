@@ -117,3 +117,23 @@ def test_empty_kit_library_fails(tmp_path):
     library.write_text("* nothing\n")
     with pytest.raises(converter.NetlistError):
         converter.read_subckt_ports(library)
+
+
+def test_bus_port_one_port_a_bit(known, kit_ports):
+    # the internal bus data becomes a port, least significant bit first
+    known["modules"]["pair"]["ports"]["data"] = {"direction": "output", "bits": [6, 7]}
+    lines = converter.convert(known, kit_ports, "pair")
+    assert lines[0] == ".subckt pair clk rst_n a y data_0 data_1 vdd vss"
+    assert "Xu_inv data_1 _abc_1_n8 vdd vss sg13g2_inv_1" in lines
+
+
+def test_ports_sharing_a_net_fail(known, kit_ports):
+    known["modules"]["pair"]["ports"]["z"] = {"direction": "output", "bits": [5]}
+    with pytest.raises(converter.NetlistError, match="shares net"):
+        converter.convert(known, kit_ports, "pair")
+
+
+def test_port_tied_to_a_constant_fails(known, kit_ports):
+    known["modules"]["pair"]["ports"]["z"] = {"direction": "output", "bits": ["0"]}
+    with pytest.raises(converter.NetlistError, match="constant"):
+        converter.convert(known, kit_ports, "pair")

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Supply power of the synthesised logic on the kit's cells, less the feedback divider.
+
+The divider is carried by the transistor loop already, so the deck runs a second copy of it on
+its own supply, fed like the one inside pll_logic, and takes its power off.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "build" / "logic"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+REFERENCE_HZ = 31.25e6
+BUS_HZ = 100e6
+EDGE_S = 100e-12
+RAMP_S = 1e-9
+RELEASE_S = 20e-9
+# The reference domain leaves reset near 70 ns and the bias wait lasts until about 0.6 us.
+# Five reference cycles are 20 tap cycles at N = 32 and 16 bus cycles. The whole logic on
+# transistors costs about 4 CPU seconds a nanosecond (21 CPU minutes for this run at typical),
+# so the run stays this short.
+WINDOW_S = (128e-9, 288e-9)
+STOP_S = 300e-9
+# a step limit of 1 ns; the sources' corners are breakpoints, so the edges are still resolved
+STEP_S = 1e-9
+OUTPUT_LOAD = {"prdata": "4f", "pready": "4f", "lock": "10f", "bias_en": "10f", "pre": "10f", "trk_en": "10f",
+               "acq_en": "10f", "nsel": "10f", "band": "10f", "out_en": "10f", "fb_tc": "5f"}
+STATES = {(0, 0, 0, 0, 0): "off", (1, 0, 0, 0, 0): "bias", (1, 1, 0, 0, 0): "search",
+          (1, 0, 1, 0, 0): "acquire", (1, 0, 0, 1, 0): "track", (1, 0, 0, 1, 1): "locked"}
+PROBES = ("bias_en", "pre", "acq_en", "trk_en", "out_en")
+
+
+class PowerError(RuntimeError):
+    pass
+
+
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise PowerError(f"no subckt {name} in {path}")
+
+
+def clock(name, frequency, vdd, delay=0.0):
+    """A pulse source behind two kit inverters, so that the pin sees a cell's own edge."""
+    period = 1 / frequency
+    return [f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.4e} {EDGE_S:.1e} {EDGE_S:.1e} "
+            f"{period / 2 - EDGE_S:.4e} {period:.4e})",
+            f"x{name}_a {name}_b {name}_source vdrive 0 sg13g2_inv_2",
+            f"x{name}_b {name} {name}_b vdrive 0 sg13g2_inv_4"]
+
+
+def step_up(name, vdd, at):
+    return [f"v{name} {name}_source 0 pwl(0 0 {at:.4e} 0 {at + EDGE_S:.4e} {vdd})",
+            f"x{name}_a {name}_b {name}_source vdrive 0 sg13g2_inv_1",
+            f"x{name}_b {name} {name}_b vdrive 0 sg13g2_inv_1"]
+
+
+def deck(header, vdd, ratio):
+    tap_hz = ratio * REFERENCE_HZ / 8
+    logic_ports = subckt_ports(LOGIC / "pll_logic.spice", "pll_logic")
+    divider_ports = subckt_ports(LOGIC / "fb_divider.spice", "fb_divider")
+    if divider_ports != ["clk", "rst_n", "nsel", "tc", "vdd", "vss"]:
+        raise PowerError(f"fb_divider has ports {divider_ports}")
+
+    lines = [f"logic power, N = {ratio}", f".include {header}", f".include {CELLS}",
+             f".include {LOGIC / 'pll_logic.spice'}", f".include {LOGIC / 'fb_divider.spice'}",
+             f"vlogic vdd_logic 0 pwl(0 0 {RAMP_S:.1e} {vdd})", f"vdivider vdd_divider 0 pwl(0 0 {RAMP_S:.1e} {vdd})",
+             f"vdrive vdrive 0 pwl(0 0 {RAMP_S:.1e} {vdd})"]
+
+    # clocks and reset through drivers; phase_err low and the bus idle
+    lines += clock("ref_clk", REFERENCE_HZ, vdd, 3e-9)
+    lines += clock("tap", tap_hz, vdd, 1.3e-9)
+    lines += clock("pclk", BUS_HZ, vdd, 0.7e-9)
+    lines += step_up("rst_n", vdd, RELEASE_S)
+    lines += step_up("presetn", vdd, RELEASE_S)
+    lines.append("vlow low 0 0")
+
+    nodes = []
+    for port in logic_ports[:-2]:
+        base = re.sub(r"_\d+$", "", port)
+        if port in ("ref_clk", "tap", "pclk", "rst_n", "presetn"):
+            nodes.append(port)
+        elif base in ("phase_err", "psel", "penable", "pwrite", "paddr", "pwdata"):
+            nodes.append("low")
+        elif base in OUTPUT_LOAD:
+            nodes.append(f"out_{port}")
+            lines.append(f"c_{port} out_{port} 0 {OUTPUT_LOAD[base]}")
+        else:
+            raise PowerError(f"pll_logic port {port} is neither a known input nor a known output")
+    lines.append(f"xlogic {' '.join(nodes)} vdd_logic 0 pll_logic")
+
+    # the divider's copy, with nsel at its reset value of 1
+    lines += [f"xdivider tap rst_n vdd_divider out_tc vdd_divider 0 fb_divider",
+              f"c_tc out_tc 0 {OUTPUT_LOAD['fb_tc']}"]
+
+    start, stop = WINDOW_S
+    probes = " ".join(f"v(out_{name})" for name in PROBES)
+    # KLU and a reltol of 3e-3 roughly halve the run
+    saved = " ".join(["i(vlogic)", "i(vdivider)"] + [f"v(out_{name})" for name in PROBES])
+    lines += [".control", "set num_threads=1", "option klu reltol=3e-3", f"save {saved}",
+              f"tran {STEP_S:.1e} {STOP_S:.3e}", "rusage totaltime",
+              f"meas tran i_logic avg i(vlogic) from={start:.4e} to={stop:.4e}",
+              f"meas tran i_divider avg i(vdivider) from={start:.4e} to={stop:.4e}",
+              f"print i_logic i_divider",
+              f"wrdata state.txt {probes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       + "".join(f"osdi {osdi / name}\n" for name in names))
+
+
+def state_in_window(path, vdd):
+    """The sequencer's state from its outputs, which must hold over the window."""
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2 * len(PROBES):
+            raise PowerError(f"unexpected line in {path}: {line!r}")
+        values = [float(value) for value in fields]
+        if WINDOW_S[0] <= values[0] <= WINDOW_S[1]:
+            seen.add(tuple(int(level > vdd / 2) for level in values[1::2]))
+    if len(seen) != 1:
+        raise PowerError(f"the logic changed state inside the window: {sorted(seen)}")
+    levels = seen.pop()
+    if levels not in STATES:
+        raise PowerError(f"no state has {', '.join(PROBES)} = {levels}")
+    return STATES[levels]
+
+
+def power_mw(folder, header, vdd, ratio):
+    """Power of pll_logic less fb_divider in mW, and the state it ran in."""
+    if ratio not in (24, 32):
+        raise PowerError(f"N must be 24 or 32, not {ratio!r}")
+    for path in (LOGIC / "pll_logic.spice", LOGIC / "fb_divider.spice", CELLS, Path(header)):
+        if not path.exists():
+            raise PowerError(f"{path} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "logic_power.sp").write_text(deck(Path(header).resolve(), vdd, ratio))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    try:
+        done = subprocess.run(["ngspice", "-b", "logic_power.sp"], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=3600)
+    except subprocess.TimeoutExpired:
+        raise PowerError("ngspice ran over an hour") from None
+    log = done.stdout + done.stderr
+    (folder / "logic_power.log").write_text(log)
+    if done.returncode:
+        raise PowerError(f"ngspice exited with {done.returncode}, see {folder / 'logic_power.log'}")
+    return power_from_log(log, vdd), state_in_window(folder / "state.txt", vdd)
+
+
+def power_from_log(log, vdd):
+    """mW drawn by the logic less its divider's copy, from the two measures of the log."""
+    if re.search(r"fail|error", log, re.IGNORECASE):
+        raise PowerError("a measure failed or ngspice reported an error")
+    currents = {}
+    for name in ("i_logic", "i_divider"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise PowerError(f"the log holds {len(found)} values of {name}, not one")
+        try:
+            currents[name] = float(found[0])
+        except ValueError:
+            raise PowerError(f"{name} = {found[0]} is not a number") from None
+    # a supply's current is negative while it delivers power
+    if not (currents["i_logic"] < currents["i_divider"] < 0):
+        raise PowerError(f"the supplies' currents make no sense: {currents}")
+    return -(currents["i_logic"] - currents["i_divider"]) * vdd * 1e3
+
+
+def corner_header(name, folder):
+    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+    corners = {entry["name"]: entry for entry in limits["corner"]}
+    if name not in corners:
+        raise PowerError(f"no corner {name!r}; there are {', '.join(corners)}")
+    corner = corners[name]
+    models = KIT / "libs.tech/ngspice/models"
+    text = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+                      f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]) + "\n"
+    header = Path(folder) / "header.spice"
+    header.write_text(text)
+    return header, float(corner["vdd"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--ratio", type=int, default=32)
+    args = parser.parse_args(argv)
+    try:
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        header, vdd = corner_header(args.corner, args.out)
+        power, state = power_mw(args.out, header, vdd, args.ratio)
+    except (PowerError, OSError) as error:
+        sys.exit(f"logic power: {error}")
+    print(f"logic power at N = {args.ratio}, {args.corner}, in state {state}: {power:.4f} mW")
+
+
+if __name__ == "__main__":
+    main()
