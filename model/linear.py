@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import linalg, signal
 
 
 @dataclass
@@ -36,6 +37,30 @@ class Loop:
     def pole(self):
         return 2 / (self.rz * self.c)
 
+    def rational(self):
+        """Numerator and denominator of G(s) in powers of s, highest first, with the sampling
+        delay as a second-order Pade approximant."""
+        a, b, tau, delay = self.alpha, self.beta, self.rz * self.c, self.tref / 2
+        gain = np.poly1d([self.icp * self.k1 * tau * (1 - a * b), self.icp * self.k1 * (1 - a) * (1 + b)])
+        filter_ = np.poly1d([self.n * self.c * tau, 2 * self.n * self.c, 0, 0])
+        pade = np.poly1d([delay ** 2 / 12, -delay / 2, 1]), np.poly1d([delay ** 2 / 12, delay / 2, 1])
+        return gain * pade[0], filter_ * pade[1]
+
+    def step_error(self, times):
+        """Phase error after a unit step of the reference phase at t = 0, 1 at t = 0+."""
+        numerator, denominator = self.rational()
+        a, b, c, d = signal.tf2ss(denominator.coeffs, (denominator + numerator).coeffs)
+        settle = np.linalg.solve(a, b)
+        return np.array([float((d + c @ (linalg.expm(a * t) @ settle - settle))[0, 0]) for t in np.asarray(times)])
+
+
+def from_parameters(parameters, n, pump="track"):
+    """The linear loop of one pump at one ratio, at the lock point's control voltage."""
+    lock = parameters.oscillator.lock[n]
+    icp, alpha = parameters.pumps[pump][n].icp_alpha(lock.control_v)
+    return Loop(icp=icp, alpha=alpha, k1=lock.k1_hz_per_v, beta=lock.beta, rz=parameters.filter.rz_ohm,
+                c=parameters.filter.c_f, n=n, tref=parameters.tref)
+
 
 @dataclass
 class Response:
@@ -66,3 +91,12 @@ def response(loop, low=1e3, high=1e9, points=4000):
     edge = below[0]
     bandwidth = float(np.interp(-3, 20 * np.log10(closed[[edge, edge - 1]]), frequency[[edge, edge - 1]]))
     return Response(float(crossover), float(margin), bandwidth, float(peaking))
+
+
+def figures(parameters, n):
+    """Crossover and phase margin of both pumps, bandwidth and peaking of the tracking loop."""
+    track = response(from_parameters(parameters, n, "track"))
+    acquire = response(from_parameters(parameters, n, "acquire"))
+    return {"crossover_track_hz": track.crossover_hz, "phase_margin_track_deg": track.phase_margin_deg,
+            "bandwidth_hz": track.bandwidth_hz, "peaking_db": track.peaking_db,
+            "crossover_acquire_hz": acquire.crossover_hz, "phase_margin_acquire_deg": acquire.phase_margin_deg}

@@ -45,3 +45,71 @@ def test_positive_beta_moves_the_zero():
 def test_no_crossover_in_range():
     with pytest.raises(ValueError):
         response(NOMINAL, low=1e7, high=1e9)
+
+
+# the plan's spread: loop gain +-30%, RC 0.8 to 1.24 with Icp Rz held, alpha +-0.01
+SPREAD = [(gain, rc, shift) for gain in (0.7, 1, 1.3) for rc in (0.8, 1, 1.24) for shift in (-0.01, 0, 0.01)]
+
+
+def spread(icp, alpha):
+    return [response(Loop(icp=icp * gain, alpha=alpha + shift, k1=650e6, beta=-0.3, rz=22e3, c=9.7e-12 * rc, n=32))
+            for gain, rc, shift in SPREAD]
+
+
+def test_tracking_over_the_spread():
+    results = spread(12e-6, 0.8)
+    assert max(r.peaking_db for r in results) < 1.85
+    assert 0.575e6 < min(r.bandwidth_hz for r in results) < 0.6e6
+    assert 1.1e6 < max(r.bandwidth_hz for r in results) < 1.125e6
+    nominal = response(NOMINAL)
+    assert nominal.peaking_db == pytest.approx(1.2, abs=0.05)
+    assert nominal.bandwidth_hz == pytest.approx(0.85e6, rel=0.02)
+
+
+def test_acquisition_margin():
+    nominal = response(Loop(icp=30e-6, alpha=0.7, k1=650e6, beta=-0.3, rz=22e3, c=9.7e-12, n=32))
+    assert nominal.phase_margin_deg == pytest.approx(41, abs=1)
+    assert nominal.crossover_hz == pytest.approx(1.06e6, rel=0.02)
+    assert min(r.phase_margin_deg for r in spread(30e-6, 0.7)) == pytest.approx(33, abs=1)
+
+
+def test_worst_corners_are_the_expected_ones():
+    # lowest gain with the smallest RC peaks most; highest gain with the largest RC has least margin
+    results = spread(12e-6, 0.8)
+    peaking = [r.peaking_db for r in results]
+    margin = [r.phase_margin_deg for r in results]
+    assert SPREAD[peaking.index(max(peaking))] == (0.7, 0.8, -0.01)
+    assert SPREAD[margin.index(min(margin))] == (1.3, 1.24, -0.01)
+
+
+def test_rational_form_matches_below_the_reference():
+    numerator, denominator = NOMINAL.rational()
+    for frequency in (1e4, 1e5, 1e6, 3e6):
+        s = 2j * math.pi * frequency
+        assert numerator(s) / denominator(s) == pytest.approx(NOMINAL.open_loop(s), rel=1e-3)
+
+
+def test_step_error_starts_at_one_and_settles():
+    error = NOMINAL.step_error([0, 1e-6, 40e-6])
+    assert error[0] == pytest.approx(1)
+    assert abs(error[-1]) < 1e-3
+    assert error[1] < 0.5
+
+
+def test_figures_from_a_parameter_set():
+    from pathlib import Path
+
+    from model.linear import figures, from_parameters
+    from model.parameters import Parameters
+
+    p = Parameters.load(Path(__file__).resolve().parent / "cases" / "model_typical.json")
+    loop = from_parameters(p, 32, "acquire")
+    assert (loop.icp, loop.alpha, loop.k1, loop.n) == (pytest.approx(30e-6), pytest.approx(0.7), 660e6, 32)
+    assert (loop.rz, loop.c, loop.tref) == (21.9e3, 9.75e-12, pytest.approx(32e-9))
+    at32, at24 = figures(p, 32), figures(p, 24)
+    assert at32["bandwidth_hz"] == pytest.approx(0.857e6, rel=0.01)
+    assert at32["phase_margin_acquire_deg"] == pytest.approx(41.3, abs=0.5)
+    # Icp / N is the same at both ratios, so only K1 of the band moves the N = 24 loop
+    assert at24["crossover_track_hz"] < at32["crossover_track_hz"]
+    assert set(at24) == {"crossover_track_hz", "phase_margin_track_deg", "bandwidth_hz", "peaking_db",
+                         "crossover_acquire_hz", "phase_margin_acquire_deg"}

@@ -81,3 +81,14 @@ def test_wrong_ratio_fails(n):
 def test_no_frequency_fails(frequency):
     with pytest.raises(SearchError):
         ideal_count(frequency, 32)
+
+
+def test_typical_set_picks_its_lock_bands():
+    from pathlib import Path
+
+    from model.parameters import Parameters
+
+    p = Parameters.load(Path(__file__).resolve().parent / "cases" / "model_typical.json")
+    for n in (24, 32):
+        band, ok = pick(lambda b: ideal_count(p.oscillator.at(b, p.vmid_v), n), n)
+        assert ok and band == p.oscillator.lock[n].band
