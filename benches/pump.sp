@@ -81,6 +81,12 @@ foreach n 32 24
   set track_icp = $&u
   let u = q[1]
   set acq_icp = $&u
+  let ra = -i(vtcz)/i(vtcp)
+  let rb = -i(vacz)/i(vacp)
+  let u = ra[1]
+  set track_alpha = $&u
+  let u = rb[1]
+  set acq_alpha = $&u
 
   alter vupl dc=0
   alter vupa dc=0
@@ -145,10 +151,28 @@ foreach n 32 24
         echo "acq_net_up_ua = $&x"
         let x = adn*1e6
         echo "acq_net_dn_ua = $&x"
+        echo "track_alpha = $track_alpha"
+        echo "acq_alpha = $acq_alpha"
       end
     else
       echo "track_n24_mismatch_$points[$k]_pct = $&track_mm"
       echo "acq_n24_mismatch_$points[$k]_pct = $&acq_mm"
+      if $k = 2
+        let x = $track_icp*1e6
+        echo "track_n24_icp_ua = $&x"
+        let x = $acq_icp*1e6
+        echo "acq_n24_icp_ua = $&x"
+        let x = tup*1e6
+        echo "track_n24_net_up_ua = $&x"
+        let x = tdn*1e6
+        echo "track_n24_net_dn_ua = $&x"
+        let x = aup*1e6
+        echo "acq_n24_net_up_ua = $&x"
+        let x = adn*1e6
+        echo "acq_n24_net_dn_ua = $&x"
+        echo "track_n24_alpha = $track_alpha"
+        echo "acq_n24_alpha = $acq_alpha"
+      end
     end
   end
 end
