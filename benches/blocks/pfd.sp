@@ -28,12 +28,12 @@ XPF1 fmid sfb vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u ng=1
 XNF2 fb fmid 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1
 XPF2 fb fmid vdrv vdrv sg13_lv_pmos w=1.4u l=0.13u ng=1
 
-* device under test, loaded by the pumps' switches and the logic's input
+* device under test, loaded by both pumps' drive gates with the wires between the blocks, and the logic's input
 Xpfd ref fb up upb dn dnb phase_err vdd 0 pfd
-Cup up 0 12f
-Cdn dn 0 12f
-Cupb upb 0 8f
-Cdnb dnb 0 8f
+Cup up 0 27f
+Cdn dn 0 27f
+Cupb upb 0 23f
+Cdnb dnb 0 23f
 Cerr phase_err 0 5f
 
 .control
