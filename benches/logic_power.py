@@ -10,10 +10,13 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from corner import CornerError, corner_header, spiceinit  # noqa: E402
+
 LOGIC = ROOT / "build" / "logic"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -117,13 +120,6 @@ def deck(header, vdd, ratio):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    osdi = KIT / "libs.tech/ngspice/osdi"
-    names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       + "".join(f"osdi {osdi / name}\n" for name in names))
-
-
 def state_in_window(path, vdd):
     """The sequencer's state from its outputs, which must hold over the window."""
     seen = set()
@@ -151,11 +147,10 @@ def power_mw(folder, header, vdd, ratio):
             raise PowerError(f"{path} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    environment = dict(os.environ, **spiceinit(folder))
     (folder / "logic_power.sp").write_text(deck(Path(header).resolve(), vdd, ratio))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
-        done = subprocess.run(["ngspice", "-b", "logic_power.sp"], cwd=folder, env=env, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", "logic_power.sp"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=3600)
     except subprocess.TimeoutExpired:
         raise PowerError("ngspice ran over an hour") from None
@@ -185,33 +180,30 @@ def power_from_log(log, vdd):
     return -(currents["i_logic"] - currents["i_divider"]) * vdd * 1e3
 
 
-def corner_header(name, folder):
-    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-    corners = {entry["name"]: entry for entry in limits["corner"]}
-    if name not in corners:
-        raise PowerError(f"no corner {name!r}; there are {', '.join(corners)}")
-    corner = corners[name]
-    models = KIT / "libs.tech/ngspice/models"
-    text = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-                      f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]) + "\n"
-    header = Path(folder) / "header.spice"
-    header.write_text(text)
-    return header, float(corner["vdd"])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", required=True, help="run folder")
-    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corner", default="typical", help="a corner of the locked limits")
+    parser.add_argument("--header", help="a header of model cards, in place of --corner")
+    parser.add_argument("--vdd", type=float, help="the supply of --header")
     parser.add_argument("--ratio", type=int, default=32)
     args = parser.parse_args(argv)
+    if (args.header is None) != (args.vdd is None):
+        sys.exit("logic power: give --header and --vdd together")
     try:
-        Path(args.out).mkdir(parents=True, exist_ok=True)
-        header, vdd = corner_header(args.corner, args.out)
-        power, state = power_mw(args.out, header, vdd, args.ratio)
-    except (PowerError, OSError) as error:
+        folder = Path(args.out)
+        folder.mkdir(parents=True, exist_ok=True)
+        if args.header:
+            header, vdd = Path(args.header), args.vdd
+        else:
+            text, vdd = corner_header(args.corner)
+            header = folder / "header.spice"
+            header.write_text(text)
+        power, state = power_mw(folder, header, vdd, args.ratio)
+    except (PowerError, CornerError, OSError) as error:
         sys.exit(f"logic power: {error}")
-    print(f"logic power at N = {args.ratio}, {args.corner}, in state {state}: {power:.4f} mW")
+    print(f"# logic less fb_divider at N = {args.ratio}, in state {state}")
+    print(f"power_logic_mw = {power:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""The closed loop at N = 32 from a preset band and control voltage, with a 0.5 ns step on the reference.
+"""The closed loop at N = 32 or 24 from a preset band and control voltage, with a 0.5 ns step on the reference.
 
 Run by signoff as a command bench (SIGNOFF_* set), or by make with --corner and --out.
 
---form whole (the default) is the whole transistor loop, preset from the ring's own fit at the
-corner. --form two is the two-run form: the settling run has that fitted oscillator and behavioural
-dividers with every other block on transistors, and ten reference cycles on transistors alone,
-started in lock, show the count and the correction. --models swaps named blocks for their
-behavioural stand-ins in spice/behavioural/models.spice.
+The blocks are fitted first (benches/fit.py), and the loop is preset with the band that the band
+search picks on that fit and the control voltage that puts it on the target. The pump row's bound
+is added to CP_l in the sense that moves the static phase error further from zero. --form whole
+(the default) is the whole transistor loop, which the model then repeats on the same step. --form
+two is the two-run form: the settling run has the fitted oscillator and behavioural dividers with
+every other block on transistors, and ten reference cycles on transistors alone, started in lock,
+show the count and the correction. --models swaps named blocks for their behavioural stand-ins in
+spice/behavioural/models.spice.
 """
 
 import argparse
@@ -25,13 +28,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import charge  # noqa: E402
+from corner import CornerError, corner_header, spiceinit  # noqa: E402
+import fit as blocks  # noqa: E402
 import vco as oscillator  # noqa: E402
 from measure import lock, spur, tuning, waveform  # noqa: E402
+from measure.charge import ChargeError  # noqa: E402
+from model import compare, edge, search  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
 
 REFERENCE_HZ = 31.25e6
 PERIOD = 1 / REFERENCE_HZ
-TARGET_HZ = 1e9
-RATIO = 32
+RATIOS = (24, 32)
 BLOCKS = {
     "bias_gen": (["bias_gen"], []),
     "pfd": (["pfd"], []),
@@ -44,7 +52,9 @@ BLOCKS = {
 }
 MODEL_BLOCKS = ("bias_gen", "pfd", "cp_track", "cp_acq", "vco", "fb_path", "out_buf")
 SETTLING_MODELS = ("vco", "fb_path", "out_buf")
-MODEL_FIT = {"band": 3, "vc": 0.6923, "fc": 1e9, "k1": 650e6, "beta": -0.3}
+# the behavioural oscillator's own operating point, for runs with --models vco
+MODEL_FIT = {32: {"band": 3, "vc": 0.6923, "fc": 1e9, "k1": 650e6, "beta": -0.3},
+             24: {"band": 1, "vc": 0.6923, "fc": 750e6, "k1": 650e6, "beta": -0.3}}
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROBES = {"ref": "v(ref_clk)", "fb": "v(xpll.fb)", "clk": "v(xpll.clk)", "isup": "i(vsup)", "vcp": "v(xpll.vcp)",
           "vcz": "v(xpll.vcz)", "perr": "v(phase_err)", "trk": "v(trk_en)", "acq": "v(acq_en)"}
@@ -52,28 +62,6 @@ PROBES = {"ref": "v(ref_clk)", "fb": "v(xpll.fb)", "clk": "v(xpll.clk)", "isup":
 
 class BenchError(RuntimeError):
     pass
-
-
-def corner_header(name):
-    """Model cards of a corner of the locked limits, for runs outside signoff."""
-    limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
-    corners = {entry["name"]: entry for entry in limits["corner"]}
-    if name not in corners:
-        raise BenchError(f"no corner {name!r}; there are {', '.join(corners)}")
-    corner = corners[name]
-    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
-             f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    return "\n".join(lines) + "\n", float(corner["vdd"])
-
-
-def spiceinit(folder):
-    osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in names))
-    return {"SPICE_USERINIT_DIR": str(folder)}
 
 
 def core(models, parameters):
@@ -87,21 +75,26 @@ def core(models, parameters):
     return text
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def clock(first, vdd, rise=100e-12):
     """Reference source: rising edges from first on, every reference period, 100 ps edges."""
     return f"pulse(0 {vdd} {first:.6e} {rise:.3e} {rise:.3e} {PERIOD / 2 - rise:.6e} {PERIOD:.6e})"
 
 
 class Loop:
-    def __init__(self, folder, header, netlist, vdd, band, vc):
+    def __init__(self, folder, header, netlist, vdd, ratio, band, vc):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
-        self.band, self.vc = band, vc
+        self.ratio, self.band, self.vc = ratio, band, vc
         self.cpu = 0.0
         self.steps = 0
 
     def deck(self, name, models, parameters, stop, ref_first, enable_at, probes, step):
         (self.folder / f"{name}.core.spice").write_text(core(models, parameters))
-        levels = {"bias_en": 1, "rst_n": 1, "pre": 0, "trk_en": None, "acq_en": 0, "nsel": 1,
+        levels = {"bias_en": 1, "rst_n": 1, "pre": 0, "trk_en": None, "acq_en": 0, "nsel": int(self.ratio == 32),
                   "band0": self.band & 1, "band1": self.band >> 1 & 1, "band2": self.band >> 2 & 1, "out_en": 1}
         lines = [f"pll loop, {name}", f".include {self.header}", f".include {self.netlist}"]
         for block, (cells, files) in BLOCKS.items():
@@ -171,23 +164,12 @@ class Loop:
         return time, values, edges
 
 
-def oscillator_fit(folder, header, netlist, vdd):
-    """Band and control voltage for 1.0 GHz, and K1 and beta there, from the ring on transistors."""
-    sim = oscillator.Simulator(folder, header, netlist, vdd)
-    vmid = vdd / 2
-    curves, guess = {}, 550e6
-    for band in range(8):
-        curves[band] = []
-        for index, vc in enumerate((0.35, vmid, 0.85)):
-            frequency, _ = sim.point(f"fit_b{band}_v{index}", band, vc, vc, guess)
-            curves[band].append((vc, frequency))
-            guess = frequency
-        guess = curves[band][0][1] * 1.1
-    band = tuning.holding_band(curves, TARGET_HZ, vmid)
-    vc = tuning.control_for(curves[band], TARGET_HZ)
-    frequency, _ = sim.point("fit_check", band, vc, vc, TARGET_HZ)
-    k1, beta = oscillator.gains(sim, band, vc, frequency, "fit")
-    return {"band": band, "vc": vc, "fc": frequency, "k1": k1, "beta": beta}
+def preset(parameters, ratio):
+    """The band that the band search picks at this corner and the control voltage that puts it on
+    the target, with K1 and beta there, from the block fit."""
+    point = parameters.oscillator.lock[ratio]
+    return {"band": point.band, "vc": point.control_v, "fc": point.frequency_hz, "k1": point.k1_hz_per_v,
+            "beta": point.beta}
 
 
 OFFSET_DEVICE = ("cp_track", "XMnetup")
@@ -208,17 +190,18 @@ def scaled(netlist_text, factor):
     return netlist_text[:body.start()] + body[0].replace(line[0], new, 1) + netlist_text[body.end():]
 
 
-def pump_mismatch(folder, header, netlist_text, vdd, vc, name):
-    """Net mismatch of CP_l at N = 32 with both outputs held at vc, UP held in one copy and DN in another."""
+def pump_mismatch(folder, header, netlist_text, vdd, vc, ratio, name):
+    """Net mismatch of CP_l at N with both outputs held at vc, UP held in one copy and DN in another."""
     folder = Path(folder).resolve()
     cells = folder / f"{name}.cells.spice"
     cells.write_text(netlist_text)
+    nsel = "vdd" if ratio == 32 else "0"
     lines = [f"pump offset {name}", f".include {header}", f".include {cells}", "vsup vdd 0 {vdd}"]
     for side, (up, dn) in {"u": (1, 0), "d": (0, 1)}.items():
         levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
         lines += [f"v{side}{net} {side}{net} 0 {'{vdd}' if level else '0'}" for net, level in levels.items()]
         lines += [f"xbias{side} vdd {side}mid {side}icpl {side}icph vdd 0 bias_gen",
-                  f"xcp{side} {side}up {side}upb {side}dn {side}dnb vdd vdd {side}icpl {side}p {side}z vdd 0 cp_track",
+                  f"xcp{side} {side}up {side}upb {side}dn {side}dnb vdd {nsel} {side}icpl {side}p {side}z vdd 0 cp_track",
                   f"v{side}p {side}p 0 {vc:.6f}", f"v{side}z {side}z 0 {vc:.6f}"]
     lines += [".control", "set num_threads=1", "op",
               "print i(vup) + i(vuz) i(vdp) + i(vdz)", ".endc", ".end"]
@@ -235,21 +218,37 @@ def pump_mismatch(folder, header, netlist_text, vdd, vc, name):
     return 100 * (up - down) / ((up + down) / 2)
 
 
-def pump_offset(folder, header, netlist, vdd, vc):
-    """Width factor of CP_l's net up device that adds the pump row's bound in the sense of the
-    nominal mismatch, so that the static phase error grows."""
+def bound_sense(folder, header, netlist, vdd, vc, ratio):
+    """Sense of the pump bound that moves the static phase error further from zero, from short
+    PFD and CP_l transients at the lock point: the error without the bound sets the sense, and a
+    run with the net up device 10% wider shows which way that device moves it."""
     text = Path(netlist).read_text()
-    nominal = pump_mismatch(folder, header, text, vdd, vc, "offset_nominal")
-    target = nominal + (BOUND_PCT if nominal >= 0 else -BOUND_PCT)
+    folder = Path(folder)
+    unbounded, charge_c = charge.zero_error(folder / "nominal", header, netlist, vdd, vc, ratio)
+    wider = folder / "wider.spice"
+    wider.write_text(scaled(text, 1.1))
+    moved, _ = charge.zero_error(folder / "wider", header, wider, vdd, vc, ratio)
+    if moved == unbounded:
+        raise BenchError("a 10% wider net up device left the static phase error where it was")
+    up_moves_away = (moved - unbounded) * (1 if unbounded >= 0 else -1) > 0
+    return {"sense": 1 if up_moves_away else -1, "unbounded": unbounded, "charge": charge_c, "wider": moved}
+
+
+def pump_offset(folder, header, netlist, vdd, vc, ratio, sense):
+    """Width factor of CP_l's net up device that adds the pump row's bound to the nominal net
+    mismatch in the given sense (+1 for more up current)."""
+    text = Path(netlist).read_text()
+    nominal = pump_mismatch(folder, header, text, vdd, vc, ratio, "offset_nominal")
+    target = nominal + sense * BOUND_PCT
     probe = 1.1 if target > nominal else 0.9
-    moved = pump_mismatch(folder, header, scaled(text, probe), vdd, vc, "offset_probe")
+    moved = pump_mismatch(folder, header, scaled(text, probe), vdd, vc, ratio, "offset_probe")
     if abs(moved - nominal) < 1:
         raise BenchError(f"a width factor of {probe} moved the pump mismatch by only {moved - nominal:.2f}%")
     points = [(1.0, nominal), (probe, moved)]
     for attempt in range(3):
         (first, low), (second, high) = points[-2:]
         factor = second + (first - second) * (target - high) / (low - high)
-        reached = pump_mismatch(folder, header, scaled(text, factor), vdd, vc, f"offset_sized{attempt}")
+        reached = pump_mismatch(folder, header, scaled(text, factor), vdd, vc, ratio, f"offset_sized{attempt}")
         points.append((factor, reached))
         if abs(reached - target) < 0.5:
             break
@@ -260,10 +259,10 @@ def pump_offset(folder, header, netlist, vdd, vc):
 
 def settling(loop, fit, models, args, step):
     parameters = {"vco": {"fc": fit["fc"], "vc": fit["vc"], "bc": fit["band"], "k1": fit["k1"], "beta": fit["beta"]},
-                  "fb_path": {"n": RATIO}}
+                  "fb_path": {"n": loop.ratio}}
     probes = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr", "trk", "acq"]
     time, values, edges = loop.step_run("settle", models, parameters, args.step_ps * 1e-12, args.cycles, probes, step)
-    result = lock.judge(edges["ref"], edges["fb"], edges["clk"], RATIO, step_time=edges["ref"][0])
+    result = lock.judge(edges["ref"], edges["fb"], edges["clk"], loop.ratio, step_time=edges["ref"][0])
     window = (edges["ref"][-17], edges["ref"][-1])
     paired, error = lock.offsets(edges["ref"], edges["fb"])
     after = time > edges["enable"] + 1e-9
@@ -281,13 +280,14 @@ def settling(loop, fit, models, args, step):
         "phase_err_flags": int((waveform.crossings(time, values["perr"], loop.vdd / 2, "rise") > edges["ref"][1]).sum()),
         "pump_select_changes": changes,
         "static": result.static_phase,
+        "errors": error,
         "power_mw": -waveform.average(time, values["isup"], *window) * loop.vdd * 1e3,
     }
 
 
 def in_lock(loop, static, args, step):
     """Ten reference cycles on transistors alone, started in lock with the reference leading by lead
-    more than the settled offset. Every period must hold RATIO cycles, and the error must shrink
+    more than the settled offset. Every period must hold N cycles, and the error must shrink
     while the combined control rises."""
     lead = static + args.check_ps * 1e-12
     probes = ["ref", "fb", "clk", "isup", "vcp", "vcz"]
@@ -301,7 +301,7 @@ def in_lock(loop, static, args, step):
     rise = float(np.interp(paired[-1], time, control) - np.interp(paired[0], time, control))
     shrink = (abs(error[-1] - static) < abs(error[0] - static))
     power = -waveform.average(time, values["isup"], ref[1], ref[-1]) * loop.vdd
-    return {"counts": counts, "count_ok": all(count == RATIO for count in counts), "rise_mv": rise * 1e3,
+    return {"counts": counts, "count_ok": all(count == loop.ratio for count in counts), "rise_mv": rise * 1e3,
             "correction_ok": shrink and rise > 0, "first_ps": error[0] * 1e12, "last_ps": error[-1] * 1e12,
             "power_mw": power * 1e3}
 
@@ -310,6 +310,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--ratio", type=int, choices=RATIOS, default=32)
     parser.add_argument("--form", choices=("two", "whole"), default="whole")
     parser.add_argument("--models", default="", help="blocks as behavioural stand-ins, with commas between them")
     parser.add_argument("--cycles", type=int, default=80, help="reference cycles after the step")
@@ -340,28 +341,47 @@ def main():
             raise BenchError(f"no netlist of {', '.join(missing)}: run make netlists")
         netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text() for cell in cells))
         os.environ.update(spiceinit(folder))
-    step = 1 / (TARGET_HZ * args.steps_per_cycle)
+    step = 1 / (args.ratio * REFERENCE_HZ * args.steps_per_cycle)
+    started = children_cpu()
 
-    if "vco" in args.models:
-        fit = MODEL_FIT
+    # block fit for the preset and the model; runs with stand-ins keep their own operating point
+    transistors = not args.models
+    parameters = None
+    if transistors:
+        parameters, _ = blocks.fit(folder / "fit", header, netlist, vdd, args.corner)
+        parameters.save(folder / "parameters.json")
+        fit = preset(parameters, args.ratio)
     else:
-        fitting = folder / "fit"
-        fitting.mkdir(exist_ok=True)
-        fit = oscillator_fit(fitting, header, netlist, vdd)
-    offset = None
+        fit = MODEL_FIT[args.ratio]
+    print(f"# oscillator at the corner: band {fit['band']} (the search's pick), {fit['vc']:.4f} V for "
+          f"{fit['fc'] / 1e6:.2f} MHz, K1 {fit['k1'] / 1e6:.1f} MHz/V, beta {fit['beta']:.3f}")
+
+    # pump bound in the sense of the static error without it
+    bound = offset = None
     if "cp_track" not in args.models:
+        bound = bound_sense(folder / "sense", header, netlist, vdd, fit["vc"], args.ratio)
+        print(f"# static phase error without the bound, PFD and CP_l at {fit['vc']:.3f} V: "
+              f"{bound['unbounded'] * 1e12:+.1f} ps ({bound['charge'] * 1e15:+.3f} fC a cycle); with the net up "
+              f"device 10% wider {bound['wider'] * 1e12:+.1f} ps, so the bound goes in the "
+              f"{'up' if bound['sense'] > 0 else 'down'} sense")
         offsetting = folder / "offset"
         offsetting.mkdir(exist_ok=True)
-        offset = pump_offset(offsetting, header, netlist, vdd, fit["vc"])
+        offset = pump_offset(offsetting, header, netlist, vdd, fit["vc"], args.ratio, bound["sense"])
         netlist = folder / "cells_offset.spice"
         netlist.write_text(offset["text"])
         print(f"# CP_l net mismatch at {fit['vc']:.3f} V: {offset['nominal']:+.2f}% nominal, {offset['reached']:+.2f}% with "
               f"XMnetup at {offset['factor']:.4f} of its width")
-    loop = Loop(folder, header, netlist, vdd, fit["band"], fit["vc"])
-    loop.beta = fit["beta"]
-    print(f"# oscillator at the corner: band {fit['band']}, {fit['vc']:.4f} V for {fit['fc'] / 1e6:.2f} MHz, "
-          f"K1 {fit['k1'] / 1e6:.1f} MHz/V, beta {fit['beta']:.3f}")
 
+    # the rest of the logic on the kit's cells at 1.0 GHz and typical, where the power row is judged;
+    # it runs beside the loop because it takes as long
+    logic = None
+    if transistors and args.form == "whole" and args.corner == "typical" and args.ratio == 32:
+        logic = subprocess.Popen([sys.executable, str(ROOT / "benches/logic_power.py"), "--out", str(folder / "logic"),
+                                  "--header", str(header), "--vdd", str(vdd), "--ratio", str(args.ratio)],
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    loop = Loop(folder, header, netlist, vdd, args.ratio, fit["band"], fit["vc"])
+    loop.beta = fit["beta"]
     if args.form == "whole" or args.models:
         result = settling(loop, fit, args.models, args, step)
         check = None
@@ -371,6 +391,34 @@ def main():
         print(f"# transistor run: cycles per period {check['counts']}, error {check['first_ps']:.1f} to "
               f"{check['last_ps']:.1f} ps, combined control {check['rise_mv']:+.3f} mV")
     print(f"# settling run: {result['reason']}")
+    loop_cpu = loop.cpu
+
+    # the model on the same step, with the bound in the same sense
+    agreement = None
+    if parameters is not None and bound is not None and args.form == "whole":
+        errors = result["errors"]
+        model_errors = edge.step(parameters, args.ratio, lead=args.step_ps * 1e-12, cycles=len(errors),
+                                 band=fit["band"], control_v=fit["vc"], first_pumped=1,
+                                 mismatch=bound["sense"] * BOUND_PCT / 100)
+        agreement = compare.model_error_pct(errors, model_errors, args.step_ps * 1e-12)
+        with open(folder / "errors.csv", "w") as table:
+            table.write("cycle,transistor_ps,model_ps\n")
+            for index, (ours, theirs) in enumerate(zip(errors, model_errors)):
+                table.write(f"{index},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
+        print(f"# model on the same step: static {model_errors[-1] * 1e12:+.1f} ps against "
+              f"{result['static_phase_signed_ps']:+.1f} ps on transistors")
+
+    logic_mw = logic_cpu = None
+    if logic is not None:
+        _, status, usage = os.wait4(logic.pid, 0)
+        logic.returncode = os.waitstatus_to_exitcode(status)
+        output = logic.stdout.read()
+        (folder / "logic_power.log").write_text(output)
+        found = re.findall(r"^power_logic_mw = (\S+)$", output, re.M)
+        if logic.returncode or len(found) != 1:
+            raise BenchError(f"the logic power run failed; see {folder / 'logic_power.log'}")
+        logic_mw, logic_cpu = float(found[0]), usage.ru_utime + usage.ru_stime
+        print("".join(line + "\n" for line in output.splitlines() if line.startswith("#")), end="")
 
     locked = result["locked"] and (check is None or (check["count_ok"] and check["correction_ok"]))
     print(f"locked = {int(locked)}")
@@ -382,28 +430,39 @@ def main():
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"phase_err_flags = {result['phase_err_flags']}")
     print(f"pump_select_changes = {result['pump_select_changes']}")
-    if offset is not None:
+    if bound is not None:
+        print(f"bound_sense = {bound['sense']}")
+        print(f"unbounded_static_phase_ps = {bound['unbounded'] * 1e12:.2f}")
         print(f"pump_offset_pct = {offset['reached']:.2f}")
         print(f"pump_offset_width_factor = {offset['factor']:.4f}")
     print(f"band = {fit['band']}")
     print(f"vc_v = {fit['vc']:.4f}")
     print(f"k1_mhz_per_v = {fit['k1'] / 1e6:.2f}")
     print(f"beta = {fit['beta']:.4f}")
-    # the power row wants the whole IP, logic included, and only fb_divider of the logic is built
+    if agreement is not None:
+        print(f"model_error_pct = {agreement:.2f}")
     if check is not None:
         print(f"count_ok = {int(check['count_ok'])}")
         print(f"correction_ok = {int(check['correction_ok'])}")
         print(f"power_core_mw = {check['power_mw']:.3f}")
-    elif not args.models:
+    elif transistors:
         print(f"power_core_mw = {result['power_mw']:.3f}")
+    if logic_mw is not None:
+        print(f"power_logic_mw = {logic_mw:.3f}")
+        print(f"power_mw = {result['power_mw'] + logic_mw:.3f}")
     print(f"steps = {loop.steps}")
-    print(f"cpu_min = {loop.cpu / 60:.2f}")
+    print(f"cpu_loop_min = {loop_cpu / 60:.2f}")
+    if logic_cpu is not None:
+        print(f"cpu_logic_power_min = {logic_cpu / 60:.2f}")
+    print(f"cpu_other_min = {(children_cpu() - started - loop_cpu) / 60:.2f}")
+    print(f"cpu_min = {(children_cpu() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, oscillator.BenchError, tuning.TuningError, waveform.WaveformError, lock.LockError,
-            spur.SpurError) as error:
+    except (BenchError, oscillator.BenchError, blocks.BenchError, charge.BenchError, 
+            tuning.TuningError, search.SearchError, waveform.WaveformError, lock.LockError, spur.SpurError,
+            edge.ModelError, compare.CompareError, ParameterError, ChargeError, CornerError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

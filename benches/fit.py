@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Block measurements for the loop model at one corner, written as a parameter set."""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vco as oscillator  # noqa: E402
+from measure import tuning  # noqa: E402
+from measure.charge import ChargeError  # noqa: E402
+from measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+from model import search  # noqa: E402
+from model.parameters import ParameterError, Parameters  # noqa: E402
+
+REFERENCE_HZ = 31.25e6
+RATIOS = (32, 24)
+POINTS = (0.35, 0.6, 0.85)
+PUMPS = {"track": "cp_track", "acquire": "cp_acq"}
+CELLS = ("bias_gen", "pfd", "cp_track", "cp_acq", "loop_filter", "vco_vi", "ring_core", "ring_level", "tspc_div2",
+         "fb_retime")
+WINDOW = (0.35, 0.85)
+# feedback offsets of one charge run, after its settling cycle
+CHARGE_OFFSETS = (-150e-12, 0.0, 150e-12)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+FAILURES = (BenchError, oscillator.BenchError, tuning.TuningError, search.SearchError, WaveformError, ChargeError,
+            ParameterError, OSError)
+
+
+def run(folder, name, text):
+    """Runs one deck and returns its output; any ngspice error fails."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode or re.search(r"^Error", output, re.M | re.I) or "imestep too small" in output:
+        raise BenchError(f"ngspice failed on {deck}; see {deck.with_suffix('.log')}")
+    return output
+
+
+def printed(output, names, source):
+    """The figures a deck prints as 'name = value', each exactly once and finite."""
+    if re.search(r"^error:", output, re.M):
+        raise BenchError(f"{source} reported an error: " + re.search(r"^error:.*$", output, re.M)[0])
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{source} printed {name} {len(found)} times, once was expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise BenchError(f"{source} printed {name} = {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source} printed {name} = {value}")
+        values[name] = value
+    return values
+
+
+def block_deck(path, title, header, netlist):
+    """A block bench of the project with the corner's models and cells in place of its title."""
+    body = (ROOT / path).read_text().split("\n", 1)[1]
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def pfd(folder, header, netlist):
+    output = run(folder, "pfd", block_deck("benches/blocks/pfd.sp", "pfd for the model fit", header, netlist))
+    values = printed(output, ("reset_overlap_ps", "window_low_ns", "window_high_ns", "flag_delay_ps"), "the pfd bench")
+    # the bench brackets lead and lag together, so both take the middle of the bracket
+    window = (values["window_low_ns"] + values["window_high_ns"]) / 2 * 1e-9
+    return {"reset_overlap_s": values["reset_overlap_ps"] * 1e-12, "window_lead_s": window, "window_lag_s": window,
+            "flag_delay_s": values["flag_delay_ps"] * 1e-12}
+
+
+def loop_filter(folder, header, netlist):
+    output = run(folder, "filter", block_deck("benches/blocks/loop_filter.sp", "loop filter for the model fit", header,
+                                               netlist))
+    values = printed(output, ("rz_kohm", "cp_pf", "cz_pf"), "the filter bench")
+    return {"rz_ohm": values["rz_kohm"] * 1e3, "c_f": (values["cp_pf"] + values["cz_pf"]) / 2 * 1e-12}
+
+
+def pump_deck(header, netlist, vdd):
+    """DC currents of both pumps, each output held at the swept node voltage through its own
+    ammeter: UP held, DN held, and each pump enabled and idle with the other off."""
+    lines = ["pump currents for the model fit", f".include {header}", f".include {netlist}", "vsup vdd 0 {vdd}"]
+    inputs = ["bias", "trk", "acq", "upl", "dnl", "upa", "dna", "nsel"]
+    for k, net in enumerate(inputs):
+        lines += [f"v{net} {net}in 0 0", f"xi{k}a {net}in {net}b vdd 0 bench_inv", f"xi{k}b {net}b {net} vdd 0 bench_inv"]
+    lines += ["xbias bias vmid icpl icph vdd 0 bias_gen", "cmid vmid 0 20f",
+              "xtrack upl upl_b dnl dnl_b trk nsel icpl tcp tcz vdd 0 cp_track",
+              "xi8 upl upl_b vdd 0 bench_inv", "xi9 dnl dnl_b vdd 0 bench_inv",
+              "xacq upa dna acq nsel icph acp acz vdd 0 cp_acq",
+              "vhold hold 0 0.6"]
+    lines += [f"v{node} {node} hold 0" for node in ("tcp", "tcz", "acp", "acz")]
+    lines += ["", ".subckt bench_inv a y vdd vss", "xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+              "xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1", ".ends", "", ".control", "set num_threads=1"]
+    conditions = {"up": {"bias": 1, "trk": 1, "acq": 1, "upl": 1, "upa": 1}, "dn": {"bias": 1, "trk": 1, "acq": 1, "dnl": 1, "dna": 1},
+                  "idle_track": {"bias": 1, "trk": 1}, "idle_acquire": {"bias": 1, "acq": 1}}
+    for n in RATIOS:
+        for name, levels in conditions.items():
+            for net in inputs:
+                level = 1 if net == "nsel" and n == 32 else levels.get(net, 0)
+                lines.append(f"alter v{net} dc={vdd if level else 0:g}")
+            lines += [f"dc vhold {POINTS[0]} {POINTS[-1]} {POINTS[1] - POINTS[0]:.4f}",
+                      f"wrdata {name}_n{n}.txt i(vtcp) i(vtcz) i(vacp) i(vacz)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pumps(folder, header, netlist, vdd):
+    """Currents into vcp and out of vcz on UP, out of vcp and into vcz on DN, and leakage, at POINTS."""
+    run(folder, "pumps", pump_deck(header, netlist, vdd))
+    result = {}
+    for n in RATIOS:
+        table = {}
+        for name in ("up", "dn", "idle_track", "idle_acquire"):
+            volts, values = read_wrdata(folder / f"{name}_n{n}.txt", ["tcp", "tcz", "acp", "acz"])
+            if len(volts) != len(POINTS) or not np.allclose(volts, POINTS):
+                raise BenchError(f"the pump sweep {name} at N = {n} ran at {volts}, not {POINTS}")
+            table[name] = values
+        for pump, (vcp, vcz) in {"track": ("tcp", "tcz"), "acquire": ("acp", "acz")}.items():
+            points = []
+            for k, v in enumerate(POINTS):
+                point = {"control_v": v, "up_vcp_a": table["up"][vcp][k], "up_vcz_a": -table["up"][vcz][k],
+                         "dn_vcp_a": -table["dn"][vcp][k], "dn_vcz_a": table["dn"][vcz][k]}
+                if not all(value > 0 for key, value in point.items() if key != "control_v"):
+                    raise BenchError(f"{PUMPS[pump]} at N = {n} and {v} V drives a current the wrong way: {point}")
+                points.append(point)
+            idle = table[f"idle_{pump}"]
+            leak = idle["tcp"] + idle["tcz"] + idle["acp"] + idle["acz"]
+            result.setdefault(pump, {})[n] = {"points": points, "leak_a": float(leak[np.argmax(np.abs(leak))])}
+    return result
+
+
+def zero_charge(bench, cell, vc, n):
+    """Net charge a cycle at zero phase error at the PFD's pins, interpolated between feedback
+    offsets either side of zero in one run."""
+    import charge
+    name = f"{cell}_n{n}_{vc * 1e3:.0f}mv"
+    try:
+        found = bench.cycles(name, cell, vc, n, list(CHARGE_OFFSETS))
+    except charge.BenchError as error:
+        raise BenchError(f"charge at zero phase error of {cell}: {error}") from None
+    pins = np.array([entry[0] for entry in found])
+    net = np.array([entry[1] + entry[2] for entry in found])
+    order = np.argsort(pins)
+    pins, net = pins[order], net[order]
+    if not pins[0] < 0 < pins[-1]:
+        raise BenchError(f"{name}: feedback offsets {pins * 1e12} ps at the PFD's pins do not straddle zero")
+    # a later feedback edge gives a longer up pulse
+    if np.any(np.diff(net) <= 0):
+        raise BenchError(f"{name}: the charge does not rise with the feedback offset ({net * 1e15} fC)")
+    return float(np.interp(0.0, pins, net))
+
+
+def charges(folder, header, netlist, vdd, result, figures):
+    """Charge at zero phase error of both pumps at POINTS and both ratios, through the PFD."""
+    import charge
+    bench = charge.Bench(folder, header, netlist, vdd)
+    bench.folder.mkdir(parents=True, exist_ok=True)
+    for pump, cell in PUMPS.items():
+        for n in RATIOS:
+            for point in result[pump][n]["points"]:
+                q0 = zero_charge(bench, cell, point["control_v"], n)
+                point["charge_c"] = q0
+                figures[f"{pump}_n{n}_{point['control_v'] * 1e3:.0f}_charge_fc"] = q0 * 1e15
+
+
+def divider_deck(header, netlist, vdd, period):
+    """The tap chain at the oscillator's frequency and the retiming flop with one pulse of terminal count."""
+    edge = period / 10
+    lines = ["dividers for the model fit", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'spice' / 'fb_chain.spice'}", "vsup vdd 0 {vdd}",
+             f"vclk csrc 0 pulse(0 {vdd:g} {2 * period:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})",
+             "xc1n cmid csrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1", "xc1p cmid csrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+             "xc2n clk cmid 0 0 sg13_lv_nmos w=1u l=0.13u ng=1", "xc2p clk cmid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+             "xdiv clk tap vdd 0 div8",
+             # one tap period of terminal count, over the falling tap edge after 20 clock periods
+             f"vtc d 0 pwl(0 0 {20 * period:.6e} 0 {20 * period + edge:.6e} {vdd:g} {28 * period:.6e} {vdd:g} "
+             f"{28 * period + edge:.6e} 0)",
+             "xret tap d fb vdd 0 fb_retime",
+             # the logic's clock input on the tap, the pfd's fb input with its wire
+             "ctap tap 0 5f", "cfb fb 0 8f",
+             ".control", "set num_threads=1",
+             f"tran {period / 50:.4e} {48 * period:.6e} 0 {period / 50:.4e}",
+             "wrdata dividers.txt v(clk) v(tap) v(fb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dividers(folder, header, netlist, vdd):
+    run(folder, "dividers", divider_deck(header, netlist, vdd, 1e-9))
+    t, values = read_wrdata(folder / "dividers.txt", ["clk", "tap", "fb"])
+    level = vdd / 2
+    clk = crossings(t, values["clk"], level, "rise")
+    tap = crossings(t, values["tap"], level, "rise")
+    tap_fall = crossings(t, values["tap"], level, "fall")
+    fb = crossings(t, values["fb"], level, "rise")
+    if len(tap) < 3 or len(fb) != 1:
+        raise BenchError(f"the divider run gave {len(tap)} rising tap edges and {len(fb)} feedback edges")
+    # each tap edge follows the last clock edge before it
+    delays = [edge - clk[clk < edge][-1] for edge in tap[1:]]
+    before = tap_fall[tap_fall < fb[0]]
+    if not len(before):
+        raise BenchError("the feedback edge has no falling tap edge before it")
+    return {"tap_ratio": 8, "tap_delay_s": float(np.mean(delays)), "retime_delay_s": float(fb[0] - before[-1])}
+
+
+def oscillator_fit(folder, header, netlist, vdd, figures):
+    """Each band at the window's ends and vmid, the band that the search picks for each ratio,
+    the control voltage that puts it on target, and K1 and beta there."""
+    sim = oscillator.Simulator(folder, header, netlist, vdd)
+    vmid = vdd / 2
+    controls = sorted({WINDOW[0], vmid, WINDOW[1]})
+    curves, guess = {}, 550e6
+    for band in range(8):
+        curves[band] = []
+        for k, vc in enumerate(controls):
+            frequency, _ = sim.point(f"b{band}_v{k}", band, vc, vc, guess)
+            curves[band].append((vc, frequency))
+            guess = frequency
+        guess = curves[band][0][1] * 1.1
+    lock = {}
+    for n in RATIOS:
+        target = n * REFERENCE_HZ
+        counts = {band: search.ideal_count(tuning.at(curves[band], vmid), n) for band in curves}
+        band, reached = search.pick(counts.__getitem__, n)
+        if not reached:
+            raise BenchError(f"the band search fails at N = {n}: counts {counts} against {search.target(n)}")
+        low, high = tuning.band_range(curves[band])
+        if not low <= target <= high:
+            raise BenchError(f"band {band}, picked by the search at N = {n}, runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+        vc = tuning.control_for(curves[band], target)
+        frequency, _ = sim.point(f"lock_n{n}", band, vc, vc, target)
+        k1, beta = oscillator.gains(sim, band, vc, frequency, f"n{n}")
+        lock[str(n)] = {"band": band, "control_v": vc, "frequency_hz": frequency, "k1_hz_per_v": k1, "beta": beta}
+        figures.update({f"band_n{n}": band, f"vc_n{n}_v": vc, f"k1_n{n}_mhz_per_v": k1 / 1e6, f"beta_n{n}": beta})
+    bands = [[[vc, f] for vc, f in curves[band]] for band in range(8)]
+    return {"bands": bands, "lock": lock}, sim.runs
+
+
+def fit(folder, header, netlist, vdd, corner, with_charge=True):
+    """The parameter set of the corner, and the figures to print."""
+    folder = Path(folder).resolve()
+    figures = {}
+    parts = {}
+    for name in ("pfd", "filter", "pumps", "vco", "charge", "dividers"):
+        parts[name] = folder / name
+        parts[name].mkdir(parents=True, exist_ok=True)
+
+    pfd_values = pfd(parts["pfd"], header, netlist)
+    filter_values = loop_filter(parts["filter"], header, netlist)
+    pump_values = pumps(parts["pumps"], header, netlist, vdd)
+    if with_charge:
+        charges(parts["charge"], header, netlist, vdd, pump_values, figures)
+        source = f"benches/fit.py at {corner}, from the block benches on the cells given to it"
+    else:
+        for pump in pump_values.values():
+            for entry in pump.values():
+                for point in entry["points"]:
+                    point["charge_c"] = 0.0
+        source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it; the charge at zero "
+                  f"phase error was not measured and stands at zero")
+    divider_values = dividers(parts["dividers"], header, netlist, vdd)
+    oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures)
+
+    parameters = Parameters.from_dict({
+        "source": source, "corner": corner, "vdd_v": vdd, "vmid_v": vdd / 2, "reference_hz": REFERENCE_HZ,
+        "pfd": pfd_values, "pumps": {pump: {str(n): entry for n, entry in values.items()} for pump, values in pump_values.items()},
+        "filter": filter_values, "oscillator": oscillator_values, "dividers": divider_values})
+
+    figures.update({"reset_overlap_ps": pfd_values["reset_overlap_s"] * 1e12, "window_ns": pfd_values["window_lead_s"] * 1e9,
+                    "rz_kohm": filter_values["rz_ohm"] / 1e3, "c_pf": filter_values["c_f"] * 1e12,
+                    "tap_delay_ps": divider_values["tap_delay_s"] * 1e12,
+                    "retime_delay_ps": divider_values["retime_delay_s"] * 1e12})
+    for pump in PUMPS:
+        for n in RATIOS:
+            vc = parameters.oscillator.lock[n].control_v
+            icp, alpha = parameters.pumps[pump][n].icp_alpha(vc)
+            figures[f"{pump}_n{n}_icp_ua"] = icp * 1e6
+            figures[f"{pump}_n{n}_alpha"] = alpha
+            figures[f"{pump}_n{n}_leak_na"] = parameters.pumps[pump][n].leak_a * 1e9
+    return parameters, figures
+
+
+def outside(corner, folder):
+    """Header and netlist of a corner for a run outside signoff, from the schematic netlists."""
+    from corner import CornerError, corner_header, spiceinit
+    try:
+        text, vdd = corner_header(corner)
+    except CornerError as error:
+        raise BenchError(f"no header for the corner {corner}: {error}") from None
+    header = folder / "header.spice"
+    header.write_text(text)
+    missing = [cell for cell in CELLS if not (ROOT / f"build/xschem/{cell}.spice").is_file()]
+    if missing:
+        raise BenchError(f"no netlist of {', '.join(missing)}: run make netlists")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text() for cell in CELLS))
+    os.environ.update(spiceinit(folder))
+    return header, netlist, vdd
+
+
+def report(parameters, figures):
+    for band, points in enumerate(parameters.oscillator.bands):
+        print(f"# band {band}: " + "  ".join(f"{vc:.3f} V {f / 1e6:7.1f} MHz" for vc, f in points))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--without-charge", action="store_true",
+                        help="leave out the charge at zero phase error, which then stands at zero in the parameter set")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits, on the schematic netlists")
+    parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--save", help="also write the parameter set to this file, with its command as its source")
+    args = parser.parse_args()
+    if args.corner or args.out:
+        if not (args.corner and args.out):
+            parser.error("a run outside signoff needs both --corner and --out")
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, vdd = outside(args.corner, folder)
+        corner = args.corner
+    else:
+        needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not set: " + ", ".join(missing) + " (or give --corner and --out)")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    start = time.time()
+    parameters, figures = fit(folder, header, netlist, vdd, corner, not args.without_charge)
+    if args.save:
+        options = f"--corner {corner}" + (" --without-charge" if args.without_charge else "")
+        source = f"generated by python3 benches/fit.py {options}, from the block benches on the schematic netlists"
+        if args.without_charge:
+            source += "; the charge at zero phase error was not measured and stands at zero"
+        parameters = dataclasses.replace(parameters, source=source)
+        parameters.save(args.save)
+        print(f"# parameter set written to {args.save}")
+    parameters.save(folder / "parameters.json")
+    if args.without_charge:
+        print("# the charge at zero phase error was left out and stands at zero")
+    print(f"# parameter set written to {folder / 'parameters.json'}")
+    report(parameters, figures)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {(time.time() - start) / 60:.2f} minutes")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FAILURES as error:
+        print(f"fit bench: {error}", file=sys.stderr)
+        sys.exit(1)
