@@ -50,6 +50,9 @@ BLOCKS = {
     "fb_path": (["tspc_div2", "fb_retime"], ["spice/fb_chain.spice", "build/logic/fb_divider.spice", "spice/fb_path.spice"]),
     "out_buf": (["out_buf"], []),
 }
+# starting levels of the ring's outputs as shares of vdd, tried in turn until the whole loop
+# finds its operating point
+RING_STARTS = ((0.25, 0.42), (0.30, 0.40), (0.15, 0.30))
 MODEL_BLOCKS = ("bias_gen", "pfd", "cp_track", "cp_acq", "vco", "fb_path", "out_buf")
 SETTLING_MODELS = ("vco", "fb_path", "out_buf")
 # the behavioural oscillator's own operating point, for runs with --models vco
@@ -61,6 +64,10 @@ PROBES = {"ref": "v(ref_clk)", "fb": "v(xpll.fb)", "clk": "v(xpll.clk)", "isup":
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class OperatingPointError(BenchError):
     pass
 
 
@@ -91,6 +98,7 @@ class Loop:
         self.ratio, self.band, self.vc = ratio, band, vc
         self.cpu = 0.0
         self.steps = 0
+        self.ring_start = RING_STARTS[0]
 
     def deck(self, name, models, parameters, stop, ref_first, enable_at, probes, step):
         (self.folder / f"{name}.core.spice").write_text(core(models, parameters))
@@ -119,7 +127,8 @@ class Loop:
                   f".ic v(xpll.vcp)={self.vc:.6f} v(xpll.vcz)={self.vc:.6f}"]
         if "vco" not in models:
             # the ring's balanced operating point would not start by itself
-            lines.append(f".ic v(xpll.xvco.outp)={0.25 * self.vdd:.4g} v(xpll.xvco.outn)={0.42 * self.vdd:.4g}")
+            low, high = self.ring_start
+            lines.append(f".ic v(xpll.xvco.outp)={low * self.vdd:.4g} v(xpll.xvco.outn)={high * self.vdd:.4g}")
         lines += ["", ".subckt drive_inv a y vdd vss",
                   "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends",
                   "", ".control", "set num_threads=1",
@@ -138,6 +147,8 @@ class Loop:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         text = log.read_text(errors="replace")
+        if "Transient op failed" in text:
+            raise OperatingPointError(f"no operating point for {path.name}; see {log}")
         if done.returncode or re.search(r"^Error", text, re.M) or "imestep too small" in text:
             raise BenchError(f"ngspice failed on {path.name}; see {log}")
         time, values = waveform.read_wrdata(path.with_suffix(".txt"), list(probes))
@@ -147,8 +158,16 @@ class Loop:
     def step_run(self, name, models, parameters, lead, cycles, probes, step):
         """A free run with the pump off finds the first feedback edge and the driver's delay; then the
         reference leads that edge by lead, and the pump is enabled 4 ns after the first pair."""
-        free = self.deck(f"{name}_free", models, parameters, 120e-9, 60e-9, None, ["fb", "ref"], step)
-        time, values = self.simulate(free, ["fb", "ref"])
+        for start in RING_STARTS:
+            self.ring_start = start
+            free = self.deck(f"{name}_free", models, parameters, 120e-9, 60e-9, None, ["fb", "ref"], step)
+            try:
+                time, values = self.simulate(free, ["fb", "ref"])
+                break
+            except OperatingPointError as error:
+                print(f"# {error}, with the ring started at {start[0]} and {start[1]} of vdd")
+        else:
+            raise BenchError(f"{name}: no ring start among {RING_STARTS} gives an operating point")
         first = waveform.crossings(time, values["fb"], self.vdd / 2, "rise")
         driver = waveform.crossings(time, values["ref"], self.vdd / 2, "rise")
         if len(first) < 1 or len(driver) < 1:
