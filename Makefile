@@ -38,19 +38,21 @@ signoff: all
 behavioural: netlists
 	$(PYTHON) benches/loop.py --corner typical --out build/loop/behavioural --models $(BEHAVIOURAL)
 
-# the loop at one corner outside signoff, whole on transistors, and in the two-run form
+# the loop at one corner and ratio outside signoff, whole on transistors, and in the two-run form
 CORNER ?= typical
+RATIO ?= 32
 loop: all
-	$(PYTHON) benches/loop.py --form whole --corner $(CORNER) --out build/loop/whole_$(CORNER)
+	$(PYTHON) benches/loop.py --form whole --corner $(CORNER) --ratio $(RATIO) --out build/loop/whole_$(CORNER)_n$(RATIO)
 
 loop-two: all
-	$(PYTHON) benches/loop.py --form two --corner $(CORNER) --out build/loop/two_$(CORNER)
+	$(PYTHON) benches/loop.py --form two --corner $(CORNER) --ratio $(RATIO) --out build/loop/two_$(CORNER)_n$(RATIO)
 
-# plots for the datasheet, from the vco and loop benches of the last signoff run at typical
+# plots for the datasheet, from the vco, loop and noise benches of the last signoff run at typical
 RUN := build/signoff/pll/spec
 plots:
 	$(PYTHON) doc/plots.py tuning $(RUN)/vco/typical/tuning.csv doc/img/tuning_typical.png
 	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/settle.txt doc/img/lock_typical.png
+	$(PYTHON) benches/noise.py plot $(RUN)/noise/typical/phase_noise.csv doc/img/phase_noise.png
 
 clean:
 	rm -rf build
