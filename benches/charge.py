@@ -25,7 +25,9 @@ FIRST = 4e-9
 STEP = 50e-12
 SPREAD = 150e-12
 FINE = 15e-12
-NEAR = 5e-12
+# a later run replaces earlier points this close to its own: each cycle keeps about 5% of the
+# charge step from the cycle before, so points of different runs a few ps apart can fall out of order
+NEAR = FINE
 LIMIT = 2e-9
 ROUNDS = 4
 
@@ -141,7 +143,7 @@ class Bench:
             found = self.cycles(f"{name}_r{round_}", pump, vc, ratio, [offset - skew for offset in offsets])
             if round_ == 0:
                 skew = float(np.mean([pins - offset for (pins, _, _), offset in zip(found, offsets)]))
-            # a later run replaces points it lands next to, whose difference would be the simulator's noise
+            # a later run replaces points it lands next to, whose difference would be the last cycle's history
             for pins, into_vcp, into_vcz in found:
                 for near in [offset for offset in measured if abs(offset - pins) < NEAR]:
                     del measured[near]

@@ -32,8 +32,22 @@ PUMPS = {"track": "cp_track", "acquire": "cp_acq"}
 CELLS = ("bias_gen", "pfd", "cp_track", "cp_acq", "loop_filter", "vco_vi", "ring_core", "ring_level", "tspc_div2",
          "fb_retime")
 WINDOW = (0.35, 0.85)
-# feedback offsets of one charge run, after its settling cycle
+# DC sweep of the pumps from ground to the supply
+CURRENT_STEPS = 24
+# ring points beyond the window, up to 0.1 V short of the supply, where the pumps still reach
+BEYOND = (0.15, 1.0)
+TOP_MARGIN = 0.1
+# Each cycle of a charge run keeps about 5% of the charge step from the cycle before (0.02 fC after
+# a 150 ps step at typical). The window points take one short run and carry that lag. At the lock
+# points CP_l's offsets rise in small steps after a settling cycle at the first, which leaves less
+# than 0.005 fC.
 CHARGE_OFFSETS = (-150e-12, 0.0, 150e-12)
+# the preset's frequency within 0.03% of the target, in at most three secant steps
+LOCK_TOLERANCE = 3e-4
+LOCK_STEPS = 3
+# a lock point closer than this to a band point is left out of the band, as the two would be noise apart
+LOCK_APART = 5e-3
+LOCK_OFFSETS = (-150e-12, -75e-12, -35e-12, 0.0, 35e-12, 75e-12, 150e-12)
 
 
 class BenchError(RuntimeError):
@@ -119,69 +133,107 @@ def pump_deck(header, netlist, vdd):
             for net in inputs:
                 level = 1 if net == "nsel" and n == 32 else levels.get(net, 0)
                 lines.append(f"alter v{net} dc={vdd if level else 0:g}")
-            lines += [f"dc vhold {POINTS[0]} {POINTS[-1]} {POINTS[1] - POINTS[0]:.4f}",
+            lines += [f"dc vhold 0 {vdd:g} {vdd / CURRENT_STEPS:.6g}",
                       f"wrdata {name}_n{n}.txt i(vtcp) i(vtcz) i(vacp) i(vacz)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pumps(folder, header, netlist, vdd):
-    """Currents into vcp and out of vcz on UP, out of vcp and into vcz on DN, and leakage, at POINTS."""
+    """Currents into vcp and out of vcz on UP, out of vcp and into vcz on DN, from ground to the
+    supply, and the leakage of largest size inside the window."""
     run(folder, "pumps", pump_deck(header, netlist, vdd))
+    expected = np.linspace(0, vdd, CURRENT_STEPS + 1)
     result = {}
     for n in RATIOS:
         table = {}
         for name in ("up", "dn", "idle_track", "idle_acquire"):
             volts, values = read_wrdata(folder / f"{name}_n{n}.txt", ["tcp", "tcz", "acp", "acz"])
-            if len(volts) != len(POINTS) or not np.allclose(volts, POINTS):
-                raise BenchError(f"the pump sweep {name} at N = {n} ran at {volts}, not {POINTS}")
+            if len(volts) != len(expected) or not np.allclose(volts, expected, atol=1e-6):
+                raise BenchError(f"the pump sweep {name} at N = {n} ran at {volts}, not 0 to {vdd} V")
             table[name] = values
+        inside = (expected >= WINDOW[0] - 1e-9) & (expected <= WINDOW[1] + 1e-9)
         for pump, (vcp, vcz) in {"track": ("tcp", "tcz"), "acquire": ("acp", "acz")}.items():
-            points = []
-            for k, v in enumerate(POINTS):
-                point = {"control_v": v, "up_vcp_a": table["up"][vcp][k], "up_vcz_a": -table["up"][vcz][k],
+            currents = []
+            for k, v in enumerate(expected):
+                point = {"control_v": float(v), "up_vcp_a": table["up"][vcp][k], "up_vcz_a": -table["up"][vcz][k],
                          "dn_vcp_a": -table["dn"][vcp][k], "dn_vcz_a": table["dn"][vcz][k]}
-                if not all(value > 0 for key, value in point.items() if key != "control_v"):
-                    raise BenchError(f"{PUMPS[pump]} at N = {n} and {v} V drives a current the wrong way: {point}")
-                points.append(point)
+                # near the rails a pump runs out of headroom, and what it does there is kept as measured
+                if inside[k] and not all(value > 0 for key, value in point.items() if key != "control_v"):
+                    raise BenchError(f"{PUMPS[pump]} at N = {n} and {v:.3f} V drives a current the wrong way: {point}")
+                currents.append(point)
             idle = table[f"idle_{pump}"]
-            leak = idle["tcp"] + idle["tcz"] + idle["acp"] + idle["acz"]
-            result.setdefault(pump, {})[n] = {"points": points, "leak_a": float(leak[np.argmax(np.abs(leak))])}
+            leak = (idle["tcp"] + idle["tcz"] + idle["acp"] + idle["acz"])[inside]
+            result.setdefault(pump, {})[n] = {"currents": currents, "pulses": [],
+                                              "leak_a": float(leak[np.argmax(np.abs(leak))])}
     return result
 
 
-def zero_charge(bench, cell, vc, n):
-    """Net charge a cycle at zero phase error at the PFD's pins, interpolated between feedback
-    offsets either side of zero in one run."""
+def pulse_table(bench, cell, vc, n, offsets, settle):
+    """Charge into vcp and into vcz of each cycle of one run at the given feedback offsets, after
+    the bench's own settling cycle and, with settle, one more cycle at the first offset. The
+    offsets are taken where the PFD's pins saw them."""
     import charge
     name = f"{cell}_n{n}_{vc * 1e3:.0f}mv"
+    asked = ([offsets[0]] if settle else []) + list(offsets)
     try:
-        found = bench.cycles(name, cell, vc, n, list(CHARGE_OFFSETS))
+        found = bench.cycles(name, cell, vc, n, asked)
     except charge.BenchError as error:
-        raise BenchError(f"charge at zero phase error of {cell}: {error}") from None
+        raise BenchError(f"charge of {cell}: {error}") from None
+    if len(found) != len(asked):
+        raise BenchError(f"{name}: {len(found)} cycles measured, {len(asked)} asked")
+    found = sorted(found[len(asked) - len(offsets):])
     pins = np.array([entry[0] for entry in found])
-    net = np.array([entry[1] + entry[2] for entry in found])
-    order = np.argsort(pins)
-    pins, net = pins[order], net[order]
+    if np.any(np.diff(pins) <= 0):
+        raise BenchError(f"{name}: feedback offsets {pins * 1e12} ps at the PFD's pins do not rise")
     if not pins[0] < 0 < pins[-1]:
         raise BenchError(f"{name}: feedback offsets {pins * 1e12} ps at the PFD's pins do not straddle zero")
+    net = np.array([entry[1] + entry[2] for entry in found])
     # a later feedback edge gives a longer up pulse
-    if np.any(np.diff(net) <= 0):
+    if not net[-1] > net[0]:
         raise BenchError(f"{name}: the charge does not rise with the feedback offset ({net * 1e15} fC)")
-    return float(np.interp(0.0, pins, net))
+    return {"control_v": vc, "offset_s": [float(p) for p in pins], "vcp_c": [float(entry[1]) for entry in found],
+            "vcz_c": [float(entry[2]) for entry in found]}
 
 
-def charges(folder, header, netlist, vdd, result, figures):
-    """Charge at zero phase error of both pumps at POINTS and both ratios, through the PFD."""
+def charge_at_zero(table):
+    """Net charge of a pulse table at zero offset, linear between its offsets."""
+    return float(np.interp(0.0, table["offset_s"], np.add(table["vcp_c"], table["vcz_c"])))
+
+
+def charges(folder, header, netlist, vdd, result, lock, figures):
+    """Pulse tables of both pumps at POINTS and both ratios, and of CP_l at each ratio's lock point."""
     import charge
     bench = charge.Bench(folder, header, netlist, vdd)
     bench.folder.mkdir(parents=True, exist_ok=True)
     for pump, cell in PUMPS.items():
         for n in RATIOS:
-            for point in result[pump][n]["points"]:
-                q0 = zero_charge(bench, cell, point["control_v"], n)
-                point["charge_c"] = q0
-                figures[f"{pump}_n{n}_{point['control_v'] * 1e3:.0f}_charge_fc"] = q0 * 1e15
+            tables = [pulse_table(bench, cell, vc, n, CHARGE_OFFSETS, settle=False) for vc in POINTS]
+            if pump == "track":
+                vc = lock[str(n)]["control_v"]
+                tables = [table for table in tables if abs(table["control_v"] - vc) > 1e-3]
+                tables.append(pulse_table(bench, cell, vc, n, LOCK_OFFSETS, settle=True))
+            tables.sort(key=lambda table: table["control_v"])
+            result[pump][n]["pulses"] = tables
+            for table in tables:
+                at_lock = pump == "track" and table["control_v"] == lock[str(n)]["control_v"]
+                place = "lock" if at_lock else f"{table['control_v'] * 1e3:.0f}"
+                figures[f"{pump}_n{n}_{place}_charge_fc"] = charge_at_zero(table) * 1e15
+
+
+def dc_pulses(result, overlap, tref):
+    """Pulse tables at POINTS that carry the DC currents and the leakage alone."""
+    from model.parameters import Currents
+    for entry in (entry for pump in result.values() for entry in pump.values()):
+        tables = []
+        for vc in POINTS:
+            volts = [point["control_v"] for point in entry["currents"]]
+            dc = Currents(vc, *(float(np.interp(vc, volts, [point[key] for point in entry["currents"]]))
+                                for key in Currents.KEYS[1:]))
+            into = [dc.charge(offset, overlap) for offset in CHARGE_OFFSETS]
+            tables.append({"control_v": vc, "offset_s": list(CHARGE_OFFSETS),
+                           "vcp_c": [qp + entry["leak_a"] * tref for qp, _ in into], "vcz_c": [qz for _, qz in into]})
+        entry["pulses"] = tables
 
 
 def divider_deck(header, netlist, vdd, period):
@@ -224,12 +276,12 @@ def dividers(folder, header, netlist, vdd):
 
 
 def oscillator_fit(folder, header, netlist, vdd, figures):
-    """Each band at the window's ends and vmid, the band that the search picks for each ratio,
-    the control voltage that puts it on target, and K1 and beta there."""
+    """Each band at the window's ends, vmid and beyond the window, the band that the search picks
+    for each ratio, the control voltage that puts it on target, and K1 and beta there."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
-    controls = sorted({WINDOW[0], vmid, WINDOW[1]})
-    curves, guess = {}, 550e6
+    controls = sorted({WINDOW[0], vmid, WINDOW[1], *BEYOND, round(vdd - TOP_MARGIN, 6)})
+    curves, guess = {}, 450e6
     for band in range(8):
         curves[band] = []
         for k, vc in enumerate(controls):
@@ -247,10 +299,24 @@ def oscillator_fit(folder, header, netlist, vdd, figures):
         low, high = tuning.band_range(curves[band])
         if not low <= target <= high:
             raise BenchError(f"band {band}, picked by the search at N = {n}, runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
-        vc = tuning.control_for(curves[band], target)
+        window = [(vc, f) for vc, f in curves[band] if WINDOW[0] <= vc <= WINDOW[1]]
+        vc = tuning.control_for(window, target)
         frequency, _ = sim.point(f"lock_n{n}", band, vc, vc, target)
         k1, beta = oscillator.gains(sim, band, vc, frequency, f"n{n}")
+        # the band is curved between the window's points, which leaves the straight line 0.1 to 0.2%
+        # off target: one secant step on the measured K1 puts the preset within a few hundred kHz
+        for step in range(LOCK_STEPS):
+            if abs(frequency - target) <= LOCK_TOLERANCE * target:
+                break
+            vc += (target - frequency) / (k1 * (1 + beta))
+            frequency, _ = sim.point(f"lock_n{n}_s{step}", band, vc, vc, target)
+        if abs(frequency - target) > LOCK_TOLERANCE * target:
+            raise BenchError(f"band {band} at N = {n}: {frequency / 1e6:.3f} MHz at {vc:.4f} V after {LOCK_STEPS} "
+                             f"secant steps, against {target / 1e6:.3f} MHz")
         lock[str(n)] = {"band": band, "control_v": vc, "frequency_hz": frequency, "k1_hz_per_v": k1, "beta": beta}
+        # the model's band passes through the measured lock point, so model and transistors start alike
+        if min(abs(v - vc) for v, _ in curves[band]) > LOCK_APART:
+            curves[band] = sorted(curves[band] + [(vc, frequency)])
         figures.update({f"band_n{n}": band, f"vc_n{n}_v": vc, f"k1_n{n}_mhz_per_v": k1 / 1e6, f"beta_n{n}": beta})
     bands = [[[vc, f] for vc, f in curves[band]] for band in range(8)]
     return {"bands": bands, "lock": lock}, sim.runs
@@ -267,19 +333,16 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True):
 
     pfd_values = pfd(parts["pfd"], header, netlist)
     filter_values = loop_filter(parts["filter"], header, netlist)
-    pump_values = pumps(parts["pumps"], header, netlist, vdd)
-    if with_charge:
-        charges(parts["charge"], header, netlist, vdd, pump_values, figures)
-        source = f"benches/fit.py at {corner}, from the block benches on the cells given to it"
-    else:
-        for pump in pump_values.values():
-            for entry in pump.values():
-                for point in entry["points"]:
-                    point["charge_c"] = 0.0
-        source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it; the charge at zero "
-                  f"phase error was not measured and stands at zero")
     divider_values = dividers(parts["dividers"], header, netlist, vdd)
     oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures)
+    pump_values = pumps(parts["pumps"], header, netlist, vdd)
+    if with_charge:
+        charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures)
+        source = f"benches/fit.py at {corner}, from the block benches on the cells given to it"
+    else:
+        dc_pulses(pump_values, pfd_values["reset_overlap_s"], 1 / REFERENCE_HZ)
+        source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it; the charge of the "
+                  f"pulses through the PFD was not measured, and the pulses carry the DC currents alone")
 
     parameters = Parameters.from_dict({
         "source": source, "corner": corner, "vdd_v": vdd, "vmid_v": vdd / 2, "reference_hz": REFERENCE_HZ,
@@ -292,12 +355,46 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True):
                     "retime_delay_ps": divider_values["retime_delay_s"] * 1e12})
     for pump in PUMPS:
         for n in RATIOS:
-            vc = parameters.oscillator.lock[n].control_v
-            icp, alpha = parameters.pumps[pump][n].icp_alpha(vc)
-            figures[f"{pump}_n{n}_icp_ua"] = icp * 1e6
-            figures[f"{pump}_n{n}_alpha"] = alpha
-            figures[f"{pump}_n{n}_leak_na"] = parameters.pumps[pump][n].leak_a * 1e9
+            figures.update(pump_figures(parameters, pump, n))
     return parameters, figures
+
+
+def pump_figures(parameters, pump, n):
+    """Icp and alpha on DC currents and for small errors in lock, the static offset and the
+    leakage of one pump at the lock point of a ratio."""
+    vc = parameters.oscillator.lock[n].control_v
+    icp, alpha = parameters.pumps[pump][n].icp_alpha(vc)
+    small, small_alpha = parameters.small_signal(pump, n, vc)
+    return {f"{pump}_n{n}_icp_ua": icp * 1e6, f"{pump}_n{n}_alpha": alpha,
+            f"{pump}_n{n}_icp_small_ua": small * 1e6, f"{pump}_n{n}_alpha_small": small_alpha,
+            f"{pump}_n{n}_static_ps": parameters.static_offset(pump, n, vc) * 1e12,
+            f"{pump}_n{n}_leak_na": parameters.pumps[pump][n].leak_a * 1e9}
+
+
+def remeasure(parameters, folder, header, netlist, vdd, n):
+    """A copy of the parameter set with CP_l at ratio n measured again on another netlist: its DC
+    currents and leakage, and one pulse table at the lock point, which then stands alone."""
+    from model.parameters import Pump
+    import charge
+
+    folder = Path(folder).resolve()
+    for name in ("pumps", "charge"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    entry = pumps(folder / "pumps", header, netlist, vdd)["track"][n]
+    bench = charge.Bench(folder / "charge", header, netlist, vdd)
+    entry["pulses"] = [pulse_table(bench, PUMPS["track"], parameters.oscillator.lock[n].control_v, n, LOCK_OFFSETS,
+                                   settle=True)]
+    try:
+        track = dict(parameters.pumps["track"])
+        track[n] = Pump.from_dict(entry, f"pumps.track.{n}")
+    except ParameterError as error:
+        raise BenchError(f"CP_l measured again: {error}") from None
+    pumps_again = dict(parameters.pumps, track=track)
+    again = dataclasses.replace(parameters, pumps=pumps_again,
+                                source=parameters.source + f"; CP_l at N = {n} measured again on {netlist}")
+    figures = pump_figures(again, "track", n)
+    figures[f"track_n{n}_lock_charge_fc"] = charge_at_zero(entry["pulses"][0]) * 1e15
+    return again, figures
 
 
 def outside(corner, folder):
@@ -328,7 +425,7 @@ def report(parameters, figures):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--without-charge", action="store_true",
-                        help="leave out the charge at zero phase error, which then stands at zero in the parameter set")
+                        help="leave out the charge runs through the PFD, so that the pulses carry the DC currents alone")
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits, on the schematic netlists")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--save", help="also write the parameter set to this file, with its command as its source")
@@ -351,16 +448,16 @@ def main():
     start = time.time()
     parameters, figures = fit(folder, header, netlist, vdd, corner, not args.without_charge)
     if args.save:
-        options = f"--corner {corner}" + (" --without-charge" if args.without_charge else "")
+        options = f"--corner {corner}" + (" --without-charge" if args.without_charge else "") + f" --save {args.save}"
         source = f"generated by python3 benches/fit.py {options}, from the block benches on the schematic netlists"
         if args.without_charge:
-            source += "; the charge at zero phase error was not measured and stands at zero"
+            source += "; the charge of the pulses through the PFD was not measured"
         parameters = dataclasses.replace(parameters, source=source)
         parameters.save(args.save)
         print(f"# parameter set written to {args.save}")
     parameters.save(folder / "parameters.json")
     if args.without_charge:
-        print("# the charge at zero phase error was left out and stands at zero")
+        print("# the charge runs through the PFD were left out, and the pulses carry the DC currents alone")
     print(f"# parameter set written to {folder / 'parameters.json'}")
     report(parameters, figures)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -413,13 +413,19 @@ def main():
     print(f"# settling run: {result['reason']}")
     loop_cpu = loop.cpu
 
-    # the model on the same step, with the bound in the same sense
+    # the model on the same step, with CP_l measured again on the netlist that carries the bound
     agreement = None
     if parameters is not None and bound is not None and args.form == "whole":
         errors = result["errors"]
-        model_errors = edge.step(parameters, args.ratio, lead=args.step_ps * 1e-12, cycles=len(errors),
-                                 band=fit["band"], control_v=fit["vc"], first_pumped=1,
-                                 mismatch=bound["sense"] * BOUND_PCT / 100)
+        bounded, again = blocks.remeasure(parameters, folder / "remeasure", header, netlist, vdd, args.ratio)
+        bounded.save(folder / "parameters_bounded.json")
+        tag = f"track_n{args.ratio}"
+        print(f"# CP_l with the bound at {fit['vc']:.3f} V: {again[f'{tag}_lock_charge_fc']:+.3f} fC a cycle at zero "
+              f"offset, static offset {again[f'{tag}_static_ps']:+.1f} ps, Icp {again[f'{tag}_icp_small_ua']:.2f} uA "
+              f"and alpha {again[f'{tag}_alpha_small']:.3f} for small errors, {again[f'{tag}_icp_ua']:.2f} uA and "
+              f"{again[f'{tag}_alpha']:.3f} DC")
+        model_errors = edge.step(bounded, args.ratio, lead=args.step_ps * 1e-12, cycles=len(errors),
+                                 band=fit["band"], control_v=fit["vc"], first_pumped=1)
         agreement = compare.model_error_pct(errors, model_errors, args.step_ps * 1e-12)
         with open(folder / "errors.csv", "w") as table:
             table.write("cycle,transistor_ps,model_ps\n")

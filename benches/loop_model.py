@@ -313,7 +313,8 @@ def linear_figures(parameters):
                         f"pm_track_n{n}_deg": found["phase_margin_track_deg"],
                         f"pm_acq_n{n}_deg": found["phase_margin_acquire_deg"],
                         f"fc_track_n{n}_mhz": found["crossover_track_hz"] / 1e6,
-                        f"fc_acq_n{n}_mhz": found["crossover_acquire_hz"] / 1e6})
+                        f"fc_acq_n{n}_mhz": found["crossover_acquire_hz"] / 1e6,
+                        f"bw_dc_n{n}_mhz": found["bandwidth_dc_hz"] / 1e6, f"peaking_dc_n{n}_db": found["peaking_dc_db"]})
     return figures
 
 
@@ -364,7 +365,7 @@ def main():
     parameters.save(path)
     cpu_fit = children_cpu() - before
 
-    # linear loop
+    # linear loop, for small errors about the static offset of CP_l (and on its DC currents, bw_dc)
     try:
         figures = linear_figures(parameters)
     except ValueError as error:

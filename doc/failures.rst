@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor loop is kept here with its cause and its fix.
+Each failure met while building the PLL is kept here with its cause and its fix.
 
 Loop and benches
 ----------------
@@ -30,6 +30,9 @@ Two-run form chosen on a loaded estimate
 Operating point of the whole transistor loop
   The ten-cycle transistor run stopped at its first operating point (time step too small), because the initial conditions that start the ring forced one output to 0 V and the other to 0.72 V, a state that the ring's cross-coupled loads and the pumps' servo loops could not meet together. The ring outputs now start from 0.25 and 0.42 of vdd, which still starts the ring, and the operating point converges.
 
+Preset between the window's points
+  The loop bench preset the control voltage by a straight line between the band's points at 0.35, 0.6 and 0.85 V. The band is curved there, so the preset ran 0.1 to 0.2% off target (748.47 MHz at slow and N = 24), the loop spent its cycles pulling in, and it had not settled at the end of the run (+155 ps). The fit now takes secant steps on the measured K1 until the preset is within 0.03% of the target, and the model's band passes through that point.
+
 Oscillator
 ----------
 
@@ -48,6 +51,30 @@ K1 spread and thin overlap at slow
 Reference loop oscillated
   The reference loop oscillated at about 10 MHz, which a power-up run found and the 30-cycle frequency points had missed. MOFF's large gate on node ``a`` slowed the negative path, so MP2's direct path won. RA (about 104 kΩ) isolates MOFF's gate, and the ``vco`` bench now measures its 1.0 GHz point after a supply ramp and 1000 cycles of settling.
 
+Band reference multiplied into the band legs
+  The first ``vco_vi`` ran its Vgs/R reference at 21 µA and mirrored it about 35 times into the band legs, so the reference's noise set the oscillator's jitter. ``.noise`` of the ring's feed current at band 3 and 0.695 V (typical) gave 535 nV/√Hz at 100 kHz and 187 nV/√Hz at 1 MHz referred to ``vcp``, and 61 ps through the linear loop at N = 32, of which MP5's flicker noise alone gave 49 ps. The reference now runs its sense branch at about 0.5 mA with long devices, and the ``noise`` bench now gives 12.4 ps for the whole loop at N = 24 and 10.6 ps at N = 32.
+
+Gate-line filters in a thin-oxide process
+  A low-pass filter between the reference and the band legs' gate line was tried first. A MOS capacitor of 20 pF leaks 5 to 20 nA at 0.6 V, which sets millivolts across the megohms that a corner below 100 kHz needs, and the filter resistor's own noise reaches the ring through the legs' 6 mS at about three times the weight of noise on ``vcp``. The filter was dropped, and the reference was made quiet by current and area instead.
+
+Offset from a fixed gate voltage amplified the reference's noise
+  MOFF took its gate from the reference's sense node, so its current's relative noise was gm/I times that node's voltage, about three times the reference's own, and it reached the ring four times over through the control mirror. Holding MOFF's gate quiet in ``.noise`` took the feed's jitter from 23 to 14 ps. The offset is now a mirrored copy of the band line, MNO, whose short diode MND keeps the fall with temperature that MOFF had.
+
+Step legs at 0.2 µm set the feed's flicker noise
+  The band steps used L = 0.2 µm so that they rise with temperature, and their flicker noise was 4 to 5 ps of jitter at band 3. The steps now use L = 0.5 µm with rhigh degeneration, whose negative temperature coefficient gives the same rise, and they dropped out of the largest sources.
+
+Reference loop lost its phase margin
+  With the 600 µm sense device and the 240 µm load on the band line, the reference loop had 7° of phase margin at typical and -5° at slow process, 1.14 V and -40 °C, where the power-up run found the frequency swinging ±1% around 1.0 GHz. A 5 kΩ resistor and a 10 pF MOS capacitor from node ``b`` add a lead zero, which gives 66 to 73° at typical and at the four extreme and crossing corners.
+
+Second operating point from a starved sense device
+  A longer R1A, tried to cancel the legs' channel-length modulation, left MP5 in triode at low supply and cold, and the DC solution then landed on a state with twice the current. R1A stays at 325 Ω, which keeps MP5's drain about 0.6 V below the supply.
+
+Kick fit with one period for the whole run
+  The first impulse-sensitivity fit took one period for the whole transient and a step at each kick. With the slow band line, a kick on ``vr`` drifts the bias for about 100 ns, so the fit's residual grew from 28 to 118 fs and the sensitivity's scatter from 4 to 20%. Each run of clean edges between kicks now gets a line of its own, and a kick's step is taken at the kick.
+
+Noise vectors missing from the raw file
+  ngspice wrote only the total input and output noise to the raw file, so the bench found no device. It keeps each device's noise only when the noise command has a summary count, and the sweep now ends in one (``dec 5 1k 1g 1``).
+
 PFD
 ---
 
@@ -65,6 +92,9 @@ Gain kink near zero
 
 Window threshold spread
   The first window detector (L = 0.26 µm) took 0.3 to 0.6 ns to trip on the slow ramp at the slow corners. A minimum-length detector with a light load and a re-centred resistor hold the window at 1.14 to 1.79 ns over the corners.
+
+PFD bench loads behind the pumps
+  The PFD bench loaded ``up`` and ``dn`` with 12 fF and their complements with 8 fF, while the redesigned CP_l's drive gates with CP_h's and the wires put about 27 and 23 fF on them. With the real loads the complements stopped 95 mV above ground at zero phase error and the bench failed its full-swing check. The output inverters and the complements' pass gates were widened by 1.5 to 2.5 times, which leaves 2.5 to 4.3 ps of crossing skew, a reset overlap of 90 to 168 ps and a lock window of 1.13 to 1.77 ns over the corners.
 
 Dividers and output buffer
 --------------------------
@@ -116,3 +146,78 @@ Shared transfer source
 
 Bias reference offset
   bias_gen's reference was up to 27 mV (9%) off, from an input pair in triode, mirror drain-voltage mismatch and a leaking start-up device. A narrow long pair, a cascoded load and a long start-up device leave at most 3.5 mV at the three corners.
+
+Charge at zero phase error through the PFD
+  With the real PFD at zero phase error, CP_l's static phase error ran from -134 to +423 ps at slow and up to +109 ps at typical (N = 24, 0.85 V), because three effects of about 0.3 to 0.6 fC a cycle each changed sign over the window. The idle-node buffer followed ``vcp`` with a gain of 0.97 (+7 mV at 0.35 V, -12 mV at 0.85 V at slow), and each steering pair's drain capacitance moved that offset onto the filter at every pulse. The channel charge that the transmission gates leave on the filter flips with the control voltage, and a few picoseconds of skew between ``upi`` and ``upbi`` set its size. The buffer is now two stages whose output stage biases its gate at the level of the first stage's loads, which leaves at most 0.4 mV over the window at typical and fast and 1.3 mV at slow, and each steering pair has a swapped dummy (the same gates with the filter and ``vbuf`` exchanged and no current) that takes its channel charge back. The error is now within ±50 ps at every corner, both ratios and the three window points.
+
+Buffer follower ringing
+  The first two-stage buffer rang for 400 ns after a 1 fC kick on ``vbuf``, with a phase margin of 14° at typical, because its output pole (Mbcs at 4.8 µA into 0.5 pF) sat next to its unity gain. Twice the output stage current, a 1.9 pF Miller capacitor and a 15 kΩ zero resistor give about 90° and settling within 130 ns at slow.
+
+Make-before-break drive swallowed the pulse
+  Cross-coupled drive gates that open the idle gate only after the output gate has closed added two gate delays of 50 ps each, against a reset overlap of 85 to 158 ps, so the idle gates never fully opened and the pump's gain near zero phase error rose to 17 µA in one 20 ps step. The drive stays a single enable gate for each polarity, at twice the first size.
+
+Dummies doubled the buffer's random offset
+  Over ten mismatch samples at typical the charge at zero phase error spread by 0.20 fC (1σ) against 0.08 to 0.13 fC before, because each swapped dummy moves the same drain capacitance between ``vbuf`` and the filter as the pair it copies, so the buffer's random offset (2.1 mV, 1σ) met about 70 to 120 fF instead of 55 fF. Input pairs of 48/3 µm and 16/2 µm and longer, wider mirrors take the offset to 1.0 mV and the spread back to 0.08 to 0.17 fC, with a 2.4 pF Miller capacitor for 62° or more of phase margin.
+
+Skewed drive edges
+  Drive gates skewed for fast rise and slow fall, to make the steering make-before-break, stretched the slow edges to over 150 ps, longer than the reset overlap, and left the idle gates half open. That drive was dropped.
+
+Refined charge points next to the first ones
+  The charge bench failed at typical, N = 24, 0.35 V, with a charge that did not rise with the offset, because a refining run put a point 0.3 ps from one of the first run, and the simulator's noise between the two runs exceeded the slope over 0.3 ps. A later run now replaces the points within 5 ps of its own.
+
+Charge runs out of order
+  The pump bench combines the points of several charge runs, and a later run replaced only points within 5 ps of its own. Each cycle keeps about 5% of the charge step of the cycle before, so at typical, N = 32 and 0.6 V a point at -4.3 ps after a -150 ps cycle held more negative charge than one at -9.7 ps from the next run, and the bench stopped because the charge did not rise with the offset. A later run now replaces earlier points within the 15 ps of its own fine step.
+
+Logic
+-----
+
+Keywords as names
+  The first RTL named its counters ``inside`` and ``within`` and an instance ``sequence``, which are SystemVerilog keywords, so Icarus stopped with syntax errors that pointed at the declarations. The names were changed to ``inside_count``, ``outside_count`` and ``control``.
+
+Ports sharing a net in the synthesised logic
+  Yosys tied every constant bit of ``prdata`` to one tie cell and merged ``out_en`` with ``lock``, whose flops hold the same value, so the SPICE subckt would have listed one net under several port names. The script now maps each constant bit to its own tie cell, splits nets and inserts a buffer wherever two ports meet, and ``syn/yosys_to_spice.py`` refuses a port that shares a net or is tied to a constant.
+
+Logic power run far too slow
+  The first power deck of the synthesised logic (1199 cells, about 50,000 equations of PSP devices) ran 5 ns of transient in 12 CPU minutes, because its 50 ps print step also capped the time step and the sparse solver was used. With a 1 ns step limit, KLU, a reltol of 3e-3 and only the supply currents and state outputs saved, it runs about 3.5 CPU seconds a nanosecond. The measured window was cut to five reference cycles of the bias wait, which begins 100 ns after reset, because microseconds of transient would take hours.
+
+Out-of-reach case that locked
+  The logic bench's first case for a target outside every band made every band 60% faster, which brought band 0 within N/4 counts of the target, so the loop locked there. The case now runs every band at 0.6 of its speed, where band 7 reaches only 878 MHz at the top of the control window.
+
+Drift case without a loss of lock
+  The logic bench's case that drifts the locked band 8% slower over 200 µs expects a loss of lock, a new search and the lock flag, but the loop model followed the drift to ``vcp`` = 0.88 V and stayed locked. The model holds its pump currents and extends the band's slope beyond the control window of 0.35 to 0.85 V, where the pumps have not been measured. The case stays as a listed miss; the logic cannot see the control voltage, so the fix belongs to the model's pumps outside the window.
+
+Model
+-----
+
+Enables read on the reference edge
+  The first link read the pump enables just before it drove each reference edge. The logic changes them on the falling edge, so they reached the model only at the next rising edge, after a down pulse that the feedback edge had started early. The link now reads the logic's outputs a quarter reference period after each reference edge, when they have settled and no pump pulse runs in lock.
+
+Zero-length interval
+  An event due at the same instant as the present one gave the filter and ring an interval of zero length with no piece to integrate over, and the model stopped with an index error. Such an interval now holds one empty piece.
+
+Linear loop against the edges
+  The edge-by-edge step ran up to 6% of the step ahead of the linear loop's step response at N = 24 in the first cycles. The pump charges the filter as each cycle starts, where the linear loop spreads the pulse over the cycle with half a period of delay. A forward-Euler run at 1 ps agrees with the edge model within 0.3 ps, so the test now holds the two within 8% of the step in the first 40 cycles and 1% after.
+
+Leakage counted twice
+  The first edge model added the leakage of every enabled pump. The fit's DC runs gave the same net current with CP_l enabled and idle as with CP_h enabled and idle, because each is measured with the other pump present and off, so both together counted the filter's leakage twice. The model now applies the leakage of one enabled pump, CP_l's when both are on.
+
+Bench module named after the model package
+  A bench file benches/model.py cannot be its own cocotb test module, because cocotb imports test modules by name and ``model`` is the loop model's package. With the root first on the path cocotb finds the package and no test, and with benches/ first the bench's own ``from model.link import Link`` finds the bench. The bench is benches/loop_model.py and keeps the name ``model`` in the configuration.
+
+Two charge runs for one parameter
+  The fit called the pump bench's zero-error search for each pump, ratio and control voltage, which refines the offset of zero charge in a second run, while the model uses only the charge at zero offset. The fit now takes that charge from one run at -150, 0 and +150 ps, interpolated at zero offset at the PFD's pins, which halves the charge runs (12 in place of 24) and moves the charge by at most 0.004 fC at typical.
+
+Charge at zero phase error between window points
+  The fit took CP_l's charge at zero phase error at 0.35, 0.6 and 0.85 V and the model interpolated it at the lock point. The charge moves steeply and not monotonically with the control voltage (present CP_l at typical and N = 32: -0.033, -0.004, +0.018, +0.072, +0.142 and +0.162 fC at 0.55 to 0.80 V in steps of 50 mV), so the interpolated figure at 0.695 V had the wrong sign for the older CP_l. The fit now measures a table of CP_l at the lock point of each ratio, and the window points stay for the rest of the window.
+
+Charge of a cycle that follows an offset step
+  In one charge run at -150, 0 and +150 ps each cycle keeps about 5% of the charge step from the cycle before (0.02 fC at typical), so the charge at zero offset read 0.048 fC at 0.695 V where constant-offset cycles give 0.07 fC. The lock-point tables hold one settling cycle at -150 ps and then raise the offset in steps of 35 to 75 ps, which leaves under 0.005 fC. The window points keep the one run, and their charge carries that lag.
+
+Pump bound as a DC mismatch in the model
+  The model added the pump bound as 20% of net DC mismatch, worth tr·m = 23 ps, while the transistor loop widens CP_l's net up device by 1.25, which also changes the charge that the switches move, and settled 113 ps away instead of 18 ps. The loop bench now runs the model with CP_l measured again on the netlist that carries the bound (DC currents and the lock-point table), and no mismatch is added.
+
+Short pulses carry more than the DC currents
+  Near zero offset CP_l's charge rises with the offset at 17.0 µA into vcp and 12.9 µA out of vcz (typical, N = 32, at the static offset of -19 ps), against 12.4 and 9.9 µA of DC current, because the sources' drain nodes discharge into the outputs as each switch closes. The net gain in lock is 1.64 times the DC figure, which the model, built on DC currents and one charge a cycle, did not have. The model now adds the charge that each PFD cycle carries beyond the DC currents, interpolated in the measured offsets, and the linear loop takes Icp and alpha from the slopes at the static offset.
+
+Tuning and pump currents extrapolated beyond the window
+  The model carried each band's last slope and the pumps' window currents beyond 0.35 to 0.85 V, where nothing was measured, and its loop followed an 8% drift to 0.88 V. The fit now measures the bands at 0.15, 1.0 and vdd - 0.1 V as well and the pumps from ground to vdd, and the model holds the last measured point beyond them.

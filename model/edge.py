@@ -3,8 +3,9 @@ the two-input ring and the dividers.
 
 Between two events every pump current is constant, so both filter nodes follow in closed form
 and the ring's phase is the exact integral of its piecewise-linear tuning curve along the
-combined control u = vcp + beta·vcz. Pump currents and charge are taken at vcp as each
-interval starts.
+combined control u = vcp + beta·vcz. Pump currents are taken at vcp as each interval starts,
+and the charge that a PFD cycle carries beyond them (measured through the PFD at constant
+offsets) is added to both nodes when the PFD resets.
 """
 
 import heapq
@@ -15,7 +16,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 GAIN_STEP_V = 0.025
-FLOOR = 0.05
 
 
 class ModelError(RuntimeError):
@@ -23,30 +23,19 @@ class ModelError(RuntimeError):
 
 
 class Curve:
-    """Frequency against the combined control, linear between knots.
-
-    Beyond the top knot the last slope goes on. Below the bottom knot the first slope goes on
-    down to a floor of FLOOR times the lowest knot's frequency, so the ring never stops.
-    """
+    """Frequency against the combined control, linear between knots and held beyond the end
+    knots, which are the band's last measured points."""
 
     def __init__(self, knots, hertz):
         u, f = np.asarray(knots, dtype=float), np.asarray(hertz, dtype=float)
         if len(u) < 2 or np.any(np.diff(u) <= 0) or np.any(f <= 0):
             raise ModelError("a tuning curve needs two or more rising knots of positive frequency")
-        slope = (f[1] - f[0]) / (u[1] - u[0])
-        floor = FLOOR * f.min()
-        if slope > 0:
-            u = np.concatenate(([u[0] - (f[0] - floor) / slope], u))
-            f = np.concatenate(([floor], f))
         self.u = u
-        slopes = np.diff(f) / np.diff(u)
-        self.slope = np.concatenate(([0.0 if slope > 0 else slopes[0]], slopes, [slopes[-1]]))
         # line k holds for u between knots k - 1 and k, f = intercept + slope u
+        self.slope = np.concatenate(([0.0], np.diff(f) / np.diff(u), [0.0]))
         anchor = np.concatenate(([f[0]], f[:-1], [f[-1]]))
         at = np.concatenate(([u[0]], u[:-1], [u[-1]]))
         self.intercept = anchor - self.slope * at
-        if slopes[-1] < 0:
-            raise ModelError("the tuning curve falls at its top, so it would reach zero frequency")
 
     def line(self, u):
         k = int(np.searchsorted(self.u, u, side="right"))
@@ -283,11 +272,11 @@ class Loop:
         # each pump's leakage is measured with the other one off, so it is counted once
         ip, iz = (pumps[0].leak_a if pumps else 0.0), 0.0
         for pump in pumps:
-            point = pump.at(self.vcp)
-            up_p = point.up_vcp_a + (point.up_vcp_a - point.up_vcz_a) * self.mismatch / 2
-            dn_p = point.dn_vcp_a - (point.dn_vcp_a - point.dn_vcz_a) * self.mismatch / 2
+            dc = pump.current(self.vcp)
+            up_p = dc.up_vcp_a + (dc.up_vcp_a - dc.up_vcz_a) * self.mismatch / 2
+            dn_p = dc.dn_vcp_a - (dc.dn_vcp_a - dc.dn_vcz_a) * self.mismatch / 2
             ip += self.gain * (up_p * self.up - dn_p * self.dn)
-            iz += self.gain * (point.dn_vcz_a * self.dn - point.up_vcz_a * self.up)
+            iz += self.gain * (dc.dn_vcz_a * self.dn - dc.up_vcz_a * self.up)
         # a pump cannot drive a node past its supply
         vdd = self.p.vdd_v
         if (self.vcp >= vdd and ip > 0) or (self.vcp <= 0 and ip < 0):
@@ -296,17 +285,17 @@ class Loop:
             iz = 0.0
         return ip, iz
 
-    def _switching_charge(self):
-        """Charge at zero phase error less what the model's own currents give in the overlap."""
+    def _excess(self, offset):
+        """Charge of the PFD cycle that ends now beyond what the pumps' DC currents gave over its
+        pulses, into vcp and into vcz."""
         if self.latched.pre or self.hold:
-            return 0.0
-        overlap = self.p.pfd.reset_overlap_s
-        charge = 0.0
+            return 0.0, 0.0
+        into_vcp = into_vcz = 0.0
         for pump in self._pumps():
-            point = pump.at(self.vcp)
-            net = (point.up_vcp_a - point.up_vcz_a) - (point.dn_vcp_a - point.dn_vcz_a)
-            charge += point.charge_c - overlap * net
-        return charge
+            ep, ez = pump.excess(self.vcp, offset, self.p.pfd.reset_overlap_s, self.p.tref)
+            into_vcp += self.gain * ep
+            into_vcz += self.gain * ez
+        return into_vcp, into_vcz
 
     # events
 
@@ -442,9 +431,12 @@ class Loop:
         overlap = self.p.pfd.reset_overlap_s
         self.widest["up"] = max(self.widest["up"], self.t - self.up_start - overlap)
         self.widest["dn"] = max(self.widest["dn"], self.t - self.dn_start - overlap)
-        self.errors.append((self.up_start, self.dn_start - self.up_start))
+        offset = self.dn_start - self.up_start
+        self.errors.append((self.up_start, offset))
         self.up = self.dn = False
-        self.vcp += self._switching_charge() / self.p.filter.c_f
+        into_vcp, into_vcz = self._excess(offset)
+        self.vcp += into_vcp / self.p.filter.c_f
+        self.vcz += into_vcz / self.p.filter.c_f
 
     def phase_errors(self):
         """Feedback edge less reference edge for each reference edge, positive when the feedback

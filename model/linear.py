@@ -54,10 +54,18 @@ class Loop:
         return np.array([float((d + c @ (linalg.expm(a * t) @ settle - settle))[0, 0]) for t in np.asarray(times)])
 
 
-def from_parameters(parameters, n, pump="track"):
-    """The linear loop of one pump at one ratio, at the lock point's control voltage."""
+def from_parameters(parameters, n, pump="track", small_signal=True):
+    """The linear loop of one pump at one ratio, at the lock point's control voltage.
+
+    With small_signal the pump's Icp and alpha are the slopes of its measured charge a cycle
+    about its static phase error, which is what a small phase error meets in lock. Otherwise
+    they come from its DC currents.
+    """
     lock = parameters.oscillator.lock[n]
-    icp, alpha = parameters.pumps[pump][n].icp_alpha(lock.control_v)
+    if small_signal:
+        icp, alpha = parameters.small_signal(pump, n, lock.control_v)
+    else:
+        icp, alpha = parameters.pumps[pump][n].icp_alpha(lock.control_v)
     return Loop(icp=icp, alpha=alpha, k1=lock.k1_hz_per_v, beta=lock.beta, rz=parameters.filter.rz_ohm,
                 c=parameters.filter.c_f, n=n, tref=parameters.tref)
 
@@ -94,9 +102,12 @@ def response(loop, low=1e3, high=1e9, points=4000):
 
 
 def figures(parameters, n):
-    """Crossover and phase margin of both pumps, bandwidth and peaking of the tracking loop."""
+    """Crossover and phase margin of both pumps, bandwidth and peaking of the tracking loop, for
+    small phase errors in lock and, for comparison, on the DC currents."""
     track = response(from_parameters(parameters, n, "track"))
     acquire = response(from_parameters(parameters, n, "acquire"))
+    dc = response(from_parameters(parameters, n, "track", small_signal=False))
     return {"crossover_track_hz": track.crossover_hz, "phase_margin_track_deg": track.phase_margin_deg,
             "bandwidth_hz": track.bandwidth_hz, "peaking_db": track.peaking_db,
-            "crossover_acquire_hz": acquire.crossover_hz, "phase_margin_acquire_deg": acquire.phase_margin_deg}
+            "crossover_acquire_hz": acquire.crossover_hz, "phase_margin_acquire_deg": acquire.phase_margin_deg,
+            "bandwidth_dc_hz": dc.bandwidth_hz, "peaking_dc_db": dc.peaking_db}

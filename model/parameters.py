@@ -1,11 +1,13 @@
 """Block figures that the loop model runs on, measured at one corner, read from and written to JSON.
 
-Sign conventions: every pump current is a positive magnitude in its own sense (UP pushes
-up_vcp into vcp and pulls up_vcz out of vcz, DN pulls dn_vcp out of vcp and pushes dn_vcz
-into vcz). charge_c and leak_a are the net charge a reference cycle and the net current onto
-the two filter nodes together, positive when they raise the nodes. charge_c is measured through
-the PFD at zero phase error, so it holds the overlap's share of any up and down mismatch, and
-leak_a with the pump enabled and idle and the other pump off.
+Sign conventions: every pump current is given in its own sense (UP pushes up_vcp into vcp and
+pulls up_vcz out of vcz, DN pulls dn_vcp out of vcp and pushes dn_vcz into vcz). The currents
+are DC, with both outputs held at one control voltage, over the whole supply. A pulse table
+holds the charge that one reference cycle puts into vcp and into vcz through the PFD, at a few
+constant feedback offsets (feedback less reference at the PFD's pins, positive when the
+feedback lags), so it holds the switching charge, the overlap's share of any up and down
+mismatch and one period of leakage. leak_a is the net current onto the two filter nodes with
+the pump enabled and idle and the other pump off, positive when it raises the nodes.
 """
 
 import json
@@ -62,12 +64,17 @@ def _list(data, key, where, least):
     return value
 
 
-def _table(entries, where):
-    """Entries of a list sorted by their first value, which must rise without a repeat."""
-    keys = [entry[0] for entry in entries]
+def _numbers(data, key, where, count, low, high):
+    values = data[key]
+    if not isinstance(values, list) or len(values) != count:
+        raise ParameterError(f"{where}.{key}: expected a list of {count} numbers")
+    return tuple(_number({str(k): value for k, value in enumerate(values)}, str(k), f"{where}.{key}", low, high)
+                 for k in range(count))
+
+
+def _rising(keys, where, what="control voltages"):
     if any(b <= a for a, b in zip(keys, keys[1:])):
-        raise ParameterError(f"{where}: control voltages must rise without a repeat")
-    return tuple(entries)
+        raise ParameterError(f"{where}: {what} must rise without a repeat")
 
 
 @dataclass(frozen=True)
@@ -87,52 +94,169 @@ class Pfd:
 
 
 @dataclass(frozen=True)
-class PumpPoint:
+class Currents:
+    """DC currents of one pump with both outputs at one control voltage."""
     control_v: float
     up_vcp_a: float
     up_vcz_a: float
     dn_vcp_a: float
     dn_vcz_a: float
-    charge_c: float
 
-    KEYS = ("control_v", "up_vcp_a", "up_vcz_a", "dn_vcp_a", "dn_vcz_a", "charge_c")
+    KEYS = ("control_v", "up_vcp_a", "up_vcz_a", "dn_vcp_a", "dn_vcz_a")
 
     @classmethod
     def from_dict(cls, data, where):
         _fields(data, where, cls.KEYS)
-        point = cls(_number(data, "control_v", where, 0, 2),
-                    *(_number(data, key, where, 0, 1e-3, strict=True) for key in cls.KEYS[1:5]),
-                    _number(data, "charge_c", where, -1e-12, 1e-12))
-        if not (point.up_vcz_a < point.up_vcp_a and point.dn_vcz_a < point.dn_vcp_a):
-            raise ParameterError(f"{where}: the transfer current must be less than the vcp current on both UP and DN")
-        return point
+        return cls(_number(data, "control_v", where, 0, 2),
+                   *(_number(data, key, where, -1e-3, 1e-3) for key in cls.KEYS[1:]))
+
+    def charge(self, offset, overlap):
+        """Charge into vcp and into vcz of these currents over the pulses of one PFD cycle."""
+        up, down = overlap + max(offset, 0.0), overlap + max(-offset, 0.0)
+        return self.up_vcp_a * up - self.dn_vcp_a * down, self.dn_vcz_a * down - self.up_vcz_a * up
+
+
+@dataclass(frozen=True)
+class Pulses:
+    """Charge a reference cycle into vcp and into vcz at constant feedback offsets, at one control voltage."""
+    control_v: float
+    offset_s: tuple
+    vcp_c: tuple
+    vcz_c: tuple
+
+    @classmethod
+    def from_dict(cls, data, where):
+        _fields(data, where, ("control_v", "offset_s", "vcp_c", "vcz_c"))
+        offsets = _list(data, "offset_s", where, 2)
+        pulses = cls(_number(data, "control_v", where, 0, 2), _numbers(data, "offset_s", where, len(offsets), -5e-9, 5e-9),
+                     _numbers(data, "vcp_c", where, len(offsets), -1e-12, 1e-12),
+                     _numbers(data, "vcz_c", where, len(offsets), -1e-12, 1e-12))
+        _rising(pulses.offset_s, f"{where}.offset_s", "offsets")
+        if not pulses.offset_s[0] <= 0 <= pulses.offset_s[-1]:
+            raise ParameterError(f"{where}.offset_s: the offsets must take in zero")
+        net = np.add(pulses.vcp_c, pulses.vcz_c)
+        if not net[-1] > net[0]:
+            raise ParameterError(f"{where}: the net charge must rise from the earliest feedback offset to the latest")
+        return pulses
 
 
 @dataclass(frozen=True)
 class Pump:
-    """One pump at one ratio: currents and charge at a few control voltages, and leakage."""
-    points: tuple
+    """One pump at one ratio: DC currents against control, pulse tables and leakage.
+
+    Between the measured offsets the charge of a cycle differs from what the DC currents give
+    over the pulses by an excess that is taken linear in the offset, and held beyond the end
+    offsets, where the pulses are long enough for the DC currents. Between tables the excess is
+    linear in control, and held beyond the end tables. So the model gives the measured charge
+    at every measured point and never extrapolates one.
+    """
+    currents: tuple
+    pulses: tuple
     leak_a: float
 
     @classmethod
     def from_dict(cls, data, where):
-        _fields(data, where, ("points", "leak_a"))
-        entries = _list(data, "points", where, 1)
-        points = [PumpPoint.from_dict(entry, f"{where}.points[{k}]") for k, entry in enumerate(entries)]
-        _table([(p.control_v, p) for p in points], f"{where}.points")
-        return cls(tuple(points), _number(data, "leak_a", where, -1e-6, 1e-6))
+        _fields(data, where, ("currents", "pulses", "leak_a"))
+        currents = tuple(Currents.from_dict(entry, f"{where}.currents[{k}]")
+                         for k, entry in enumerate(_list(data, "currents", where, 1)))
+        _rising([c.control_v for c in currents], f"{where}.currents")
+        pulses = tuple(Pulses.from_dict(entry, f"{where}.pulses[{k}]")
+                       for k, entry in enumerate(_list(data, "pulses", where, 1)))
+        _rising([p.control_v for p in pulses], f"{where}.pulses")
+        return cls(currents, pulses, _number(data, "leak_a", where, -1e-6, 1e-6))
 
-    def at(self, control_v):
-        """Currents and charge at a control voltage, linear between points and held beyond the ends."""
-        volts = [p.control_v for p in self.points]
-        values = {key: float(np.interp(control_v, volts, [getattr(p, key) for p in self.points]))
-                  for key in PumpPoint.KEYS[1:]}
-        return PumpPoint(control_v, **values)
+    def to_dict(self):
+        return {"currents": [{key: getattr(c, key) for key in Currents.KEYS} for c in self.currents],
+                "pulses": [{"control_v": p.control_v, "offset_s": list(p.offset_s), "vcp_c": list(p.vcp_c),
+                            "vcz_c": list(p.vcz_c)} for p in self.pulses],
+                "leak_a": self.leak_a}
+
+    def current(self, control_v):
+        """DC currents at a control voltage, linear between points and held beyond the ends."""
+        volts = [c.control_v for c in self.currents]
+        return Currents(control_v, *(float(np.interp(control_v, volts, [getattr(c, key) for c in self.currents]))
+                                     for key in Currents.KEYS[1:]))
 
     def icp_alpha(self, control_v):
-        """Icp and alpha of the linear loop: the mean vcp current and the mean transfer share."""
-        p = self.at(control_v)
-        return (p.up_vcp_a + p.dn_vcp_a) / 2, (p.up_vcz_a + p.dn_vcz_a) / (p.up_vcp_a + p.dn_vcp_a)
+        """Icp and alpha from the DC currents: the mean vcp current and the mean transfer share."""
+        c = self.current(control_v)
+        return (c.up_vcp_a + c.dn_vcp_a) / 2, (c.up_vcz_a + c.dn_vcz_a) / (c.up_vcp_a + c.dn_vcp_a)
+
+    def _excess_of_table(self, table, offset, overlap, tref):
+        dc = self.current(table.control_v)
+        into_vcp, into_vcz = [], []
+        for delta, qp, qz in zip(table.offset_s, table.vcp_c, table.vcz_c):
+            dp, dz = dc.charge(delta, overlap)
+            into_vcp.append(qp - dp - self.leak_a * tref)
+            into_vcz.append(qz - dz)
+        return float(np.interp(offset, table.offset_s, into_vcp)), float(np.interp(offset, table.offset_s, into_vcz))
+
+    def excess(self, control_v, offset, overlap, tref):
+        """Charge into vcp and into vcz of one PFD cycle beyond the DC currents over its pulses
+        and one period of leakage, which the model adds when the PFD resets."""
+        volts = [p.control_v for p in self.pulses]
+        if control_v <= volts[0] or len(volts) == 1:
+            return self._excess_of_table(self.pulses[0], offset, overlap, tref)
+        if control_v >= volts[-1]:
+            return self._excess_of_table(self.pulses[-1], offset, overlap, tref)
+        k = int(np.searchsorted(volts, control_v))
+        share = (control_v - volts[k - 1]) / (volts[k] - volts[k - 1])
+        low = self._excess_of_table(self.pulses[k - 1], offset, overlap, tref)
+        high = self._excess_of_table(self.pulses[k], offset, overlap, tref)
+        return tuple((1 - share) * a + share * b for a, b in zip(low, high))
+
+    def charge(self, control_v, offset, overlap, tref):
+        """Charge into vcp and into vcz of one reference cycle at a constant offset."""
+        dp, dz = self.current(control_v).charge(offset, overlap)
+        ep, ez = self.excess(control_v, offset, overlap, tref)
+        return dp + ep + self.leak_a * tref, dz + ez
+
+    @property
+    def corners(self):
+        """Offsets at which the model's charge has a corner: the measured ones and zero."""
+        found = {0.0}
+        for table in self.pulses:
+            found.update(table.offset_s)
+        return sorted(found)
+
+    def static_offset(self, control_v, overlap, tref):
+        """Feedback offset at which the net charge of a cycle is zero, the pump's static phase error."""
+        corners = self.corners
+        net = [sum(self.charge(control_v, delta, overlap, tref)) for delta in corners]
+        for (a, qa), (b, qb) in zip(zip(corners, net), zip(corners[1:], net[1:])):
+            if qa <= 0 <= qb or qb <= 0 <= qa:
+                return a if qa == qb else a + (b - a) * qa / (qa - qb)
+        # beyond the corners the net charge runs with the DC net current of the longer pulse
+        dc = self.current(control_v)
+        if net[-1] < 0:
+            slope = dc.up_vcp_a - dc.up_vcz_a
+            if slope <= 0:
+                raise ParameterError(f"the pump's net up current at {control_v:g} V is {slope:g} A, so it has no static offset")
+            return corners[-1] - net[-1] / slope
+        slope = dc.dn_vcp_a - dc.dn_vcz_a
+        if slope <= 0:
+            raise ParameterError(f"the pump's net down current at {control_v:g} V is {slope:g} A, so it has no static offset")
+        return corners[0] - net[0] / slope
+
+    def small_signal(self, control_v, overlap, tref):
+        """Icp and alpha for small phase errors about the static offset: the charge's slopes into
+        vcp and out of vcz between the corners either side of it (the DC currents of the longer
+        pulse beyond the measured offsets)."""
+        static = self.static_offset(control_v, overlap, tref)
+        corners = self.corners
+        if static >= corners[-1]:
+            dc = self.current(control_v)
+            return dc.up_vcp_a, dc.up_vcz_a / dc.up_vcp_a
+        if static <= corners[0]:
+            dc = self.current(control_v)
+            return dc.dn_vcp_a, dc.dn_vcz_a / dc.dn_vcp_a
+        k = int(np.searchsorted(corners, static, side="right"))
+        a, b = corners[k - 1], corners[k]
+        (pa, za), (pb, zb) = self.charge(control_v, a, overlap, tref), self.charge(control_v, b, overlap, tref)
+        into_vcp, out_of_vcz = (pb - pa) / (b - a), -(zb - za) / (b - a)
+        if into_vcp <= 0:
+            raise ParameterError(f"the pump's charge into vcp falls with the offset at {control_v:g} V")
+        return into_vcp, out_of_vcz / into_vcp
 
 
 @dataclass(frozen=True)
@@ -187,7 +311,8 @@ class Oscillator:
                 pair = dict(zip(("control_v", "frequency_hz"), point))
                 pairs.append((_number(pair, "control_v", f"{name}[{k}]", 0, 2),
                               _number(pair, "frequency_hz", f"{name}[{k}]", 0, 1e11, strict=True)))
-            bands.append(_table(pairs, name))
+            _rising([v for v, _ in pairs], name)
+            bands.append(tuple(pairs))
         _fields(data["lock"], f"{where}.lock", [str(n) for n in RATIOS])
         lock = {n: LockPoint.from_dict(data["lock"][str(n)], f"{where}.lock.{n}") for n in RATIOS}
         return cls(tuple(bands), lock)
@@ -198,7 +323,7 @@ class Oscillator:
         return self.lock[nearest].beta
 
     def at(self, band, control_v):
-        """Frequency of a band with both nodes at control_v, linear between its points."""
+        """Frequency of a band with both nodes at control_v, linear between its points and held beyond them."""
         volts, hertz = zip(*self.bands[band])
         return float(np.interp(control_v, volts, hertz))
 
@@ -266,10 +391,6 @@ class Parameters:
             raise ParameterError(f"{path}: {error}") from None
 
     def to_dict(self):
-        def pump(p):
-            return {"points": [{key: getattr(point, key) for key in PumpPoint.KEYS} for point in p.points],
-                    "leak_a": p.leak_a}
-
         return {
             "source": self.source,
             "corner": self.corner,
@@ -277,7 +398,7 @@ class Parameters:
             "vmid_v": self.vmid_v,
             "reference_hz": self.reference_hz,
             "pfd": vars(self.pfd).copy(),
-            "pumps": {name: {str(n): pump(self.pumps[name][n]) for n in RATIOS} for name in PUMPS},
+            "pumps": {name: {str(n): self.pumps[name][n].to_dict() for n in RATIOS} for name in PUMPS},
             "filter": vars(self.filter).copy(),
             "oscillator": {"bands": [[list(point) for point in band] for band in self.oscillator.bands],
                            "lock": {str(n): vars(self.oscillator.lock[n]).copy() for n in RATIOS}},
@@ -290,3 +411,13 @@ class Parameters:
     @property
     def tref(self):
         return 1 / self.reference_hz
+
+    def pump_charge(self, name, n, control_v, offset):
+        """Charge into vcp and into vcz of one reference cycle of a pump at a constant feedback offset."""
+        return self.pumps[name][n].charge(control_v, offset, self.pfd.reset_overlap_s, self.tref)
+
+    def static_offset(self, name, n, control_v):
+        return self.pumps[name][n].static_offset(control_v, self.pfd.reset_overlap_s, self.tref)
+
+    def small_signal(self, name, n, control_v):
+        return self.pumps[name][n].small_signal(control_v, self.pfd.reset_overlap_s, self.tref)

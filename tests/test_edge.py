@@ -7,28 +7,68 @@ import pytest
 from scipy.integrate import quad
 
 from model import edge, linear
-from model.parameters import Parameters
+from model.parameters import Currents, Parameters
 
 TYPICAL = Path(__file__).resolve().parent / "cases" / "model_typical.json"
 OVERLAP = 114e-12
 TREF = 32e-9
 
 
-def parameters(change=None):
-    """The typical set with no charge at zero phase error and no leakage, changed by change(data)."""
-    data = json.loads(TYPICAL.read_text())
+def dc_pulses(entry):
+    """Pulse tables of one pump that carry its DC currents and one period of its leakage alone."""
+    for table in entry["pulses"]:
+        volts = [c["control_v"] for c in entry["currents"]]
+        dc = Currents(table["control_v"], *(float(np.interp(table["control_v"], volts, [c[key] for c in entry["currents"]]))
+                                            for key in Currents.KEYS[1:]))
+        charges = [dc.charge(offset, OVERLAP) for offset in table["offset_s"]]
+        table["vcp_c"] = [qp + entry["leak_a"] * TREF for qp, _ in charges]
+        table["vcz_c"] = [qz for _, qz in charges]
+
+
+def design(data):
+    """The measured typical set with the plan's figures typed over it, so that the known answers
+    below hold: CP_l 12 uA at N = 32 and 9 uA at N = 24 with alpha 0.8, CP_h 2.5 times that with
+    alpha 0.7, the same at every control voltage and with pulses that carry the DC currents
+    alone, the plan's filter, PFD and retiming delay, and each lock point exactly on target."""
+    data["pfd"] = {"reset_overlap_s": OVERLAP, "window_lead_s": 1.43e-9, "window_lag_s": 1.43e-9, "flag_delay_s": 0.0}
+    data["filter"] = {"rz_ohm": 21.9e3, "c_f": 9.75e-12}
+    data["dividers"] = {"tap_ratio": 8, "tap_delay_s": 0.0, "retime_delay_s": 225e-12}
+    for n, lock in data["oscillator"]["lock"].items():
+        lock["frequency_hz"] = int(n) * 31.25e6
+    for pump, scale, alpha in (("track", 1.0, 0.8), ("acquire", 2.5, 0.7)):
+        for n, unit in (("24", 9e-6), ("32", 12e-6)):
+            icp = scale * unit
+            entry = data["pumps"][pump][n]
+            entry["currents"] = [
+                {"control_v": v, "up_vcp_a": icp, "up_vcz_a": alpha * icp, "dn_vcp_a": icp, "dn_vcz_a": alpha * icp}
+                for v in (0.35, 0.6, 0.85)]
+            entry["pulses"] = [{"control_v": v, "offset_s": [-150e-12, 0.0, 150e-12]} for v in (0.35, 0.6, 0.85)]
+            dc_pulses(entry)
+    return data
+
+
+def parameters(change=None, excess=None):
+    """The design set with no leakage and pulses that carry the DC currents alone, changed by
+    change(data). excess(pump, n, offset) adds charge into vcp and into vcz to a pulse."""
+    data = design(json.loads(TYPICAL.read_text()))
     for pump in ("track", "acquire"):
         for n in ("24", "32"):
             data["pumps"][pump][n]["leak_a"] = 0.0
-            for point in data["pumps"][pump][n]["points"]:
-                point["charge_c"] = 0.0
     if change:
         change(data)
+    for pump in ("track", "acquire"):
+        for n in ("24", "32"):
+            entry = data["pumps"][pump][n]
+            dc_pulses(entry)
+            for table in entry["pulses"] if excess else []:
+                extra = [excess(pump, int(n), offset) for offset in table["offset_s"]]
+                table["vcp_c"] = [q + ep for q, (ep, _) in zip(table["vcp_c"], extra)]
+                table["vcz_c"] = [q + ez for q, (_, ez) in zip(table["vcz_c"], extra)]
     return Parameters.from_dict(data)
 
 
-def track_points(data, n="32"):
-    return data["pumps"]["track"][n]["points"]
+def track_currents(data, n="32"):
+    return data["pumps"]["track"][n]["currents"]
 
 
 def settled(p, n=32, cycles=500):
@@ -71,25 +111,29 @@ def test_phase_is_the_integral_of_the_curve():
     assert interval.time_to(interval.total_phase * 1.01) is None
 
 
-def test_curve_floor_and_ends():
+def test_curve_holds_beyond_its_ends():
     curve = edge.Curve([0.3, 0.5], [5e8, 7e8])
     assert curve(0.4) == pytest.approx(6e8)
-    assert curve(0.6) == pytest.approx(8e8)
-    assert curve(0.0) == pytest.approx(2e8)
-    assert curve(-1.0) == pytest.approx(0.05 * 5e8)
-    with pytest.raises(edge.ModelError):
-        edge.Curve([0.3, 0.5], [5e8, 4e8])
+    assert curve(0.6) == pytest.approx(7e8) and curve(1.2) == pytest.approx(7e8)
+    assert curve(0.0) == pytest.approx(5e8) and curve(-1.0) == pytest.approx(5e8)
+    # a control that runs past the top knot gains no more phase than the top frequency gives
+    interval = edge.Interval(0.45, 0.45, 12e-6, 0, 9.75e-12, 9.75e-12, 21.9e3, 0.0, curve, 1, 200e-9)
+    assert interval.control(200e-9) > 0.5
+    assert interval.phase(200e-9) < 7e8 * 200e-9
+    assert interval.phase(200e-9) - interval.phase(150e-9) == pytest.approx(7e8 * 50e-9, rel=1e-9)
     with pytest.raises(edge.ModelError):
         edge.Curve([0.5, 0.3], [5e8, 7e8])
+    with pytest.raises(edge.ModelError):
+        edge.Curve([0.3, 0.5], [5e8, 0])
 
 
 # loop
 
 def test_free_ring_divides_by_n():
     p = parameters()
-    loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.65, 0.65, divider=edge.Divider(32))
+    loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.45, 0.45, divider=edge.Divider(32))
     f = loop.frequency()
-    assert f == pytest.approx(p.oscillator.at(3, 0.65), rel=1e-12)
+    assert f == pytest.approx(p.oscillator.at(3, 0.45), rel=1e-12)
     loop.run(500e-9)
     periods = np.diff(loop.fb_edges)
     assert len(periods) >= 10
@@ -153,13 +197,12 @@ def test_against_small_time_steps():
 
 
 def test_skew_on_both_outputs_gives_1_125_overlaps():
-    # 8% PMOS-to-NMOS skew on both outputs: net up 0.272 Icp, net down 0.128 Icp
+    # 8% PMOS-to-NMOS skew on both outputs: net up 0.272 Icp, net down 0.128 Icp, and pulses
+    # that carry the DC currents, so their overlap carries the mismatch
     def skew(data):
-        for point in track_points(data):
+        for point in track_currents(data):
             icp = point["up_vcp_a"]
             point.update(up_vcp_a=1.04 * icp, up_vcz_a=0.8 * 0.96 * icp, dn_vcp_a=0.96 * icp, dn_vcz_a=0.8 * 1.04 * icp)
-            # what a bench measures through the PFD: the overlap's own charge
-            point["charge_c"] = OVERLAP * (0.272 - 0.128) * icp
 
     # more net up current: the feedback edge leads, so the down pulse is the longer
     assert settled(parameters(skew)) == pytest.approx(-1.125 * OVERLAP, rel=0.01)
@@ -183,12 +226,37 @@ def test_leakage(leak):
 
 @pytest.mark.parametrize("charge", [0.24e-15, -0.48e-15])
 def test_charge_at_zero_error(charge):
-    def charged(data):
-        for point in track_points(data, "24"):
-            point["charge_c"] = charge
+    def charged(pump, n, offset):
+        return (charge, 0.0) if (pump, n) == ("track", 24) else (0.0, 0.0)
 
     # te = Q0 / ((1 - alpha) Icp) at N = 24, with 1.8 uA of net current
-    assert settled(parameters(charged), n=24) == pytest.approx(-charge / (0.2 * 9e-6), rel=0.01)
+    assert settled(parameters(excess=charged), n=24) == pytest.approx(-charge / (0.2 * 9e-6), rel=0.01)
+
+
+def fast_pulses(pump, n, offset):
+    """Pulses of CP_l that move half as much again as its DC currents into vcp and out of vcz
+    for each unit of offset, up to the last measured offset (150 ps either way)."""
+    if pump != "track":
+        return 0.0, 0.0
+    return 0.5 * icp_of(n) * offset, -0.5 * 0.8 * icp_of(n) * offset
+
+
+@pytest.mark.parametrize("n", [32, 24])
+def test_small_steps_follow_the_small_signal_loop(n):
+    p = parameters(excess=fast_pulses)
+    assert p.small_signal("track", n, p.oscillator.lock[n].control_v) == pytest.approx((1.5 * icp_of(n), 0.8))
+    errors = edge.step(p, n, lead=50e-12, cycles=60, first_pumped=0)
+    times = np.arange(60) * TREF
+    small = 50e-12 * linear.from_parameters(p, n).step_error(times)
+    dc = 50e-12 * linear.from_parameters(p, n, small_signal=False).step_error(times)
+    # early on the edges run ahead of the linear loop, as in the DC case above
+    assert np.max(np.abs(errors - small)) < 0.12 * 50e-12
+    assert np.max(np.abs(errors - small)[30:]) < 0.015 * 50e-12
+    assert np.max(np.abs(errors - dc)) > 0.2 * 50e-12 and np.max(np.abs(errors - dc)[30:]) > 0.05 * 50e-12
+
+
+def icp_of(n):
+    return 12e-6 if n == 32 else 9e-6
 
 
 def test_window_flags_a_wide_pulse():

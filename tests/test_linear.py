@@ -96,20 +96,54 @@ def test_step_error_starts_at_one_and_settles():
     assert error[1] < 0.5
 
 
-def test_figures_from_a_parameter_set():
+def design():
+    """The measured typical set with the plan's figures typed over it: pumps, filter and the
+    oscillator's gains at both lock points."""
+    import json
+    import sys
     from pathlib import Path
 
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_edge import TYPICAL, design as pumps
+
+    data = pumps(json.loads(TYPICAL.read_text()))
+    for lock in data["oscillator"]["lock"].values():
+        lock.update(k1_hz_per_v=660e6, beta=-0.301)
+    return data
+
+
+def test_figures_from_a_parameter_set():
     from model.linear import figures, from_parameters
     from model.parameters import Parameters
 
-    p = Parameters.load(Path(__file__).resolve().parent / "cases" / "model_typical.json")
+    p = Parameters.from_dict(design())
     loop = from_parameters(p, 32, "acquire")
     assert (loop.icp, loop.alpha, loop.k1, loop.n) == (pytest.approx(30e-6), pytest.approx(0.7), 660e6, 32)
     assert (loop.rz, loop.c, loop.tref) == (21.9e3, 9.75e-12, pytest.approx(32e-9))
     at32, at24 = figures(p, 32), figures(p, 24)
     assert at32["bandwidth_hz"] == pytest.approx(0.857e6, rel=0.01)
     assert at32["phase_margin_acquire_deg"] == pytest.approx(41.3, abs=0.5)
-    # Icp / N is the same at both ratios, so only K1 of the band moves the N = 24 loop
-    assert at24["crossover_track_hz"] < at32["crossover_track_hz"]
+    # Icp / N and K1 are the same at both ratios, so the N = 24 loop is the same loop
+    assert at24["crossover_track_hz"] == pytest.approx(at32["crossover_track_hz"], rel=1e-6)
     assert set(at24) == {"crossover_track_hz", "phase_margin_track_deg", "bandwidth_hz", "peaking_db",
-                         "crossover_acquire_hz", "phase_margin_acquire_deg"}
+                         "crossover_acquire_hz", "phase_margin_acquire_deg", "bandwidth_dc_hz", "peaking_dc_db"}
+    # pulses that carry no charge beyond the DC currents meet the DC gain
+    assert at32["bandwidth_dc_hz"] == pytest.approx(at32["bandwidth_hz"], rel=1e-6)
+
+
+def test_small_errors_meet_the_gain_of_the_pulses():
+    from model.linear import figures, from_parameters
+    from model.parameters import Currents, Parameters
+
+    data = design()
+    # pulses of CP_l that carry the DC currents and 30% more into vcp for each unit of offset
+    dc = Currents(0.6, 12e-6, 9.6e-6, 12e-6, 9.6e-6)
+    for table in data["pumps"]["track"]["32"]["pulses"]:
+        table["vcp_c"] = [dc.charge(t, 114e-12)[0] + 0.3 * 12e-6 * t for t in table["offset_s"]]
+        table["vcz_c"] = [dc.charge(t, 114e-12)[1] for t in table["offset_s"]]
+    p = Parameters.from_dict(data)
+    small, direct = from_parameters(p, 32), from_parameters(p, 32, small_signal=False)
+    assert (small.icp, small.alpha) == (pytest.approx(15.6e-6), pytest.approx(0.8 / 1.3))
+    assert (direct.icp, direct.alpha) == (pytest.approx(12e-6), pytest.approx(0.8))
+    found = figures(p, 32)
+    assert found["bandwidth_hz"] > 1.2 * found["bandwidth_dc_hz"]

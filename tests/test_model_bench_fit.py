@@ -5,47 +5,102 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import fit  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
 
 SKEW = -4.3e-12
 SLOPE = 2.4e-6
 Q0 = 0.05e-15
+TYPICAL = ROOT / "tests" / "cases" / "model_typical.json"
 
 
 class Bench:
     """Cycles of a pump whose net charge is Q0 + SLOPE x (offset at the PFD's pins), split 3 to -2
-    between vcp and vcz."""
+    between vcp and vcz. The first cycle after the bench's own carries 0.1 fC of the run's start."""
 
-    def __init__(self, skew=SKEW, slope=SLOPE, order=None):
-        self.skew, self.slope, self.order = skew, slope, order
+    def __init__(self, skew=SKEW, slope=SLOPE, lost=0):
+        self.skew, self.slope, self.lost = skew, slope, lost
         self.asked = None
 
     def cycles(self, name, cell, vc, n, offsets):
-        self.asked = offsets
+        self.asked = list(offsets)
         found = []
-        for offset in offsets:
+        for k, offset in enumerate(offsets):
             pins = offset + self.skew
-            net = Q0 + self.slope * pins
+            net = Q0 + self.slope * pins + (0.1e-15 if k == 0 else 0.0)
             found.append((pins, 3 * net, -2 * net))
-        return [found[k] for k in self.order] if self.order else found
+        return found[:len(found) - self.lost]
 
 
-def test_zero_charge_interpolates_to_zero_offset_at_the_pins():
+def test_window_table_at_the_pins():
     bench = Bench()
-    assert fit.zero_charge(bench, "cp_track", 0.6, 32) == pytest.approx(Q0, rel=1e-9)
+    table = fit.pulse_table(bench, "cp_track", 0.6, 32, fit.CHARGE_OFFSETS, settle=False)
     assert bench.asked == list(fit.CHARGE_OFFSETS)
+    assert table["control_v"] == 0.6
+    assert table["offset_s"] == pytest.approx([offset + SKEW for offset in fit.CHARGE_OFFSETS], rel=1e-12)
+    assert table["vcp_c"][2] == pytest.approx(3 * (Q0 + SLOPE * (150e-12 + SKEW)), rel=1e-9)
+    assert table["vcz_c"][1] == pytest.approx(-2 * (Q0 + SLOPE * SKEW), rel=1e-9)
+    # the first cycle keeps what the run started with
+    assert table["vcp_c"][0] == pytest.approx(3 * (Q0 + SLOPE * (-150e-12 + SKEW) + 0.1e-15), rel=1e-9)
+    assert fit.charge_at_zero(table) == pytest.approx(Q0, rel=1e-9)
 
 
-def test_zero_charge_keeps_its_sign_and_takes_the_points_in_any_order():
-    assert fit.zero_charge(Bench(skew=6e-12, order=[2, 0, 1]), "cp_acq", 0.35, 24) == pytest.approx(Q0, rel=1e-9)
+def test_lock_table_drops_its_settling_cycle():
+    bench = Bench(skew=6e-12)
+    table = fit.pulse_table(bench, "cp_track", 0.69, 24, fit.LOCK_OFFSETS, settle=True)
+    assert bench.asked == [fit.LOCK_OFFSETS[0]] + list(fit.LOCK_OFFSETS)
+    assert len(table["offset_s"]) == len(fit.LOCK_OFFSETS)
+    nets = [p + z for p, z in zip(table["vcp_c"], table["vcz_c"])]
+    assert nets == pytest.approx([Q0 + SLOPE * (offset + 6e-12) for offset in fit.LOCK_OFFSETS], rel=1e-9)
+    assert fit.charge_at_zero(table) == pytest.approx(Q0, rel=1e-9)
 
 
-def test_zero_charge_fails_when_the_offsets_miss_zero():
+def test_table_fails_when_the_offsets_miss_zero():
     with pytest.raises(fit.BenchError, match="straddle"):
-        fit.zero_charge(Bench(skew=200e-12), "cp_track", 0.6, 32)
+        fit.pulse_table(Bench(skew=200e-12), "cp_track", 0.6, 32, fit.CHARGE_OFFSETS, settle=False)
 
 
-def test_zero_charge_fails_when_the_charge_falls_with_the_offset():
+def test_table_fails_when_the_charge_falls_with_the_offset():
     with pytest.raises(fit.BenchError, match="rise"):
-        fit.zero_charge(Bench(slope=-SLOPE), "cp_track", 0.6, 32)
+        fit.pulse_table(Bench(slope=-SLOPE), "cp_track", 0.6, 32, fit.LOCK_OFFSETS, settle=True)
+
+
+def test_table_fails_on_a_lost_cycle():
+    with pytest.raises(fit.BenchError, match="cycles"):
+        fit.pulse_table(Bench(lost=1), "cp_acq", 0.35, 24, fit.CHARGE_OFFSETS, settle=False)
+
+
+def test_dc_pulses_carry_no_excess():
+    p = Parameters.load(TYPICAL)
+    result = {name: {n: p.pumps[name][n].to_dict() for n in (24, 32)} for name in ("track", "acquire")}
+    result["track"][32]["leak_a"] = 2e-9
+    fit.dc_pulses(result, 120e-12, 32e-9)
+    pump = Parameters.from_dict(dict(p.to_dict(), pumps={name: {str(n): entry for n, entry in values.items()}
+                                                         for name, values in result.items()})).pumps["track"][32]
+    for offset in (-400e-12, -150e-12, 0.0, 70e-12, 1e-9):
+        assert pump.excess(0.6, offset, 120e-12, 32e-9) == pytest.approx((0, 0), abs=1e-22)
+
+
+def test_remeasure_replaces_one_pump_at_one_ratio(monkeypatch, tmp_path):
+    import charge
+
+    p = Parameters.load(TYPICAL)
+    entry = p.pumps["track"][24].to_dict()
+    for point in entry["currents"]:
+        point["up_vcp_a"] *= 1.2
+    vc = p.oscillator.lock[24].control_v
+    before = p.pumps["track"][24].current(vc)
+    monkeypatch.setattr(fit, "pumps", lambda folder, header, netlist, vdd: {"track": {24: entry, 32: None}})
+    monkeypatch.setattr(charge, "Bench", lambda folder, header, netlist, vdd: Bench())
+    again, figures = fit.remeasure(p, tmp_path, "header.spice", "bounded.spice", 1.2, 24)
+
+    assert again.pumps["track"][24].current(vc).up_vcp_a == pytest.approx(1.2 * before.up_vcp_a)
+    tables = again.pumps["track"][24].pulses
+    assert len(tables) == 1 and tables[0].control_v == vc
+    assert again.pumps["track"][32] == p.pumps["track"][32] and again.pumps["acquire"] == p.pumps["acquire"]
+    assert p.pumps["track"][24].current(vc) == before
+    assert figures["track_n24_lock_charge_fc"] == pytest.approx(Q0 * 1e15, rel=1e-9)
+    assert figures["track_n24_icp_ua"] == pytest.approx((1.2 * before.up_vcp_a + before.dn_vcp_a) / 2 * 1e6)
+    assert "bounded.spice" in again.source
