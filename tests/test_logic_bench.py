@@ -62,7 +62,45 @@ def test_summary_takes_the_worst_window_in_either_order():
 
 def test_summary_adds_misses_and_false_flags():
     figures = bench.summary(*records((1, 1), (2, 1), (("a",), (), ("b", "c"), ())))
-    assert figures == {"failures": 3, "monitor_detect_windows": 1, "monitor_false_flags": 3}
+    assert figures == {"failures": 3, "listed_misses": 0, "monitor_detect_windows": 1, "monitor_false_flags": 3}
+
+
+def test_listed_miss_does_not_count():
+    found = records((1, 1), (0, 0), (("a",), (), ("no loss of lock",), ()))
+    figures = bench.summary(*found, listed={"q1": ("no loss", "known")})
+    assert (figures["failures"], figures["listed_misses"]) == (1, 1)
+    figures = bench.summary(*found, listed={"f1": ("a", "known"), "q1": ("no loss", "known")})
+    assert (figures["failures"], figures["listed_misses"]) == (0, 2)
+
+
+def test_unlisted_miss_counts_beside_a_listed_one():
+    found = records((1, 1), (0, 0), ((), ("a",), ("b", "no loss of lock"), ()))
+    assert bench.summary(*found, listed={"q1": ("no loss", "known")})["failures"] == 2
+    found = records((1, 1), (0, 0), ((), ("a",), ("no loss of lock", "b"), ()))
+    assert bench.summary(*found, listed={"q1": ("no loss", "known")})["failures"] == 2
+    assert bench.summary(*found, listed={"f2": ("a", "known")})["failures"] == 2
+    assert bench.summary(*found, listed={})["failures"] == 3
+
+
+def test_listed_case_with_another_miss_counts():
+    found = records((1, 1), (0, 0), ((), (), ("no acquisition after reset",), ()))
+    figures = bench.summary(*found, listed={"q1": ("no loss", "known")})
+    assert (figures["failures"], figures["listed_misses"]) == (1, 0)
+
+
+def test_listed_case_that_passes_fails():
+    with pytest.raises(bench.BenchError, match="listed miss q2 now passes"):
+        bench.summary(*records((1, 1), (0, 0), (("a",), (), (), ())), listed={"q2": ("a", "known")})
+    with pytest.raises(bench.BenchError, match="listed miss f1 now passes"):
+        bench.summary(*records((1, 1), (0, 0), ((), (), ("a",), ())),
+                      listed={"f1": ("a", "known"), "q1": ("a", "known")})
+
+
+def test_listed_misses_name_cases_with_reasons():
+    names = {case.name for case in bench.cases()}
+    assert set(bench.LISTED_MISSES) <= names
+    assert all(miss.strip() and reason.strip() for miss, reason in bench.LISTED_MISSES.values())
+    assert "band_drift_past_reach" not in bench.LISTED_MISSES
 
 
 def test_summary_without_a_window_count():
@@ -90,3 +128,38 @@ def test_cases_cover_the_plan():
     sweep = [case for case in found if case.name.startswith("sweep")]
     assert {(case.n, case.gain) for case in sweep} == {(n, g) for n in (24, 32) for g in (0.7, 1.0, 1.3)}
     assert all(case.quiet for case in sweep)
+
+
+def test_every_case_has_its_fit():
+    found = bench.cases()
+    assert all((bench.CASES / case.fit).is_file() for case in found)
+    slow = [case for case in found if case.fit == "model_slow.json"]
+    assert [(case.kind, case.gain, case.quiet) for case in slow] == [("cold", 1.3, True)]
+
+
+def run_main(monkeypatch, tmp_path, capsys, misses, listed):
+    found, selected = records((1, 1), (0, 0), misses)
+    monkeypatch.setattr(bench, "cases", lambda: selected)
+    monkeypatch.setattr(bench, "LISTED_MISSES", listed)
+    monkeypatch.setattr(bench, "GATES", tmp_path)
+    monkeypatch.setattr(bench, "reset_test", lambda *args: 0)
+    monkeypatch.setattr(bench, "simulate", lambda chosen, folder: found)
+    bench.main(["--out", str(tmp_path)])
+    return capsys.readouterr().out
+
+
+def test_bench_prints_listed_misses(monkeypatch, tmp_path, capsys):
+    listed = {"q1": ("b", "known"), "q2": ("b", "known")}
+    out = run_main(monkeypatch, tmp_path, capsys, ((), ("a",), ("b",), ("b", "c")), listed)
+    assert "case q1: LISTED MISS b\ncase q1: listed miss, known\n" in out
+    assert "case q2: LISTED MISS b\ncase q2: MISS c\ncase q2: miss\n" in out
+    assert "case f2: MISS a\ncase f2: miss\n" in out
+    assert "case f1: pass\n" in out
+    assert "failures = 2\n" in out and "listed_misses = 2\n" in out
+
+
+def test_bench_stops_on_a_stale_entry(monkeypatch, tmp_path, capsys):
+    with pytest.raises(SystemExit, match="listed miss q2 now passes"):
+        run_main(monkeypatch, tmp_path, capsys, ((), (), ("b",), ()), {"q2": ("b", "known")})
+    with pytest.raises(SystemExit, match="listed miss nocase is not a case"):
+        run_main(monkeypatch, tmp_path, capsys, ((), (), ("b",), ()), {"nocase": ("b", "known")})
