@@ -7,8 +7,9 @@ and control voltage that the band search's rule gives at each ratio. `.noise` th
 device's noise at the cycle's bias points (the ring's stages, weighted by the sensitivity of
 the nodes they drive), of the ring's feed current referred to vcp (the V-to-I stage, its
 references and the current legs), and of CP_l with both switches on, weighted by its duty, with
-Rz and the filter. Each source is carried through the linear loop of model/linear.py and
-integrated from 10 kHz to 15.6 MHz. The reference clock, the PFD's own noise, the dividers, the
+Rz and the filter. Each source is carried through the linear loop of model/linear.py, with the
+filter as measured and CP_l's gain for small errors at the lock point, and integrated from
+10 kHz to 15.6 MHz. The reference clock, the PFD's own noise, the dividers, the
 converter and the output buffer are left out.
 
 Run by signoff as a command bench (SIGNOFF_* set). `noise.py plot CSV PNG` draws the phase
@@ -31,17 +32,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import charge  # noqa: E402
+import fit as blocks  # noqa: E402
 import vco as oscillator  # noqa: E402
 from measure import tuning, waveform  # noqa: E402
 from model import linear, noise, search  # noqa: E402
+from model.parameters import ParameterError, Pump  # noqa: E402
 
 REFERENCE_HZ = 31.25e6
 RATIOS = (32, 24)
-UNIT_A = 3e-6
-UNITS = {32: 4, 24: 3}
-ALPHA = 0.8
-RZ = 22e3
-C = 9.7e-12
 LOW, HIGH = 10e3, 15.6e6
 STATIC_LIMIT = 200e-12
 
@@ -498,6 +497,27 @@ def pump_duty(spice, vc):
     return widths, (max(widths) + STATIC_LIMIT) / period
 
 
+def tracking_gain(folder, header, netlist, vdd, points):
+    """CP_l's Icp and alpha for small phase errors in lock at each ratio, as the model's fit takes
+    them (the slopes of its charge through the PFD about the static offset, at the lock point),
+    and the filter's Rz and C."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        rz_c = blocks.loop_filter(folder, header, netlist)
+        overlap = blocks.pfd(folder, header, netlist)["reset_overlap_s"]
+        measured = blocks.pumps(folder, header, netlist, vdd)["track"]
+        bench = charge.Bench(folder, header, netlist, vdd)
+        gains = {}
+        for n, point in points.items():
+            entry = measured[n]
+            entry["pulses"] = [blocks.pulse_table(bench, "cp_track", point["vc"], n, blocks.LOCK_OFFSETS, settle=True)]
+            gains[n] = Pump.from_dict(entry, f"cp_track at N = {n}").small_signal(point["vc"], overlap,
+                                                                                 1 / REFERENCE_HZ)
+    except (blocks.BenchError, charge.BenchError, ParameterError, waveform.WaveformError) as error:
+        raise BenchError(f"CP_l's gain in lock: {error}") from None
+    return gains, rz_c["rz_ohm"], rz_c["c_f"]
+
+
 # arithmetic on the sources
 
 def group_on_grid(frequency, densities, scale=1.0):
@@ -517,6 +537,7 @@ def main():
     chosen = operating_points(sim, vdd)
     figures, rows, tops = {}, [], []
     duty_widths, duty = pump_duty(spice, chosen[32]["vc"])
+    gains, rz, c = tracking_gain(folder / "gain", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, chosen)
     figures["pump_duty_pct"] = 100 * duty
 
     for n in RATIOS:
@@ -548,7 +569,10 @@ def main():
         sources["filter"] = {d: noise.oscillator_phase_noise(GRID, point["k1"], v)
                              for d, v in group_on_grid(frequency, filt).items()}
 
-        loop = linear.Loop(icp=UNITS[n] * UNIT_A, alpha=ALPHA, k1=point["k1"], beta=point["beta"], rz=RZ, c=C, n=n)
+        icp, alpha = gains[n]
+        loop = linear.Loop(icp=icp, alpha=alpha, k1=point["k1"], beta=point["beta"], rz=rz, c=c, n=n)
+        figures[f"icp_n{n}_ua"], figures[f"alpha_n{n}"] = icp * 1e6, alpha
+        figures[f"bw_n{n}_mhz"] = linear.response(loop).bandwidth_hz / 1e6
         shaping = noise.high_pass(loop, GRID)
         closed = {name: sum(group.values()) * shaping for name, group in sources.items()}
         total = sum(closed.values())

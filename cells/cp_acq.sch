@@ -236,7 +236,7 @@ C {lab_pin.sym} 2120 1550 0 1 {name=l109 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2080 1520 0 0 {name=l110 sig_type=std_logic lab=upbi}
 C {lab_pin.sym} 2120 1490 0 1 {name=l111 sig_type=std_logic lab=npd}
 C {lab_pin.sym} 2120 1520 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {to vcp on up, 0.4 um per 3 ua} 2220 1500 0 0 0.2 0.2 {}
+T {to vcp on up, 0.4 um per 2.25 ua} 2220 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=Msnui l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 720 1710 0 1 {name=l117 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 680 1740 0 0 {name=l118 sig_type=std_logic lab=dni}
 C {lab_pin.sym} 720 1770 0 1 {name=l119 sig_type=std_logic lab=nnd}
 C {lab_pin.sym} 720 1740 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {to vcp on dn, 0.2 um per 3 ua} 820 1720 0 0 0.2 0.2 {}
+T {to vcp on dn, 0.2 um per 2.25 ua} 820 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1740 0 0 {name=Msndi l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 2120 1770 0 1 {name=l125 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2080 1740 0 0 {name=l126 sig_type=std_logic lab=upbi}
 C {lab_pin.sym} 2120 1710 0 1 {name=l127 sig_type=std_logic lab=pud}
 C {lab_pin.sym} 2120 1740 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {to vcp on up, 0.4 um per 3 ua} 2220 1720 0 0 0.2 0.2 {}
+T {to vcp on up, 0.4 um per 2.25 ua} 2220 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1960 0 0 {name=Msuui l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.952p ad=0.952p ps=6.28u pd=6.28u}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 720 1930 0 1 {name=l133 sig_type=std_logic lab=vcz}
 C {lab_pin.sym} 680 1960 0 0 {name=l134 sig_type=std_logic lab=upi}
 C {lab_pin.sym} 720 1990 0 1 {name=l135 sig_type=std_logic lab=nud}
 C {lab_pin.sym} 720 1960 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {to vcz on up, 0.2 um per 3 ua} 820 1940 0 0 0.2 0.2 {}
+T {to vcz on up, 0.2 um per 2.25 ua} 820 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1960 0 0 {name=Msuni l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.476p ad=0.476p ps=3.48u pd=3.48u}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2120 1990 0 1 {name=l141 sig_type=std_logic lab=vcz}
 C {lab_pin.sym} 2080 1960 0 0 {name=l142 sig_type=std_logic lab=dnbi}
 C {lab_pin.sym} 2120 1930 0 1 {name=l143 sig_type=std_logic lab=pdd}
 C {lab_pin.sym} 2120 1960 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {to vcz on dn, 0.4 um per 3 ua} 2220 1940 0 0 0.2 0.2 {}
+T {to vcz on dn, 0.4 um per 2.25 ua} 2220 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2180 0 0 {name=Msdpi l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.952p ad=0.952p ps=6.28u pd=6.28u}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 720 2150 0 1 {name=l149 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 680 2180 0 0 {name=l150 sig_type=std_logic lab=dni}
 C {lab_pin.sym} 720 2210 0 1 {name=l151 sig_type=std_logic lab=ndd}
 C {lab_pin.sym} 720 2180 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {to vcp on dn, 0.2 um per 3 ua} 820 2160 0 0 0.2 0.2 {}
+T {to vcp on dn, 0.2 um per 2.25 ua} 820 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2180 0 0 {name=Msddi l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.476p ad=0.476p ps=3.48u pd=3.48u}

@@ -20,13 +20,13 @@ alow low pll_low
 
 * pump: icp into vcp and alpha icp out of vcz on up, the reverse on down
 .subckt cp_track_model up upb dn dnb en nsel ibias vcp vcz vdd vss
-.param icp_unit=3u alpha=0.8
+.param icp_unit=2.25u alpha=0.8
 bvcp vss vcp i = {icp_unit}*(3 + (v(nsel) > {vdd/2}))*(v(en) > {vdd/2})*(v(up) - v(dn))/{vdd}
 bvcz vcz vss i = {alpha*icp_unit}*(3 + (v(nsel) > {vdd/2}))*(v(en) > {vdd/2})*(v(up) - v(dn))/{vdd}
 .ends
 
 .subckt cp_acq_model up dn en nsel ibias vcp vcz vdd vss
-.param icp_unit=7.5u alpha=0.7
+.param icp_unit=5.625u alpha=0.7
 bvcp vss vcp i = {icp_unit}*(3 + (v(nsel) > {vdd/2}))*(v(en) > {vdd/2})*(v(up) - v(dn))/{vdd}
 bvcz vcz vss i = {alpha*icp_unit}*(3 + (v(nsel) > {vdd/2}))*(v(en) > {vdd/2})*(v(up) - v(dn))/{vdd}
 .ends
