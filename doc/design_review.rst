@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and worked concrete cases through it by hand. The first ten faults below came from that review. Cases 11 and 12 came from a second reading of the plan and the specification, and were each checked by the shortest simulation that shows them. Every fault was fixed in the plan or the circuit, and no limit of the specification was eased.
+The plan was reviewed before design by reviewers who had no part in it and worked concrete cases through it by hand. The first ten faults below came from that review. Cases 11 and 12 came from a second reading of the plan and the specification, and were each checked by the shortest simulation that shows them. Cases 13 to 16 came from a review of the first transistor loop and are listed in their own table. Every fault was fixed in the plan or the circuit, and no limit of the specification was eased.
 
-The last column names the test or run that covers each fault in the current build. Where nothing covers a fault yet, the column says so, and the part it waits for stands in ``signoff/pending``.
+The last column names the test or run that covers each fault in the current build. Where a test still misses, the column says so, and the miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ The last column names the test or run that covers each fault in the current buil
      - Only (1 - α)·Icp integrates, so a per-output mismatch is magnified. With 8% PMOS-to-NMOS skew on both outputs of CP_l, te = 1.125·tr, which is 225 ps at tr = 200 ps. Each nA of leakage adds 13 to 18 ps at 125 °C.
      - serious, ``static_phase``
      - Net pump of (1 - α)·Icp plus a transfer path. PFD reset overlap at most 200 ps at slow. The pump row is the net-current mismatch of both pumps, ±20% at 3σ. Leakage at most 3 nA.
-     - ``pump`` bench, 30 samples, both pumps at three window points (row ``pump_mismatch``), nominal at every corner (``pump_systematic``), idle leakage (``pump_leakage``). PFD bench at slow and fast (``pfd_overlap``). ``loop`` run with the pump bound added in the adverse sense (``static_phase``). The model unit test with the known answer 1.125·tr is not written yet, because the model is not built.
+     - ``pump`` bench, 30 samples, both pumps at three window points (row ``pump_mismatch``), nominal at every corner (``pump_systematic``), idle leakage (``pump_leakage``). PFD bench at slow and fast (``pfd_overlap``). ``loop`` run with the pump bound added in the adverse sense (``static_phase``). The edge model's unit test gives the known answer 1.125·tr for a skew on both outputs (``tests/test_edge.py``).
    * - 2
      - Holding Icp·Rz·K1/N within ±30% does not pin the zero, which follows Rz·C. At the fast corner RC falls to 0.80, and at 0.7 of nominal gain the tracking peaking is 2.3 dB.
      - serious, ``peaking_n24``, ``peaking_n32``
      - Unit current from a voltage across the same rppd as Rz. Rz and C set for 1.8 dB at worst over the spread. The linear model includes half a reference period of delay.
-     - ``bias`` bench (unit current times a 22 kΩ rppd over the resistor corners). The linear loop in ``model/linear.py`` has unit tests. The ``model`` bench at each corner is not built yet.
+     - ``bias`` bench (unit current times a 22 kΩ rppd over the resistor corners). The linear loop in ``model/linear.py`` has unit tests. The ``model`` bench gives bandwidth and peaking at both N at every corner (rows ``bandwidth_n24``, ``bandwidth_n32``, ``peaking_n24``, ``peaking_n32``), from CP_l's gain for small errors in lock.
    * - 3
      - About 330 PSP devices over 6.5 µs at 50 steps a cycle is 325,000 steps, so the ``loop`` command passes 30 minutes.
      - serious for CI
@@ -33,12 +33,12 @@ The last column names the test or run that covers each fault in the current buil
      - CP_h at 4 times the tracking current puts fc at 1.6 MHz against a pole at 2.2 MHz, and its phase margin is 29° at slow with +30% gain.
      - moderate
      - CP_h at 2.5 times the tracking current.
-     - Linear loop in ``model/linear.py`` (41° nominal). The ``model`` bench and the cocotb lock case at slow are not built yet.
+     - The ``model`` bench prints the phase margin of both pump settings with the sampling delay at every corner (``pm_track_n*_deg``, ``pm_acq_n*_deg``). The logic bench's case ``gain_high_slow`` locks on the slow fit with +30% gain.
    * - 5
      - A ring that drifts 5% slower after lock leaves its band with the count only 1.2% off, so no search runs and CP_h slips cycles.
      - serious, ``lock_corners``
      - Every loss of lock starts a band search. A second failed acquisition ends in ``cal_fail``.
-     - Not covered yet: the logic and its cocotb bench are not built.
+     - Logic bench: ``band_drift_past_reach`` drifts every band past the locked band's reach over 200 µs and expects ``lol``, a search and the lock flag within 20 µs; ``target_outside_every_band`` and ``acquisition_never_ends`` expect the time-out, a second search and ``cal_fail``. The plan's own case, ``band_drift_8pct_slower``, is a listed miss, because the pumps follow an 8% drift to 1.08 V and the loop keeps lock (``signoff/pending``).
    * - 6
      - The kit's corners move the ring by 1.3 to 1.5 times, which leaves 750 or 1,000 MHz outside every band at fast or slow.
      - serious, ``vco_low_end``, ``vco_high_end``
@@ -48,12 +48,12 @@ The last column names the test or run that covers each fault in the current buil
      - A change of N restarts the band search, and a plain inverter chain sends its trial frequencies to the network-on-chip.
      - moderate
      - ``out_buf`` has a glitch-free enable in the output clock's domain.
-     - ``outbuf`` bench sweeps the enable's edges over a clock period at every corner (row ``outbuf_runt``). The cocotb edge count is not built yet.
+     - ``outbuf`` bench sweeps the enable's edges over a clock period at every corner (row ``outbuf_runt``). The logic bench counts ``clk_out`` edges from each write of N (``relock_32_to_24``, ``relock_24_to_32``) and from each loss of lock until the lock flag.
    * - 8
      - A handover after 16 cycles in the window walks the error out again, so ``lol`` sets in most start-ups.
      - serious, ``monitor_quiet``
      - Handover after 64 cycles in the window, loss of lock armed only with the lock flag, pump enables on the falling reference edge.
-     - Not covered yet: the logic is not built.
+     - Logic bench start-up sweep over both N, gains of 0.7, 1.0 and 1.3 and three initial phases (18 cases), each asserting that ``lol`` stays clear and the lock indicator asserts once. The ``model`` bench prints the largest phase error after the handover (``handover_error_ps``).
    * - 9
      - CP_h of small devices can have 25% mismatch at 3σ, so its static offset leaves the lock window.
      - serious, ``lock_time``
@@ -74,3 +74,43 @@ The last column names the test or run that covers each fault in the current buil
      - serious, ``pump_mismatch``, ``static_phase``
      - The case held: without a servo, CP_l's nominal net mismatch at typical was +45% at 0.35 V and -35% at 0.85 V. In both pumps a replica branch held at the buffered node voltage now servoes the transfer path's PMOS sources to its NMOS sinks, which leaves 0.1 to 2.2% over the corners.
      - ``pump`` bench at the window ends and mid-window (``pump_systematic`` at every corner, ``pump_mismatch`` over 30 samples, -15.0 to +16.5% at 3σ).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was reviewed after it was built, by a reviewer who had no part in it, with short single-block simulations at typical. Each case was first checked here by the shortest run that shows it. The held column says whether that run reproduced the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Held
+     - Fix
+     - Covered by
+   * - 13
+     - The band reference of ``vco_vi`` sets the ring's band legs through a mirror of about 35, so its noise dominates: 187 nV/√Hz at 1 MHz referred to ``vcp`` and about 61 ps rms through the linear loop at N = 32, against 15 ps.
+     - serious, ``jitter``
+     - yes: the ``noise`` bench on the first ``vco_vi`` gave 61.1 ps at N = 32, 49 ps of it from the reference device's flicker noise
+     - The reference's sense branch runs at about 0.5 mA with long devices, the offset leg is a mirrored copy of the band line, the band steps use 0.5 µm devices with rhigh degeneration, and a lead zero keeps the reference loop's phase margin at 66° or more. No gate-line filter is used, because a MOS capacitor's leakage at the megohms a 100 kHz corner needs sets millivolts of offset.
+     - ``noise`` bench at typical (rows ``jitter`` and ``jitter_stretch``): impulse sensitivity of the ring from charge kicks, ``.noise`` of every source at the cycle's bias points, and the jitter by source through the linear loop with CP_l's gain in lock at both N. The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz and 56 to 63 nV/√Hz at 100 kHz referred to ``vcp``, over the plan's budget of 20 nV/√Hz, and the loop still meets the jitter row.
+   * - 14
+     - The band search at ``vmid`` picks another band than the ``loop`` bench's preset, so the loop can lock near the bottom of the window, where CP_l's charge at zero phase error gave 180 to 240 ps before the pump bound.
+     - serious, ``static_phase``
+     - in form: the first CP_l's charge through the real PFD gave up to +109 ps at typical and -134 to +423 ps at slow over the window and both N; the reviewer's figures at 0.48 V were not reproduced exactly
+     - CP_l's idle-node buffer has two stages and follows ``vcp`` within 0.4 mV at typical, and each steering pair has a swapped dummy that takes its channel charge back. The ``loop`` bench presets the band that the search's rule picks on its own fit of the ring at the corner, on target by secant steps.
+     - ``charge`` bench through the real PFD at 0.35, 0.6 and 0.85 V, at both N and every corner (row ``pump_zero_error_phase``). ``loop`` and ``loop_n24`` print the band as the search's pick.
+   * - 15
+     - N = 24 is never run, and ``nsel`` scales only CP_l's current, so its switch charge weighs more: about 290 ps against 100 ps at N = 32 in the reviewer's transient.
+     - serious, ``static_phase``, ``ref_spur``, ``lock_corners``
+     - in form: the first build's whole loop at N = 24 and typical locked with 129.6 ps against 113.4 ps at N = 32, both with the pump bound
+     - The swapped dummies of case 14 cancel the switch charge at both N, and the charge bench holds both ratios.
+     - ``loop_n24`` bench: the whole transistor loop at N = 24 at every corner (rows ``lock_n24``, ``static_phase_n24``, ``ref_spur_n24``).
+   * - 16
+     - The ``loop`` bench adds the pump bound in the sense of the nominal DC mismatch, whose sign need not match the static error, so the bound can cancel and understate the figure by up to 2·tr·0.2.
+     - serious, ``static_phase``
+     - not in the runs made: at every corner and both N the nominal mismatch and the static error without the bound called for the same sense
+     - The bound's sense is taken from a PFD and CP_l transient at the lock point, once with CP_l as drawn and once with its net up device 10% wider, and goes the way that makes the error larger.
+     - ``loop`` and ``loop_n24`` print ``bound_sense`` and ``unbounded_static_phase_ps``, and a comment line with both transients' figures.

@@ -33,6 +33,9 @@ Operating point of the whole transistor loop
 Preset between the window's points
   The loop bench preset the control voltage by a straight line between the band's points at 0.35, 0.6 and 0.85 V. The band is curved there, so the preset ran 0.1 to 0.2% off target (748.47 MHz at slow and N = 24), the loop spent its cycles pulling in, and it had not settled at the end of the run (+155 ps). The fit now takes secant steps on the measured K1 until the preset is within 0.03% of the target, and the model's band passes through that point.
 
+Bandwidth in lock above the limit at fast
+  The loop was sized on the pumps' DC currents. Once the model took CP_l's gain for small errors from its charge through the PFD, which is 1.3 to 1.6 times the DC figure, the tracking bandwidth came to 1.47 MHz at fast and 0.80 MHz at slow against 0.5 to 1.2 MHz (model bench, schematic fits). The bias unit current was cut to 0.75 of its value by a longer Ru (255 to 340 µm), which scales both pumps and keeps Icp·Rz on one resistor. The bandwidth is now 0.60 to 1.17 MHz over the corners, with the phase margin of the acquisition loop at 40.9° at fast and 49° at slow.
+
 Oscillator
 ----------
 
