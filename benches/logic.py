@@ -41,12 +41,7 @@ DRIFT_S = 200e-6
 # Known misses: case, the text of its miss, and the reason. The case still runs and prints its
 # misses, and any other miss of it counts as a failure. A listed case that passes stops the
 # bench, so that its entry is taken off.
-LISTED_MISSES = {
-    "band_drift_8pct_slower": ("no loss of lock",
-                               "the loop follows an 8% drift from the top of the control window to vcp of about "
-                               "1.08 V and holds lock, because the pumps and the band work up to about vdd - 0.1 V, "
-                               "and the logic has no check on the control voltage leaving the window"),
-}
+LISTED_MISSES = {}
 
 
 def is_listed(case, miss, listed):
@@ -437,12 +432,12 @@ async def drift(run, case):
     if not run.check(lost is not None, f"band {band} 8% slower over 200 us and no loss of lock"):
         return
     run.note(f"loss of lock {lost * TREF_NS / 1000:.1f} us into the drift")
-    took = await relock(run)
+    took = await relock_after_loss(run)
     if took is not None:
         run.note(f"lock flag {took:.2f} us after the loss, band {band} to {int(run.dut.band.value)}")
 
 
-async def relock(run):
+async def relock_after_loss(run):
     """Lock flag after a loss of lock, with the output closed and lol set in between."""
     await run.plant_sampled()
     edges = run.link.clk_out_edges
@@ -479,7 +474,7 @@ async def past_reach(run, case):
     run.note(f"loss of lock {run.now_us() - begin:.1f} us into the drift, vcp {run.link.loop.vcp:.3f} V, "
              f"band {band} {100 * (1 - run.link.loop.scale[band]):.1f}% slower")
     run.check(int(run.dut.out_en.value) == 0 and int(run.dut.lock.value) == 0, "output open after the loss")
-    took = await relock(run)
+    took = await relock_after_loss(run)
     if took is None:
         return
     run.check(SEARCH in run.states[start:], "no search after the loss of lock")

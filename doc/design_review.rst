@@ -38,7 +38,7 @@ The last column names the test or run that covers each fault in the current buil
      - A ring that drifts 5% slower after lock leaves its band with the count only 1.2% off, so no search runs and CP_h slips cycles.
      - serious, ``lock_corners``
      - Every loss of lock starts a band search. A second failed acquisition ends in ``cal_fail``.
-     - Logic bench: ``band_drift_past_reach`` drifts every band past the locked band's reach over 200 µs and expects ``lol``, a search and the lock flag within 20 µs; ``target_outside_every_band`` and ``acquisition_never_ends`` expect the time-out, a second search and ``cal_fail``. The plan's own case, ``band_drift_8pct_slower``, is a listed miss, because the pumps follow an 8% drift to 1.08 V and the loop keeps lock (``signoff/pending``).
+     - Logic bench: ``band_drift_past_reach`` drifts every band past the locked band's reach over 200 µs and expects ``lol``, a search and the lock flag within 20 µs; ``target_outside_every_band`` and ``acquisition_never_ends`` expect the time-out, a second search and ``cal_fail``. The plan's own case, ``band_drift_8pct_slower``, locks at the top of the window and loses lock 196 µs into the drift, at 1.08 V, and relocks 7.3 µs later.
    * - 6
      - The kit's corners move the ring by 1.3 to 1.5 times, which leaves 750 or 1,000 MHz outside every band at fast or slow.
      - serious, ``vco_low_end``, ``vco_high_end``

@@ -187,7 +187,7 @@ Out-of-reach case that locked
   The logic bench's first case for a target outside every band made every band 60% faster, which brought band 0 within N/4 counts of the target, so the loop locked there. The case now runs every band at 0.6 of its speed, where band 7 reaches only 878 MHz at the top of the control window.
 
 Drift followed to the top of the pumps' reach
-  The logic bench's case that drifts the locked band 8% slower over 200 µs, from a lock at 0.85 V with every band 7.6% slower, expects a loss of lock, a new search and the lock flag. With the bands measured up to vdd - 0.1 V and the pumps from ground to vdd, the model followed the drift to ``vcp`` = 1.08 V and stayed locked (model, typical fit), and the logic has no check on the control voltage leaving the window. The design is left as it is, and the case stays in the bench as a listed miss that does not count in ``failures``. A second case drifts every band past the point at which the locked band's last measured point still reaches the target, and there the loop lost lock 140 µs into the drift at 1.11 V, set ``lol``, searched and raised the lock flag 7.3 µs after the loss in band 5.
+  The logic bench's case that drifts the locked band 8% slower over 200 µs, from a lock at 0.85 V with every band 7.6% slower, expects a loss of lock, a new search and the lock flag. With the bands measured up to vdd - 0.1 V and the pumps from ground to vdd, the model followed the drift to ``vcp`` = 1.08 V and stayed locked (model, typical fit), and the logic has no check on the control voltage leaving the window. The design is left as it is, and the case stays in the bench as a listed miss that does not count in ``failures``. A second case drifts every band past the point at which the locked band's last measured point still reaches the target, and there the loop lost lock 140 µs into the drift at 1.11 V, set ``lol``, searched and raised the lock flag 7.3 µs after the loss in band 5. Once the bias unit was cut to 0.75 and the fits taken again, the 8% case lost lock 196 µs into the drift at 1.08 V and relocked, so it left the list of misses.
 
 Model
 -----
