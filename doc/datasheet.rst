@@ -231,7 +231,7 @@ The net pump mismatch over 30 mismatch samples at typical is -11.8 to +14.4% at 
 Logic
 -----
 
-``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL, no corner). ``doc/logic.rst`` describes the modules, the registers and the sequence.
+``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits, no corner, run alone on the sources of commit 31d87bf). ``doc/logic.rst`` describes the modules, the registers and the sequence.
 
 Plots
 -----

@@ -1,4 +1,5 @@
 import importlib.util
+import inspect
 from pathlib import Path
 
 import pytest
@@ -163,3 +164,9 @@ def test_bench_stops_on_a_stale_entry(monkeypatch, tmp_path, capsys):
         run_main(monkeypatch, tmp_path, capsys, ((), (), ("b",), ()), {"q2": ("b", "known")})
     with pytest.raises(SystemExit, match="listed miss nocase is not a case"):
         run_main(monkeypatch, tmp_path, capsys, ((), (), ("b",), ()), {"nocase": ("b", "known")})
+
+
+def test_every_kind_takes_the_run_and_its_case():
+    # a later function of the same name once replaced a case kind and crashed its cases
+    for kind, function in bench.KINDS.items():
+        assert list(inspect.signature(function).parameters) == ["run", "case"], kind

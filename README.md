@@ -17,7 +17,7 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-No block is drawn yet, so every figure is from the schematic or from the model fitted to it. The analog figures come from one run of `.ci/run` on a clean clone of commit 30f0c7a, whose `make test` ran the unit tests and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 61 minutes of wall time on 8 cores. It ended in SIGNOFF FAIL, for two faults of the project that were fixed after it without a change to any circuit that the rows judge. A helper of the logic bench took the name of the relock case, which made both relock cases fail (`logic_bench` 2), and the planted circuit fault, the `vcz` input wired in the wrong sense, moved the bands so far at fast that the model bench's band search failed before its peaking row could. That fault is now the filter's zero resistor drawn at half its length. The logic bench's figures below come from its own run on the fixed bench and on the model's typical and slow fits of the present circuits. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
+No block is drawn yet, so every figure is from the schematic or from the model fitted to it. The analog figures come from one run of `.ci/run` on a clean clone of commit 30f0c7a, whose `make test` ran the unit tests and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 61 minutes of wall time on 8 cores. It ended in SIGNOFF FAIL, for two faults of the project that were fixed after it without a change to any circuit that the rows judge. A helper of the logic bench took the name of the relock case, which made both relock cases fail (`logic_bench` 2), and the planted circuit fault, the `vcz` input wired in the wrong sense, moved the bands so far at fast that the model bench's band search failed before its peaking row could. That fault is now the filter's zero resistor drawn at half its length. The logic bench's figures below come from its own run, `python3 benches/logic.py`, on the sources of commit 31d87bf (the fixed bench and the model's typical and slow fits of the present circuits, model). Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
