@@ -5,13 +5,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BEHAVIOURAL := bias_gen,pfd,cp_track,cp_acq,vco,fb_path,out_buf
 
-.PHONY: all netlists test signoff behavioural loop loop-two plots clean
-all: netlists divider
+.PHONY: all netlists layout test signoff behavioural loop loop-two plots clean
+all: netlists divider layout
 
 netlists: $(NETLISTS)
 
@@ -22,16 +23,34 @@ build/xschem/%.spice: cells/%.sch xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; cat $@.log; exit 1; }
 
+# the drawn ring core, from the kit's device generators and the wires that the script states
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/ring_core.gds build/layout/ring_core.pex.spice
+
+build/layout/ring_core.gds: layout/ring_core.tcl layout/write.tcl layout/markers.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/write.tcl > magic.log 2>&1
+	@grep -q '^drc errors 0$$' $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/markers.py $@
+
+# the benches simulate this netlist: fingers joined, capacitance to every named net
+build/layout/ring_core.pex.spice: build/layout/ring_core.gds layout/extract.tcl layout/merge.py build/xschem/ring_core.spice
+	@rm -rf $(@D)/pex && mkdir -p $(@D)/pex
+	cd $(@D)/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > extract.log 2>&1
+	$(PYTHON) layout/merge.py $(@D)/pex/ring_core_flat.spice build/xschem/ring_core.spice > $@
+
 # synthesised logic and its SPICE netlist
 -include syn/*.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ring.toml
 	signoff run signoff/pll.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 signoff: all
+	signoff run signoff/ring.toml
 	signoff run signoff/pll.toml
 
 # the loop with every block behavioural but the kit's filter, at typical
@@ -47,12 +66,14 @@ loop: all
 loop-two: all
 	$(PYTHON) benches/loop.py --form two --corner $(CORNER) --ratio $(RATIO) --out build/loop/two_$(CORNER)_n$(RATIO)
 
-# plots for the datasheet, from the vco, loop and noise benches of the last signoff run at typical
+# plots for the datasheet, from the vco, loop and noise benches of the last signoff run at typical,
+# and the ring core's layout
 RUN := build/signoff/pll/spec
 plots:
 	$(PYTHON) doc/plots.py tuning $(RUN)/vco/typical/tuning.csv doc/img/tuning_typical.png
 	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/settle.txt doc/img/lock_typical.png
 	$(PYTHON) benches/noise.py plot $(RUN)/noise/typical/phase_noise.csv doc/img/phase_noise.png
+	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/img/ring_core_layout.png
 
 clean:
 	rm -rf build

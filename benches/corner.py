@@ -6,6 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# drawn cells are simulated from their extraction, as signoff does through the layout key
+DRAWN = {"ring_core": "build/layout/ring_core.pex.spice"}
 
 
 class CornerError(ValueError):
@@ -34,3 +36,12 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                           + "".join(f"osdi {osdi / name}\n" for name in OSDI))
     return {"SPICE_USERINIT_DIR": str(Path(folder).resolve())}
+
+
+def cell_netlists(cells):
+    """The netlist text of cells: a drawn cell's extraction, the others' schematics."""
+    paths = [ROOT / DRAWN.get(cell, f"build/xschem/{cell}.spice") for cell in cells]
+    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+    if missing:
+        raise CornerError(f"no netlist {', '.join(missing)}: run make all")
+    return "".join(path.read_text() for path in paths)

@@ -29,7 +29,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import charge  # noqa: E402
-from corner import CornerError, corner_header, spiceinit  # noqa: E402
+from corner import CornerError, cell_netlists, corner_header, spiceinit  # noqa: E402
 import fit as blocks  # noqa: E402
 import vco as oscillator  # noqa: E402
 from measure import lock, spur, tuning, waveform  # noqa: E402
@@ -356,10 +356,10 @@ def main():
         header.write_text(text)
         netlist = folder / "cells.spice"
         cells = [cell for block, (names, files) in BLOCKS.items() if block not in args.models for cell in names]
-        missing = [cell for cell in cells if not (ROOT / f"build/xschem/{cell}.spice").is_file()]
-        if missing:
-            raise BenchError(f"no netlist of {', '.join(missing)}: run make netlists")
-        netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text() for cell in cells))
+        try:
+            netlist.write_text(cell_netlists(cells))
+        except CornerError as error:
+            raise BenchError(str(error)) from None
         os.environ.update(spiceinit(folder))
     step = 1 / (args.ratio * REFERENCE_HZ * args.steps_per_cycle)
     started = children_cpu()

@@ -648,7 +648,7 @@ def plot(source, target):
         axes.grid(linewidth=0.3, which="both")
     np.atleast_1d(panels)[0].set_ylabel("L(f) in lock (dBc/Hz)")
     np.atleast_1d(panels)[0].legend(fontsize=7)
-    figure.suptitle("Phase noise by source in lock, schematic, typical corner (estimate)", fontsize=9)
+    figure.suptitle("Phase noise by source in lock, extracted ring core, typical corner (estimate)", fontsize=9)
     figure.text(0.99, 0.01, "benches/noise.py plot, from the noise bench's phase_noise.csv", fontsize=6,
                 ha="right", color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))

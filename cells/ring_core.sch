@@ -137,54 +137,54 @@ C {sg13g2_pr/rhigh.sym} 0 1080 0 0 {name=RF4 w=32u l=0.5u model=rhigh body=vss s
 C {lab_pin.sym} 0 1050 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1110 0 1 {name=l62 sig_type=std_logic lab=g4}
 T {four steps} 120 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1080 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1080 0 0 {name=MI0N l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 720 1050 0 1 {name=l63 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} 680 1080 0 0 {name=l64 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 720 1110 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1080 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {static} 820 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1080 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {static, long so two fingers fit the row} 820 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1080 0 0 {name=MI0P l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 1420 1110 0 1 {name=l67 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} 1380 1080 0 0 {name=l68 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1420 1050 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1080 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {static} 1520 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1080 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {static, long so two fingers fit the row} 1520 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1080 0 0 {name=MI1N l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 2120 1050 0 1 {name=l71 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 2080 1080 0 0 {name=l72 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 2120 1110 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1080 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {static} 2220 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {static, long so two fingers fit the row} 2220 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MI1P l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 20 1330 0 1 {name=l75 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} -20 1300 0 0 {name=l76 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 20 1270 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {static} 120 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {static, long so two fingers fit the row} 120 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MI2N l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 720 1270 0 1 {name=l79 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 680 1300 0 0 {name=l80 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 720 1330 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1300 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {static} 820 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {static, long so two fingers fit the row} 820 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MI2P l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 1420 1330 0 1 {name=l83 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 1380 1300 0 0 {name=l84 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 1420 1270 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1300 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {static} 1520 1280 0 0 0.2 0.2 {}
+T {static, long so two fingers fit the row} 1520 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=MCV l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=8.2p ad=7.6p ps=52.2u pd=47.6u}
@@ -257,14 +257,14 @@ C {lab_pin.sym} 2080 1740 0 0 {name=l120 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2120 1710 0 1 {name=l121 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2120 1740 0 1 {name=l122 sig_type=std_logic lab=vr}
 T {latch at 1/4} 2220 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1960 0 0 {name=CL1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1960 0 0 {name=CL1 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1930 0 1 {name=l123 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 0 1990 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {150 ff, flattens tc} 120 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CL2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 120 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CL2 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1930 0 1 {name=l125 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 700 1990 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {150 ff, flattens tc} 820 1940 0 0 0.2 0.2 {}
+T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 820 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1960 0 0 {name=M2AN l=0.26u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=6.68p ad=6.08p ps=42.68u pd=38.08u}
@@ -329,14 +329,14 @@ C {lab_pin.sym} 680 2400 0 0 {name=l156 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 720 2370 0 1 {name=l157 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 720 2400 0 1 {name=l158 sig_type=std_logic lab=vr}
 T {latch at 1/4} 820 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CL3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CL3 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 1 {name=l159 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1400 2430 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {150 ff, flattens tc} 1520 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CL4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 1520 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CL4 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 1 {name=l161 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2100 2430 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {150 ff, flattens tc} 2220 2380 0 0 0.2 0.2 {}
+T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 2220 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=M3AN l=0.26u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=6.68p ad=6.08p ps=42.68u pd=38.08u}
@@ -401,39 +401,11 @@ C {lab_pin.sym} 2080 2840 0 0 {name=l192 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2120 2810 0 1 {name=l193 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2120 2840 0 1 {name=l194 sig_type=std_logic lab=vr}
 T {latch at 1/4} 2220 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3060 0 0 {name=CL5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3060 0 0 {name=CL5 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3030 0 1 {name=l195 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 3090 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {150 ff, flattens tc} 120 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 3060 0 0 {name=CL6 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 120 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 3060 0 0 {name=CL6 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 3030 0 1 {name=l197 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 700 3090 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {150 ff, flattens tc} 820 3040 0 0 0.2 0.2 {}
-C {capa.sym} 1400 3060 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 3030 0 1 {name=l199 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1400 3090 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {stage wiring} 1520 3040 0 0 0.2 0.2 {}
-C {capa.sym} 2100 3060 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 3030 0 1 {name=l201 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2100 3090 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {stage wiring} 2220 3040 0 0 0.2 0.2 {}
-C {capa.sym} 0 3280 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3250 0 1 {name=l203 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 0 3310 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {stage wiring} 120 3260 0 0 0.2 0.2 {}
-C {capa.sym} 700 3280 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 3250 0 1 {name=l205 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 700 3310 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {stage wiring} 820 3260 0 0 0.2 0.2 {}
-C {capa.sym} 1400 3280 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 3250 0 1 {name=l207 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1400 3310 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {stage wiring} 1520 3260 0 0 0.2 0.2 {}
-C {capa.sym} 2100 3280 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 3250 0 1 {name=l209 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2100 3310 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {stage wiring} 2220 3260 0 0 0.2 0.2 {}
-C {capa.sym} 0 3500 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3470 0 1 {name=l211 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 0 3530 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {feed bus} 120 3480 0 0 0.2 0.2 {}
+T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 820 3040 0 0 0.2 0.2 {}

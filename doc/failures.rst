@@ -233,3 +233,33 @@ Circuit fault that stopped the fit
 
 Fits of the present circuits off the design currents
   Fitted again after the bias unit was cut to 0.75, the typical parameter set gives CP_l 9.35 µA at N = 32 but 7.10 µA at N = 24 and CP_h 17.8 µA, 5.2 and 5.5% over three units of 2.25 µA and 2.5 times that, so the unit test that held them within 5% failed. The ratios are held within 2 and 5%, and the absolute check stays as a listed miss (strict xfail) until the mirrors are trimmed.
+
+Ring core layout
+----------------
+
+Pieces placed by their bounding box
+  The first script placed each transistor by the left edge of its generator cell, which for a pmos includes the well's 0.31 µm overhang, so every pmos piece sat 0.62 µm further right than the script's own strip positions, by 2.8 µm at the end of the switch row. Trunks missed their tracks, and the flat extraction found b2n, b1n, b0n, y1 and the band inputs open. Each piece is now placed by its diffusion, whose width the script computes from the fingers and the pitch, and the wells of neighbours overlap.
+
+Trunks short of their tracks
+  The x4, x2 and x1 trunks ended at 63.0 µm where the upper MF row's drain track lies at 63.15 µm, and the b2n trunk ended below the switch row's gate track, so netgen found x4, x2, x1 and b2n each in two pieces. The trunks were extended past the tracks.
+
+Gate bar too thin for a via at the shortest length
+  At l = 0.13 µm the generator's metal1 gate bar is 0.16 µm tall, under a via1 and its enclosure, and Magic's rules flagged V1.c on every gate via of the ring's pmos. The script widens the bar to 0.21 µm along the fingers.
+
+Vias under the capacitors
+  The bottom plates were first tied to the vss strap by via4 under each capacitor, which MIM.i forbids. The plates now join across the 1.2 µm gap between a tile's two capacitors, where the vias sit.
+
+rhigh without its markers
+  Magic writes no EXTBlock and no nSD over an rhigh, so the kit's extraction found no resistor at all. Markers drawn over the two heads alone left a notch between them (EXTB.b) and heads narrower than the rhigh minimum (Rhi.a). ``layout/markers.py`` now draws one box over heads and body, as the kit's rhigh cell does, and DRC and LVS pass.
+
+Static inverters too small for the row form
+  The band inverters were single fingers of 0.5 and 1 µm, too narrow for a drain and a source track over the diffusion. They are now two fingers of 2 µm at l = 0.5 µm (4 µm, W/L 8), as strong as before, and only drive the switches' gates.
+
+Extracted ring slower than the schematic
+  With 10 µm load capacitors the extracted ring ran 388 to 1198 MHz at typical against 493 to 1504 MHz for the schematic without estimated wire loads, 0.79 of its speed, with K1 548 against 645 MHz/V at 1.0 GHz (``vco`` bench at typical, ``signoff sim``). Magic's extraction puts about 88 fF of wiring on each stage node, most of it on the equal straps along the tiles, against the 3 fF estimate. A 6.7 µm capacitor gave 457 to 1400 MHz. The node's other capacitance, worked out from those two runs, is about 406 fF extracted against 286 fF in the schematic, so the capacitors are now 4.8 µm (38 fF), which gives 492 to 1500 MHz, K1 643 MHz/V and β -0.296, the schematic's figures within 1%, and the loop's Rz and C stand.
+
+One device a finger in the extraction
+  Magic's flat extraction gives every finger its own device, 1,124 in the ring core, and a vco operating point took 45 s where the schematic's 54 devices took 3 s. ``layout/merge.py`` joins the fingers of each device (same model, length, finger width, gate, bulk and pair of diffusion nets) into one device with ng fingers and summed areas, and the configurations simulate that netlist through the ``extracted`` key. The ``vco`` bench then took 3.5 CPU minutes at typical, as on the schematic.
+
+Start-up bench with undrawn neighbours
+  The first ring bench held vco_vi and ring_level as cells of ``ring.toml`` without layouts, and the sign-off judged its row as met on the schematic only. The bench now holds the ring core alone, fed from copies of vco_vi's diodes at currents below the window's bottom, with ring_level's schematic netlist as its load.

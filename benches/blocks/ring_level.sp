@@ -1,6 +1,6 @@
 ring_level: differential to cmos converter driven at the ring swing, 15 fF load
-* the drivers copy one ring stage: starved inverters on a 0.78 V rail with the
-* 150 fF node capacitors, so the converter sees the ring's own edges
+* the drivers copy one ring stage: starved inverters on a 0.78 V rail whose 10 um capacitor stands for
+* the drawn node's 38 fF capacitor and its wiring, so the converter sees the ring's own edges
 .param vring=0.78 tedge=60p
 
 .subckt ringstage in out vr vss

@@ -1,0 +1,43 @@
+"""Adds the rhigh marker layers that Magic leaves out of its GDS.
+
+Magic's IHP output style writes no EXTBlock (111/0) and no nSD (7/0) over an rhigh, so the kit's
+extraction sees plain poly there. Both are drawn as one box over each rhigh's heads and body, 0.18 um
+past the heads (Rhi.c) and 0.2 um past the sides (the salicide block), as the kit's rhigh cell has them.
+"""
+
+import sys
+
+import klayout.db as db
+
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
+MARKERS = [(111, 0), (7, 0)]
+SIDE_UM = 0.2
+END_UM = 0.18
+
+
+def main(path):
+    layout = db.Layout()
+    layout.read(path)
+    poly = layout.layer(*GATPOLY)
+    body = layout.layer(*POLYRES)
+    side, end = round(SIDE_UM / layout.dbu), round(END_UM / layout.dbu)
+    marked = 0
+    for cell in layout.each_cell():
+        if not cell.name.startswith("rhigh"):
+            continue
+        resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
+        if db.Region(cell.shapes(body)).is_empty():
+            sys.exit(f"markers: {cell.name} has no resistor body")
+        box = resistor.bbox().enlarged(side, end)
+        for marker in MARKERS:
+            cell.shapes(layout.layer(*marker)).insert(box)
+        marked += 1
+    if marked == 0:
+        sys.exit(f"markers: no rhigh cell in {path}")
+    layout.write(path)
+    print(f"markers: {marked} rhigh cells marked")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
