@@ -257,14 +257,14 @@ C {lab_pin.sym} 2080 1740 0 0 {name=l120 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2120 1710 0 1 {name=l121 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2120 1740 0 1 {name=l122 sig_type=std_logic lab=vr}
 T {latch at 1/4} 2220 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1960 0 0 {name=CL1 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1960 0 0 {name=CL1 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1930 0 1 {name=l123 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 0 1990 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 120 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CL2 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+T {28 ff beside 88 ff of drawn wiring, sets the lock points} 120 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CL2 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1930 0 1 {name=l125 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 700 1990 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 820 1940 0 0 0.2 0.2 {}
+T {28 ff beside 88 ff of drawn wiring, sets the lock points} 820 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1960 0 0 {name=M2AN l=0.26u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=6.68p ad=6.08p ps=42.68u pd=38.08u}
@@ -329,14 +329,14 @@ C {lab_pin.sym} 680 2400 0 0 {name=l156 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 720 2370 0 1 {name=l157 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 720 2400 0 1 {name=l158 sig_type=std_logic lab=vr}
 T {latch at 1/4} 820 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CL3 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CL3 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 1 {name=l159 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1400 2430 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 1520 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CL4 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+T {28 ff beside 88 ff of drawn wiring, sets the lock points} 1520 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CL4 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 1 {name=l161 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2100 2430 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 2220 2380 0 0 0.2 0.2 {}
+T {28 ff beside 88 ff of drawn wiring, sets the lock points} 2220 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=M3AN l=0.26u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=6.68p ad=6.08p ps=42.68u pd=38.08u}
@@ -401,11 +401,11 @@ C {lab_pin.sym} 2080 2840 0 0 {name=l192 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2120 2810 0 1 {name=l193 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2120 2840 0 1 {name=l194 sig_type=std_logic lab=vr}
 T {latch at 1/4} 2220 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3060 0 0 {name=CL5 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3060 0 0 {name=CL5 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3030 0 1 {name=l195 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 3090 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 120 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 3060 0 0 {name=CL6 model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+T {28 ff beside 88 ff of drawn wiring, sets the lock points} 120 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 3060 0 0 {name=CL6 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 3030 0 1 {name=l197 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 700 3090 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {38 ff, with the drawn wiring the node keeps the 440 ff of the unwired schematic} 820 3040 0 0 0.2 0.2 {}
+T {28 ff beside 88 ff of drawn wiring, sets the lock points} 820 3040 0 0 0.2 0.2 {}

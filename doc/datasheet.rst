@@ -172,6 +172,31 @@ ngspice's devices are silent in transient, so the jitter is an estimate. The ``n
 
 The reference clock, the PFD's own noise, the dividers, the level converter and the output buffer are left out.
 
+Ring core layout
+----------------
+
+The ring core with its band switches is the one drawn block (``layout/ring_core.tcl``, ``make layout``). It measures 75.1 by 91.5 µm, 6,868 µm², against the 10,000 µm² that its row allows, and passes the kit's DRC deck and LVS against ``cells/ring_core.sch`` (``signoff run signoff/ring.toml``). The three stages sit side by side in their own well, which is tied to ``vr``, each pair's halves mirrored about the tile's axis with the latch beside them. Each stage output runs on a metal4 strap along all three tiles, so the six stage nodes carry equal wiring. The load capacitors sit under their tiles, the band legs and their switches fill the vdd well above, and the band inverters, the leg resistors and the ``vr`` capacitor sit between the wells. ``doc/img/ring_core_layout.png`` shows it.
+
+Every bench that holds the ring simulates Magic's extraction of it, capacitance only, with the fingers of each device joined (``layout/merge.py``). The extraction puts about 88 fF of wiring on each stage node, so the load capacitors were cut from 10 µm (158 fF) to 4.1 µm (28 fF). That side sets where the band search's lock points fall, between 0.5 and 0.7 V at every corner (``doc/failures.rst`` gives the runs at 4.8 and 4.3 µm). It is set once in ``layout/ring_core.tcl`` (``capside``) and in CL1 to CL6 of ``cells/ring_core.sch``, which LVS holds equal. K1 and β, measured again on the extracted ring at each corner, are in the loop table above. Rz and C are set in ``cells/loop_filter.sch`` and were not changed, because the loop's bandwidth and peaking stay inside their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance, fF
+   * - ``ictl``; ``iband``
+     - 358.7; 263.6
+   * - ``band0``; ``band1``; ``band2``
+     - 9.0; 9.0; 8.3
+   * - ``outp``; ``outn``
+     - 89.7; 79.6
+   * - ``vdd``; ``vss``
+     - 519.4; 167.2
+   * - inner: ``n1``, ``p1``, ``n2``, ``p2``; ``vr``
+     - 85.7, 89.6, 89.5, 89.5; 446.1
+
+Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within @START@ ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
+
 Blocks
 ------
 

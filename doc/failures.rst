@@ -256,7 +256,10 @@ Static inverters too small for the row form
   The band inverters were single fingers of 0.5 and 1 µm, too narrow for a drain and a source track over the diffusion. They are now two fingers of 2 µm at l = 0.5 µm (4 µm, W/L 8), as strong as before, and only drive the switches' gates.
 
 Extracted ring slower than the schematic
-  With 10 µm load capacitors the extracted ring ran 388 to 1198 MHz at typical against 493 to 1504 MHz for the schematic without estimated wire loads, 0.79 of its speed, with K1 548 against 645 MHz/V at 1.0 GHz (``vco`` bench at typical, ``signoff sim``). Magic's extraction puts about 88 fF of wiring on each stage node, most of it on the equal straps along the tiles, against the 3 fF estimate. A 6.7 µm capacitor gave 457 to 1400 MHz. The node's other capacitance, worked out from those two runs, is about 406 fF extracted against 286 fF in the schematic, so the capacitors are now 4.8 µm (38 fF), which gives 492 to 1500 MHz, K1 643 MHz/V and β -0.296, the schematic's figures within 1%, and the loop's Rz and C stand.
+  With 10 µm load capacitors the extracted ring ran 388 to 1198 MHz at typical against 493 to 1504 MHz for the schematic without estimated wire loads, 0.79 of its speed, with K1 548 against 645 MHz/V at 1.0 GHz (``vco`` bench at typical, ``signoff sim``). Magic's extraction puts about 88 fF of wiring on each stage node, most of it on the equal straps along the tiles, against the 3 fF estimate. A 6.7 µm capacitor gave 457 to 1400 MHz. The node's other capacitance, worked out from those two runs, is about 406 fF extracted against 286 fF in the schematic, so the capacitors went to 4.8 µm (38 fF), which gave 492 to 1500 MHz, K1 643 MHz/V and β -0.296 at typical, the schematic's figures within 1%.
+
+Lock points at the window's edges with the extracted ring
+  With 4.8 µm capacitors the extracted ring ran 3% faster than the schematic at slow (125 °C) and 2% slower at fast (-40 °C), because less of each node's capacitance is now the capacitor's and more is the devices'. The band search then picked band 5 at 0.465 V for 1.0 GHz at slow and band 0 at 0.720 V for 750 MHz at fast (CI run of 453255c). At slow and N = 32 the loop with the pump bound settled at -203.9 ps against 200 ps, and the model differed by 20.7%. At fast and N = 24 CP_l with the bound pulled ``vcp`` down at about 6 µA as soon as it was enabled, and the loop lost the step and did not lock. The drift margin at typical fell to 0.046 V, from a search that picked band 4 at 0.456 V at -40 °C and 1.14 V. At 4.1 µm (28 fF) the ring is 2% faster, the search picks band 4 at 0.652 V at slow and band 0 at 0.692 V at fast, the schematic's point, and the drift margin is 0.210 V at typical and 0.162 V at slow (``vco`` and ``drift`` benches, ``signoff sim`` on a copy with 4.1 µm, and 4.3 µm gave 0.669 and 0.700 V). The capacitors are 4.1 µm.
 
 One device a finger in the extraction
   Magic's flat extraction gives every finger its own device, 1,124 in the ring core, and a vco operating point took 45 s where the schematic's 54 devices took 3 s. ``layout/merge.py`` joins the fingers of each device (same model, length, finger width, gate, bulk and pair of diffusion nets) into one device with ng fingers and summed areas, and the configurations simulate that netlist through the ``extracted`` key. The ``vco`` bench then took 3.5 CPU minutes at typical, as on the schematic.

@@ -168,9 +168,9 @@ set stages {
 }
 
 set capy 6.6
-# side of the load capacitors: with about 88 fF of wiring on each stage node the extracted ring
-# runs as fast as the schematic did with 10 um capacitors and 3 fF of estimated wiring
-set capside 4.8
+# side of the load capacitors (28 fF): each stage node also carries about 88 fF of drawn wiring, and
+# this side puts every lock point that the band search picks between 0.5 and 0.7 V
+set capside 4.1
 set islandy 13.6
 set ny {17.4 20.6}
 set py {27.0 30.2}

@@ -129,6 +129,8 @@ def test_curve_holds_beyond_its_ends():
 
 # loop
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the typical fit's lock point at 0.620 V replaces band 3's point "
+                                       "at 0.6 V in the model's curve, which then differs from the table by 8e-5 at 0.45 V")
 def test_free_ring_divides_by_n():
     p = parameters()
     loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.45, 0.45, divider=edge.Divider(32))

@@ -31,8 +31,8 @@ def test_typical_reads(data):
         assert 0.35 <= lock.control_v <= 0.85 and -0.35 < lock.beta < -0.25
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at N = 24 the fit gives 7.14 uA for CP_l and 17.9 uA for CP_h, "
-                                       "5.8 and 5.9% over three units of 2.25 uA and 2.5 times that")
+@pytest.mark.xfail(strict=True, reason="listed miss: at N = 24 the fit gives 7.11 uA for CP_l and 17.8 uA for CP_h, "
+                                       "5.3 and 5.5% over three units of 2.25 uA and 2.5 times that")
 def test_typical_n24_currents_on_design():
     p = Parameters.load(TYPICAL)
     assert p.pumps["track"][24].icp_alpha(0.6) == pytest.approx((6.75e-6, 0.8), rel=0.05)

@@ -1,6 +1,6 @@
 # Ring PLL for the network-on-chip clock, IHP SG13G2
 
-This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by 24 or 32 and clocks the network-on-chip of a switch ASIC at 750 MHz or 1.0 GHz. It is built in IHP SG13G2 with the 1.2 V core devices and works from 1.14 to 1.26 V between -40 and 125 °C. The oscillator is a three-stage differential ring with two control inputs: the main input follows the loop filter's `vcp` node with gain K1, and a weaker input follows the `vcz` node with gain β·K1 (β < 0). Two gear-shifted charge pumps drive both nodes at once in a current ratio α, which raises the filter's effective capacitance. The acquisition pump CP_h acquires lock, and the matched tracking pump CP_l holds it. The logic starts the PLL, searches the band, hands the loop from CP_h to CP_l, watches the lock and the output frequency, and holds the registers.
+This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by 24 or 32 and clocks the network-on-chip of a switch ASIC at 750 MHz or 1.0 GHz. It is built in IHP SG13G2 with the 1.2 V core devices and works from 1.14 to 1.26 V between -40 and 125 °C. The oscillator is a three-stage differential ring with two control inputs: the main input follows the loop filter's `vcp` node with gain K1, and a weaker input follows the `vcz` node with gain β·K1 (β < 0). Two gear-shifted charge pumps drive both nodes at once in a current ratio α, which raises the filter's effective capacitance. The acquisition pump CP_h acquires lock, and the matched tracking pump CP_l holds it. The logic starts the PLL, searches the band, hands the loop from CP_h to CP_l, watches the lock and the output frequency, and holds the registers. The ring core with its band switches is drawn in Magic, and every bench that holds it simulates its extracted netlist.
 
 ```
                  +-----+  up/dn  +------+  vcp  +--------+        +-------+  clk   +---------+
@@ -55,9 +55,9 @@ Open items stand in `signoff/pending`, which `make test` prints: the logic's Ope
 
 ## Using it
 
-The project needs the tools of this kind of machine on the path: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. cocotb and the other Python packages come from the package registry.
+The project needs the tools of this kind of machine on the path: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. cocotb, KLayout's Python module and the other Python packages come from the package registry.
 
-Build everything from source (xschem netlists, the synthesised logic and divider with their SPICE netlists):
+Build everything from source (xschem netlists, the synthesised logic and divider with their SPICE netlists, and the ring core's GDS and extracted netlist):
 
     make all
 
@@ -65,7 +65,7 @@ Run the tests and the sign-off, and print the open items:
 
     make test
 
-`.ci/run` installs the packages it uses, builds, and runs `make test`. Other targets are `make loop CORNER=typical RATIO=32` (the whole transistor loop at one corner and ratio outside signoff), `make loop-two` (the two-run form), `make behavioural` (the loop with every block behavioural except the kit's filter), `make logic` (synthesis alone) and `make plots`.
+`.ci/run` installs the packages it uses, builds, and runs `make test`, which runs `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical RATIO=32` (the whole transistor loop at one corner and ratio outside signoff), `make loop-two` (the two-run form), `make behavioural` (the loop with every block behavioural except the kit's filter), `make logic` (synthesis alone) and `make plots`.
 
 ## Layout of the repository
 
@@ -78,5 +78,6 @@ Run the tests and the sign-off, and print the open items:
 | `measure/` | measurement code (edges, lock, spur, tuning, charge) |
 | `model/` | the loop model: parameters fitted to the blocks, the edge-by-edge loop, its cocotb link to the logic, the linear loop and the noise arithmetic |
 | `tests/` | pytest tests, cocotb tests of the logic in `tests/logic/`, planted faults in `tests/faults/` and inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the ring core's layout script for Magic, its extraction, and the GDS marker and render steps |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, logic, design review, design failures and plots |
