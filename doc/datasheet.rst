@@ -1,7 +1,7 @@
 Ring PLL, IHP SG13G2, datasheet
 ================================
 
-The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so no figure is extracted. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 30f0c7a (``signoff run signoff/pll.toml`` at typical, slow and fast).
+The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 27b0bf6 (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast), which ended in SIGNOFF FAIL for ``pll.toml`` because the whole transistor loop at fast and N = 32 did not lock.
 
 Pins
 ----
@@ -51,39 +51,39 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - Fast
      - Source
    * - band and control voltage at 1.0 GHz
-     - 3, 0.675 V
-     - 5, 0.546 V
-     - 2, 0.622 V
-     - schematic, ``model`` bench fit, band by the search's rule
+     - 3, 0.620 V
+     - 4, 0.653 V
+     - 2, 0.625 V
+     - extracted ring, ``model`` bench fit, band by the search's rule
    * - band and control voltage at 750 MHz
-     - 1, 0.652 V
-     - 2, 0.641 V
-     - 0, 0.690 V
-     - schematic, ``model`` bench fit
+     - 1, 0.609 V
+     - 2, 0.530 V
+     - 0, 0.692 V
+     - extracted ring, ``model`` bench fit
    * - K1, β at 1.0 GHz
-     - 647 MHz/V, -0.296
-     - 487 MHz/V, -0.285
-     - 789 MHz/V, -0.302
-     - schematic, ``model`` bench fit
+     - 659 MHz/V, -0.296
+     - 519 MHz/V, -0.281
+     - 787 MHz/V, -0.303
+     - extracted ring, ``model`` bench fit
    * - K1, β at 750 MHz
-     - 625 MHz/V, -0.296
-     - 488 MHz/V, -0.283
-     - 759 MHz/V, -0.302
-     - schematic, ``model`` bench fit
+     - 638 MHz/V, -0.296
+     - 499 MHz/V, -0.286
+     - 757 MHz/V, -0.301
+     - extracted ring, ``model`` bench fit
    * - CP_l at N = 32, DC and in lock
-     - 9.4 µA, α 0.80; 12.8 µA, α 0.779
-     - 7.8 µA, α 0.80; 10.6 µA, α 0.817
-     - 11.3 µA, α 0.80; 15.1 µA, α 0.795
+     - 9.4 µA, α 0.80; 13.0 µA, α 0.792
+     - 7.9 µA, α 0.80; 10.2 µA, α 0.801
+     - 11.3 µA, α 0.80; 15.1 µA, α 0.794
      - schematic, ``model`` bench fit (design: four units of 2.25 µA, α = 0.8)
    * - CP_l at N = 24, DC and in lock
-     - 7.2 µA; 9.9 µA, α 0.796
-     - 6.0 µA; 7.7 µA, α 0.802
-     - 8.7 µA; 11.7 µA, α 0.779
+     - 7.1 µA; 9.9 µA, α 0.804
+     - 5.9 µA; 8.0 µA, α 0.823
+     - 8.7 µA; 11.7 µA, α 0.782
      - schematic, ``model`` bench fit (design: three units)
    * - CP_h at N = 32, DC
-     - 23.5 µA, α 0.70
-     - 19.5 µA, α 0.70
-     - 28.4 µA, α 0.70
+     - 23.4 µA, α 0.70
+     - 19.6 µA, α 0.70
+     - 28.5 µA, α 0.70
      - schematic, ``model`` bench fit (design: 2.5 times CP_l, α = 0.7)
    * - Rz, Cz = Cp
      - 21.9 kΩ, 9.75 pF
@@ -91,30 +91,30 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - 19.5 kΩ, 8.78 pF
      - schematic, ``filter`` bench in the fit (rppd and cap_cmim)
    * - tracking loop at N = 32: crossover, phase margin, -3 dB, peaking
-     - 0.53 MHz, 57°, 0.90 MHz, 1.34 dB
-     - 0.38 MHz, 61°, 0.61 MHz, 1.19 dB
-     - 0.68 MHz, 57°, 1.17 MHz, 1.23 dB
+     - 0.55 MHz, 58°, 0.92 MHz, 1.24 dB
+     - 0.38 MHz, 60°, 0.63 MHz, 1.30 dB
+     - 0.68 MHz, 57°, 1.17 MHz, 1.24 dB
      - model, linear loop on the fit
    * - tracking loop at N = 24: -3 dB, peaking
-     - 0.89 MHz, 1.24 dB
-     - 0.60 MHz, 1.33 dB
-     - 1.16 MHz, 1.33 dB
+     - 0.90 MHz, 1.18 dB
+     - 0.63 MHz, 1.14 dB
+     - 1.16 MHz, 1.32 dB
      - model, linear loop on the fit
    * - acquisition loop at N = 32: crossover, phase margin
-     - 0.87 MHz, 46°
-     - 0.63 MHz, 49°
+     - 0.88 MHz, 46°
+     - 0.66 MHz, 48°
      - 1.25 MHz, 41°
      - model, linear loop on the fit
    * - reset to lock flag; N from 32 to 24 to lock flag
-     - 9.7 µs; 9.2 µs
-     - 8.7 µs; 10.3 µs
-     - 7.6 µs; 8.2 µs
+     - 9.4 µs; 8.9 µs
+     - 10.4 µs; 8.2 µs
+     - 9.0 µs; 8.1 µs
      - model with the logic in cocotb, ``model`` bench
 
 Lock on transistors
 -------------------
 
-The ``loop`` and ``loop_n24`` benches run the whole loop on transistors after a 0.5 ns phase step, from the band that the search's rule picks on the bench's own fit, with the pump bound added in the sense that a PFD and CP_l transient at the lock point shows to be adverse.
+The ``loop`` and ``loop_n24`` benches run the whole loop on transistors, the ring core extracted, after a 0.5 ns phase step, from the band that the search's rule picks on the bench's own fit, with the pump bound added in the sense that a PFD and CP_l transient at the lock point shows to be adverse.
 
 .. list-table::
    :header-rows: 1
@@ -124,32 +124,34 @@ The ``loop`` and ``loop_n24`` benches run the whole loop on transistors after a 
      - Slow
      - Fast
    * - static phase error with the bound, N = 32; N = 24
-     - -84.4 ps; -110.0 ps
-     - -114.7 ps; -141.7 ps
-     - -52.5 ps; -102.5 ps
+     - -27.8 ps; -62.8 ps
+     - -172.8 ps; -117.1 ps
+     - not locked; -100.8 ps
    * - settling to within 50 ps, N = 32; N = 24
-     - 0.77 µs; 0.77 µs
-     - 1.06 µs; 1.09 µs
-     - 0.58 µs; 0.54 µs
+     - 0.86 µs; 0.74 µs
+     - 0.99 µs; 1.02 µs
+     - not locked; 0.54 µs
    * - reference spur, N = 32; N = 24
-     - -74.6 dBc; -69.7 dBc
-     - -85.4 dBc; -80.1 dBc
-     - -69.1 dBc; -67.9 dBc
+     - -81.5 dBc; -81.0 dBc
+     - -77.3 dBc; -79.6 dBc
+     - -37.7 dBc (not locked); -67.8 dBc
    * - model error on the same step, N = 32; N = 24
-     - 5.8%; 5.7%
-     - 18.1%; 6.0%
-     - 5.2%; 5.7%
+     - 9.7%; 2.8%
+     - 13.5%; 3.7%
+     - not locked; 6.7%
    * - power of the analog core and divider at 1.0 GHz
-     - 5.50 mW
-     - 5.17 mW
-     - 5.84 mW
+     - 5.38 mW
+     - 5.03 mW
+     - 5.87 mW
 
-At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells and run on transistors beside the loop, adds 0.396 mW, for 5.90 mW in all.
+At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells and run on transistors beside the loop, adds 0.396 mW, for 5.77 mW in all.
+
+At fast and N = 32 CP_l pulled ``vcp`` down at about 10 µA from the moment it was enabled, with the phase-error flag high from the start, and the loop lost the step. The cause has not been found, and the rows ``lock_corners``, ``static_phase`` and ``model_agreement`` fail there.
 
 Noise
 -----
 
-ngspice's devices are silent in transient, so the jitter is an estimate. The ``noise`` bench takes the ring's impulse sensitivity from small charge kicks, ``.noise`` of every device at the cycle's bias points, and CP_l with the filter, and carries each through the linear loop with CP_l's gain in lock. It integrates from 10 kHz to 15.6 MHz (schematic, typical).
+ngspice's devices are silent in transient, so the jitter is an estimate. The ``noise`` bench takes the ring's impulse sensitivity from small charge kicks, ``.noise`` of every device at the cycle's bias points, and CP_l with the filter, and carries each through the linear loop with CP_l's gain in lock. It integrates from 10 kHz to 15.6 MHz (extracted ring core, the other blocks' schematics, typical).
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +160,17 @@ ngspice's devices are silent in transient, so the jitter is an estimate. The ``n
      - N = 32
      - N = 24
    * - rms jitter
-     - 10.16 ps
-     - 11.92 ps
+     - 10.30 ps
+     - 11.94 ps
    * - of which the V-to-I stage and its references, the ring stages, CP_l, the filter
-     - 9.26, 2.82, 2.06, 2.34 ps
-     - 10.67, 3.50, 2.59, 3.03 ps
+     - 9.36, 2.95, 2.10, 2.34 ps
+     - 10.74, 3.38, 2.55, 3.04 ps
    * - phase noise at 100 kHz and 1 MHz
-     - -86.4, -91.9 dBc/Hz
-     - -86.9, -93.3 dBc/Hz
+     - -86.2, -91.6 dBc/Hz
+     - -87.1, -93.0 dBc/Hz
    * - V-to-I noise referred to ``vcp`` at 100 kHz and 1 MHz
-     - 62.6, 38.9 nV/√Hz
-     - 56.0, 34.2 nV/√Hz
+     - 62.9, 39.2 nV/√Hz
+     - 56.1, 34.4 nV/√Hz
 
 The reference clock, the PFD's own noise, the dividers, the level converter and the output buffer are left out.
 
@@ -195,12 +197,12 @@ Every bench that holds the ring simulates Magic's extraction of it, capacitance 
    * - inner: ``n1``, ``p1``, ``n2``, ``p2``; ``vr``
      - 85.7, 89.6, 89.5, 89.5; 446.1
 
-Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within @START@ ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
+Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within 17.4 to 19.9 ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
 
 Blocks
 ------
 
-Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs alone. All figures in this table are from the schematic.
+Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs alone. The oscillator and drift figures are from the extracted ring core with the other blocks' schematics, and the rest from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -212,24 +214,24 @@ Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --
      - Fast
    * - oscillator (``vco``)
      - lowest and highest frequency, MHz
-     - 489, 1494
-     - 424, 1273
-     - 574, 1730
+     - 503, 1532
+     - 447, 1340
+     - 573, 1726
    * -
      - least band overlap, %
-     - 11.6
+     - 11.5
      - 9.3
      - 13.4
    * -
      - power at 1.0 GHz with the converter, mW
-     - 4.63
-     - 4.42
-     - 4.80
+     - 4.50
+     - 4.29
+     - 4.81
    * - drift (``drift``)
      - control voltage left in the window with the band kept over -40 to 125 °C and ±5% supply, V
-     - 0.056
-     - 0.167
-     - 0.147
+     - 0.210
+     - 0.162
+     - 0.145
    * - charge pumps (``pump``)
      - net mismatch of nominal devices, %; leakage onto the filter, nA
      - 0.43; 0.02
@@ -256,12 +258,12 @@ The net pump mismatch over 30 mismatch samples at typical is -11.8 to +14.4% at 
 Logic
 -----
 
-``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits, no corner, run alone on the sources of commit 31d87bf). ``doc/logic.rst`` describes the modules, the registers and the sequence.
+``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 27b0bf6). ``doc/logic.rst`` describes the modules, the registers and the sequence.
 
 Plots
 -----
 
-``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (schematic, ``vco`` bench), ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical and N = 32 with the pump bound added (schematic, the whole transistor loop of the ``loop`` bench), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the schematic, ``noise`` bench). ``make plots`` drew all three from the CI run named above.
+``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical and N = 32 with the pump bound added (extracted ring, the whole transistor loop of the ``loop`` bench), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, and ``doc/img/ring_core_layout.png`` from the ring core's GDS.
 
 Limitations
 -----------
@@ -272,6 +274,6 @@ The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz referred t
 
 After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the present circuits). The logic has no check on the control voltage leaving the window.
 
-The model follows the transistor loop within 18.1% at every corner. The largest difference is at slow and N = 32, where the transistor loop moves faster after the step and settles at -115 ps, further from zero than the model. The cause was not found. The fit measures no leakage of the filter's precharge switches.
+Where the transistor loop locked, the model follows it within 13.5%. The largest difference is at slow and N = 32, where the transistor loop settles at -173 ps against the model's -110 ps. The cause was not found. The fit measures no leakage of the filter's precharge switches.
 
 With the earlier bias unit of 9 µA the pump servo needed up to 2.4 µs (CP_l) and 0.94 µs (CP_h) after the bias started at slow. It was not measured again at 6.8 µA, and the bias must stay enabled through relock.

@@ -17,41 +17,45 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-No block is drawn yet, so every figure is from the schematic or from the model fitted to it. The analog figures come from one run of `.ci/run` on a clean clone of commit 30f0c7a, whose `make test` ran the unit tests and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 61 minutes of wall time on 8 cores. It ended in SIGNOFF FAIL, for two faults of the project that were fixed after it without a change to any circuit that the rows judge. A helper of the logic bench took the name of the relock case, which made both relock cases fail (`logic_bench` 2), and the planted circuit fault, the `vcz` input wired in the wrong sense, moved the bands so far at fast that the model bench's band search failed before its peaking row could. That fault is now the filter's zero resistor drawn at half its length. The logic bench's figures below come from its own run, `python3 benches/logic.py`, on the sources of commit 31d87bf (the fixed bench and the model's typical and slow fits of the present circuits, model). Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
+The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the oscillator, drift, noise, model and loop figures below come from its extracted netlist, capacitance only, beside the other blocks' schematics. The figures come from one run of `.ci/run` on a clean clone of commit 27b0bf6, whose `make test` ran the unit tests, `signoff run signoff/ring.toml` and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 67 minutes of wall time on 8 cores. `ring.toml` ended in SIGNOFF PASS and `pll.toml` in SIGNOFF FAIL, because the whole transistor loop at fast and N = 32 did not lock: as soon as CP_l was enabled it pulled `vcp` down at about 10 µA with the phase-error flag high from the start, and the loop lost the step. The rows `lock_corners`, `static_phase` and `model_agreement` fail at fast for that reason. The same failure struck the loop at fast and N = 24 in the run before, with 4.8 µm ring capacitors, and its cause has not been found (`doc/failures.rst`). Every other row that was met on the schematic is met on the extracted ring. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency of the lowest band, MHz | 489 | 424 | 574 | at most 750 | `vco`, schematic |
-| highest frequency of the highest band, MHz | 1494 | 1273 | 1730 | at least 1000 | `vco`, schematic |
-| least overlap of adjacent bands, % | 11.6 | 9.3 | 13.4 | at least 5 | `vco`, schematic |
-| control left in the window after drift over -40 to 125 °C and ±5% supply, V | 0.056 | 0.167 | 0.147 | at least 0 (own row) | `drift`, schematic |
-| net pump mismatch, 3σ about the mean of 30 samples, % | -11.8 to +14.4% | | | within ±20 | `pump`, schematic |
+| ring core area, µm² | 6868 | | | at most 10000 | `ring.toml`, extracted layout |
+| ring start-up from power-on at its slowest setting, ns | 19.3 | 19.9 | 17.4 | at most 512 (own row) | `ring`, extracted |
+| lowest frequency of the lowest band, MHz | 503 | 447 | 573 | at most 750 | `vco`, extracted |
+| highest frequency of the highest band, MHz | 1532 | 1340 | 1726 | at least 1000 | `vco`, extracted |
+| least overlap of adjacent bands, % | 11.5 | 9.3 | 13.4 | at least 5 | `vco`, extracted |
+| control left in the window after drift over -40 to 125 °C and ±5% supply, V | 0.210 | 0.162 | 0.145 | at least 0 (own row) | `drift`, extracted |
+| net pump mismatch, 3σ about the mean of 30 samples, % | -11.8 to +14.4 | | | within ±20 | `pump`, schematic |
 | net pump mismatch, nominal devices, % | 0.43 | 1.73 | 0.39 | within ±10 (own row) | `pump`, schematic |
 | leakage onto the filter, nA | 0.02 | 1.73 | 0.05 | at most 3 (own row) | `pump`, schematic |
 | static phase error from CP_l's charge at zero phase error, worst of 0.35, 0.6, 0.85 V and both N, ps | -48.0 | -79.3 | -38.2 | within ±100 (own row) | `charge`, schematic |
 | PFD reset overlap, ps | not judged | 168 | 90 | at most 200 (own row) | `pfd`, schematic |
 | runt pulses at `clk_out` over the enable sweep | 0 | 0 | 0 | 0 (own row) | `outbuf`, schematic |
-| whole transistor loop after a 0.5 ns step, N = 32 | locked at every corner | | | locked | `loop`, schematic |
-| whole transistor loop after a 0.5 ns step, N = 24 | locked at every corner | | | locked (own row) | `loop_n24`, schematic |
-| static phase error with the pump bound, N = 32, ps | -84.4 | -114.7 | -52.5 | at most 200 | `loop`, schematic |
-| static phase error with the pump bound, N = 24, ps | -110.0 | -141.7 | -102.5 | at most 200 (own row) | `loop_n24`, schematic |
-| static phase error without the bound, N = 32 and 24, ps | -18.4, -18.1 | -16.0, -41.8 | -11.2, -17.5 | | `loop`, `loop_n24`, schematic (PFD and CP_l transient) |
-| reference spur, N = 32 and 24, dBc | -74.6, -69.7 | -85.4, -80.1 | -69.1, -67.9 | at most -35 (stretch -45) | `loop`, `loop_n24`, schematic |
-| model error on the same step, N = 32, % | 5.8 | 18.1 | 5.2 | at most 20 | `loop`, model against schematic |
-| CPU minutes of the closed loop alone, N = 32 and 24 | 24.3, 16.9 | 22.0, 15.7 | 24.8, 18.1 | 30 for the whole form | `loop`, `loop_n24` |
-| power of the IP at 1.0 GHz, mW | 5.90 | | | at most 20 | `loop`, schematic (logic: synthesised gates on transistors) |
-| reset to the lock flag, band search included, µs | 9.7 | 8.7 | 7.6 | at most 40 | `model`, model with the logic in cocotb |
-| N from 32 to 24 to the lock flag, µs | 9.2 | 10.3 | 8.2 | at most 20 | `model`, model with the logic in cocotb |
-| tracking bandwidth, N = 32 and 24, MHz | 0.90, 0.89 | 0.61, 0.60 | 1.17, 1.16 | 0.5 to 1.2 | `model`, linear loop on the fit |
-| tracking peaking, N = 32 and 24, dB | 1.34, 1.24 | 1.19, 1.33 | 1.23, 1.33 | at most 2 | `model`, linear loop on the fit |
-| phase margin of CP_l and CP_h, N = 32, degrees | 57, 46 | 61, 49 | 57, 41 | | `model`, linear loop on the fit |
-| rms jitter, 10 kHz to 15.6 MHz, N = 24 and 32, ps | 11.92, 10.16 | | | at most 15 (stretch 12) | `noise`, estimate on the schematic |
+| whole transistor loop after a 0.5 ns step, N = 32 | locked | locked | did not lock | locked | `loop`, extracted |
+| whole transistor loop after a 0.5 ns step, N = 24 | locked | locked | locked | locked (own row) | `loop_n24`, extracted |
+| static phase error with the pump bound, N = 32, ps | -27.8 | -172.8 | no value | at most 200 | `loop`, extracted |
+| static phase error with the pump bound, N = 24, ps | -62.8 | -117.1 | -100.8 | at most 200 (own row) | `loop_n24`, extracted |
+| static phase error without the bound, N = 32 and 24, ps | -10.3, -13.4 | -37.2, -27.4 | -11.2, -17.1 | | `loop`, `loop_n24`, extracted (PFD and CP_l transient) |
+| reference spur, N = 32 and 24, dBc | -81.5, -81.0 | -77.3, -79.6 | -37.7 (not locked), -67.8 | at most -35 (stretch -45) | `loop`, `loop_n24`, extracted |
+| model error on the same step, N = 32, % | 9.7 | 13.5 | 2893 (not locked) | at most 20 | `loop`, model against the extracted loop |
+| CPU minutes of the closed loop alone, N = 32 and 24 | 24.3, 17.7 | 22.7, 16.7 | 25.9, 19.2 | 30 for the whole form | `loop`, `loop_n24` |
+| power of the IP at 1.0 GHz, mW | 5.77 | | | at most 20 | `loop`, extracted ring (logic: synthesised gates on transistors) |
+| reset to the lock flag, band search included, µs | 9.4 | 10.4 | 9.0 | at most 40 | `model`, model fitted to the extracted ring |
+| N from 32 to 24 to the lock flag, µs | 8.9 | 8.2 | 8.1 | at most 20 | `model`, model fitted to the extracted ring |
+| tracking bandwidth, N = 32 and 24, MHz | 0.92, 0.90 | 0.63, 0.63 | 1.17, 1.16 | 0.5 to 1.2 | `model`, linear loop on the fit |
+| tracking peaking, N = 32 and 24, dB | 1.24, 1.18 | 1.30, 1.14 | 1.24, 1.32 | at most 2 | `model`, linear loop on the fit |
+| phase margin of CP_l and CP_h, N = 32, degrees | 58, 46 | 60, 48 | 57, 41 | | `model`, linear loop on the fit |
+| rms jitter, 10 kHz to 15.6 MHz, N = 24 and 32, ps | 11.94, 10.30 | | | at most 15 (stretch 12) | `noise`, estimate on the extracted ring |
 
-The logic bench (`logic`, RTL in cocotb against the model's typical and slow fits, and the reset test on the synthesised gates in Icarus, no corner) ran 47 cases with 0 failures and no listed miss, left 0 outputs unknown after reset, flagged a 2% frequency error within 2 monitor windows and raised 0 false flags in lock. Yosys maps `pll_logic` to 1199 of the kit's cells. The three planted faults are a PFD ramp capacitor drawn too small (caught by `pfd_window_low` in the CI run named above), the filter's zero resistor drawn at half its length (aimed at `peaking_n32`), and a wrong Gray decode of the tap count (aimed at `logic_bench`). The halved resistor was run at slow through the model bench and missed `peaking_n32` at 2.90 dB; the Gray fault, run by hand on a copy before the relock fix, gave 46 failures.
+The logic bench (`logic`, RTL in cocotb against the model's typical and slow fits of the circuits as drawn, and the reset test on the synthesised gates in Icarus, no corner) ran 47 cases with 0 failures and no listed miss, left 0 outputs unknown after reset, flagged a 2% frequency error within 2 monitor windows and raised 0 false flags in lock. Yosys maps `pll_logic` to 1199 of the kit's cells. The four planted faults are a PFD ramp capacitor drawn too small (aimed at `pfd_window_low`), the filter's zero resistor drawn at half its length (aimed at `peaking_n32`), a wrong Gray decode of the tap count (aimed at `logic_bench`) and, in `ring.toml`, a trunk of the ring core's layout that ends short of a band switch's gates (aimed at its LVS). All four were caught in that run.
 
-The loop rows come from the whole transistor loop, with every analog block and the synthesised feedback divider on transistors. The bench first fits the blocks at the corner, presets the band that the band search's rule picks on that fit, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% of net mismatch in the sense that a short PFD and CP_l transient at the lock point shows to make the static error larger, which was the up sense at every corner and both N. The reference then leads the first feedback edge by 0.5 ns and the loop runs 56 reference cycles at 50 time steps a VCO cycle. No pump selection changed and no window flag was raised across the step. The closed loop alone took under 30 CPU minutes at every corner, so the rows use the whole loop, and the two-run form stays as `make loop-two`. The model runs the same step with CP_l measured again on the netlist that carries the bound, and its error is the largest difference between the two phase-error tracks, cycle by cycle, as a share of the step.
+The loop rows come from the whole transistor loop, with every analog block and the synthesised feedback divider on transistors and the ring core extracted. The bench first fits the blocks at the corner, presets the band that the band search's rule picks on that fit, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% of net mismatch in the sense that a short PFD and CP_l transient at the lock point shows to make the static error larger. The reference then leads the first feedback edge by 0.5 ns and the loop runs 56 reference cycles at 50 time steps a VCO cycle. The closed loop alone took 25.9 CPU minutes at most, under 30 at every corner (the whole bench, with its fits, 27 to 56 minutes on a loaded machine), so the rows use the whole loop, and the two-run form stays as `make loop-two`. The model runs the same step with CP_l measured again on the netlist that carries the bound, and its error is the largest difference between the two phase-error tracks, cycle by cycle, as a share of the step.
 
-Open items stand in `signoff/pending`, which `make test` prints: the logic's OpenROAD flow, the drawn ring core and its fault, the area, CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, and the three flow rows of the logic.
+Two unit tests are kept as listed misses (strict xfail) on the fits of the ring as drawn: the model's free ring at 0.45 V differs from the band table by 8e-5 where the lock point's gain step replaces a table point, and the error tail of the stand-in's lock case rises from 3.3 to 4.6 ps where the case expects it to decay. A third keeps the N = 24 pump currents, 5.3 and 5.5% over their design values, against a 5% check.
+
+Open items stand in `signoff/pending`, which `make test` prints: the logic's OpenROAD flow and its three rows, the area of the blocks that are not drawn, CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, and CP_l with the pump bound near the top of the window. The failed lock at fast and N = 32 is not listed there: it is a new failure of a row met before, and it fails CI until it is mended.
 
 ## Using it
 
