@@ -146,7 +146,7 @@ The ``loop`` and ``loop_n24`` benches run the whole loop on transistors, the rin
 
 At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells and run on transistors beside the loop, adds 0.396 mW, for 5.77 mW in all.
 
-At fast and N = 32 CP_l pulled ``vcp`` down at about 10 µA from the moment it was enabled, with the phase-error flag high from the start, and the loop lost the step. The cause has not been found, and the rows ``lock_corners``, ``static_phase`` and ``model_agreement`` fail there.
+At fast and N = 32 CP_l pulled ``vcp`` down at about 10 µA from the moment it was enabled, with the phase-error flag high from the start, and the loop lost the step. A later run with the PFD's outputs probed showed that dn is high in the operating point that starts the bench. That pairs every feedback edge with the next reference edge. It is not fixed yet, and the rows ``lock_corners``, ``static_phase`` and ``model_agreement`` fail there.
 
 Noise
 -----

@@ -17,7 +17,7 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the oscillator, drift, noise, model and loop figures below come from its extracted netlist, capacitance only, beside the other blocks' schematics. The figures come from one run of `.ci/run` on a clean clone of commit 27b0bf6, whose `make test` ran the unit tests, `signoff run signoff/ring.toml` and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 67 minutes of wall time on 8 cores. `ring.toml` ended in SIGNOFF PASS and `pll.toml` in SIGNOFF FAIL, because the whole transistor loop at fast and N = 32 did not lock: as soon as CP_l was enabled it pulled `vcp` down at about 10 µA with the phase-error flag high from the start, and the loop lost the step. The rows `lock_corners`, `static_phase` and `model_agreement` fail at fast for that reason. The same failure struck the loop at fast and N = 24 in the run before, with 4.8 µm ring capacitors, and its cause has not been found (`doc/failures.rst`). Every other row that was met on the schematic is met on the extracted ring. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
+The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the oscillator, drift, noise, model and loop figures below come from its extracted netlist, capacitance only, beside the other blocks' schematics. The figures come from one run of `.ci/run` on a clean clone of commit 27b0bf6, whose `make test` ran the unit tests, `signoff run signoff/ring.toml` and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 67 minutes of wall time on 8 cores. `ring.toml` ended in SIGNOFF PASS and `pll.toml` in SIGNOFF FAIL, because the whole transistor loop at fast and N = 32 did not lock: as soon as CP_l was enabled it pulled `vcp` down at about 10 µA with the phase-error flag high from the start, and the loop lost the step. The rows `lock_corners`, `static_phase` and `model_agreement` fail at fast for that reason. The same failure struck the loop at fast and N = 24 in the run before, with 4.8 µm ring capacitors. A later run with the PFD probed traced it to the PFD's dn output being high in the operating point that starts the bench, which pairs every feedback edge with the next reference edge. It is not fixed yet (`doc/failures.rst`). Every other row that was met on the schematic is met on the extracted ring. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
