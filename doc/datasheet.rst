@@ -272,7 +272,7 @@ CP_h leaves -0.6 to -1.6 fC a cycle at zero phase error at N = 32 (typical, ``ch
 
 The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz referred to ``vcp``, over the 20 nV/√Hz that the plan budgets for it, and is the largest source of jitter. The loop meets its jitter limit with it.
 
-After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the present circuits). The logic has no check on the control voltage leaving the window.
+After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the schematic ring before it was drawn, logic bench run on the sources of commit 31d87bf; not run again on the fit of the ring as drawn). The logic has no check on the control voltage leaving the window.
 
 Where the transistor loop locked, the model follows it within 13.5%. The largest difference is at slow and N = 32, where the transistor loop settles at -173 ps against the model's -110 ps. The cause was not found. The fit measures no leakage of the filter's precharge switches.
 

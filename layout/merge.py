@@ -92,7 +92,11 @@ def merge(flat_text, ports):
 
     # a conductor that reaches no device (a resistor's body, say) and a zero capacitor are dropped
     reached = {net for group in groups.values() for net in (group["drain"], group["gate"], group["source"], group["bulk"])}
-    reached |= {net for words in others if words[0][0] in "Xx" for net in words[1:-3]}
+    # an other device's nets are its words before the model name, which the first parameter follows
+    for words in others:
+        if words[0][0] in "Xx":
+            plain = [word for word in words[1:] if "=" not in word]
+            reached |= set(plain[:-1])
     kept = []
     for words in others:
         if words[0][0] in "Cc":

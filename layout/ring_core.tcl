@@ -9,7 +9,6 @@ units microns
 
 set tracks {}
 set trunks {}
-set straps {}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -105,21 +104,18 @@ proc trunk {net x y1 y2 {width 0.3}} {
     }
     set half [expr {$width / 2.0}]
     rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    set hits 0
     foreach t $tracks {
         lassign $t n ty tx1 tx2
         if {$n eq $net && $ty > $y1 && $ty < $y2 && $x - 0.1 >= $tx1 && $x + 0.1 <= $tx2} {
             cut via2 $x $ty
-            incr hits
         }
     }
     lappend trunks [list $net $x $y1 $y2 $width]
-    return $hits
 }
 
 # metal4 strap with a via3 on every trunk of its net that it crosses
 proc strap {net y x1 x2 {width 0.3}} {
-    global trunks straps
+    global trunks
     set half [expr {$width / 2.0}]
     rect metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     foreach t $trunks {
@@ -128,7 +124,6 @@ proc strap {net y x1 x2 {width 0.3}} {
             cut via3 $tx $y
         }
     }
-    lappend straps [list $net $y $x1 $x2]
 }
 
 proc name {net layer x y} {

@@ -131,11 +131,16 @@ def test_curve_holds_beyond_its_ends():
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the typical fit's lock point at 0.620 V replaces band 3's point "
                                        "at 0.6 V in the model's curve, which then differs from the table by 8e-5 at 0.45 V")
+def test_free_ring_runs_at_the_band_table():
+    p = parameters()
+    loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.45, 0.45, divider=edge.Divider(32))
+    assert loop.frequency() == pytest.approx(p.oscillator.at(3, 0.45), rel=1e-12)
+
+
 def test_free_ring_divides_by_n():
     p = parameters()
     loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.45, 0.45, divider=edge.Divider(32))
     f = loop.frequency()
-    assert f == pytest.approx(p.oscillator.at(3, 0.45), rel=1e-12)
     loop.run(500e-9)
     periods = np.diff(loop.fb_edges)
     assert len(periods) >= 10
