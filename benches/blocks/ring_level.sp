@@ -1,6 +1,6 @@
 ring_level: differential to cmos converter driven at the ring swing, 15 fF load
-* the drivers copy one ring stage: starved inverters on a 0.78 V rail whose 10 um capacitor stands for
-* the drawn node's 38 fF capacitor and its wiring, so the converter sees the ring's own edges
+* the drivers copy one ring stage: starved inverters on a 0.78 V rail with a 10 um capacitor (158 fF),
+* more than the drawn node's 28 fF capacitor and 88 fF of wiring, so the edges are a little slower
 .param vring=0.78 tedge=60p
 
 .subckt ringstage in out vr vss
