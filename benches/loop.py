@@ -129,6 +129,11 @@ class Loop:
             # the ring's balanced operating point would not start by itself
             low, high = self.ring_start
             lines.append(f".ic v(xpll.xvco.outp)={low * self.vdd:.4g} v(xpll.xvco.outn)={high * self.vdd:.4g}")
+        if "pfd" not in models:
+            # the PFD starts reset, up and dn low: its latches are bistable, and an operating point
+            # that left dn high would pair each feedback edge with the next reference edge
+            lines.append(f".ic v(xpll.xpfd.nu)=0 v(xpll.xpfd.nd)=0 v(xpll.xpfd.yu)={self.vdd:.4g} "
+                         f"v(xpll.xpfd.yd)={self.vdd:.4g}")
         lines += ["", ".subckt drive_inv a y vdd vss",
                   "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends",
                   # KLU runs the whole loop about a tenth faster than the default sparse solver
@@ -152,6 +157,8 @@ class Loop:
             raise OperatingPointError(f"no operating point for {path.name}; see {log}")
         if done.returncode or re.search(r"^Error", text, re.M) or "imestep too small" in text:
             raise BenchError(f"ngspice failed on {path.name}; see {log}")
+        if "IC on non-existent node" in text:
+            raise BenchError(f"an initial condition of {path.name} names a node that is not in the netlist; see {log}")
         time, values = waveform.read_wrdata(path.with_suffix(".txt"), list(probes))
         self.steps += len(time)
         return time, values

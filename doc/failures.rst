@@ -268,7 +268,7 @@ Start-up bench with undrawn neighbours
   The first ring bench held vco_vi and ring_level as cells of ``ring.toml`` without layouts, and the sign-off judged its row as met on the schematic only. The bench now holds the ring core alone, fed from copies of vco_vi's diodes at currents below the window's bottom, with ring_level's schematic netlist as its load.
 
 Loop at fast that does not lock on the extracted ring
-  In the CI run of 27b0bf6 (4.1 µm ring capacitors) the whole transistor loop at fast and N = 32, preset to band 2 at 0.625 V, did not lock. From the moment CP_l was enabled ``vcp`` fell and ``vcz`` rose at about 1 mV/ns, about 10 µA, with the phase-error flag high from the start, so the ring slowed and the phase error grew by more than 1 ns a cycle. At typical the flag falls within 16 ns of the enable and ``vcp`` rises on the first up pulse. The run before (453255c, 4.8 µm) showed the same failure at fast and N = 24 at 0.720 V while N = 32 locked at fast, and a copy at 4.1 µm locked at fast and N = 24. The loop on the schematic ring locked at every corner. A run of the same loop at fast on a copy, with the PFD's outputs probed, shows the cause. The operating point at the start of the run leaves the PFD's dn output high. The first reference edge then resets both outputs, and the feedback edge 0.5 ns later sets dn again. From there dn stays high from each feedback edge to the next reference edge, about 31.5 ns a cycle, as if the feedback led by almost a whole period. This is the pairing fault of the first loop runs (First feedback edge without a reference edge, above). There the bench's timing cured it, but here it comes from the PFD's state in the operating point, which the bench does not set, and which at fast differs with the ring's netlist. The fix has not been made yet. Either the bench sets the PFD's state at the start, or the design clears the PFD when the pump is enabled, which silicon may need as well. The rows stay failing in CI until then.
+  In the CI run of 27b0bf6 (4.1 µm ring capacitors) the whole transistor loop at fast and N = 32, preset to band 2 at 0.625 V, did not lock. From the moment CP_l was enabled ``vcp`` fell and ``vcz`` rose at about 1 mV/ns, about 10 µA, with the phase-error flag high from the start, so the ring slowed and the phase error grew by more than 1 ns a cycle. At typical the flag falls within 16 ns of the enable and ``vcp`` rises on the first up pulse. The run before (453255c, 4.8 µm) showed the same failure at fast and N = 24 at 0.720 V while N = 32 locked at fast, and a copy at 4.1 µm locked at fast and N = 24. The loop on the schematic ring locked at every corner. A run of the same loop at fast on a copy, with the PFD's outputs probed, shows the cause. The operating point at the start of the run leaves the PFD's dn output high. The first reference edge then resets both outputs, and the feedback edge 0.5 ns later sets dn again. From there dn stays high from each feedback edge to the next reference edge, about 31.5 ns a cycle, as if the feedback led by almost a whole period. This is the pairing fault of the first loop runs (First feedback edge without a reference edge, above). There the bench's timing cured it, but here it comes from the PFD's state in the operating point, which the bench does not set, and which at fast differs with the ring's netlist. Fix: the loop deck starts the PFD reset, with initial conditions on its two state latches that put up and dn low, as it already does for the ring's outputs and the filter nodes, and the bench now fails when ngspice ignores an initial condition on a node it cannot find. The free run that times the first feedback edge gets the same conditions, so both runs start from the same divider state. ``signoff sim signoff/pll.toml loop --corner fast`` then locked: static phase error -56.6 ps with the pump bound, model error 5.91%. In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing is a step of up to one reference period, which the PFD's frequency action takes up, and that case has not been run on transistors.
 
 Model tests on the fits of the ring as drawn
   With the typical fit of the drawn ring two unit tests of the model failed. The lock point at 0.620 V replaces band 3's table point at 0.6 V in the model's curve, so the free ring at 0.45 V runs 8e-5 away from the band table. The stand-in's lock case found its error tail rising from 3.3 to 4.6 ps towards the static offset, where the case expects it to decay. Both stay as listed misses (strict xfail), and the free ring's division by N is checked by a test of its own.

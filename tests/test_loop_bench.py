@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -29,3 +30,19 @@ def test_scaled_touches_only_the_net_up_device_of_cp_track():
 def test_scaled_fails_without_the_device(text):
     with pytest.raises(loop.BenchError):
         loop.scaled(text, 1.2)
+
+
+def deck_text(tmp_path, models):
+    bench = loop.Loop(tmp_path, "header.spice", "cells.spice", 1.2, 32, 3, 0.6)
+    return bench.deck("settle", models, {}, 1e-6, 10e-9, 20e-9, ["fb", "ref"], 20e-12).read_text()
+
+
+def test_deck_starts_the_transistor_pfd_reset(tmp_path):
+    text = deck_text(tmp_path, ("fb_path",))
+    assert ".ic v(xpll.xpfd.nu)=0 v(xpll.xpfd.nd)=0 v(xpll.xpfd.yu)=1.2 v(xpll.xpfd.yd)=1.2" in text
+    labels = set(re.findall(r"lab=(\w+)", (ROOT / "cells/pfd.sch").read_text()))
+    assert {"nu", "nd", "yu", "yd"} <= labels
+
+
+def test_deck_leaves_a_modelled_pfd_alone(tmp_path):
+    assert "xpfd" not in deck_text(tmp_path, ("pfd", "fb_path"))
