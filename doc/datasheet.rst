@@ -1,7 +1,7 @@
 Ring PLL, IHP SG13G2, datasheet
 ================================
 
-The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 27b0bf6 (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast), which ended in SIGNOFF FAIL for ``pll.toml`` because the whole transistor loop at fast and N = 32 did not lock.
+The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 59fe36b (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast), which ended in SIGNOFF PASS for ``ring.toml`` and SIGNOFF OPEN for ``pll.toml``, open only in the three rows of the logic's OpenROAD flow.
 
 Pins
 ----
@@ -124,29 +124,29 @@ The ``loop`` and ``loop_n24`` benches run the whole loop on transistors, the rin
      - Slow
      - Fast
    * - static phase error with the bound, N = 32; N = 24
-     - -27.8 ps; -62.8 ps
-     - -172.8 ps; -117.1 ps
-     - not locked; -100.8 ps
+     - -27.8 ps; -62.5 ps
+     - -173.0 ps; -116.9 ps
+     - -56.6 ps; -100.9 ps
    * - settling to within 50 ps, N = 32; N = 24
      - 0.86 µs; 0.74 µs
      - 0.99 µs; 1.02 µs
-     - not locked; 0.54 µs
+     - 0.58 µs; 0.54 µs
    * - reference spur, N = 32; N = 24
-     - -81.5 dBc; -81.0 dBc
-     - -77.3 dBc; -79.6 dBc
-     - -37.7 dBc (not locked); -67.8 dBc
+     - -81.3 dBc; -77.8 dBc
+     - -77.5 dBc; -79.5 dBc
+     - -70.9 dBc; -64.0 dBc
    * - model error on the same step, N = 32; N = 24
-     - 9.7%; 2.8%
-     - 13.5%; 3.7%
-     - not locked; 6.7%
+     - 9.76%; 2.03%
+     - 13.55%; 3.59%
+     - 5.91%; 6.68%
    * - power of the analog core and divider at 1.0 GHz
      - 5.38 mW
      - 5.03 mW
-     - 5.87 mW
+     - 5.85 mW
 
 At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells and run on transistors beside the loop, adds 0.396 mW, for 5.77 mW in all.
 
-At fast and N = 32 CP_l pulled ``vcp`` down at about 10 µA from the moment it was enabled, with the phase-error flag high from the start, and the loop lost the step. A later run with the PFD's outputs probed showed that dn is high in the operating point that starts the bench. That pairs every feedback edge with the next reference edge. It is not fixed yet, and the rows ``lock_corners``, ``static_phase`` and ``model_agreement`` fail there.
+The bench starts the PFD reset, with up and dn low. In the run of 27b0bf6 before it, the operating point at fast left dn high, which paired every feedback edge with the next reference edge, and the loop at fast and N = 32 did not lock (``doc/failures.rst``). In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing, a step of up to one reference period, was not run on transistors.
 
 Noise
 -----
@@ -274,6 +274,6 @@ The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz referred t
 
 After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the schematic ring before it was drawn, logic bench run on the sources of commit 31d87bf; not run again on the fit of the ring as drawn). The logic has no check on the control voltage leaving the window.
 
-Where the transistor loop locked, the model follows it within 13.5%. The largest difference is at slow and N = 32, where the transistor loop settles at -173 ps against the model's -110 ps. The cause was not found. The fit measures no leakage of the filter's precharge switches.
+The model follows the transistor loop within 13.55%. The largest difference is at slow and N = 32, where the transistor loop settles at -173.0 ps against the model's -110.1 ps. The cause was not found. The fit measures no leakage of the filter's precharge switches.
 
 With the earlier bias unit of 9 µA the pump servo needed up to 2.4 µs (CP_l) and 0.94 µs (CP_h) after the bias started at slow. It was not measured again at 6.8 µA, and the bias must stay enabled through relock.

@@ -259,7 +259,7 @@ Extracted ring slower than the schematic
   With 10 µm load capacitors the extracted ring ran 388 to 1198 MHz at typical against 493 to 1504 MHz for the schematic without estimated wire loads, 0.79 of its speed, with K1 548 against 645 MHz/V at 1.0 GHz (``vco`` bench at typical, ``signoff sim``). Magic's extraction puts about 88 fF of wiring on each stage node, most of it on the equal straps along the tiles, against the 3 fF estimate. A 6.7 µm capacitor gave 457 to 1400 MHz. The node's other capacitance, worked out from those two runs, is about 406 fF extracted against 286 fF in the schematic, so the capacitors went to 4.8 µm (38 fF), which gave 492 to 1500 MHz, K1 643 MHz/V and β -0.296 at typical, the schematic's figures within 1%.
 
 Lock points at the window's edges with the extracted ring
-  With 4.8 µm capacitors the extracted ring ran 3% faster than the schematic at slow (125 °C) and 2% slower at fast (-40 °C), because less of each node's capacitance is now the capacitor's and more is the devices'. The band search then picked band 5 at 0.465 V for 1.0 GHz at slow and band 0 at 0.720 V for 750 MHz at fast (CI run of 453255c). At slow and N = 32 the loop with the pump bound settled at -203.9 ps against 200 ps, and the model differed by 20.7%. At fast and N = 24 CP_l with the bound pulled ``vcp`` down at about 6 µA as soon as it was enabled, and the loop lost the step and did not lock. The drift margin at typical fell to 0.046 V, from a search that picked band 4 at 0.456 V at -40 °C and 1.14 V. At 4.1 µm (28 fF) the ring is 2% faster, the search picks band 4 at 0.652 V at slow and band 0 at 0.692 V at fast, the schematic's point, and the drift margin is 0.210 V at typical and 0.162 V at slow (``vco`` and ``drift`` benches, ``signoff sim`` on a copy with 4.1 µm, and 4.3 µm gave 0.669 and 0.700 V). The capacitors are 4.1 µm.
+  With 4.8 µm capacitors the extracted ring ran 3% faster than the schematic at slow (125 °C) and 2% slower at fast (-40 °C), because less of each node's capacitance is now the capacitor's and more is the devices'. The band search then picked band 5 at 0.465 V for 1.0 GHz at slow and band 0 at 0.720 V for 750 MHz at fast (CI run of 453255c). At slow and N = 32 the loop with the pump bound settled at -203.9 ps against 200 ps, and the model differed by 20.7%. At fast and N = 24 CP_l with the bound pulled ``vcp`` down at about 6 µA as soon as it was enabled, and the loop lost the step and did not lock. The drift margin at typical fell to 0.046 V, from a search that picked band 4 at 0.456 V at -40 °C and 1.14 V. At 4.1 µm (28 fF) the ring is 2% faster, the search picks band 4 at 0.652 V at slow and band 0 at 0.692 V at fast, the schematic's point, and the drift margin is 0.210 V at typical and 0.162 V at slow (``vco`` and ``drift`` benches, ``signoff sim`` on a copy with 4.1 µm, and 4.3 µm gave 0.669 and 0.700 V). The capacitors are 4.1 µm. The failed lock at fast and N = 24 was later found to start as the PFD's start-up fault below, which the bench now clears; 0.720 V was not run again (``signoff/pending``).
 
 One device a finger in the extraction
   Magic's flat extraction gives every finger its own device, 1,124 in the ring core, and a vco operating point took 45 s where the schematic's 54 devices took 3 s. ``layout/merge.py`` joins the fingers of each device (same model, length, finger width, gate, bulk and pair of diffusion nets) into one device with ng fingers and summed areas, and the configurations simulate that netlist through the ``extracted`` key. The ``vco`` bench then took 3.5 CPU minutes at typical, as on the schematic.
@@ -268,7 +268,7 @@ Start-up bench with undrawn neighbours
   The first ring bench held vco_vi and ring_level as cells of ``ring.toml`` without layouts, and the sign-off judged its row as met on the schematic only. The bench now holds the ring core alone, fed from copies of vco_vi's diodes at currents below the window's bottom, with ring_level's schematic netlist as its load.
 
 Loop at fast that does not lock on the extracted ring
-  In the CI run of 27b0bf6 (4.1 µm ring capacitors) the whole transistor loop at fast and N = 32, preset to band 2 at 0.625 V, did not lock. From the moment CP_l was enabled ``vcp`` fell and ``vcz`` rose at about 1 mV/ns, about 10 µA, with the phase-error flag high from the start, so the ring slowed and the phase error grew by more than 1 ns a cycle. At typical the flag falls within 16 ns of the enable and ``vcp`` rises on the first up pulse. The run before (453255c, 4.8 µm) showed the same failure at fast and N = 24 at 0.720 V while N = 32 locked at fast, and a copy at 4.1 µm locked at fast and N = 24. The loop on the schematic ring locked at every corner. A run of the same loop at fast on a copy, with the PFD's outputs probed, shows the cause. The operating point at the start of the run leaves the PFD's dn output high. The first reference edge then resets both outputs, and the feedback edge 0.5 ns later sets dn again. From there dn stays high from each feedback edge to the next reference edge, about 31.5 ns a cycle, as if the feedback led by almost a whole period. This is the pairing fault of the first loop runs (First feedback edge without a reference edge, above). There the bench's timing cured it, but here it comes from the PFD's state in the operating point, which the bench does not set, and which at fast differs with the ring's netlist. Fix: the loop deck starts the PFD reset, with initial conditions on its two state latches that put up and dn low, as it already does for the ring's outputs and the filter nodes, and the bench now fails when ngspice ignores an initial condition on a node it cannot find. The free run that times the first feedback edge gets the same conditions, so both runs start from the same divider state. ``signoff sim signoff/pll.toml loop --corner fast`` then locked: static phase error -56.6 ps with the pump bound, model error 5.91%. In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing is a step of up to one reference period, which the PFD's frequency action takes up, and that case has not been run on transistors.
+  In the CI run of 27b0bf6 (4.1 µm ring capacitors) the whole transistor loop at fast and N = 32, preset to band 2 at 0.625 V, did not lock. From the moment CP_l was enabled ``vcp`` fell and ``vcz`` rose at about 1 mV/ns, about 10 µA, with the phase-error flag high from the start, so the ring slowed and the phase error grew by more than 1 ns a cycle. At typical the flag falls within 16 ns of the enable and ``vcp`` rises on the first up pulse. The run before (453255c, 4.8 µm) showed the same failure at fast and N = 24 at 0.720 V while N = 32 locked at fast, and a copy at 4.1 µm locked at fast and N = 24. The loop on the schematic ring locked at every corner. A run of the same loop at fast on a copy, with the PFD's outputs probed, shows the cause. The operating point at the start of the run leaves the PFD's dn output high. The first reference edge then resets both outputs, and the feedback edge 0.5 ns later sets dn again. From there dn stays high from each feedback edge to the next reference edge, about 31.5 ns a cycle, as if the feedback led by almost a whole period. This is the pairing fault of the first loop runs (First feedback edge without a reference edge, above). There the bench's timing cured it, but here it comes from the PFD's state in the operating point, which the bench does not set, and which at fast differs with the ring's netlist. Fix: the loop deck starts the PFD reset, with initial conditions on its two state latches that put up and dn low, as it already does for the ring's outputs and the filter nodes, and the bench now fails when ngspice ignores an initial condition on a node it cannot find. The free run that times the first feedback edge gets the same conditions, so both runs start from the same divider state. ``signoff sim signoff/pll.toml loop --corner fast`` then locked, and the clean-clone CI run of 59fe36b locked both loops at every corner: at fast and N = 32 the static phase error with the pump bound was -56.6 ps and the model error 5.91%. In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing is a step of up to one reference period, which the PFD's frequency action takes up, and that case has not been run on transistors.
 
 Model tests on the fits of the ring as drawn
   With the typical fit of the drawn ring two unit tests of the model failed. The lock point at 0.620 V replaces band 3's table point at 0.6 V in the model's curve, so the free ring at 0.45 V runs 8e-5 away from the band table. The stand-in's lock case found its error tail rising from 3.3 to 4.6 ps towards the static offset, where the case expects it to decay. Both stay as listed misses (strict xfail), and the free ring's division by N is checked by a test of its own.

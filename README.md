@@ -17,7 +17,7 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the oscillator, drift, noise, model and loop figures below come from its extracted netlist, capacitance only, beside the other blocks' schematics. The figures come from one run of `.ci/run` on a clean clone of commit 27b0bf6, whose `make test` ran the unit tests, `signoff run signoff/ring.toml` and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 67 minutes of wall time on 8 cores. `ring.toml` ended in SIGNOFF PASS and `pll.toml` in SIGNOFF FAIL, because the whole transistor loop at fast and N = 32 did not lock: as soon as CP_l was enabled it pulled `vcp` down at about 10 µA with the phase-error flag high from the start, and the loop lost the step. The rows `lock_corners`, `static_phase` and `model_agreement` fail at fast for that reason. The same failure struck the loop at fast and N = 24 in the run before, with 4.8 µm ring capacitors. A later run with the PFD probed traced it to the PFD's dn output being high in the operating point that starts the bench, which pairs every feedback edge with the next reference edge. It is not fixed yet (`doc/failures.rst`). Every other row that was met on the schematic is met on the extracted ring. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
+The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the oscillator, drift, noise, model and loop figures below come from its extracted netlist, capacitance only, beside the other blocks' schematics. The figures come from one run of `.ci/run` on a clean clone of commit 59fe36b, with an empty HOME, whose `make test` ran the unit tests (384 passed, 3 listed misses), `signoff run signoff/ring.toml` and `signoff run signoff/pll.toml`, which ran every bench at typical, slow and fast. That run took 71 minutes of wall time on 8 cores. `ring.toml` ended in SIGNOFF PASS and `pll.toml` in SIGNOFF OPEN, with 32 of its 35 rows met and the three rows of the logic's OpenROAD flow open in `signoff/pending`. Every row that was met on the schematic is met on the extracted ring. The run of 27b0bf6 before it failed to lock at fast and N = 32 because the operating point that starts the loop bench left the PFD's dn output high, which paired every feedback edge with the next reference edge; the bench now starts the PFD reset (`doc/failures.rst`). Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
@@ -33,14 +33,14 @@ The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the 
 | static phase error from CP_l's charge at zero phase error, worst of 0.35, 0.6, 0.85 V and both N, ps | -48.0 | -79.3 | -38.2 | within ±100 (own row) | `charge`, schematic |
 | PFD reset overlap, ps | not judged | 168 | 90 | at most 200 (own row) | `pfd`, schematic |
 | runt pulses at `clk_out` over the enable sweep | 0 | 0 | 0 | 0 (own row) | `outbuf`, schematic |
-| whole transistor loop after a 0.5 ns step, N = 32 | locked | locked | did not lock | locked | `loop`, extracted |
+| whole transistor loop after a 0.5 ns step, N = 32 | locked | locked | locked | locked | `loop`, extracted |
 | whole transistor loop after a 0.5 ns step, N = 24 | locked | locked | locked | locked (own row) | `loop_n24`, extracted |
-| static phase error with the pump bound, N = 32, ps | -27.8 | -172.8 | no value | at most 200 | `loop`, extracted |
-| static phase error with the pump bound, N = 24, ps | -62.8 | -117.1 | -100.8 | at most 200 (own row) | `loop_n24`, extracted |
+| static phase error with the pump bound, N = 32, ps | -27.8 | -173.0 | -56.6 | at most 200 | `loop`, extracted |
+| static phase error with the pump bound, N = 24, ps | -62.5 | -116.9 | -100.9 | at most 200 (own row) | `loop_n24`, extracted |
 | static phase error without the bound, N = 32 and 24, ps | -10.3, -13.4 | -37.2, -27.4 | -11.2, -17.1 | | `loop`, `loop_n24`, extracted (PFD and CP_l transient) |
-| reference spur, N = 32 and 24, dBc | -81.5, -81.0 | -77.3, -79.6 | -37.7 (not locked), -67.8 | at most -35 (stretch -45) | `loop`, `loop_n24`, extracted |
-| model error on the same step, N = 32, % | 9.7 | 13.5 | 2893 (not locked) | at most 20 | `loop`, model against the extracted loop |
-| CPU minutes of the closed loop alone, N = 32 and 24 | 24.3, 17.7 | 22.7, 16.7 | 25.9, 19.2 | 30 for the whole form | `loop`, `loop_n24` |
+| reference spur, N = 32 and 24, dBc | -81.3, -77.8 | -77.5, -79.5 | -70.9, -64.0 | at most -35 (stretch -45) | `loop`, `loop_n24`, extracted |
+| model error on the same step, N = 32, % | 9.76 | 13.55 | 5.91 | at most 20 | `loop`, model against the extracted loop |
+| CPU minutes of the closed loop alone, N = 32 and 24 | 21.9, 17.5 | 20.0, 16.4 | 23.6, 18.8 | 30 for the whole form | `loop`, `loop_n24` |
 | power of the IP at 1.0 GHz, mW | 5.77 | | | at most 20 | `loop`, extracted ring (logic: synthesised gates on transistors) |
 | reset to the lock flag, band search included, µs | 9.4 | 10.4 | 9.0 | at most 40 | `model`, model fitted to the extracted ring |
 | N from 32 to 24 to the lock flag, µs | 8.9 | 8.2 | 8.1 | at most 20 | `model`, model fitted to the extracted ring |
@@ -51,11 +51,11 @@ The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the 
 
 The logic bench (`logic`, RTL in cocotb against the model's typical and slow fits of the circuits as drawn, and the reset test on the synthesised gates in Icarus, no corner) ran 47 cases with 0 failures and no listed miss, left 0 outputs unknown after reset, flagged a 2% frequency error within 2 monitor windows and raised 0 false flags in lock. Yosys maps `pll_logic` to 1199 of the kit's cells. The four planted faults are a PFD ramp capacitor drawn too small (aimed at `pfd_window_low`), the filter's zero resistor drawn at half its length (aimed at `peaking_n32`), a wrong Gray decode of the tap count (aimed at `logic_bench`) and, in `ring.toml`, a trunk of the ring core's layout that ends short of a band switch's gates (aimed at its LVS). All four were caught in that run.
 
-The loop rows come from the whole transistor loop, with every analog block and the synthesised feedback divider on transistors and the ring core extracted. The bench first fits the blocks at the corner, presets the band that the band search's rule picks on that fit, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% of net mismatch in the sense that a short PFD and CP_l transient at the lock point shows to make the static error larger. The reference then leads the first feedback edge by 0.5 ns and the loop runs 56 reference cycles at 50 time steps a VCO cycle. The closed loop alone took 25.9 CPU minutes at most, under 30 at every corner (the whole bench, with its fits, 27 to 56 minutes on a loaded machine), so the rows use the whole loop, and the two-run form stays as `make loop-two`. The model runs the same step with CP_l measured again on the netlist that carries the bound, and its error is the largest difference between the two phase-error tracks, cycle by cycle, as a share of the step.
+The loop rows come from the whole transistor loop, with every analog block and the synthesised feedback divider on transistors and the ring core extracted. The bench first fits the blocks at the corner, presets the band that the band search's rule picks on that fit, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% of net mismatch in the sense that a short PFD and CP_l transient at the lock point shows to make the static error larger. The reference then leads the first feedback edge by 0.5 ns and the loop runs 56 reference cycles at 50 time steps a VCO cycle. The closed loop alone took 23.6 CPU minutes at most, under 30 at every corner (the whole bench, with its fits, 25.6 to 51.3 minutes on a loaded machine), so the rows use the whole loop, and the two-run form stays as `make loop-two`. The model runs the same step with CP_l measured again on the netlist that carries the bound, and its error is the largest difference between the two phase-error tracks, cycle by cycle, as a share of the step.
 
 Two unit tests are kept as listed misses (strict xfail) on the fits of the ring as drawn: the model's free ring at 0.45 V differs from the band table by 8e-5 where the lock point's gain step replaces a table point, and the error tail of the stand-in's lock case rises from 3.3 to 4.6 ps where the case expects it to decay. A third keeps the N = 24 pump currents, 5.3 and 5.5% over their design values, against a 5% check.
 
-Open items stand in `signoff/pending`, which `make test` prints: the logic's OpenROAD flow and its three rows, the area of the blocks that are not drawn, CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, and CP_l with the pump bound near the top of the window. The failed lock at fast and N = 32 is not listed there: it is a new failure of a row met before, and it fails CI until it is mended.
+Open items stand in `signoff/pending`, which `make test` prints: the logic's OpenROAD flow and its three rows, the area of the blocks that are not drawn, CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, and CP_l with the pump bound near the top of the window.
 
 ## Using it
 
