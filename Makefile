@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BEHAVIOURAL := bias_gen,pfd,cp_track,cp_acq,vco,fb_path,out_buf
 
-.PHONY: all netlists layout test signoff behavioural loop loop-two plots clean
+.PHONY: all netlists layout test signoff behavioural loop loop-two plots clean flow
 all: netlists divider layout
 
 netlists: $(NETLISTS)
@@ -52,6 +52,10 @@ test: all
 signoff: all
 	signoff run signoff/ring.toml
 	signoff run signoff/pll.toml
+
+# the logic through the kit's OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 # the loop with every block behavioural but the kit's filter, at typical
 behavioural: netlists

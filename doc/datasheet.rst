@@ -255,10 +255,137 @@ Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --
 
 The net pump mismatch over 30 mismatch samples at typical is -11.8 to +14.4% at 3σ about the mean (``pump`` bench, row ``pump_mismatch``).
 
+Corner crossings
+----------------
+
+The three sign-off corners pair slow transistors with heat, low supply and slow passives, and fast transistors with cold, high supply and fast passives. Each block's own bench was also run once at the crossings that the specification's ranges allow, outside CI, with ``signoff sim signoff/crossings.toml BENCH --corner CORNER`` on the circuits of commit b2dfe77. ``signoff/crossings.toml`` adds these corners to ``pll.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``slow_cold``
+     - ss
+     - 1.14 V
+     - -40 °C
+     - wcs
+   * - ``fast_hot``
+     - ff
+     - 1.14 V
+     - 125 °C
+     - bcs
+   * - ``slow_bcs``
+     - ss
+     - 1.14 V
+     - 125 °C
+     - bcs
+   * - ``fast_wcs``
+     - ff
+     - 1.26 V
+     - -40 °C
+     - wcs
+
+The fast transistors at 125 °C were also run at 1.26 V (``--at vdd=1.26``), every bench but ``drift``, which sets its own supplies. The oscillator and drift figures are from the extracted ring core, the rest from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``slow_cold``
+     - ``fast_hot``
+     - ``slow_bcs``
+     - ``fast_wcs``
+     - ``fast_hot`` at 1.26 V
+     - Limit
+   * - lowest and highest frequency, MHz
+     - 459, 1366
+     - 589, 1685
+     - 555, 1574
+     - 472, 1419
+     - 591, 1692
+     - at most 750, at least 1000
+   * - least band overlap, %
+     - 11.3
+     - 11.1
+     - 5.06
+     - 16.9
+     - 10.7
+     - at least 5
+   * - control voltage left after drift, V
+     - 0.162
+     - 0.145
+     - 0.015
+     - 0.091
+     - not run
+     - at least 0
+   * - CP_l's static phase error at zero phase error, ps
+     - **+301.8**
+     - -57.8
+     - -60.6
+     - -50.8
+     - -47.8
+     - within ±100
+   * - net pump mismatch at 3σ over 30 samples, %
+     - 18.95
+     - 13.86
+     - 15.61
+     - 16.11
+     - 10.80
+     - within ±20
+   * - net pump mismatch of nominal devices, %; leakage, nA
+     - 0.60; 0.007
+     - 1.82; 2.12
+     - 2.07; 1.73
+     - 0.43; 0.05
+     - 0.52; 2.46
+     - within ±10; at most 3
+   * - PFD reset overlap, ps; lock window, ns
+     - 171; 1.84
+     - 113; 1.17 to 1.18
+     - 168; 1.26 to 1.27
+     - 90; 1.60 to 1.61
+     - 95; 1.14 to 1.15
+     - at most 200; 1 to 2
+   * - runt pulses at ``clk_out``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every block without a row of its own still worked at each crossing. The bias currents came up within 1.3 µs of the enable, the feedback divider divided correctly, the TSPC stage ran to at least 4 GHz, and the level converter's duty cycle at 1 GHz stayed within 48.6 to 51.3%.
+
+CP_l misses its zero-error charge limit at ``slow_cold``, with +258 ps at N = 32 and +302 ps at N = 24 at the window's middle, 0.6 V. It stands in ``signoff/pending``. Probes of the bench's decks show the pump's current-source nodes held about 150 mV off ``vcp`` while the pump is idle there, with the steering transmission gates close to off at mid-rail, but the fix has not been made. At ``slow_bcs`` the band overlap and the drift margin are met with little to spare, both at bands 0 and 1 near 750 MHz. There band 0, chosen at 0.790 V at -40 °C and 1.26 V, needs 0.835 V at 125 °C and 1.14 V. CP_h's zero-error charge reaches 529 ps at ``slow_bcs``, inside that corner's 1.26 ns lock window, and no row judges it.
+
 Logic
 -----
 
-``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 27b0bf6). ``doc/logic.rst`` describes the modules, the registers and the sequence.
+``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 59fe36b). ``doc/logic.rst`` describes the modules, the registers and the sequence.
+
+The kit's OpenROAD flow scripts place and route ``pll_logic`` (``make flow``, which runs ``flow/run.sh`` with ``flow/config.mk`` and the constraints of ``flow/constraint.sdc``). The reference is constrained at 31.25 MHz, the tap at 125 MHz and the APB clock at 100 MHz, with a 5% derate, and each clock-domain crossing is bound to its synchroniser's first flop or to the word that its handshake holds. The flow times the slow and fast Liberty of the kit (1.08 V and 125 °C, 1.32 V and -40 °C), wider than the specification's supply range. The ``flow`` bench gave these figures, the same in three runs of ``signoff sim signoff/pll.toml flow`` on the flow sources as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack, ns
+     - 0.923
+     - 2.075
+   * - worst hold slack, ns
+     - 0.317
+     - 0.101
+   * - power in the flow's report, mW
+     - 1.73
+     - 2.66
+
+After routing there are 1,743 standard cells (fill excluded) with 29,564 µm² of cell area, in a core of 63,348 µm² at 47% utilisation, and no detailed-route, antenna, slew, capacitance or fanout violation. The worst setup path is the APB read to ``prdata``. The flow's power uses OpenSTA's default switching activity and is not a workload; the ``power`` row takes 0.396 mW from the synthesised logic on transistors at typical instead. The tap runs up to about 216 MHz during the band search at fast, under the 446 MHz that the flow reports as the tap's highest frequency.
 
 Plots
 -----

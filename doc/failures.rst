@@ -272,3 +272,21 @@ Loop at fast that does not lock on the extracted ring
 
 Model tests on the fits of the ring as drawn
   With the typical fit of the drawn ring two unit tests of the model failed. The lock point at 0.620 V replaces band 3's table point at 0.6 V in the model's curve, so the free ring at 0.45 V runs 8e-5 away from the band table. The stand-in's lock case found its error tail rising from 3.3 to 4.6 ps towards the static offset, where the case expects it to decay. Both stay as listed misses (strict xfail), and the free ring's division by N is checked by a test of its own.
+
+Logic flow
+----------
+
+Clock tree over the fanout limit
+  With 100 µm between clock buffers the tree builder gave the ``pclk`` root 16 leaf buffers, over the Liberty's fanout limit of 8, and the flow counted it only among its slew, capacitance and fanout violations. At 50 µm (``CTS_BUF_DISTANCE``) the tree has intermediate buffers and the count is 0. The ``flow`` bench prints that count as ``electrical_violations``.
+
+No datapath-only bound in OpenSTA
+  OpenSTA has no ``set_max_delay -datapath_only``, and the first constraints with it stopped the flow. Each crossing now has ``set_max_delay -ignore_clock_latency`` to its synchroniser's first flop or held word, with ``set_false_path -hold``.
+
+Asynchronous ports left unconstrained
+  ``check_setup`` listed ``rst_n``, ``presetn``, ``lock`` and ``out_en`` as unconstrained. They now carry a port delay so that they count as constrained, and a ``set_max_delay`` bound stands in for their clocked checks.
+
+Corner crossings
+----------------
+
+CP_l's charge at zero phase error at slow and cold
+  At ss, 1.14 V and -40 °C with slow passives, CP_l's charge at zero phase error through the PFD gives +258 ps at N = 32 and +302 ps at N = 24 at 0.6 V, against ±100 ps, while 0.35 and 0.85 V give -60 to -100 ps (``signoff sim signoff/crossings.toml charge --corner slow_cold``). Probes of the bench's decks show the idle pump's current-source nodes held about +150 and -162 mV off ``vcp``, with the minimum-size steering transmission gates close to off at mid-rail, and each reset-overlap pulse moving about -0.45 fC where the other corners move about +0.1 fC. The buffer and servo nodes follow ``vcp`` within 1.5 mV. The mechanism has not been proven by a change of circuit, and the fix has not been made. The case stands in ``signoff/pending``.

@@ -48,14 +48,19 @@ The ring core with its band switches is drawn (`layout/ring_core.tcl`), and the 
 | tracking peaking, N = 32 and 24, dB | 1.24, 1.18 | 1.30, 1.14 | 1.24, 1.32 | at most 2 | `model`, linear loop on the fit |
 | phase margin of CP_l and CP_h, N = 32, degrees | 58, 46 | 60, 48 | 57, 41 | | `model`, linear loop on the fit |
 | rms jitter, 10 kHz to 15.6 MHz, N = 24 and 32, ps | 11.94, 10.30 | | | at most 15 (stretch 12) | `noise`, estimate on the extracted ring |
+| routed logic: detailed-route and antenna violations | | 0 | 0 | 0 | `flow`, OpenROAD on the kit's Liberty (`signoff sim`) |
+| routed logic: worst setup slack, ns | | 0.923 | 2.075 | at least 0 | `flow`, as above |
+| routed logic: worst hold slack, ns | | 0.317 | 0.101 | at least 0 | `flow`, as above |
 
-The logic bench (`logic`, RTL in cocotb against the model's typical and slow fits of the circuits as drawn, and the reset test on the synthesised gates in Icarus, no corner) ran 47 cases with 0 failures and no listed miss, left 0 outputs unknown after reset, flagged a 2% frequency error within 2 monitor windows and raised 0 false flags in lock. Yosys maps `pll_logic` to 1199 of the kit's cells. The four planted faults are a PFD ramp capacitor drawn too small (aimed at `pfd_window_low`), the filter's zero resistor drawn at half its length (aimed at `peaking_n32`), a wrong Gray decode of the tap count (aimed at `logic_bench`) and, in `ring.toml`, a trunk of the ring core's layout that ends short of a band switch's gates (aimed at its LVS). All four were caught in that run.
+The logic bench (`logic`, RTL in cocotb against the model's typical and slow fits of the circuits as drawn, and the reset test on the synthesised gates in Icarus, no corner) ran 47 cases with 0 failures and no listed miss, left 0 outputs unknown after reset, flagged a 2% frequency error within 2 monitor windows and raised 0 false flags in lock. Yosys maps `pll_logic` to 1199 of the kit's cells, and after placement and routing by the kit's OpenROAD flow scripts (`make flow`) it holds 1,743 cells with 29,564 µm² of cell area. The three flow rows come from three runs of `signoff sim signoff/pll.toml flow` on the flow sources as committed, which gave the same figures, not from the CI run above, which came before the flow; the flow times the kit's slow and fast Liberty at 1.08 and 1.32 V. The four planted faults are a PFD ramp capacitor drawn too small (aimed at `pfd_window_low`), the filter's zero resistor drawn at half its length (aimed at `peaking_n32`), a wrong Gray decode of the tap count (aimed at `logic_bench`) and, in `ring.toml`, a trunk of the ring core's layout that ends short of a band switch's gates (aimed at its LVS). All four were caught in that run.
 
 The loop rows come from the whole transistor loop, with every analog block and the synthesised feedback divider on transistors and the ring core extracted. The bench first fits the blocks at the corner, presets the band that the band search's rule picks on that fit, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% of net mismatch in the sense that a short PFD and CP_l transient at the lock point shows to make the static error larger. The reference then leads the first feedback edge by 0.5 ns and the loop runs 56 reference cycles at 50 time steps a VCO cycle. The closed loop alone took 23.6 CPU minutes at most, under 30 at every corner (the whole bench, with its fits, 25.6 to 51.3 minutes on a loaded machine), so the rows use the whole loop, and the two-run form stays as `make loop-two`. The model runs the same step with CP_l measured again on the netlist that carries the bound, and its error is the largest difference between the two phase-error tracks, cycle by cycle, as a share of the step.
 
 Two unit tests are kept as listed misses (strict xfail) on the fits of the ring as drawn: the model's free ring at 0.45 V differs from the band table by 8e-5 where the lock point's gain step replaces a table point, and the error tail of the stand-in's lock case rises from 3.3 to 4.6 ps where the case expects it to decay. A third keeps the N = 24 pump currents, 5.3 and 5.5% over their design values, against a 5% check.
 
-Open items stand in `signoff/pending`, which `make test` prints: the logic's OpenROAD flow and its three rows, the area of the blocks that are not drawn, CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, and CP_l with the pump bound near the top of the window.
+Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error misses its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic), and every other row held.
+
+Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn, CP_l's charge at zero phase error at slow and cold, CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, and CP_l with the pump bound near the top of the window.
 
 ## Using it
 
@@ -69,7 +74,7 @@ Run the tests and the sign-off, and print the open items:
 
     make test
 
-`.ci/run` installs the packages it uses, builds, and runs `make test`, which runs `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical RATIO=32` (the whole transistor loop at one corner and ratio outside signoff), `make loop-two` (the two-run form), `make behavioural` (the loop with every block behavioural except the kit's filter), `make logic` (synthesis alone) and `make plots`.
+`.ci/run` installs the packages it uses, builds, and runs `make test`, which runs `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical RATIO=32` (the whole transistor loop at one corner and ratio outside signoff), `make loop-two` (the two-run form), `make behavioural` (the loop with every block behavioural except the kit's filter), `make logic` (synthesis alone), `make flow` (the logic placed and routed under `build/flow/`) and `make plots`.
 
 ## Layout of the repository
 
