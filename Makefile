@@ -71,13 +71,15 @@ loop-two: all
 	$(PYTHON) benches/loop.py --form two --corner $(CORNER) --ratio $(RATIO) --out build/loop/two_$(CORNER)_n$(RATIO)
 
 # plots for the datasheet, from the vco, loop and noise benches of the last signoff run at typical,
-# and the ring core's layout
+# the ring core's layout, and the logic's lock from reset against the committed typical fit of the model
 RUN := build/signoff/pll/spec
 plots:
 	$(PYTHON) doc/plots.py tuning $(RUN)/vco/typical/tuning.csv doc/img/tuning_typical.png
 	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/settle.txt doc/img/lock_typical.png
 	$(PYTHON) benches/noise.py plot $(RUN)/noise/typical/phase_noise.csv doc/img/phase_noise.png
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/img/ring_core_layout.png
+	$(PYTHON) benches/logic.py --out build/plots/logic --case cold_start_n32 --trace
+	$(PYTHON) doc/plots.py lock_reset build/plots/logic/cold_start_n32/trace.json doc/img/lock_reset.png
 
 clean:
 	rm -rf build

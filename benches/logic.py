@@ -37,6 +37,8 @@ HIGH_LOCK_V = 0.85
 # both drift cases: factor and time
 DRIFT = 0.92
 DRIFT_S = 200e-6
+# written at every rising reference edge with --trace
+TRACE_COLUMNS = ("time_us", "state", "band", "bias_en", "pre", "acq_en", "trk_en", "lock", "vcp_v", "vcz_v", "f_mhz")
 
 # Known misses: case, the text of its miss, and the reason. The case still runs and prints its
 # misses, and any other miss of it counts as a failure. A listed case that passes stops the
@@ -158,6 +160,7 @@ class Run:
         self.indicator_rises = 0
         self.lock_rises = []
         self.reset_at = 0.0
+        self.trace = []
 
     def check(self, condition, text):
         if not condition:
@@ -217,6 +220,17 @@ class Run:
             if now and not lock:
                 self.lock_rises.append(self.now_us())
             lock = now
+            loop = self.link.loop
+            self.trace.append([round(self.now_us() - self.reset_at, 6), state, int(dut.band.value),
+                               *(int(getattr(dut, name).value) for name in ("bias_en", "pre", "acq_en", "trk_en")),
+                               lock, round(loop.vcp, 6), round(loop.vcz, 6), round(loop.frequency() / 1e6, 4)])
+
+    def write_trace(self, path):
+        trace = {"case": self.case.name, "fit": str((CASES / self.case.fit).relative_to(ROOT)), "corner": self.parameters.corner,
+                 "source": self.parameters.source, "ratio": self.case.n,
+                 "target_mhz": self.case.n * self.parameters.reference_hz / 1e6, "columns": list(TRACE_COLUMNS),
+                 "rows": self.trace}
+        path.write_text(json.dumps(trace, separators=(",", ":")) + "\n")
 
     # bus
 
@@ -668,6 +682,8 @@ if cocotb is not None:
                 run.check(run.lol_events == 0, f"{run.lol_events} losses of lock in a quiet case")
         finally:
             Path(os.environ["LOGIC_RECORD"]).write_text(json.dumps(asdict(run.record)))
+            if os.environ.get("LOGIC_TRACE"):
+                run.write_trace(Path(os.environ["LOGIC_TRACE"]))
         assert not run.record.misses, "; ".join(run.record.misses)
 
 
@@ -677,7 +693,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def simulate(selected, folder):
+def simulate(selected, folder, trace=False):
     from cocotb_tools.runner import get_results, get_runner
 
     for path in (str(HERE), str(ROOT)):
@@ -697,9 +713,11 @@ def simulate(selected, folder):
         where.mkdir(parents=True, exist_ok=True)
         record = where / "record.json"
         results = where / "results.xml"
-        for stale in (record, results):
+        for stale in (record, results, where / "trace.json"):
             stale.unlink(missing_ok=True)
         env = {"LOGIC_CASE": json.dumps(asdict(case)), "LOGIC_RECORD": str(record)}
+        if trace:
+            env["LOGIC_TRACE"] = str(where / "trace.json")
         try:
             runner.test(test_module="logic", hdl_toplevel="pll_logic", build_dir=build, test_dir=where,
                         extra_env=env, seed=1, results_xml=str(results), log_file=where / "test.log")
@@ -749,6 +767,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--case", action="append", help="run this case alone (repeatable)")
+    parser.add_argument("--trace", action="store_true",
+                        help="write each case's state, pump enables, filter nodes and frequency to trace.json")
     args = parser.parse_args(argv)
     if not args.out:
         parser.error("no run folder: give --out or run under signoff")
@@ -773,7 +793,7 @@ def main(argv=None):
         unknown = max(reset_test(folder, sorted((ROOT / "rtl").glob("*.sv")), "rtl"),
                       reset_test(folder, [GATES, KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"],
                                  "gates"))
-        records = simulate(selected, folder)
+        records = simulate(selected, folder, args.trace)
     except (BenchError, ImportError, OSError, subprocess.SubprocessError) as error:
         sys.exit(f"logic bench: {error}")
 

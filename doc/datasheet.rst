@@ -390,7 +390,7 @@ After routing there are 1,743 standard cells (fill excluded) with 29,564 µm² o
 Plots
 -----
 
-``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical and N = 32 with the pump bound added (extracted ring, the whole transistor loop of the ``loop`` bench), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, and ``doc/img/ring_core_layout.png`` from the ring core's GDS.
+``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and both filter nodes after the 0.5 ns step at typical and N = 32 with the pump bound added (extracted ring, the whole transistor loop of the ``loop`` bench), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, and ``doc/img/ring_core_layout.png`` from the ring core's GDS. ``doc/img/lock_reset.png`` shows the lock from reset at N = 32 in the model, the logic's RTL in cocotb against the committed typical fit (``tests/cases/model_typical.json``, fitted to the block benches on the schematic netlists and the extracted ring core), with the ring's frequency, both filter nodes and the enables through the bias wait, the band search, acquisition on CP_h and tracking on CP_l up to the lock flag at 9.13 µs. ``make plots`` runs that case of the logic bench itself (case ``cold_start_n32`` with ``--trace``), so it needs no signoff run.
 
 Limitations
 -----------

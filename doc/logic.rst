@@ -126,7 +126,7 @@ After reset, with ``CTRL.enable`` at its reset value of 1, the sequencer enables
 
 The sequencer then releases the precharge and enables CP_h on the same falling reference edge. After 64 consecutive reference cycles with ``phase_err`` low the lock indicator asserts, and CP_l takes over from CP_h on the next falling edge. The frequency monitor restarts its window there. When that window ends with all 64 cycles inside the phase window and the count in tolerance, the lock flag is set and the output is enabled. Otherwise the next window is tried. The pump enables and the precharge change only on the falling reference edge, where no pump pulse is active.
 
-In the model with the typical fit, reset to the lock flag takes 9.5 µs, and the relock after a change of N from 32 to 24 takes 9.2 µs from the restart, which follows the register write by five reference cycles (``benches/logic.py``, cases ``cold_start_n32`` and ``relock_32_to_24``).
+In the model with the typical fit, reset to the lock flag takes 9.13 µs, and the relock after a change of N from 32 to 24 takes 8.54 µs from the restart, which follows the register write by five reference cycles (``benches/logic.py``, cases ``cold_start_n32`` and ``relock_32_to_24``). ``doc/img/lock_reset.png`` shows the lock from reset.
 
 Loss of lock, retries and failure
 ---------------------------------

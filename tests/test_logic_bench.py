@@ -144,7 +144,7 @@ def run_main(monkeypatch, tmp_path, capsys, misses, listed):
     monkeypatch.setattr(bench, "LISTED_MISSES", listed)
     monkeypatch.setattr(bench, "GATES", tmp_path)
     monkeypatch.setattr(bench, "reset_test", lambda *args: 0)
-    monkeypatch.setattr(bench, "simulate", lambda chosen, folder: found)
+    monkeypatch.setattr(bench, "simulate", lambda chosen, folder, trace=False: found)
     bench.main(["--out", str(tmp_path)])
     return capsys.readouterr().out
 
