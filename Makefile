@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BEHAVIOURAL := bias_gen,pfd,cp_track,cp_acq,vco,fb_path,out_buf
 
-.PHONY: all netlists layout test signoff behavioural loop loop-two plots clean flow
+.PHONY: all netlists layout test signoff behavioural loop loop-two plots rows rows-rst clean flow
 all: netlists divider layout
 
 netlists: $(NETLISTS)
@@ -80,6 +80,13 @@ plots:
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/img/ring_core_layout.png
 	$(PYTHON) benches/logic.py --out build/plots/logic --case cold_start_n32 --trace
 	$(PYTHON) doc/plots.py lock_reset build/plots/logic/cold_start_n32/trace.json doc/img/lock_reset.png
+
+# every row of the last signoff run, for README.md and the datasheet
+rows:
+	$(PYTHON) doc/rows.py md $(RUN)/values.csv
+
+rows-rst:
+	$(PYTHON) doc/rows.py rst $(RUN)/values.csv
 
 clean:
 	rm -rf build
