@@ -30,6 +30,8 @@ FINE = 15e-12
 NEAR = FINE
 LIMIT = 2e-9
 ROUNDS = 4
+# the specification's temperature range; at either end CP_l runs again at the other
+TEMPERATURES = (-40.0, 125.0)
 
 
 class BenchError(RuntimeError):
@@ -175,6 +177,22 @@ def zero_error(folder, header, netlist, vdd, vc, ratio, pump="cp_track"):
     return offset, q0
 
 
+def crossed_header(text):
+    """The corner's header at the other end of the temperature range, and that temperature, or
+    None at a corner inside the range."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} .temp lines in the corner's header, one expected")
+    try:
+        temp = float(found[0])
+    except ValueError:
+        raise BenchError(f"the corner's header sets .temp {found[0]}")
+    if temp not in TEMPERATURES:
+        return None
+    other = TEMPERATURES[1] if temp == TEMPERATURES[0] else TEMPERATURES[0]
+    return re.sub(r"^\.temp\s+\S+\s*$", f".temp {other:g}", text, flags=re.M), other
+
+
 def environment():
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in needed if not os.environ.get(name)]
@@ -206,6 +224,26 @@ def main():
         print(f"# {tag}: worst at {name}")
         figures[f"{tag}_static_phase_ps"] = value
     figures["static_phase_ps"] = figures["track_static_phase_ps"]
+
+    # slow transistors at -40 C and fast ones at 125 C, the crossings of the temperature range
+    crossed = crossed_header(Path(env["SIGNOFF_HEADER"]).read_text())
+    if crossed:
+        header = bench.folder / "header_crossed.spice"
+        header.write_text(crossed[0])
+        other = Bench(bench.folder, header, env["SIGNOFF_NETLIST"], vdd)
+        errors = {}
+        for ratio in RATIOS:
+            for vc in POINTS:
+                point = f"crossed_n{ratio}_{vc * 1e3:.0f}"
+                offset, q0, points = other.zero_error(point, "cp_track", vc, ratio)
+                print(f"# {point}: " + ", ".join(f"{p * 1e12:+.1f} ps {q * 1e15:+.4f} fC" for p, q in points))
+                figures[f"{point}_phase_ps"] = offset * 1e12
+                errors[point] = offset * 1e12
+        name, value = charge.worst(errors)
+        print(f"# crossed at {crossed[1]:g} C: worst at {name}")
+        figures["crossed_temp_c"] = crossed[1]
+        figures["crossed_static_phase_ps"] = value
+        bench.runs += other.runs
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# charge bench: {bench.runs} ngspice runs, {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} CPU minutes")
     for name, value in figures.items():

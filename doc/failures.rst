@@ -289,4 +289,6 @@ Corner crossings
 ----------------
 
 CP_l's charge at zero phase error at slow and cold
-  At ss, 1.14 V and -40 °C with slow passives, CP_l's charge at zero phase error through the PFD gives +258 ps at N = 32 and +302 ps at N = 24 at 0.6 V, against ±100 ps, while 0.35 and 0.85 V give -60 to -100 ps (``signoff sim signoff/crossings.toml charge --corner slow_cold``). Probes of the bench's decks show the idle pump's current-source nodes held about +150 and -162 mV off ``vcp``, with the minimum-size steering transmission gates close to off at mid-rail, and each reset-overlap pulse moving about -0.45 fC where the other corners move about +0.1 fC. The buffer and servo nodes follow ``vcp`` within 1.5 mV. The mechanism has not been proven by a change of circuit, and the fix has not been made. The case stands in ``signoff/pending``.
+  At ss, 1.14 V and -40 °C with slow passives, CP_l's charge at zero phase error through the PFD gave +258 ps at N = 32 and +302 ps at N = 24 at 0.6 V, against ±100 ps, while 0.35 and 0.85 V gave -60 to -100 ps (``signoff sim signoff/crossings.toml charge --corner slow_cold``, circuits of b2dfe77). Probes of the bench's decks showed the idle pump's current-source nodes held about +150 and -162 mV off ``vcp``, with the minimum-size steering transmission gates close to off at mid-rail, and each reset-overlap pulse moving about -0.45 fC where the other corners move about +0.1 fC. The buffer and servo nodes followed ``vcp`` within 1.5 mV. The PMOS halves of the gates had their wells at vdd, so at mid-rail their threshold carried about 0.55 V of body bias.
+
+  Three changes were tried on a copy of the cell. Widening every steering gate and its dummy alike, two to four times, did not bring the error at 0.6 V inside the limit. Wider gates with their dummies trimmed, wells still at vdd, gave -44.5 ps at ``slow_cold`` but -119.8 ps at ``fast_hot``. The fix kept is the third: the NMOS half of each steering gate, its idle twin and the replica doubled, the PMOS half tripled with its well tied to its outer terminal (``vcp``, ``vcz``, ``vbuf`` or ``vrep``), and the dummies resized to balance the wider gates' charge at the window's ends. The charge bench then gives +23.6, +49.5 and -16.9 ps at typical, slow and fast, and -33.7, -68.2, +87.1 and -19.0 ps at ``slow_cold``, ``fast_hot``, ``slow_bcs`` and ``fast_wcs``. The pump rows hold at all seven corners, with 13.7 to 18.5% of net mismatch at 3σ over 30 samples, 0.39 to 1.89% for nominal devices and at most 0.74 nA of leakage (``signoff sim`` of ``charge`` and ``pump`` on ``signoff/crossings.toml``). The margin at ``slow_bcs`` is 13 ps.

@@ -97,13 +97,19 @@ def figure(values):
     return f"{min(values):.5g} to {max(values):.5g}"
 
 
+def source(row, netlists):
+    if re.match(r"(model|cocotb with the model)\b", row.get("about", "")):
+        return "model"
+    return ", ".join({"layout": "extracted ring"}.get(netlist, netlist) for netlist in netlists)
+
+
 def tabulate(rows, corners, found):
     table, absent = [], []
     for row in rows:
         name = row["name"]
         if name in found:
             cells = [figure(found[name]["corners"][corner]) if corner in found[name]["corners"] else "" for corner in corners]
-            netlist = ", ".join(found[name]["netlists"])
+            netlist = source(row, found[name]["netlists"])
         else:
             absent.append(name)
             covered = row.get("corners", corners)
@@ -150,7 +156,7 @@ def main():
     except Garbled as error:
         sys.exit(f"doc/rows.py: {error}")
 
-    header = ["Row", "About", *[corner[:1].upper() + corner[1:] for corner in corners], "Limit", "Netlist"]
+    header = ["Row", "About", *[corner[:1].upper() + corner[1:] for corner in corners], "Limit", "Source"]
     table, absent = tabulate(rows, corners, found)
     write = markdown if arguments.form == "md" else restructured
     print("\n".join(write(header, table, arguments.values)))

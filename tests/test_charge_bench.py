@@ -81,3 +81,24 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(charge.BenchError):
         charge.environment()
+
+
+HEADER = "* {name}\n.lib models/cornerMOSlv.lib mos_{process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+@pytest.mark.parametrize("temp, other", [("125", -40.0), ("-40", 125.0)])
+def test_crossed_header_swaps_the_temperature_end(temp, other):
+    text, found = charge.crossed_header(HEADER.format(name="corner", process="ss", temp=temp, vdd=1.14))
+    assert found == other
+    assert f".temp {other:g}\n" in text and f".temp {temp}\n" not in text
+    assert "mos_ss" in text and ".param vdd=1.14" in text
+
+
+def test_crossed_header_inside_the_range_is_none():
+    assert charge.crossed_header(HEADER.format(name="typical", process="tt", temp=27, vdd=1.2)) is None
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n.param vdd=1.2\n", ".temp 125\n.temp -40\n", ".temp hot\n"])
+def test_crossed_header_garbled_fails(text):
+    with pytest.raises(charge.BenchError):
+        charge.crossed_header(text)

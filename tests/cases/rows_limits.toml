@@ -38,4 +38,4 @@ max = 3
 unit = "mV"
 corners = ["typical"]
 reason = "printed at typical alone"
-about = "input offset"
+about = "model: input offset"
