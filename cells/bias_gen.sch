@@ -113,11 +113,11 @@ C {lab_pin.sym} 1420 890 0 1 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 860 0 0 {name=l50 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1420 830 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 860 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {ten 0.68 ua fingers, 6.8 ua through ru} 1520 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 860 0 0 {name=Ru w=2u l=340u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ten 0.62 ua fingers, 6.2 ua through ru} 1520 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 860 0 0 {name=Ru w=2u l=370u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 830 0 1 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2100 890 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {44 kohm of rppd, 2 um wide like rz, sets the loop gain in lock} 2220 840 0 0 0.2 0.2 {}
+T {48 kohm of rppd, 2 um wide like rz, sets the loop gain in lock, under 1.2 mhz at fast and n = 32} 2220 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=Mgoff l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 720 1110 0 1 {name=l59 sig_type=std_logic lab=ibias_cpl}
 C {lab_pin.sym} 680 1080 0 0 {name=l60 sig_type=std_logic lab=g}
 C {lab_pin.sym} 720 1050 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1080 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {1.35 ua for cp_track, two fingers} 820 1060 0 0 0.2 0.2 {}
+T {1.25 ua for cp_track, two fingers} 820 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1080 0 0 {name=Mocph l=5.0u w=7.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=1.65p ad=1.65p ps=11.2u pd=11.2u}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1420 1110 0 1 {name=l63 sig_type=std_logic lab=ibias_cph}
 C {lab_pin.sym} 1380 1080 0 0 {name=l64 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1420 1050 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1080 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {3.4 ua for cp_acq, five fingers} 1520 1060 0 0 0.2 0.2 {}
+T {3.1 ua for cp_acq, five fingers} 1520 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1080 0 0 {name=Mnf l=5.0u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
