@@ -37,6 +37,24 @@ def read_config(path, seen=()):
     return corners, rows
 
 
+def read_drawn(path, seen=()):
+    """Each bench's drawn cells, those with a layout in the configuration."""
+    path = Path(path)
+    with open(path, "rb") as stream:
+        config = tomllib.load(stream)
+    included = config.get("include", [])
+    drawn, benches = set(), {}
+    for name in [included] if isinstance(included, str) else included:
+        more_drawn, more_benches = read_drawn(ROOT / name, (*seen, path.resolve()))
+        drawn |= more_drawn
+        benches.update(more_benches)
+    drawn |= {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        benches[bench["name"]] = [cells] if isinstance(cells, str) else cells
+    return drawn, {name: [cell for cell in cells if cell in drawn] for name, cells in benches.items()}
+
+
 def read_values(path, rows, corners):
     units = {row["name"]: row.get("unit", "") for row in rows}
     try:
@@ -97,19 +115,24 @@ def figure(values):
     return f"{min(values):.5g} to {max(values):.5g}"
 
 
-def source(row, netlists):
-    if re.match(r"(model|cocotb with the model)\b", row.get("about", "")):
+def source(row, netlists, drawn):
+    about = row.get("about", "")
+    if re.match(r"(model|cocotb with the model)\b", about):
         return "model"
-    return ", ".join({"layout": "extracted ring"}.get(netlist, netlist) for netlist in netlists)
+    if netlists == ["configured"] and ":" in about:
+        return about.split(":")[0]
+    cells = drawn.get(row.get("figure", "").split(".")[0], [])
+    text = ", ".join({"layout": "extracted"}.get(netlist, netlist) for netlist in netlists)
+    return f"{text}, {', '.join(cells)} extracted" if cells and text == "schematic" else text
 
 
-def tabulate(rows, corners, found):
+def tabulate(rows, corners, found, drawn):
     table, absent = [], []
     for row in rows:
         name = row["name"]
         if name in found:
             cells = [figure(found[name]["corners"][corner]) if corner in found[name]["corners"] else "" for corner in corners]
-            netlist = source(row, found[name]["netlists"])
+            netlist = source(row, found[name]["netlists"], drawn)
         else:
             absent.append(name)
             covered = row.get("corners", corners)
@@ -157,7 +180,8 @@ def main():
         sys.exit(f"doc/rows.py: {error}")
 
     header = ["Row", "About", *[corner[:1].upper() + corner[1:] for corner in corners], "Limit", "Source"]
-    table, absent = tabulate(rows, corners, found)
+    drawn = read_drawn(arguments.config)[1]
+    table, absent = tabulate(rows, corners, found, drawn)
     write = markdown if arguments.form == "md" else restructured
     print("\n".join(write(header, table, arguments.values)))
     if absent:

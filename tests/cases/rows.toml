@@ -15,3 +15,18 @@ unit = "%"
 corners = ["typical"]
 reason = "mismatch samples at typical"
 about = "pump mismatch, 3sigma about the mean"
+
+[[spec]]
+name = "slack"
+figure = "flow.slack_ns"
+min = 0
+unit = "ns"
+about = "routed logic: worst setup slack"
+
+[[cell]]
+name = "ring"
+layout = "build/ring.gds"
+
+[[bench]]
+name = "pfd"
+cell = ["pfd", "ring"]
