@@ -136,8 +136,10 @@ class Loop:
                          f"v(xpll.xpfd.yd)={self.vdd:.4g}")
         lines += ["", ".subckt drive_inv a y vdd vss",
                   "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends",
-                  # KLU runs the whole loop about a tenth faster than the default sparse solver
-                  "", ".control", "set num_threads=1", "option klu",
+                  # KLU runs the whole loop about a tenth faster than the default sparse solver. With CP_l
+                  # disabled its buffer's compensation node can leave the operating point singular, and a
+                  # 1 Tohm shunt on every node lets source stepping converge, for at most 1.3 pA a node
+                  "", ".control", "set num_threads=1", "option klu", "option rshunt=1e12",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                   f"wrdata {self.folder / (name + '.txt')} " + " ".join(PROBES[probe] for probe in probes),
                   ".endc", ".end"]
