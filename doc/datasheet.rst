@@ -1,12 +1,12 @@
 Ring PLL, IHP SG13G2, datasheet
 ================================
 
-The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 59fe36b (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast), which ended in SIGNOFF PASS for ``ring.toml`` and SIGNOFF OPEN for ``pll.toml``, open only in the three rows of the logic's OpenROAD flow.
+The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 5378d24 (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast). ``ring.toml`` ended in SIGNOFF PASS. In ``pll.toml`` every row was met except the three rows of the N = 24 loop at fast, whose run found no operating point and was stopped after 52 CPU minutes, so the run ended in SIGNOFF FAIL and is not a sign-off. Those three figures come from ``signoff sim signoff/pll.toml loop_n24 --corner fast`` on commit 9c107e7, whose loop bench adds the node shunt that lets the operating point converge (``doc/failures.rst``).
 
 Pins
 ----
 
-The analog core with its feedback divider is ``pll_core`` in ``spice/pll.spice``, and the logic that drives its control pins is ``pll_logic`` (``doc/logic.rst`` gives its ports, registers and sequence).
+The analog core with its feedback divider is ``pll_core`` in ``spice/pll.spice``, and the logic that drives its control pins is ``pll_logic`` (``doc/logic.rst`` gives its modules, ports and sequence).
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,461 @@ The analog core with its feedback divider is ``pll_core`` in ``spice/pll.spice``
      - asynchronous reset, active low, released synchronously in each clock domain
    * - APB (``pclk``, ``presetn``, ``psel``, ``penable``, ``pwrite``, ``paddr``, ``pwdata``, ``prdata``, ``pready``)
      - in, out
-     - register block: ``CTRL`` (enable, N), ``STATUS`` (lock, ``cal_fail``, frequency and phase flags, sticky ``lol``, state, band), ``MONITOR`` and ``TOLERANCE``
+     - register block on ``pclk`` (see Registers)
    * - ``lock``
      - out
      - lock flag
    * - ``vdd``, ``vss``
      - supply
      - 1.2 V ±5%
+
+Registers
+---------
+
+The register block is an APB slave on ``pclk`` with no wait states. Unused bits and other addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0x0
+     - CTRL
+     - 0
+     - ``enable``
+     - read/write
+     - 1
+   * -
+     -
+     - 1
+     - ``nsel`` (0 for N = 24, 1 for N = 32)
+     - read/write
+     - 1
+   * -
+     -
+     - 2
+     - ``restart``, writing 1 restarts the sequence
+     - write, reads 0
+     - 0
+   * -
+     -
+     - 3
+     - ``band_force``
+     - read/write
+     - 0
+   * -
+     -
+     - 6:4
+     - ``band_value``
+     - read/write
+     - 0
+   * - 0x4
+     - STATUS
+     - 0
+     - ``lock``, the lock flag
+     - read
+     - 0
+   * -
+     -
+     - 1
+     - ``acquire``, a search, acquisition or handover is under way
+     - read
+     - 0
+   * -
+     -
+     - 2
+     - ``cal_fail``
+     - read
+     - 0
+   * -
+     -
+     - 3
+     - ``freq_err``, frequency-window flag of the last window
+     - read
+     - 0
+   * -
+     -
+     - 4
+     - ``phase_err``, a cycle outside the phase window in the last window
+     - read
+     - 0
+   * -
+     -
+     - 5
+     - ``lol``, sticky, cleared by writing 1
+     - read/write 1 to clear
+     - 0
+   * -
+     -
+     - 10:8
+     - ``state``
+     - read
+     - 0
+   * -
+     -
+     - 14:12
+     - ``band``
+     - read
+     - 0
+   * - 0x8
+     - MONITOR
+     - 9:0
+     - ``count``, tap edges in the last window
+     - read
+     - 0
+   * -
+     -
+     - 25:16
+     - ``expected``, 8·N
+     - read
+     - 256
+   * - 0xC
+     - TOLERANCE
+     - 3:0
+     - ``freq_tol``
+     - read/write
+     - 2
+
+A write to CTRL or TOLERANCE reaches the reference domain three to five reference cycles later. STATUS and MONITOR are refreshed about every three reference cycles, so a read shows the reference domain as it was up to 200 ns before.
+
+Operating modes
+---------------
+
+The reference period is 32 ns. Every mode change of the pumps and the precharge takes place on a falling reference edge, where no pump pulse is active. ``STATUS.state`` gives the sequencer's state (``doc/logic.rst`` lists the codes and the outputs of each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Duration
+     - Left by
+   * - bias wait
+     - reset released with ``CTRL.enable`` at 1, or ``CTRL.enable`` set
+     - 16 reference cycles (0.51 µs)
+     - the end of the wait
+   * - band search
+     - the bias wait, a change of N, ``CTRL.restart``, a loss of lock or a first failure
+     - 81 reference cycles (2.59 µs), 61 when the search ends at band 7, 20 with ``CTRL.band_force``
+     - a band within N/4 of the target count of 2·N, or a failure
+   * - acquisition on CP_h
+     - the band search, with the precharge released
+     - at least 64 reference cycles (2.05 µs), time-out at 256 (8.19 µs)
+     - 64 consecutive cycles inside the phase window (lock indicator), or a failure
+   * - tracking on CP_l
+     - the lock indicator
+     - at least one monitor window of 64 reference cycles, time-out at 256
+     - a monitor window with every cycle in the phase window and the count within ``TOLERANCE.freq_tol``
+   * - locked
+     - the lock flag, with ``clk_out`` enabled
+     - until a loss of lock or a register change
+     - 4 consecutive cycles outside the phase window (128 ns), or a monitor window out of tolerance
+   * - fail
+     - a second failure in a row
+     - until a restart, ``CTRL.enable`` cleared or reset
+     - ``CTRL.restart``, ``CTRL.enable`` or reset
+   * - off
+     - ``CTRL.enable`` cleared
+     - until ``CTRL.enable`` is set
+     - ``CTRL.enable``
+
+Start-up runs with no software action. In the model with the logic in cocotb, reset to the lock flag takes 9.5, 10.5 and 9.0 µs at typical, slow and fast, against the specification's 40 µs (``model`` bench). ``doc/img/lock_reset.png`` shows the sequence at typical and N = 32 on the committed typical fit.
+
+A write that changes ``CTRL.nsel`` closes the output and restarts the band search with the bias kept on, five reference cycles after the write. From 32 to 24 the lock flag returns 9.0, 8.4 and 8.1 µs after the restart, against the specification's 20 µs (``model`` bench). A write of the same N restarts nothing.
+
+Loss of lock is armed only while the lock flag is set. It clears the lock flag and ``lock``, sets the sticky ``STATUS.lol``, closes the output and starts a new band search with the bias on. When the reference stops, the tap domain drops ``lock`` and the output enable after 16 tap edges with no reference edge (171 ns at N = 32 in the model), and a new search starts when the reference returns.
+
+A search whose band is out of reach, or a time-out of the acquisition or the tracking, is a failure. The first starts a new search, and the second ends in the fail state with both pumps off, the filter held at ``vmid``, the bias on, the output closed and ``STATUS.cal_fail`` set. The lock flag, a restart and a loss of lock clear the count of failures. By the counts above, two searches out of reach end in the fail state 178 reference cycles (5.7 µs) after reset, and two acquisition time-outs 690 cycles (22.1 µs) after it. The logic bench runs both cases against the model and checks the number of searches and the time-outs of 256 cycles.
+
+Specification rows
+------------------
+
+Every row of ``signoff/pll.toml``, the specification's and the project's own, with its figure at each corner of the CI run named above. Each block's bench can be run alone with ``signoff sim signoff/pll.toml BENCH --corner CORNER``. In the Source column, "schematic, ring_core extracted" means the ring core's extraction beside the other blocks' schematics, and "model" the loop model fitted to the block benches of the same corner. A figure given as a range is the least and greatest over mismatch samples or points. A blank cell is a corner at which the row is not judged. ``doc/rows.py`` generated the table from the run's ``values.csv`` (``make rows-rst``).
+
+.. generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of 5378d24
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - About
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Source
+   * - ``vco_low_end``
+     - transistors: lowest frequency of the lowest band inside the control window
+     - 502.7
+     - 447.13
+     - 572.9
+     - at most 750 MHz
+     - schematic, ring_core extracted
+   * - ``vco_high_end``
+     - transistors: highest frequency of the highest band inside the control window
+     - 1531.5
+     - 1339.7
+     - 1726.3
+     - at least 1000 MHz
+     - schematic, ring_core extracted
+   * - ``vco_band_overlap``
+     - transistors: least overlap of adjacent bands, as a share of the upper band's lowest frequency
+     - 11.532
+     - 9.2873
+     - 13.377
+     - at least 5 %
+     - schematic, ring_core extracted
+   * - ``pump_mismatch``
+     - transistors: net current into the filter (into vcp less out of vcz), up minus down over their mean, worse pump and worst point of the control window
+     - -12.016 to 14.601
+     -
+     -
+     - -20 to 20 %
+     - schematic
+   * - ``lock_time``
+     - model with the logic: reset to the lock flag, band search included
+     - 9.478
+     - 10.47
+     - 9.03
+     - at most 40 µs
+     - model
+   * - ``relock_time``
+     - model with the logic: N from 32 to 24 to the lock flag, band search included
+     - 9.03
+     - 8.362
+     - 8.104
+     - at most 20 µs
+     - model
+   * - ``bandwidth_n24``
+     - model: tracking closed-loop -3 dB bandwidth at N = 24
+     - 0.7619
+     - 0.6311
+     - 1.1204
+     - 0.5 to 1.2 MHz
+     - model
+   * - ``bandwidth_n32``
+     - model: tracking closed-loop -3 dB bandwidth at N = 32
+     - 0.9026
+     - 0.6058
+     - 1.1573
+     - 0.5 to 1.2 MHz
+     - model
+   * - ``peaking_n24``
+     - model: tracking closed-loop peaking at N = 24
+     - 1.351
+     - 1.1552
+     - 1.3891
+     - at most 2 dB
+     - model
+   * - ``peaking_n32``
+     - model: tracking closed-loop peaking at N = 32
+     - 1.2217
+     - 1.3346
+     - 1.2129
+     - at most 2 dB
+     - model
+   * - ``jitter``
+     - model estimate from simulated oscillator and pump noise: rms, 10 kHz to 15.6 MHz, worse of N = 24 and N = 32
+     - 12.979
+     -
+     -
+     - at most 15 ps
+     - model
+   * - ``jitter_stretch``
+     - model estimate, stretch
+     - 12.979
+     -
+     -
+     - at most 12 ps (stretch)
+     - model
+   * - ``lock_typical``
+     - transistors: the closed loop reaches and holds lock
+     - 1
+     -
+     -
+     - at least 1
+     - schematic, ring_core extracted
+   * - ``lock_corners``
+     - transistors: the closed loop reaches and holds lock
+     - 1
+     - 1
+     - 1
+     - at least 1
+     - schematic, ring_core extracted
+   * - ``ref_spur``
+     - transistors, locked at 1.0 GHz with the pump row's bound added in the adverse sense: reference spur
+     - -73.15
+     - -85.98
+     - -84.54
+     - at most -35 dBc
+     - schematic, ring_core extracted
+   * - ``ref_spur_stretch``
+     - transistors: reference spur, stretch
+     - -73.15
+     - -85.98
+     - -84.54
+     - at most -45 dBc (stretch)
+     - schematic, ring_core extracted
+   * - ``static_phase``
+     - transistors, locked, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error
+     - 37.14
+     - 94.33
+     - 6.55
+     - at most 200 ps
+     - schematic, ring_core extracted
+   * - ``model_agreement``
+     - transistors against the model on the same phase step: largest phase difference over the step size
+     - 10.92
+     - 15.41
+     - 7.47
+     - at most 20 %
+     - schematic, ring_core extracted
+   * - ``power``
+     - schematic at 1.0 GHz: supply power of the whole IP, logic included
+     - 5.758
+     -
+     -
+     - at most 20 mW
+     - schematic, ring_core extracted
+   * - ``logic_bench``
+     - cocotb with the model: failed checks of the self-checking bench
+     - 0
+     -
+     -
+     - at most 0
+     - model
+   * - ``reset_test``
+     - Icarus: outputs unknown after reset
+     - 0
+     -
+     -
+     - at most 0
+     - Icarus
+   * - ``monitor_detect``
+     - cocotb with the model: windows to flag a 2% frequency error, worst of both signs and both ratios
+     - 2
+     -
+     -
+     - at most 2
+     - model
+   * - ``monitor_quiet``
+     - cocotb with the model: flags raised while locked, both ratios
+     - 0
+     -
+     -
+     - at most 0
+     - model
+   * - ``route_clean``
+     - routed logic: detailed-route and antenna violations
+     - 0
+     -
+     -
+     - at most 0
+     - routed logic
+   * - ``setup_slack``
+     - routed logic: worst setup slack at the slow and fast corners with a 5% derate
+     - 0.9229
+     -
+     -
+     - at least 0 ns
+     - routed logic
+   * - ``hold_slack``
+     - routed logic: worst hold slack at the slow and fast corners with a 5% derate
+     - 0.1013
+     -
+     -
+     - at least 0 ns
+     - routed logic
+   * - ``pump_systematic``
+     - transistors, nominal devices: net pump mismatch of the worse pump at the worst window point, half the locked bound
+     - 0.43136
+     - 1.4387
+     - 0.41395
+     - -10 to 10 %
+     - schematic
+   * - ``pump_zero_error_phase``
+     - transistors: static phase error from CP_l's charge at zero phase error through the PFD, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32
+     - 23.798
+     - 38.288
+     - -17.761
+     - -100 to 100 ps
+     - schematic
+   * - ``pump_zero_error_phase_crossed``
+     - transistors: static phase error from CP_l's charge at zero phase error through the PFD at the crossed temperature, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32
+     -
+     - -36.032
+     - -85.028
+     - -100 to 100 ps
+     - schematic
+   * - ``pump_leakage``
+     - transistors: net current into the filter with CP_l idle and CP_h off
+     - 0.052821
+     - 0.50966
+     - 0.104
+     - at most 3 nA
+     - schematic
+   * - ``pfd_overlap``
+     - transistors: width of the up and dn pulses at zero phase error
+     -
+     - 168.2
+     - 89.76
+     - at most 200 ps
+     - schematic
+   * - ``pfd_window_low``
+     - transistors: smallest phase error flagged by the window sampler, lead or lag
+     - 1.418
+     - 1.7696
+     - 1.1347
+     - at least 1 ns
+     - schematic
+   * - ``pfd_window_high``
+     - transistors: largest phase error left unflagged by the window sampler, lead or lag
+     - 1.4179
+     - 1.7696
+     - 1.125
+     - at most 2 ns
+     - schematic
+   * - ``outbuf_runt``
+     - transistors: runt pulses at clk_out over a sweep of the enable's edges
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - schematic
+   * - ``drift_margin``
+     - transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other
+     - 0.2098
+     - 0.1622
+     - 0.1447
+     - at least 0 V
+     - schematic, ring_core extracted
+   * - ``lock_n24``
+     - transistors at N = 24: the closed loop reaches and holds lock
+     - not run
+     - not run
+     - not run
+     - at least 1
+     -
+   * - ``static_phase_n24``
+     - transistors, locked at 750 MHz, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error
+     - not run
+     - not run
+     - not run
+     - at most 200 ps
+     -
+   * - ``ref_spur_n24``
+     - transistors, locked at 750 MHz with the pump row's bound added in the adverse sense: reference spur
+     - not run
+     - not run
+     - not run
+     - at most -35 dBc
+     -
+
+The N = 24 loop rows read "not run" because the run's N = 24 loop at fast was stopped, so none of their figures reached ``values.csv``. The Lock on transistors section gives their figures, at typical and slow from this run and at fast from the run of 9c107e7.
 
 Loop
 ----
@@ -71,19 +519,19 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - 757 MHz/V, -0.301
      - extracted ring, ``model`` bench fit
    * - CP_l at N = 32, DC and in lock
-     - 9.4 µA, α 0.80; 13.0 µA, α 0.792
-     - 7.9 µA, α 0.80; 10.2 µA, α 0.801
-     - 11.3 µA, α 0.80; 15.1 µA, α 0.794
-     - schematic, ``model`` bench fit (design: four units of 2.25 µA, α = 0.8)
+     - 8.7 µA, α 0.80; 12.7 µA, α 0.797
+     - 7.4 µA, α 0.80; 9.8 µA, α 0.800
+     - 10.7 µA, α 0.80; 15.0 µA, α 0.798
+     - schematic, ``model`` bench fit (design: four units, α = 0.8)
    * - CP_l at N = 24, DC and in lock
-     - 7.1 µA; 9.9 µA, α 0.804
-     - 5.9 µA; 8.0 µA, α 0.823
-     - 8.7 µA; 11.7 µA, α 0.782
+     - 6.6 µA; 8.3 µA, α 0.793
+     - 5.5 µA; 8.0 µA, α 0.820
+     - 8.2 µA; 11.3 µA, α 0.774
      - schematic, ``model`` bench fit (design: three units)
    * - CP_h at N = 32, DC
-     - 23.4 µA, α 0.70
-     - 19.6 µA, α 0.70
-     - 28.5 µA, α 0.70
+     - 21.6 µA, α 0.70
+     - 18.1 µA, α 0.70
+     - 26.9 µA, α 0.70
      - schematic, ``model`` bench fit (design: 2.5 times CP_l, α = 0.7)
    * - Rz, Cz = Cp
      - 21.9 kΩ, 9.75 pF
@@ -91,23 +539,23 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - 19.5 kΩ, 8.78 pF
      - schematic, ``filter`` bench in the fit (rppd and cap_cmim)
    * - tracking loop at N = 32: crossover, phase margin, -3 dB, peaking
-     - 0.55 MHz, 58°, 0.92 MHz, 1.24 dB
-     - 0.38 MHz, 60°, 0.63 MHz, 1.30 dB
-     - 0.68 MHz, 57°, 1.17 MHz, 1.24 dB
+     - 0.54 MHz, 58°, 0.90 MHz, 1.22 dB
+     - 0.37 MHz, 60°, 0.61 MHz, 1.33 dB
+     - 0.68 MHz, 57°, 1.16 MHz, 1.21 dB
      - model, linear loop on the fit
    * - tracking loop at N = 24: -3 dB, peaking
-     - 0.90 MHz, 1.18 dB
-     - 0.63 MHz, 1.14 dB
-     - 1.16 MHz, 1.32 dB
+     - 0.76 MHz, 1.35 dB
+     - 0.63 MHz, 1.16 dB
+     - 1.12 MHz, 1.39 dB
      - model, linear loop on the fit
    * - acquisition loop at N = 32: crossover, phase margin
-     - 0.88 MHz, 46°
-     - 0.66 MHz, 48°
-     - 1.25 MHz, 41°
+     - 0.83 MHz, 47°
+     - 0.62 MHz, 49°
+     - 1.20 MHz, 42°
      - model, linear loop on the fit
    * - reset to lock flag; N from 32 to 24 to lock flag
-     - 9.4 µs; 8.9 µs
-     - 10.4 µs; 8.2 µs
+     - 9.5 µs; 9.0 µs
+     - 10.5 µs; 8.4 µs
      - 9.0 µs; 8.1 µs
      - model with the logic in cocotb, ``model`` bench
 
@@ -124,27 +572,37 @@ The ``loop`` and ``loop_n24`` benches run the whole loop on transistors, the rin
      - Slow
      - Fast
    * - static phase error with the bound, N = 32; N = 24
-     - -27.8 ps; -62.5 ps
-     - -173.0 ps; -116.9 ps
-     - -56.6 ps; -100.9 ps
+     - +37.1 ps; -11.1 ps
+     - -94.3 ps; -49.1 ps
+     - -6.6 ps; -31.2 ps
+   * - static phase error without the bound, N = 32; N = 24
+     - 21.2 ps; 24.8 ps
+     - 31.2 ps; 3.8 ps
+     - 8.7 ps; 18.8 ps
    * - settling to within 50 ps, N = 32; N = 24
-     - 0.86 µs; 0.74 µs
-     - 0.99 µs; 1.02 µs
-     - 0.58 µs; 0.54 µs
+     - 1.02 µs; 0.83 µs
+     - 0.96 µs; 1.02 µs
+     - 0.64 µs; 0.54 µs
    * - reference spur, N = 32; N = 24
-     - -81.3 dBc; -77.8 dBc
-     - -77.5 dBc; -79.5 dBc
-     - -70.9 dBc; -64.0 dBc
+     - -73.2 dBc; -88.4 dBc
+     - -86.0 dBc; -84.7 dBc
+     - -84.5 dBc; -31.2 psUR
    * - model error on the same step, N = 32; N = 24
-     - 9.76%; 2.03%
-     - 13.55%; 3.59%
-     - 5.91%; 6.68%
+     - 10.92%; 3.70%
+     - 15.41%; 3.94%
+     - 7.47%; 6.90%
    * - power of the analog core and divider at 1.0 GHz
-     - 5.38 mW
-     - 5.03 mW
-     - 5.85 mW
+     - 5.36 mW
+     - 5.02 mW
+     - 5.84 mW
+   * - CPU minutes of the closed loop alone, N = 32; N = 24
+     - 30.9; 29.2
+     - 28.8; 24.7
+     - 33.7; 30.1
 
-At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells and run on transistors beside the loop, adds 0.396 mW, for 5.77 mW in all.
+At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells and run on transistors beside the loop, adds 0.396 mW, for 5.76 mW in all.
+
+The closed loop alone runs about 100,000 time steps at N = 32. In this run it took more than the 30 CPU minutes a corner beyond which the specification has two runs serve in place of the whole loop, at typical and fast, where the run of 59fe36b had taken 20.0 to 23.6 minutes for the same count of steps. The rows still come from the whole loop. The two-run form (``make loop-two``) was started outside CI at typical and fast on 5378d24, before the node shunt, but its transistor run at typical found no operating point and both runs were stopped, so it has no result on these circuits. The item stands in ``signoff/pending``.
 
 The bench starts the PFD reset, with up and dn low. In the run of 27b0bf6 before it, the operating point at fast left dn high, which paired every feedback edge with the next reference edge, and the loop at fast and N = 32 did not lock (``doc/failures.rst``). In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing, a step of up to one reference period, was not run on transistors.
 
@@ -160,19 +618,70 @@ ngspice's devices are silent in transient, so the jitter is an estimate. The ``n
      - N = 32
      - N = 24
    * - rms jitter
-     - 10.30 ps
-     - 11.94 ps
+     - 10.33 ps
+     - 12.98 ps
    * - of which the V-to-I stage and its references, the ring stages, CP_l, the filter
-     - 9.36, 2.95, 2.10, 2.34 ps
-     - 10.74, 3.38, 2.55, 3.04 ps
+     - 9.40, 2.96, 2.01, 2.35 ps
+     - 11.65, 3.73, 2.82, 3.30 ps
    * - phase noise at 100 kHz and 1 MHz
-     - -86.2, -91.6 dBc/Hz
-     - -87.1, -93.0 dBc/Hz
+     - -86.3, -91.6 dBc/Hz
+     - -85.7, -93.3 dBc/Hz
    * - V-to-I noise referred to ``vcp`` at 100 kHz and 1 MHz
      - 62.9, 39.2 nV/√Hz
      - 56.1, 34.4 nV/√Hz
 
 The reference clock, the PFD's own noise, the dividers, the level converter and the output buffer are left out.
+
+Power and area by block
+-----------------------
+
+Each block's power comes from its own bench at typical, with its supply on a source of its own, and the whole IP's from the locked loop at 1.0 GHz (``loop`` bench, ``power`` row, limit 20 mW). The ``vco``, ``pfd``, ``outbuf`` and ``loop`` figures are from the CI run named above. No row uses the ``bias``, ``level``, ``div2`` and ``divider`` benches, so CI does not run them, and their figures come from ``signoff sim signoff/pll.toml BENCH --corner typical`` on the same commit. The blocks' figures add up to 5.74 mW, within 0.02 mW of the loop's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Conditions
+     - Source
+   * - ring core with its level converter
+     - 4.50 mW
+     - 1.0 GHz, band of the search's rule
+     - extracted ring, ``vco`` bench
+   * - level converter alone
+     - 145 µW
+     - 1.0 GHz, one ring stage copied as its driver
+     - schematic, ``level`` bench
+   * - bias generator, pump servos and replicas
+     - 363 µW
+     - both pumps idle
+     - schematic, ``bias`` bench
+   * - PFD
+     - 18.8 µW
+     - 31.25 MHz at zero phase error
+     - schematic, ``pfd`` bench
+   * - TSPC divide-by-8
+     - 37.8 µW
+     - 1.0 GHz in
+     - schematic, ``div2`` bench
+   * - feedback divider
+     - 19.2 µW
+     - 125 MHz tap, N = 32
+     - kit cells on transistors, ``divider`` bench
+   * - output buffer
+     - 405 µW
+     - 1.0 GHz into 150 fF
+     - schematic, ``outbuf`` bench
+   * - rest of the logic
+     - 396 µW
+     - 1.0 GHz, locked
+     - synthesised gates on transistors, ``loop`` bench
+   * - whole IP
+     - 5.76 mW
+     - 1.0 GHz, locked
+     - ``loop`` bench, extracted ring
+
+The ring core is the only drawn analog block. Its layout measures 6,868 µm² (``ring.toml``, row ``ring_area``, at most 10,000 µm²). The logic, placed and routed by the kit's OpenROAD flow scripts, takes a core of 63,348 µm² with 29,564 µm² of cells (``flow`` bench). The bias generator, the pumps, the loop filter, the PFD, the dividers, the level converter and the output buffer are not drawn, so their area and the IP's are not known. The loop filter's eight ``cap_cmim`` plates of 40.2 by 40.2 µm alone take 12,928 µm² of plate area (``cells/loop_filter.sch``). The datasheet's area stays open in ``signoff/pending``.
 
 Ring core layout
 ----------------
@@ -199,66 +708,10 @@ Every bench that holds the ring simulates Magic's extraction of it, capacitance 
 
 Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within 17.4 to 19.9 ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
 
-Blocks
-------
-
-Each block has a bench of its own, which ``signoff sim signoff/pll.toml BENCH --corner CORNER`` runs alone. The oscillator and drift figures are from the extracted ring core with the other blocks' schematics, and the rest from the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - oscillator (``vco``)
-     - lowest and highest frequency, MHz
-     - 503, 1532
-     - 447, 1340
-     - 573, 1726
-   * -
-     - least band overlap, %
-     - 11.5
-     - 9.3
-     - 13.4
-   * -
-     - power at 1.0 GHz with the converter, mW
-     - 4.50
-     - 4.29
-     - 4.81
-   * - drift (``drift``)
-     - control voltage left in the window with the band kept over -40 to 125 °C and ±5% supply, V
-     - 0.210
-     - 0.162
-     - 0.145
-   * - charge pumps (``pump``)
-     - net mismatch of nominal devices, %; leakage onto the filter, nA
-     - 0.43; 0.02
-     - 1.73; 1.73
-     - 0.39; 0.05
-   * - CP_l through the PFD (``charge``)
-     - static phase error from the charge at zero phase error, worst of three window points and both N, ps
-     - -48.0
-     - -79.3
-     - -38.2
-   * - PFD (``pfd``)
-     - reset overlap, ps; lock window, ns
-     - not judged; 1.42
-     - 168; 1.77 to 1.77
-     - 90; 1.13 to 1.13
-   * - output buffer (``outbuf``)
-     - runt pulses over the enable sweep
-     - 0
-     - 0
-     - 0
-
-The net pump mismatch over 30 mismatch samples at typical is -11.8 to +14.4% at 3σ about the mean (``pump`` bench, row ``pump_mismatch``).
-
 Corner crossings
 ----------------
 
-The three sign-off corners pair slow transistors with heat, low supply and slow passives, and fast transistors with cold, high supply and fast passives. Each block's own bench was also run once at the crossings that the specification's ranges allow, outside CI, with ``signoff sim signoff/crossings.toml BENCH --corner CORNER`` on the circuits of commit b2dfe77. ``signoff/crossings.toml`` adds these corners to ``pll.toml``:
+The three sign-off corners pair slow transistors with heat, low supply and slow passives, and fast transistors with cold, high supply and fast passives. Each block's own bench was also run once at the crossings that the specification's ranges allow, outside CI, with ``signoff sim signoff/crossings.toml BENCH --corner CORNER`` on the circuits of commit b2dfe77. The ``pump`` and ``charge`` benches were run again on CP_l as mended, at commit d8db1b3, before the bias unit was cut by 8% in 5378d24. CP_l's charge figures at ``slow_cold`` and at ``fast_hot`` with 1.26 V are those of the row ``pump_zero_error_phase_crossed`` in the CI run of 5378d24, and the one at ``slow_bcs`` is from ``signoff sim`` on 5378d24. ``signoff/crossings.toml`` adds these corners to ``pll.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -323,25 +776,25 @@ The fast transistors at 125 °C were also run at 1.26 V (``--at vdd=1.26``), eve
      - not run
      - at least 0
    * - CP_l's static phase error at zero phase error, ps
-     - **+301.8**
-     - -57.8
-     - -60.6
-     - -50.8
-     - -47.8
+     - -36.0
+     - -68.2
+     - +70.6
+     - -19.0
+     - -85.0
      - within ±100
    * - net pump mismatch at 3σ over 30 samples, %
-     - 18.95
-     - 13.86
-     - 15.61
-     - 16.11
-     - 10.80
+     - 18.49
+     - 13.71
+     - 15.41
+     - 16.07
+     - 10.70
      - within ±20
    * - net pump mismatch of nominal devices, %; leakage, nA
-     - 0.60; 0.007
-     - 1.82; 2.12
-     - 2.07; 1.73
-     - 0.43; 0.05
-     - 0.52; 2.46
+     - 0.60; 0.012
+     - 1.69; 0.74
+     - 1.89; 0.51
+     - 0.43; 0.10
+     - 0.42; 0.94
      - within ±10; at most 3
    * - PFD reset overlap, ps; lock window, ns
      - 171; 1.84
@@ -360,14 +813,14 @@ The fast transistors at 125 °C were also run at 1.26 V (``--at vdd=1.26``), eve
 
 Every block without a row of its own still worked at each crossing. The bias currents came up within 1.3 µs of the enable, the feedback divider divided correctly, the TSPC stage ran to at least 4 GHz, and the level converter's duty cycle at 1 GHz stayed within 48.6 to 51.3%.
 
-CP_l misses its zero-error charge limit at ``slow_cold``, with +258 ps at N = 32 and +302 ps at N = 24 at the window's middle, 0.6 V. It stands in ``signoff/pending``. Probes of the bench's decks show the pump's current-source nodes held about 150 mV off ``vcp`` while the pump is idle there, with the steering transmission gates close to off at mid-rail, but the fix has not been made. At ``slow_bcs`` the band overlap and the drift margin are met with little to spare, both at bands 0 and 1 near 750 MHz. There band 0, chosen at 0.790 V at -40 °C and 1.26 V, needs 0.835 V at 125 °C and 1.14 V. CP_h's zero-error charge reaches 529 ps at ``slow_bcs``, inside that corner's 1.26 ns lock window, and no row judges it.
+On the circuits of b2dfe77, CP_l missed its zero-error charge limit at ``slow_cold``, with +258 ps at N = 32 and +302 ps at N = 24 at the window's middle, 0.6 V, because its minimum-size steering gates were close to off at mid-rail there. Its steering gates were widened and their PMOS wells tied to their outer terminals (``doc/failures.rst``), and the case is kept as the row ``pump_zero_error_phase_crossed``, for which the ``charge`` bench runs CP_l again at the slow corner at -40 °C and at the fast corner at 125 °C. The tightest crossing is now ``fast_hot`` at 1.26 V, with -85.0 ps. At ``slow_bcs`` the band overlap and the drift margin are met with little to spare, both at bands 0 and 1 near 750 MHz. There band 0, chosen at 0.790 V at -40 °C and 1.26 V, needs 0.835 V at 125 °C and 1.14 V. CP_h's zero-error charge reaches 529 ps at ``slow_bcs``, inside that corner's 1.26 ns lock window, and no row judges it.
 
 Logic
 -----
 
-``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 59fe36b). ``doc/logic.rst`` describes the modules, the registers and the sequence.
+``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 5378d24). ``doc/logic.rst`` describes the modules, the registers and the sequence.
 
-The kit's OpenROAD flow scripts place and route ``pll_logic`` (``make flow``, which runs ``flow/run.sh`` with ``flow/config.mk`` and the constraints of ``flow/constraint.sdc``). The reference is constrained at 31.25 MHz, the tap at 125 MHz and the APB clock at 100 MHz, with a 5% derate, and each clock-domain crossing is bound to its synchroniser's first flop or to the word that its handshake holds. The flow times the slow and fast Liberty of the kit (1.08 V and 125 °C, 1.32 V and -40 °C), wider than the specification's supply range. The ``flow`` bench gave these figures, the same in three runs of ``signoff sim signoff/pll.toml flow`` on the flow sources as committed:
+The kit's OpenROAD flow scripts place and route ``pll_logic`` (``make flow``, which runs ``flow/run.sh`` with ``flow/config.mk`` and the constraints of ``flow/constraint.sdc``). The reference is constrained at 31.25 MHz, the tap at 125 MHz and the APB clock at 100 MHz, with a 5% derate, and each clock-domain crossing is bound to its synchroniser's first flop or to the word that its handshake holds. The flow times the slow and fast Liberty of the kit (1.08 V and 125 °C, 1.32 V and -40 °C), wider than the specification's supply range. The ``flow`` bench gave these figures in the CI run of 5378d24, the same as in three earlier runs of ``signoff sim signoff/pll.toml flow`` on the same flow sources:
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +854,6 @@ The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz referred t
 
 After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the schematic ring before it was drawn, logic bench run on the sources of commit 31d87bf; not run again on the fit of the ring as drawn). The logic has no check on the control voltage leaving the window.
 
-The model follows the transistor loop within 13.55%. The largest difference is at slow and N = 32, where the transistor loop settles at -173.0 ps against the model's -110.1 ps. The cause was not found. The fit measures no leakage of the filter's precharge switches.
+The model follows the transistor loop within 15.41%. The largest difference is at slow and N = 32, as in earlier runs, and its cause was not found. The fit measures no leakage of the filter's precharge switches.
 
 With the earlier bias unit of 9 µA the pump servo needed up to 2.4 µs (CP_l) and 0.94 µs (CP_h) after the bias started at slow. It was not measured again at 6.8 µA, and the bias must stay enabled through relock.

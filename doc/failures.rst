@@ -30,6 +30,9 @@ Two-run form chosen on a loaded estimate
 Operating point of the whole transistor loop
   The ten-cycle transistor run stopped at its first operating point (time step too small), because the initial conditions that start the ring forced one output to 0 V and the other to 0.72 V, a state that the ring's cross-coupled loads and the pumps' servo loops could not meet together. The ring outputs now start from 0.25 and 0.42 of vdd, which still starts the ring, and the operating point converges.
 
+Operating point of the N = 24 loop at fast
+  In the CI run of 5378d24 the free run of the N = 24 loop at fast found no operating point. Gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 52 CPU minutes, when the run was stopped. The other five loop runs converged by source stepping. Test decks of that operating point showed a singular matrix at the compensation node of CP_l's buffer (``bcz``), with CP_l disabled as the run starts. With a 1 TΩ shunt on every node (``option rshunt=1e12``, at most 1.3 pA a node) source stepping converged in the same test deck, and the loop bench now sets it. With it the N = 24 loop at fast locked (``signoff sim signoff/pll.toml loop_n24 --corner fast`` on 9c107e7), with 31.2 ps of static phase error and -67.7 dBc of reference spur. The other loop runs were not run again with the shunt.
+
 Preset between the window's points
   The loop bench preset the control voltage by a straight line between the band's points at 0.35, 0.6 and 0.85 V. The band is curved there, so the preset ran 0.1 to 0.2% off target (748.47 MHz at slow and N = 24), the loop spent its cycles pulling in, and it had not settled at the end of the run (+155 ps). The fit now takes secant steps on the measured K1 until the preset is within 0.03% of the target, and the model's band passes through that point.
 
@@ -291,4 +294,7 @@ Corner crossings
 CP_l's charge at zero phase error at slow and cold
   At ss, 1.14 V and -40 °C with slow passives, CP_l's charge at zero phase error through the PFD gave +258 ps at N = 32 and +302 ps at N = 24 at 0.6 V, against ±100 ps, while 0.35 and 0.85 V gave -60 to -100 ps (``signoff sim signoff/crossings.toml charge --corner slow_cold``, circuits of b2dfe77). Probes of the bench's decks showed the idle pump's current-source nodes held about +150 and -162 mV off ``vcp``, with the minimum-size steering transmission gates close to off at mid-rail, and each reset-overlap pulse moving about -0.45 fC where the other corners move about +0.1 fC. The buffer and servo nodes followed ``vcp`` within 1.5 mV. The PMOS halves of the gates had their wells at vdd, so at mid-rail their threshold carried about 0.55 V of body bias.
 
-  Three changes were tried on a copy of the cell. Widening every steering gate and its dummy alike, two to four times, did not bring the error at 0.6 V inside the limit. Wider gates with their dummies trimmed, wells still at vdd, gave -44.5 ps at ``slow_cold`` but -119.8 ps at ``fast_hot``. The fix kept is the third: the NMOS half of each steering gate, its idle twin and the replica doubled, the PMOS half tripled with its well tied to its outer terminal (``vcp``, ``vcz``, ``vbuf`` or ``vrep``), and the dummies resized to balance the wider gates' charge at the window's ends. The charge bench then gives +23.6, +49.5 and -16.9 ps at typical, slow and fast, and -33.7, -68.2, +87.1 and -19.0 ps at ``slow_cold``, ``fast_hot``, ``slow_bcs`` and ``fast_wcs``. The pump rows hold at all seven corners, with 13.7 to 18.5% of net mismatch at 3σ over 30 samples, 0.39 to 1.89% for nominal devices and at most 0.74 nA of leakage (``signoff sim`` of ``charge`` and ``pump`` on ``signoff/crossings.toml``). The margin at ``slow_bcs`` is 13 ps.
+  Three changes were tried on a copy of the cell. Widening every steering gate and its dummy alike, two to four times, did not bring the error at 0.6 V inside the limit. Wider gates with their dummies trimmed, wells still at vdd, gave -44.5 ps at ``slow_cold`` but -119.8 ps at ``fast_hot``. The fix kept is the third: the NMOS half of each steering gate, its idle twin and the replica doubled, the PMOS half tripled with its well tied to its outer terminal (``vcp``, ``vcz``, ``vbuf`` or ``vrep``), and the dummies resized to balance the wider gates' charge at the window's ends. The charge bench then gave +23.6, +49.5 and -16.9 ps at typical, slow and fast, and -33.7, -68.2, +87.1, -19.0 and -82.8 ps at ``slow_cold``, ``fast_hot``, ``slow_bcs``, ``fast_wcs`` and ``fast_hot`` at 1.26 V. The pump rows held at all eight corners, with 10.7 to 18.5% of net mismatch at 3σ over 30 samples, 0.39 to 1.89% for nominal devices and at most 0.94 nA of leakage (``signoff sim`` of ``charge`` and ``pump`` on ``signoff/crossings.toml``, commit d8db1b3).
+
+Tracking bandwidth at fast after CP_l's wider gates
+  The CI run of d8db1b3, the first with CP_l's wider steering gates, gave 1.230 MHz of tracking bandwidth at fast and N = 32, over the 1.2 MHz limit, where the run of 59fe36b had given 1.17 MHz. The wider gates raised CP_l's gain in lock at fast from 15.1 to 16.0 µA (``model`` bench fit). Ru was lengthened again, from 340 to 370 µm, which cuts the bias unit from 6.8 to 6.2 µA and scales both pumps by 0.92. The tracking bandwidth is then 0.61 to 1.16 MHz over the corners and both N, with at most 1.39 dB of peaking (``model`` bench, CI run of 5378d24). The same run's ``noise`` bench ran out of its 20 minutes on a machine loaded with six other loop runs, and its time-out is now 40 minutes.

@@ -152,115 +152,7 @@ The monitor sums the tap edges of each reference cycle over windows of 64 refere
 Registers
 ---------
 
-The register block is an APB slave on ``pclk`` with no wait states. Unused bits and other addresses read 0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Offset
-     - Register
-     - Bits
-     - Field
-     - Access
-     - Reset
-   * - 0x0
-     - CTRL
-     - 0
-     - ``enable``
-     - read/write
-     - 1
-   * -
-     -
-     - 1
-     - ``nsel`` (0 for N = 24, 1 for N = 32)
-     - read/write
-     - 1
-   * -
-     -
-     - 2
-     - ``restart``, writing 1 restarts the sequence
-     - write, reads 0
-     - 0
-   * -
-     -
-     - 3
-     - ``band_force``
-     - read/write
-     - 0
-   * -
-     -
-     - 6:4
-     - ``band_value``
-     - read/write
-     - 0
-   * - 0x4
-     - STATUS
-     - 0
-     - ``lock``, the lock flag
-     - read
-     - 0
-   * -
-     -
-     - 1
-     - ``acquire``, a search, acquisition or handover is under way
-     - read
-     - 0
-   * -
-     -
-     - 2
-     - ``cal_fail``
-     - read
-     - 0
-   * -
-     -
-     - 3
-     - ``freq_err``, frequency-window flag of the last window
-     - read
-     - 0
-   * -
-     -
-     - 4
-     - ``phase_err``, a cycle outside the phase window in the last window
-     - read
-     - 0
-   * -
-     -
-     - 5
-     - ``lol``, sticky, cleared by writing 1
-     - read/write 1 to clear
-     - 0
-   * -
-     -
-     - 10:8
-     - ``state``
-     - read
-     - 0
-   * -
-     -
-     - 14:12
-     - ``band``
-     - read
-     - 0
-   * - 0x8
-     - MONITOR
-     - 9:0
-     - ``count``, tap edges in the last window
-     - read
-     - 0
-   * -
-     -
-     - 25:16
-     - ``expected``, 8·N
-     - read
-     - 256
-   * - 0xC
-     - TOLERANCE
-     - 3:0
-     - ``freq_tol``
-     - read/write
-     - 2
-
-A write to CTRL or TOLERANCE reaches the reference domain three to five reference cycles later. STATUS and MONITOR are refreshed about every three reference cycles, so a read shows the reference domain as it was up to 200 ns before.
+The register map and the registers' timing are given in ``doc/datasheet.rst``.
 
 Clock-domain crossings
 ----------------------
