@@ -16,6 +16,7 @@ class Garbled(Exception):
 
 
 def read_config(path, seen=()):
+    """Corners, rows and each bench's drawn cells (those with a layout), includes first."""
     path = Path(path)
     if path.resolve() in seen:
         raise Garbled(f"{path} includes itself")
@@ -27,32 +28,20 @@ def read_config(path, seen=()):
 
     # included files first, as signoff adds them up
     included = config.get("include", [])
-    corners, rows = [], []
+    corners, rows, drawn, benches = [], [], set(), {}
     for name in [included] if isinstance(included, str) else included:
-        more_corners, more_rows = read_config(ROOT / name, (*seen, path.resolve()))
-        corners += more_corners
-        rows += more_rows
+        more = read_config(ROOT / name, (*seen, path.resolve()))
+        corners += more[0]
+        rows += more[1]
+        drawn |= more[2]
+        benches.update(more[3])
     corners += [corner["name"] for corner in config.get("corner", [])]
     rows += config.get("spec", [])
-    return corners, rows
-
-
-def read_drawn(path, seen=()):
-    """Each bench's drawn cells, those with a layout in the configuration."""
-    path = Path(path)
-    with open(path, "rb") as stream:
-        config = tomllib.load(stream)
-    included = config.get("include", [])
-    drawn, benches = set(), {}
-    for name in [included] if isinstance(included, str) else included:
-        more_drawn, more_benches = read_drawn(ROOT / name, (*seen, path.resolve()))
-        drawn |= more_drawn
-        benches.update(more_benches)
     drawn |= {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
     for bench in config.get("bench", []):
         cells = bench.get("cell", [])
         benches[bench["name"]] = [cells] if isinstance(cells, str) else cells
-    return drawn, {name: [cell for cell in cells if cell in drawn] for name, cells in benches.items()}
+    return corners, rows, drawn, benches
 
 
 def read_values(path, rows, corners):
@@ -174,13 +163,13 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        corners, rows = read_config(arguments.config)
+        corners, rows, drawn, benches = read_config(arguments.config)
         found = read_values(arguments.values, rows, corners)
     except Garbled as error:
         sys.exit(f"doc/rows.py: {error}")
 
     header = ["Row", "About", *[corner[:1].upper() + corner[1:] for corner in corners], "Limit", "Source"]
-    drawn = read_drawn(arguments.config)[1]
+    drawn = {name: [cell for cell in cells if cell in drawn] for name, cells in benches.items()}
     table, absent = tabulate(rows, corners, found, drawn)
     write = markdown if arguments.form == "md" else restructured
     print("\n".join(write(header, table, arguments.values)))
