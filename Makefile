@@ -6,13 +6,24 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BEHAVIOURAL := bias_gen,pfd,cp_track,cp_acq,vco,fb_path,out_buf
+PACKAGES := numpy scipy matplotlib pytest cocotb==2.1.0 klayout
+TOOLS := ngspice xschem yosys iverilog vvp magic netgen openroad klayout signoff
 
-.PHONY: all netlists layout test signoff behavioural loop loop-two plots rows rows-rst clean flow
-all: netlists divider layout
+.PHONY: all setup netlists layout test signoff loop loop-all plots rows rows-rst clean flow
+all: setup netlists divider layout
+
+# the tools of the machine, and the python packages that the project imports
+setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not on the path; the project needs it"; exit 1; }; done
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "setup: no OpenROAD flow scripts under FLOW_HOME ($(FLOW_HOME))"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "setup: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 netlists: $(NETLISTS)
 
@@ -42,7 +53,7 @@ build/layout/ring_core.pex.spice: build/layout/ring_core.gds layout/extract.tcl 
 # synthesised logic and its SPICE netlist
 -include syn/*.mk
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ring.toml
 	signoff run signoff/pll.toml
@@ -57,25 +68,30 @@ signoff: all
 flow:
 	flow/run.sh
 
-# the loop with every block behavioural but the kit's filter, at typical
-behavioural: netlists
-	$(PYTHON) benches/loop.py --corner typical --out build/loop/behavioural --models $(BEHAVIOURAL)
-
-# the loop at one corner and ratio outside signoff, whole on transistors, and in the two-run form
+# the loop in its two runs at one corner outside signoff, both ratios
 CORNER ?= typical
-RATIO ?= 32
 loop: all
-	$(PYTHON) benches/loop.py --form whole --corner $(CORNER) --ratio $(RATIO) --out build/loop/whole_$(CORNER)_n$(RATIO)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --out build/loop/two_$(CORNER)
 
-loop-two: all
-	$(PYTHON) benches/loop.py --form two --corner $(CORNER) --ratio $(RATIO) --out build/loop/two_$(CORNER)_n$(RATIO)
+# the whole transistor loop at every corner and both ratios, one job each (make -j6 loop-all); each
+# job's output and exit status are kept in its folder, failures too, and build/loop/whole.txt gathers them
+WHOLE := $(foreach corner,typical slow fast,$(foreach ratio,32 24,build/loop/whole_$(corner)_n$(ratio)/result.txt))
+loop-all: $(WHOLE)
+	@for result in $(WHOLE); do echo "== $$result"; grep -v '^#' $$result; done > build/loop/whole.txt
+	@cat build/loop/whole.txt
+
+build/loop/whole_%/result.txt: all
+	@mkdir -p $(@D)
+	status=0; $(PYTHON) benches/loop.py --form whole --corner $(word 1,$(subst _n, ,$*)) \
+	  --ratio $(word 2,$(subst _n, ,$*)) --out $(@D) > $(@D)/output.txt 2>&1 || status=$$?; \
+	  echo "exit = $$status" >> $(@D)/output.txt; mv $(@D)/output.txt $@
 
 # plots for the datasheet, from the vco, loop and noise benches of the last signoff run at typical,
 # the ring core's layout, and the logic's lock from reset against the committed typical fit of the model
 RUN := build/signoff/pll/spec
 plots:
 	$(PYTHON) doc/plots.py tuning $(RUN)/vco/typical/tuning.csv doc/img/tuning_typical.png
-	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/settle.txt doc/img/lock_typical.png
+	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/n32 doc/img/lock_typical.png
 	$(PYTHON) benches/noise.py plot $(RUN)/noise/typical/phase_noise.csv doc/img/phase_noise.png
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/img/ring_core_layout.png
 	$(PYTHON) benches/logic.py --out build/plots/logic --case cold_start_n32 --trace

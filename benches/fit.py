@@ -48,6 +48,12 @@ LOCK_STEPS = 3
 # a lock point closer than this to a band point is left out of the band, as the two would be noise apart
 LOCK_APART = 5e-3
 LOCK_OFFSETS = (-150e-12, -75e-12, -35e-12, 0.0, 35e-12, 75e-12, 150e-12)
+# the lock point's frequency in steady oscillation, read over 100 cycles after 200, with the ring
+# loaded as in the loop: the first divider stage, the output buffer with its 150 fF, and the wire
+STEADY_SETTLE = 200
+STEADY_CYCLES = 100
+LOOP_LOAD = ["xload clk loadq loadqb vdd 0 tspc_div2", "cloadq loadq 0 2f", "xload_out clk vdd load_out vdd 0 out_buf",
+             "cload_out load_out 0 150f", "cload_wire clk 0 8f"]
 
 
 class BenchError(RuntimeError):
@@ -95,8 +101,19 @@ def block_deck(path, title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+# The model needs the PFD's overlap, flag delay and window, not its gain through zero, and a window
+# bracketed to 2.5 ns / 2^5 = 78 ps, so the fit skips the bench's gain runs and stops its window
+# search at five halvings, about half the bench's time.
+PFD_LEAN = (("while run < 2", "while run < 0"), ("repeat 8", "repeat 5"))
+
+
 def pfd(folder, header, netlist):
-    output = run(folder, "pfd", block_deck("benches/blocks/pfd.sp", "pfd for the model fit", header, netlist))
+    deck = block_deck("benches/blocks/pfd.sp", "pfd for the model fit", header, netlist)
+    for old, new in PFD_LEAN:
+        if deck.count(f"\n{old}\n") != 1:
+            raise BenchError(f"benches/blocks/pfd.sp has no single line {old!r} for the fit to shorten")
+        deck = deck.replace(f"\n{old}\n", f"\n{new}\n")
+    output = run(folder, "pfd", deck)
     values = printed(output, ("reset_overlap_ps", "window_low_ns", "window_high_ns", "flag_delay_ps"), "the pfd bench")
     # the bench brackets lead and lag together, so both take the middle of the bracket
     window = (values["window_low_ns"] + values["window_high_ns"]) / 2 * 1e-9
@@ -201,14 +218,17 @@ def charge_at_zero(table):
     return float(np.interp(0.0, table["offset_s"], np.add(table["vcp_c"], table["vcz_c"])))
 
 
-def charges(folder, header, netlist, vdd, result, lock, figures):
-    """Pulse tables of both pumps at POINTS and both ratios, and of CP_l at each ratio's lock point."""
+def charges(folder, header, netlist, vdd, result, lock, figures, full=True):
+    """Pulse tables of both pumps at POINTS and both ratios, and of CP_l at each ratio's lock point.
+    Without full, each pump has one table at each ratio's lock point, which is where the model's
+    loop runs once the search has picked its band."""
     import charge
     bench = charge.Bench(folder, header, netlist, vdd)
     bench.folder.mkdir(parents=True, exist_ok=True)
     for pump, cell in PUMPS.items():
         for n in RATIOS:
-            tables = [pulse_table(bench, cell, vc, n, CHARGE_OFFSETS, settle=False) for vc in POINTS]
+            points = POINTS if full else (lock[str(n)]["control_v"],) if pump == "acquire" else ()
+            tables = [pulse_table(bench, cell, vc, n, CHARGE_OFFSETS, settle=False) for vc in points]
             if pump == "track":
                 vc = lock[str(n)]["control_v"]
                 tables = [table for table in tables if abs(table["control_v"] - vc) > 1e-3]
@@ -275,12 +295,13 @@ def dividers(folder, header, netlist, vdd):
     return {"tap_ratio": 8, "tap_delay_s": float(np.mean(delays)), "retime_delay_s": float(fb[0] - before[-1])}
 
 
-def oscillator_fit(folder, header, netlist, vdd, figures):
-    """Each band at the window's ends, vmid and beyond the window, the band that the search picks
-    for each ratio, the control voltage that puts it on target, and K1 and beta there."""
+def oscillator_fit(folder, header, netlist, vdd, figures, full=True, steady=False):
+    """Each band at the window's ends, vmid and, with full, beyond the window, the band that the
+    search picks for each ratio, the control voltage that puts it on target, and K1 and beta
+    there. With steady, the lock point's frequency is read after the ring's bias has settled."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
-    controls = sorted({WINDOW[0], vmid, WINDOW[1], *BEYOND, round(vdd - TOP_MARGIN, 6)})
+    controls = sorted({WINDOW[0], vmid, WINDOW[1]} | ({*BEYOND, round(vdd - TOP_MARGIN, 6)} if full else set()))
     curves, guess = {}, 450e6
     for band in range(8):
         curves[band] = []
@@ -313,6 +334,12 @@ def oscillator_fit(folder, header, netlist, vdd, figures):
         if abs(frequency - target) > LOCK_TOLERANCE * target:
             raise BenchError(f"band {band} at N = {n}: {frequency / 1e6:.3f} MHz at {vc:.4f} V after {LOCK_STEPS} "
                              f"secant steps, against {target / 1e6:.3f} MHz")
+        if steady:
+            # Started from its operating point the ring runs about 1e-4 fast for its first tens of
+            # cycles while its bias settles, and the loop's load slows it by up to 1.2e-4 against
+            # the sweep's 15 fF, so the preset's frequency is read once settled under that load.
+            frequency, _ = sim.point(f"lock_n{n}_steady", band, vc, vc, target, settle=STEADY_SETTLE, cycles=STEADY_CYCLES,
+                                     load=LOOP_LOAD)
         lock[str(n)] = {"band": band, "control_v": vc, "frequency_hz": frequency, "k1_hz_per_v": k1, "beta": beta}
         # the model's band passes through the measured lock point, so model and transistors start alike
         if min(abs(v - vc) for v, _ in curves[band]) > LOCK_APART:
@@ -322,8 +349,12 @@ def oscillator_fit(folder, header, netlist, vdd, figures):
     return {"bands": bands, "lock": lock}, sim.runs
 
 
-def fit(folder, header, netlist, vdd, corner, with_charge=True):
-    """The parameter set of the corner, and the figures to print."""
+def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, steady=False):
+    """The parameter set of the corner, and the figures to print. Without full, the bands are
+    measured inside the control window alone and the pumps' pulses at the lock points alone,
+    which is what the model's lock, relock and loop need; the committed fits of the logic bench,
+    whose drift cases leave the window, are taken in full. steady reads the lock points' frequencies
+    in steady oscillation, for a loop that starts a transistor ring against a fitted one."""
     folder = Path(folder).resolve()
     figures = {}
     parts = {}
@@ -334,11 +365,12 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True):
     pfd_values = pfd(parts["pfd"], header, netlist)
     filter_values = loop_filter(parts["filter"], header, netlist)
     divider_values = dividers(parts["dividers"], header, netlist, vdd)
-    oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures)
+    oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full, steady)
     pump_values = pumps(parts["pumps"], header, netlist, vdd)
     if with_charge:
-        charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures)
-        source = f"benches/fit.py at {corner}, from the block benches on the cells given to it"
+        charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures, full)
+        source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it"
+                  + ("" if full else ", the bands inside the control window and the pulses at the lock points"))
     else:
         dc_pulses(pump_values, pfd_values["reset_overlap_s"], 1 / REFERENCE_HZ)
         source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it; the charge of the "
@@ -446,7 +478,7 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
     start = time.time()
-    parameters, figures = fit(folder, header, netlist, vdd, corner, not args.without_charge)
+    parameters, figures = fit(folder, header, netlist, vdd, corner, not args.without_charge, args.save is not None)
     if args.save:
         options = f"--corner {corner}" + (" --without-charge" if args.without_charge else "") + f" --save {args.save}"
         source = (f"generated by python3 benches/fit.py {options}, from the block benches on the schematic netlists "

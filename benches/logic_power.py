@@ -25,13 +25,13 @@ REFERENCE_HZ = 31.25e6
 BUS_HZ = 100e6
 EDGE_S = 100e-12
 RAMP_S = 1e-9
-RELEASE_S = 20e-9
-# The reference domain leaves reset near 70 ns and the bias wait lasts until about 0.6 us.
-# Five reference cycles are 20 tap cycles at N = 32 and 16 bus cycles. The whole logic on
-# transistors costs about 4 CPU seconds a nanosecond (21 CPU minutes for this run at typical),
-# so the run stays this short.
-WINDOW_S = (128e-9, 288e-9)
-STOP_S = 300e-9
+RELEASE_S = 2e-9
+# The reference domain leaves reset on its second edge, at 35 ns, and the sequencer enables the
+# bias on the next, at 67 ns, where the bias wait begins. The whole logic on transistors costs
+# about 4 CPU seconds a nanosecond, so the mean is taken over two reference cycles of that wait
+# (8 tap cycles at N = 32, 6.4 bus cycles), and the run stops just after them.
+WINDOW_S = (68e-9, 132e-9)
+STOP_S = 134e-9
 # a step limit of 1 ns; the sources' corners are breakpoints, so the edges are still resolved
 STEP_S = 1e-9
 OUTPUT_LOAD = {"prdata": "4f", "pready": "4f", "lock": "10f", "bias_en": "10f", "pre": "10f", "trk_en": "10f",

@@ -1,25 +1,19 @@
 #!/usr/bin/env python3
-"""The closed loop at N = 32 or 24 from a preset band and control voltage, with a 0.5 ns step on the reference.
+"""The closed loop at N = 32 and N = 24 in two runs: the settling run on a behavioural oscillator,
+and ten reference cycles with every block on transistors.
 
-Run by signoff as a command bench (SIGNOFF_* set), or by make with --corner and --out.
-
-The blocks are fitted first (benches/fit.py), and the loop is preset with the band that the band
-search picks on that fit and the control voltage that puts it on the target. The pump row's bound
-is added to CP_l in the sense that moves the static phase error further from zero. --form whole
-(the default) is the whole transistor loop, which the model then repeats on the same step. --form
-two is the two-run form: the settling run has the fitted oscillator and behavioural dividers with
-every other block on transistors, and ten reference cycles on transistors alone, started in lock,
-show the count and the correction. --models swaps named blocks for their behavioural stand-ins in
-spice/behavioural/models.spice.
+Run by signoff as a command bench (SIGNOFF_* set), or by make with --corner and --out. --form
+whole runs the whole transistor loop through the settling run's step instead of the ten cycles.
 """
 
 import argparse
+import math
+import multiprocessing
 import os
 import re
 import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -34,33 +28,42 @@ import fit as blocks  # noqa: E402
 import vco as oscillator  # noqa: E402
 from measure import lock, spur, tuning, waveform  # noqa: E402
 from measure.charge import ChargeError  # noqa: E402
-from model import compare, edge, search  # noqa: E402
+from model import compare, edge, linear, search  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
 REFERENCE_HZ = 31.25e6
 PERIOD = 1 / REFERENCE_HZ
-RATIOS = (24, 32)
-BLOCKS = {
-    "bias_gen": (["bias_gen"], []),
-    "pfd": (["pfd"], []),
-    "cp_track": (["cp_track"], []),
-    "cp_acq": (["cp_acq"], []),
-    "loop_filter": (["loop_filter"], []),
-    "vco": (["vco_vi", "ring_core", "ring_level"], ["spice/vco.spice"]),
-    "fb_path": (["tspc_div2", "fb_retime"], ["spice/fb_chain.spice", "build/logic/fb_divider.spice", "spice/fb_path.spice"]),
-    "out_buf": (["out_buf"], []),
-}
+RATIOS = (32, 24)
+CELLS = ("bias_gen", "pfd", "cp_track", "cp_acq", "loop_filter", "vco_vi", "ring_core", "ring_level", "tspc_div2",
+         "fb_retime", "out_buf")
+TRANSISTOR_FILES = ("spice/vco.spice", "spice/fb_chain.spice", "build/logic/fb_divider.spice", "spice/fb_path.spice")
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # starting levels of the ring's outputs as shares of vdd, tried in turn until the whole loop
 # finds its operating point
 RING_STARTS = ((0.25, 0.42), (0.30, 0.40), (0.15, 0.30))
-MODEL_BLOCKS = ("bias_gen", "pfd", "cp_track", "cp_acq", "vco", "fb_path", "out_buf")
-SETTLING_MODELS = ("vco", "fb_path", "out_buf")
-# the behavioural oscillator's own operating point, for runs with --models vco
-MODEL_FIT = {32: {"band": 3, "vc": 0.6923, "fc": 1e9, "k1": 650e6, "beta": -0.3},
-             24: {"band": 1, "vc": 0.6923, "fc": 750e6, "k1": 650e6, "beta": -0.3}}
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROBES = {"ref": "v(ref_clk)", "fb": "v(xpll.fb)", "clk": "v(xpll.clk)", "isup": "i(vsup)", "vcp": "v(xpll.vcp)",
-          "vcz": "v(xpll.vcz)", "perr": "v(phase_err)", "trk": "v(trk_en)", "acq": "v(acq_en)"}
+          "vcz": "v(xpll.vcz)", "perr": "v(phase_err)"}
+
+STEP = 0.5e-9
+WINDOW = 16
+ZERO_CONSTANTS = 5
+RESIDUAL_LIMIT = 5e-12
+# between reference edges the settling run has nothing faster than the filter to follow
+SETTLING_STEP_LIMIT = 4e-9
+STEPS_PER_CYCLE = 50
+# ten cycles on transistors: QUIET cycles at the settled offset, then the reference leads by LEAD
+CYCLES = 10
+QUIET = 5
+LEAD = 100e-12
+AGREEMENT = 0.2
+SENSES = {"up": 1, "dn": -1}
+# free runs that look for the first feedback edge, the second when the first finds none
+FREE_RUNS = (45e-9, 90e-9)
+# the transistor loop's warm-up before its ten cycles, at a coarser step that still keeps the ring going
+WARM_UP = 150e-9
+WARM_UP_STEP = 100e-12
+OFFSET_DEVICE = ("cp_track", "XMnetup")
+BOUND_PCT = 20.0
 
 
 class BenchError(RuntimeError):
@@ -71,50 +74,60 @@ class OperatingPointError(BenchError):
     pass
 
 
-def core(models, parameters):
-    """spice/pll.spice with the named blocks swapped for their behavioural stand-ins."""
-    text = (ROOT / "spice/pll.spice").read_text()
-    for block in models:
-        values = " ".join(f"{name}={value:.6g}" for name, value in parameters.get(block, {}).items())
-        text, count = re.subn(rf"^(x\w+ .* ){block}$", rf"\1{block}_model {values}".rstrip(), text, flags=re.M)
-        if count != 1:
-            raise BenchError(f"spice/pll.spice has {count} instances of {block}, where one was expected")
-    return text
-
-
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def clock(first, vdd, rise=100e-12):
-    """Reference source: rising edges from first on, every reference period, 100 ps edges."""
-    return f"pulse(0 {vdd} {first:.6e} {rise:.3e} {rise:.3e} {PERIOD / 2 - rise:.6e} {PERIOD:.6e})"
+def core(settling, parameters=None):
+    """spice/pll.spice, or for the settling run the same core with the oscillator and dividers as
+    one behavioural block that drives fb."""
+    text = (ROOT / "spice/pll.spice").read_text()
+    if not settling:
+        return text
+    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    text, found = re.subn(r"^xvco (vcp vcz band0 band1 band2) clk (vdd vss) vco$", rf"xvco \1 fb \2 vco_fb_model {values}",
+                          text, flags=re.M)
+    for instance in ("xfb", "xout"):
+        text, count = re.subn(rf"^{instance} .*\n", "", text, flags=re.M)
+        found += count
+    if found != 3:
+        raise BenchError("spice/pll.spice does not hold the oscillator, divider and output instances the settling run replaces")
+    return text
 
 
-class Loop:
-    def __init__(self, folder, header, netlist, vdd, ratio, band, vc):
-        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
-        self.ratio, self.band, self.vc = ratio, band, vc
-        self.cpu = 0.0
-        self.steps = 0
-        self.ring_start = RING_STARTS[0]
+def clock(first, offsets, vdd):
+    """Reference source through the bench's drivers: the middle of each rising edge at first + k
+    periods + offsets[k]."""
+    return charge.clock(first, offsets, vdd)
 
-    def deck(self, name, models, parameters, stop, ref_first, enable_at, probes, step):
-        (self.folder / f"{name}.core.spice").write_text(core(models, parameters))
+
+class Runs:
+    """Decks of the loop at one corner and ratio, and the CPU time and steps of each kind of run."""
+
+    def __init__(self, folder, header, vdd, ratio, band):
+        self.folder, self.header, self.vdd, self.ratio, self.band = Path(folder), header, vdd, ratio, band
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+        self.steps = {}
+        self.lines = []
+
+    def say(self, line):
+        self.lines.append(line)
+
+    def deck(self, name, netlist, settling, parameters, stop, reference, enable_at, vcp, vcz, probes, step_limit,
+             ring_start, start_from=None, snapshot=None):
+        (self.folder / f"{name}.core.spice").write_text(core(settling, parameters))
         levels = {"bias_en": 1, "rst_n": 1, "pre": 0, "trk_en": None, "acq_en": 0, "nsel": int(self.ratio == 32),
                   "band0": self.band & 1, "band1": self.band >> 1 & 1, "band2": self.band >> 2 & 1, "out_en": 1}
-        lines = [f"pll loop, {name}", f".include {self.header}", f".include {self.netlist}"]
-        for block, (cells, files) in BLOCKS.items():
-            if block not in models:
-                lines += [f".include {ROOT / path}" for path in files]
-        if "fb_path" not in models:
-            lines.append(f".include {Path(os.environ['PDK_ROOT'], STDCELLS)}")
-        if models:
+        lines = [f"pll loop, {name}", f".include {self.header}", f".include {netlist}"]
+        if settling:
             lines.append(f".include {ROOT / 'spice/behavioural/models.spice'}")
+        else:
+            lines += [f".include {ROOT / path}" for path in TRANSISTOR_FILES]
+            lines.append(f".include {Path(os.environ['PDK_ROOT'], STDCELLS)}")
         lines += [f".include {self.folder / (name + '.core.spice')}", "",
-                  "vsup vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
-                  f"vsource refsrc 0 {clock(ref_first, self.vdd)}" if ref_first is not None else "vsource refsrc 0 0",
+                  "vsup vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", f"vsource refsrc 0 {reference}",
                   "xdrive1 refsrc refmid vdrive 0 drive_inv", "xdrive2 refmid ref_clk vdrive 0 drive_inv"]
         for net, level in levels.items():
             if level is None:
@@ -123,37 +136,42 @@ class Loop:
                 value = "{vdd}" if level else "0"
             lines.append(f"v{net} {net} 0 {value}")
         lines += ["xpll ref_clk clk_out tap phase_err bias_en rst_n pre trk_en acq_en nsel band0 band1 band2 out_en vdd 0 pll_core",
-                  "cload clk_out 0 150f",
-                  f".ic v(xpll.vcp)={self.vc:.6f} v(xpll.vcz)={self.vc:.6f}"]
-        if "vco" not in models:
-            # the ring's balanced operating point would not start by itself
-            low, high = self.ring_start
-            lines.append(f".ic v(xpll.xvco.outp)={low * self.vdd:.4g} v(xpll.xvco.outn)={high * self.vdd:.4g}")
-        if "pfd" not in models:
-            # the PFD starts reset, up and dn low: its latches are bistable, and an operating point
-            # that left dn high would pair each feedback edge with the next reference edge
-            lines.append(f".ic v(xpll.xpfd.nu)=0 v(xpll.xpfd.nd)=0 v(xpll.xpfd.yu)={self.vdd:.4g} "
-                         f"v(xpll.xpfd.yd)={self.vdd:.4g}")
+                  "cload clk_out 0 150f"]
+        if start_from is not None:
+            lines.append(f".include {start_from}")
+        else:
+            lines.append(f".ic v(xpll.vcp)={vcp:.6f} v(xpll.vcz)={vcz:.6f}")
+            if not settling:
+                # the ring's balanced operating point would not start by itself
+                low, high = ring_start
+                lines.append(f".ic v(xpll.xvco.outp)={low * self.vdd:.4g} v(xpll.xvco.outn)={high * self.vdd:.4g}")
+        # the PFD starts reset, up and dn low: its latches are bistable, and an operating point or a
+        # snapshot that left dn high would pair each feedback edge with the next reference edge
+        lines.append(f".ic v(xpll.xpfd.nu)=0 v(xpll.xpfd.nd)=0 v(xpll.xpfd.yu)={self.vdd:.4g} v(xpll.xpfd.yd)={self.vdd:.4g}")
         lines += ["", ".subckt drive_inv a y vdd vss",
                   "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends",
                   # KLU runs the whole loop about a tenth faster than the default sparse solver. With CP_l
                   # disabled its buffer's compensation node can leave the operating point singular, and a
                   # 1 Tohm shunt on every node lets source stepping converge, for at most 1.3 pA a node
                   "", ".control", "set num_threads=1", "option klu", "option rshunt=1e12",
-                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                  # the settling run keeps its static phase error within about 1 ps of a run at the
+                  # default 1e-3, in 30% less time
+                  *(["option reltol=3e-3"] if settling else []),
+                  f"tran {min(step_limit, 1e-9):.4e} {stop:.6e} 0 {step_limit:.4e}",
+                  # wrnodev takes the file's name in lower case, so it writes into the run folder by its bare name
+                  *([f"wrnodev {Path(snapshot).name}"] if snapshot is not None else []),
                   f"wrdata {self.folder / (name + '.txt')} " + " ".join(PROBES[probe] for probe in probes),
                   ".endc", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def simulate(self, path, probes):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def simulate(self, path, probes, kind):
+        before = children_cpu()
         log = path.with_suffix(".log")
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.cpu[kind] = self.cpu.get(kind, 0.0) + children_cpu() - before
         text = log.read_text(errors="replace")
         if "Transient op failed" in text:
             raise OperatingPointError(f"no operating point for {path.name}; see {log}")
@@ -162,33 +180,74 @@ class Loop:
         if "IC on non-existent node" in text:
             raise BenchError(f"an initial condition of {path.name} names a node that is not in the netlist; see {log}")
         time, values = waveform.read_wrdata(path.with_suffix(".txt"), list(probes))
-        self.steps += len(time)
+        self.steps[kind] = self.steps.get(kind, 0) + len(time)
         return time, values
 
-    def step_run(self, name, models, parameters, lead, cycles, probes, step):
-        """A free run with the pump off finds the first feedback edge and the driver's delay; then the
-        reference leads that edge by lead, and the pump is enabled 4 ns after the first pair."""
-        for start in RING_STARTS:
-            self.ring_start = start
-            free = self.deck(f"{name}_free", models, parameters, 120e-9, 60e-9, None, ["fb", "ref"], step)
+    def warm_up(self, name, netlist, vcp, vcz, step_limit):
+        """A run of the transistor loop with the pump off and no reference, which ends in a snapshot
+        of every node. Started from its operating point the ring runs about 1e-4 off its steady
+        frequency for a hundred nanoseconds while its bias settles, and the snapshot is past that."""
+        snapshot = self.folder / f"{name.lower()}_warm.ic"
+        for ring in RING_STARTS:
+            deck = self.deck(f"{name}_warm", netlist, False, None, WARM_UP, "0", None, vcp, vcz, ["fb", "ref"],
+                             WARM_UP_STEP, ring, snapshot=snapshot)
             try:
-                time, values = self.simulate(free, ["fb", "ref"])
+                time, values = self.simulate(deck, ["fb", "ref"], "transistors")
                 break
             except OperatingPointError as error:
-                print(f"# {error}, with the ring started at {start[0]} and {start[1]} of vdd")
+                self.say(f"# {error}, with the ring started at {ring[0]} and {ring[1]} of vdd")
         else:
             raise BenchError(f"{name}: no ring start among {RING_STARTS} gives an operating point")
-        first = waveform.crossings(time, values["fb"], self.vdd / 2, "rise")
-        driver = waveform.crossings(time, values["ref"], self.vdd / 2, "rise")
-        if len(first) < 1 or len(driver) < 1:
-            raise BenchError(f"{name}: no feedback or reference edge in 120 ns of free run")
-        start = first[0]
-        delay = driver[0] - (60e-9 + 50e-12)
-        stop = start - lead + cycles * PERIOD + PERIOD / 4
-        deck = self.deck(name, models, parameters, stop, start - lead - delay - 50e-12, start + 4e-9, probes, step)
-        time, values = self.simulate(deck, probes)
-        edges = {probe: waveform.crossings(time, values[probe], self.vdd / 2, "rise") for probe in ("ref", "fb", "clk")}
-        edges["ref"] = edges["ref"][edges["ref"] > start - lead - PERIOD / 2]
+        edges = waveform.crossings(time, values["fb"], self.vdd / 2, "rise")
+        if len(edges) < WARM_UP * REFERENCE_HZ - 1.5:
+            raise BenchError(f"{name}: {len(edges)} feedback edges in {WARM_UP * 1e9:.0f} ns of warm-up")
+        if not snapshot.is_file() or "xpll.xvco.outp" not in snapshot.read_text():
+            raise BenchError(f"{name}: the warm-up wrote no snapshot of the ring's nodes to {snapshot}")
+        return snapshot
+
+    def run(self, name, netlist, settling, parameters, offsets, vcp, vcz, probes, step_limit, extra=0.0,
+            start_from=None):
+        """A free run with the pump off finds the first feedback edge and the drivers' delay; the
+        reference then puts its edges at that feedback edge less offsets[k] a period apart, and
+        the pump is enabled 4 ns after the first pair. Both runs start from the operating point,
+        or from the snapshot start_from. Returns the waveforms and the edges."""
+        kind = "settling" if settling else "transistors"
+        # the probe's reference edge only sets the PFD's up flop, which the pump, still off, ignores
+        probe_at = 5e-9
+        for length in FREE_RUNS:
+            for ring in (RING_STARTS[:1] if settling else RING_STARTS):
+                free = self.deck(f"{name}_free", netlist, settling, parameters, length, clock(probe_at, [0.0], self.vdd),
+                                 None, vcp, vcz, ["fb", "ref"], step_limit, ring, start_from)
+                try:
+                    time, values = self.simulate(free, ["fb", "ref"], kind)
+                    break
+                except OperatingPointError as error:
+                    self.say(f"# {error}, with the ring started at {ring[0]} and {ring[1]} of vdd")
+            else:
+                raise BenchError(f"{name}: no ring start among {RING_STARTS} gives an operating point")
+            found = waveform.crossings(time, values["fb"], self.vdd / 2, "rise")
+            driver = waveform.crossings(time, values["ref"], self.vdd / 2, "rise")
+            if len(driver) != 1:
+                raise BenchError(f"{name}: {len(driver)} reference edges in the free run, one was placed")
+            delay = driver[0] - probe_at
+            # the first feedback edge that leaves the reference a nanosecond after the start
+            room = [edge for edge in found if edge - max(offsets) - delay >= 1e-9]
+            if room:
+                break
+        else:
+            raise BenchError(f"{name}: no feedback edge in {FREE_RUNS[-1] * 1e9:.0f} ns of free run leaves room for the "
+                             f"reference")
+        start = room[0]
+        pins = start - np.asarray(offsets) + np.arange(len(offsets)) * PERIOD
+        stop = pins[-1] + PERIOD / 4 + extra
+        source = clock(pins[0] - delay, [pin - pins[0] - k * PERIOD for k, pin in enumerate(pins)], self.vdd)
+        deck = self.deck(name, netlist, settling, parameters, stop, source, start + 4e-9, vcp, vcz, probes, step_limit,
+                         ring, start_from)
+        time, values = self.simulate(deck, probes, kind)
+        edges = {probe: waveform.crossings(time, values[probe], self.vdd / 2, "rise") for probe in ("ref", "fb", "clk")
+                 if probe in probes}
+        edges["ref"] = edges["ref"][edges["ref"] > pins[0] - PERIOD / 2]
+        edges["pins"] = pins
         edges["enable"] = start + 4e-9
         return time, values, edges
 
@@ -199,10 +258,6 @@ def preset(parameters, ratio):
     point = parameters.oscillator.lock[ratio]
     return {"band": point.band, "vc": point.control_v, "fc": point.frequency_hz, "k1": point.k1_hz_per_v,
             "beta": point.beta}
-
-
-OFFSET_DEVICE = ("cp_track", "XMnetup")
-BOUND_PCT = 20.0
 
 
 def scaled(netlist_text, factor):
@@ -247,25 +302,11 @@ def pump_mismatch(folder, header, netlist_text, vdd, vc, ratio, name):
     return 100 * (up - down) / ((up + down) / 2)
 
 
-def bound_sense(folder, header, netlist, vdd, vc, ratio):
-    """Sense of the pump bound that moves the static phase error further from zero, from short
-    PFD and CP_l transients at the lock point: the error without the bound sets the sense, and a
-    run with the net up device 10% wider shows which way that device moves it."""
-    text = Path(netlist).read_text()
-    folder = Path(folder)
-    unbounded, charge_c = charge.zero_error(folder / "nominal", header, netlist, vdd, vc, ratio)
-    wider = folder / "wider.spice"
-    wider.write_text(scaled(text, 1.1))
-    moved, _ = charge.zero_error(folder / "wider", header, wider, vdd, vc, ratio)
-    if moved == unbounded:
-        raise BenchError("a 10% wider net up device left the static phase error where it was")
-    up_moves_away = (moved - unbounded) * (1 if unbounded >= 0 else -1) > 0
-    return {"sense": 1 if up_moves_away else -1, "unbounded": unbounded, "charge": charge_c, "wider": moved}
-
-
 def pump_offset(folder, header, netlist, vdd, vc, ratio, sense):
     """Width factor of CP_l's net up device that adds the pump row's bound to the nominal net
     mismatch in the given sense (+1 for more up current)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
     nominal = pump_mismatch(folder, header, text, vdd, vc, ratio, "offset_nominal")
     target = nominal + sense * BOUND_PCT
@@ -286,71 +327,219 @@ def pump_offset(folder, header, netlist, vdd, vc, ratio, sense):
     return {"nominal": nominal, "target": target, "reached": reached, "factor": factor, "text": scaled(text, factor)}
 
 
-def settling(loop, fit, models, args, step):
-    parameters = {"vco": {"fc": fit["fc"], "vc": fit["vc"], "bc": fit["band"], "k1": fit["k1"], "beta": fit["beta"]},
-                  "fb_path": {"n": loop.ratio}}
-    probes = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr", "trk", "acq"]
-    time, values, edges = loop.step_run("settle", models, parameters, args.step_ps * 1e-12, args.cycles, probes, step)
-    result = lock.judge(edges["ref"], edges["fb"], edges["clk"], loop.ratio, step_time=edges["ref"][0])
-    window = (edges["ref"][-17], edges["ref"][-1])
-    paired, error = lock.offsets(edges["ref"], edges["fb"])
-    after = time > edges["enable"] + 1e-9
-    changes = sum(len(waveform.crossings(time[after], values[probe][after], loop.vdd / 2, edge))
-                  for probe in ("trk", "acq") for edge in ("rise", "fall"))
-    return {
-        "locked": result.locked, "reason": result.reason,
-        "settling_us": result.settling * 1e6,
-        "static_phase_ps": abs(result.static_phase) * 1e12,
-        "static_phase_signed_ps": result.static_phase * 1e12,
-        "step_ps": (error[0] - result.static_phase) * 1e12,
-        "spread_ps": result.spread * 1e12,
-        "spur_dbc": spur.spur_dbc(edges["clk"], REFERENCE_HZ, *window),
-        # the first cycle's pulse may start at power-up, before the pump is enabled
-        "phase_err_flags": int((waveform.crossings(time, values["perr"], loop.vdd / 2, "rise") > edges["ref"][1]).sum()),
-        "pump_select_changes": changes,
-        "static": result.static_phase,
-        "errors": error,
-        "power_mw": -waveform.average(time, values["isup"], *window) * loop.vdd * 1e3,
-    }
+def zero_tau(parameters, ratio):
+    """Time constant of the zero of the tracking loop at the lock point, from the fit."""
+    return 1 / linear.from_parameters(parameters, ratio).zero()
 
 
-def in_lock(loop, static, args, step):
-    """Ten reference cycles on transistors alone, started in lock with the reference leading by lead
-    more than the settled offset. Every period must hold N cycles, and the error must shrink
-    while the combined control rises."""
-    lead = static + args.check_ps * 1e-12
-    probes = ["ref", "fb", "clk", "isup", "vcp", "vcz"]
-    time, values, edges = loop.step_run("transistors", [], {}, lead, 10, probes, step)
+def settle(runs, netlist, fit, tau, name):
+    """The settling run from the preset with the 0.5 ns step, read in its last WINDOW cycles once
+    ZERO_CONSTANTS time constants of the zero have passed."""
+    cycles = math.ceil(ZERO_CONSTANTS * tau / PERIOD) + WINDOW
+    parameters = {"fc": fit["fc"], "vc": fit["vc"], "k1": fit["k1"], "beta": fit["beta"], "n": runs.ratio}
+    probes = ["ref", "fb", "vcp", "vcz", "perr"]
+    time, values, edges = runs.run(name, netlist, True, parameters, [STEP] * (cycles + 1), fit["vc"], fit["vc"],
+                                   probes, SETTLING_STEP_LIMIT)
+    return read_settled(time, values, edges, None, runs.ratio, runs.vdd, fit, tau)
+
+
+def read_settled(time, values, edges, clk, ratio, vdd, fit, tau):
+    """Lock, settling, static phase error and its residual step, the spur through the fitted
+    gains and the control voltages before the last reference edge."""
     ref = edges["ref"]
-    counts = [int(((edges["clk"] >= a) & (edges["clk"] < b)).sum()) for a, b in zip(ref[:-1], ref[1:])]
-    paired, error = lock.offsets(ref, edges["fb"])
-    if len(paired) < 10:
-        raise BenchError(f"transistor run: {len(paired)} feedback edges paired in ten reference cycles")
-    control = values["vcp"] + loop.beta * values["vcz"]
-    rise = float(np.interp(paired[-1], time, control) - np.interp(paired[0], time, control))
-    shrink = (abs(error[-1] - static) < abs(error[0] - static))
-    power = -waveform.average(time, values["isup"], ref[1], ref[-1]) * loop.vdd
-    return {"counts": counts, "count_ok": all(count == loop.ratio for count in counts), "rise_mv": rise * 1e3,
-            "correction_ok": shrink and rise > 0, "first_ps": error[0] * 1e12, "last_ps": error[-1] * 1e12,
-            "power_mw": power * 1e3}
+    result = lock.judge(ref, edges["fb"], clk, ratio, step_time=ref[0], cycles=WINDOW)
+    found = {"locked": result.locked, "reason": result.reason, "cycles": len(ref)}
+    if not result.locked:
+        return found
+    paired, errors = lock.offsets(ref, edges["fb"])
+    window = (ref[-WINDOW - 1], ref[-1])
+    inside = (time >= window[0]) & (time <= window[1])
+    deviation = fit["k1"] * (values["vcp"] - values["vcp"][inside].mean()
+                             + fit["beta"] * (values["vcz"] - values["vcz"][inside].mean()))
+    before = ref[-1] - 1e-9
+    found.update({
+        "settling_us": result.settling * 1e6,
+        "static": result.static_phase,
+        "spread": result.spread,
+        "residual": lock.residual(errors, PERIOD, tau, WINDOW),
+        "step": errors[0] - result.static_phase,
+        "control_spur_dbc": spur.control_spur_dbc(time, deviation, REFERENCE_HZ, *window),
+        "phase_err_flags": int((waveform.crossings(time, values["perr"], vdd / 2, "rise") > ref[1]).sum()),
+        "vcp": float(np.interp(before, time, values["vcp"])),
+        "vcz": float(np.interp(before, time, values["vcz"])),
+        "errors": errors,
+    })
+    if clk is not None:
+        found["spur_dbc"] = spur.spur_dbc(clk, REFERENCE_HZ, *window)
+        found["power_w"] = -waveform.average(time, values["isup"], *window) * vdd
+    return found
+
+
+def transistor_cycles(runs, netlist, settled, name):
+    """Ten reference cycles on transistors from the settled offset and control voltages: QUIET
+    cycles at that offset, then a lead of LEAD from cycle QUIET on."""
+    static = settled["static"]
+    offsets = [static] * QUIET + [static + LEAD] * (CYCLES - QUIET)
+    probes = ["ref", "fb", "clk", "isup", "vcp", "vcz"]
+    step_limit = 1 / (runs.ratio * REFERENCE_HZ * STEPS_PER_CYCLE)
+    snapshot = runs.warm_up(name, netlist, settled["vcp"], settled["vcz"], step_limit)
+    time, values, edges = runs.run(name, netlist, False, None, offsets, settled["vcp"], settled["vcz"], probes,
+                                   step_limit, start_from=snapshot)
+    ref, clk = edges["ref"], edges["clk"]
+    if len(ref) != CYCLES:
+        raise BenchError(f"{name}: {len(ref)} reference edges at the PFD, {CYCLES} were placed")
+    paired, errors = lock.offsets(ref, edges["fb"])
+    # ring cycles between feedback edges, which the reference's lead does not cut
+    fb = edges["fb"][edges["fb"] > ref[0] - PERIOD / 2]
+    counts = [int(((clk >= a) & (clk < b)).sum()) for a, b in zip(fb[:-1], fb[1:])]
+    quiet = (ref[1], ref[QUIET - 1])
+    return {"errors": errors, "paired": len(paired), "counts": counts,
+            "count_ok": len(counts) >= CYCLES - 1 and all(count == runs.ratio for count in counts),
+            "fall_ok": len(errors) == CYCLES and errors[-1] < errors[QUIET],
+            "spur_dbc": spur.spur_dbc(clk, REFERENCE_HZ, *quiet),
+            "power_w": -waveform.average(time, values["isup"], *quiet) * runs.vdd}
+
+
+def whole_loop(runs, netlist, fit, tau, name):
+    """The whole transistor loop from the preset through the settling run's step and length."""
+    cycles = math.ceil(ZERO_CONSTANTS * tau / PERIOD) + WINDOW
+    probes = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr"]
+    step_limit = 1 / (runs.ratio * REFERENCE_HZ * STEPS_PER_CYCLE)
+    time, values, edges = runs.run(name, netlist, False, None, [STEP] * (cycles + 1), fit["vc"], fit["vc"], probes,
+                                   step_limit)
+    return read_settled(time, values, edges, edges["clk"], runs.ratio, runs.vdd, fit, tau)
+
+
+def ratio_run(folder, header, netlist, vdd, parameters, ratio, form):
+    """Both senses of the pump bound through the settling run, then the worse sense on transistors
+    and in the model. Returns the figures of the ratio."""
+    fit = preset(parameters, ratio)
+    tau = zero_tau(parameters, ratio)
+    runs = Runs(folder, header, vdd, ratio, fit["band"])
+    runs.say(f"# N = {ratio}: band {fit['band']} (the search's pick), {fit['vc']:.4f} V for {fit['fc'] / 1e6:.2f} MHz, "
+          f"K1 {fit['k1'] / 1e6:.1f} MHz/V, beta {fit['beta']:.3f}, zero at {1e-3 / (2 * math.pi * tau):.1f} kHz "
+          f"({tau * 1e6:.2f} us)")
+
+    senses = {}
+    for sense, sign in SENSES.items():
+        offset = pump_offset(folder / f"offset_{sense}", header, netlist, vdd, fit["vc"], ratio, sign)
+        bounded = folder / f"cells_{sense}.spice"
+        bounded.write_text(offset["text"])
+        settled = settle(runs, bounded, fit, tau, f"settle_{sense}")
+        settled.update(offset=offset, netlist=bounded)
+        senses[sense] = settled
+        if not settled["locked"]:
+            runs.say(f"# N = {ratio}, settling run, bound {sense}: {settled['reason']}")
+            return {"locked": 0}, runs
+        runs.say(f"# N = {ratio}, settling run, bound {sense} (CP_l net mismatch {offset['nominal']:+.2f}% nominal, "
+              f"{offset['reached']:+.2f}% with XMnetup at {offset['factor']:.4f} of its width): static "
+              f"{settled['static'] * 1e12:+.2f} ps, residual step {settled['residual'] * 1e12:+.2f} ps, settled "
+              f"{settled['settling_us']:.2f} us after the step, {settled['cycles']} cycles")
+        if abs(settled["residual"]) >= RESIDUAL_LIMIT:
+            raise BenchError(f"N = {ratio}, bound {sense}: {settled['residual'] * 1e12:+.2f} ps of the step is left in "
+                             f"the window, {RESIDUAL_LIMIT * 1e12:g} ps at most is allowed")
+    worse = max(senses, key=lambda sense: abs(senses[sense]["static"]))
+    chosen = senses[worse]
+    runs.say(f"# N = {ratio}: the bound in the {worse} sense gives the larger static phase error")
+
+    figures = {"locked": 1, "static_phase_ps": abs(chosen["static"]) * 1e12, "static_phase_signed_ps": chosen["static"] * 1e12,
+               "bound_sense": SENSES[worse], "settling_us": chosen["settling_us"], "step_ps": chosen["step"] * 1e12,
+               "control_spur_dbc": chosen["control_spur_dbc"], "phase_err_flags": chosen["phase_err_flags"],
+               "band": fit["band"], "vc_v": fit["vc"], "k1_mhz_per_v": fit["k1"] / 1e6, "beta": fit["beta"]}
+    for sense, settled in senses.items():
+        figures[f"static_phase_{sense}_ps"] = settled["static"] * 1e12
+        figures[f"residual_{sense}_ps"] = settled["residual"] * 1e12
+        figures[f"pump_offset_{sense}_pct"] = settled["offset"]["reached"]
+
+    if form == "whole":
+        whole = whole_loop(runs, chosen["netlist"], fit, tau, "whole")
+        if not whole["locked"]:
+            runs.say(f"# N = {ratio}, whole loop: {whole['reason']}")
+            return {"locked": 0, **{f"settling_{key}": value for key, value in figures.items()}}, runs
+        runs.say(f"# N = {ratio}, whole loop: static {whole['static'] * 1e12:+.2f} ps, residual step "
+              f"{whole['residual'] * 1e12:+.2f} ps, settled {whole['settling_us']:.2f} us after the step")
+        if abs(whole["residual"]) >= RESIDUAL_LIMIT:
+            raise BenchError(f"N = {ratio}, whole loop: {whole['residual'] * 1e12:+.2f} ps of the step is left in the window")
+        return {"locked": 1, "static_phase_ps": abs(whole["static"]) * 1e12,
+                "static_phase_signed_ps": whole["static"] * 1e12, "residual_ps": whole["residual"] * 1e12,
+                "settling_us": whole["settling_us"], "spur_dbc": whole["spur_dbc"],
+                "power_core_mw": whole["power_w"] * 1e3,
+                **{f"settling_{key}": value for key, value in figures.items()}}, runs
+
+    cycles = transistor_cycles(runs, chosen["netlist"], chosen, "cycles")
+    before = children_cpu()
+    bounded, again = blocks.remeasure(parameters, folder / "remeasure", header, chosen["netlist"], vdd, ratio)
+    bounded.save(folder / f"parameters_{worse}.json")
+    model = edge.step(bounded, ratio, lead=chosen["static"], cycles=CYCLES, band=fit["band"], control_v=chosen["vcp"],
+                      vcz=chosen["vcz"], first_pumped=1, leads={QUIET: LEAD})
+    runs.cpu["model"] = children_cpu() - before
+    errors = cycles["errors"]
+    if len(errors) != CYCLES:
+        raise BenchError(f"N = {ratio}, transistor cycles: {len(errors)} of {CYCLES} feedback edges paired")
+    agreement = compare.model_error_pct(errors, model, LEAD)
+    final_ok = abs(errors[-1] - model[-1]) <= AGREEMENT * LEAD
+    with open(folder / "cycles.csv", "w") as table:
+        table.write("cycle,transistor_ps,model_ps\n")
+        for index, (ours, theirs) in enumerate(zip(errors, model)):
+            table.write(f"{index},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
+    runs.say(f"# N = {ratio}, transistor cycles: ring cycles per period {cycles['counts']}; error " +
+          " ".join(f"{value * 1e12:+.1f}" for value in errors) + " ps; model " +
+          " ".join(f"{value * 1e12:+.1f}" for value in model) + " ps")
+    runs.say(f"# N = {ratio}, CP_l with the bound at {fit['vc']:.3f} V: {again[f'track_n{ratio}_lock_charge_fc']:+.3f} fC "
+          f"a cycle at zero offset, static offset {again[f'track_n{ratio}_static_ps']:+.1f} ps in the model")
+    locked = cycles["count_ok"] and cycles["fall_ok"] and final_ok
+    if not locked:
+        runs.say(f"# N = {ratio}, transistor cycles: count {'held' if cycles['count_ok'] else 'wrong'}, error "
+              f"{'fell' if cycles['fall_ok'] else 'did not fall'} after the lead, last cycle "
+              f"{(errors[-1] - model[-1]) * 1e12:+.1f} ps from the model")
+    figures.update({"locked": int(locked), "spur_dbc": cycles["spur_dbc"], "model_error_pct": agreement,
+                    "final_difference_ps": (errors[-1] - model[-1]) * 1e12, "count_ok": int(cycles["count_ok"]),
+                    "fall_ok": int(cycles["fall_ok"]), "power_core_mw": cycles["power_w"] * 1e3})
+    return figures, runs
+
+
+# which run makes each figure, for the bench's output
+MADE_BY = {"settling run": ("static_phase_ps", "static_phase_signed_ps", "bound_sense", "settling_us", "step_ps",
+                            "control_spur_dbc", "phase_err_flags", "static_phase_up_ps", "static_phase_dn_ps",
+                            "residual_up_ps", "residual_dn_ps"),
+           "transistor cycles": ("spur_dbc", "count_ok", "fall_ok", "power_core_mw"),
+           "transistor cycles against the model": ("model_error_pct", "final_difference_ps"),
+           "both runs": ("locked",),
+           "block fit": ("band", "vc_v", "k1_mhz_per_v", "beta", "pump_offset_up_pct", "pump_offset_dn_pct")}
+
+
+def one_ratio(work):
+    figures, runs = ratio_run(*work)
+    return figures, runs.cpu, runs.steps, runs.lines
+
+
+UNITS = ("ps", "us", "dbc", "pct", "mw", "v")
+
+
+def named(name, ratio):
+    """A figure's printed name: as it is at N = 32, with n24 before its unit at N = 24."""
+    if ratio == 32:
+        return name
+    stem, _, unit = name.rpartition("_")
+    if stem and unit in UNITS and not name.endswith("_per_v"):
+        return f"{stem}_n{ratio}_{unit}"
+    return f"{name}_n{ratio}"
+
+
+def logic_power(folder, header, vdd):
+    return subprocess.Popen([sys.executable, str(ROOT / "benches/logic_power.py"), "--out", str(folder / "logic"),
+                             "--header", str(header), "--vdd", str(vdd), "--ratio", "32"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--ratio", type=int, choices=RATIOS, default=32)
-    parser.add_argument("--form", choices=("two", "whole"), default="whole")
-    parser.add_argument("--models", default="", help="blocks as behavioural stand-ins, with commas between them")
-    parser.add_argument("--cycles", type=int, default=56, help="reference cycles after the step")
-    parser.add_argument("--step-ps", type=float, default=500)
-    parser.add_argument("--check-ps", type=float, default=200, help="error at the start of the transistor run")
-    parser.add_argument("--steps-per-cycle", type=int, default=50)
+    parser.add_argument("--ratio", type=int, choices=RATIOS, action="append", help="one ratio; both by default")
+    parser.add_argument("--form", choices=("two", "whole"), default="two")
     args = parser.parse_args()
-
-    args.models = [word for word in args.models.split(",") if word]
-    if unknown := set(args.models) - set(MODEL_BLOCKS):
-        raise BenchError(f"no stand-in for {', '.join(sorted(unknown))}; there are {', '.join(MODEL_BLOCKS)}")
+    ratios = args.ratio or list(RATIOS)
     if not args.out:
         raise BenchError("give --out, or run under signoff")
     folder = Path(args.out).resolve()
@@ -364,86 +553,34 @@ def main():
         header = folder / "header.spice"
         header.write_text(text)
         netlist = folder / "cells.spice"
-        cells = [cell for block, (names, files) in BLOCKS.items() if block not in args.models for cell in names]
         try:
-            netlist.write_text(cell_netlists(cells))
+            netlist.write_text(cell_netlists(CELLS))
         except CornerError as error:
             raise BenchError(str(error)) from None
         os.environ.update(spiceinit(folder))
-    step = 1 / (args.ratio * REFERENCE_HZ * args.steps_per_cycle)
     started = children_cpu()
 
-    # block fit for the preset and the model; runs with stand-ins keep their own operating point
-    transistors = not args.models
-    parameters = None
-    if transistors:
-        parameters, _ = blocks.fit(folder / "fit", header, netlist, vdd, args.corner)
-        parameters.save(folder / "parameters.json")
-        fit = preset(parameters, args.ratio)
-    else:
-        fit = MODEL_FIT[args.ratio]
-    print(f"# oscillator at the corner: band {fit['band']} (the search's pick), {fit['vc']:.4f} V for "
-          f"{fit['fc'] / 1e6:.2f} MHz, K1 {fit['k1'] / 1e6:.1f} MHz/V, beta {fit['beta']:.3f}")
-
-    # pump bound in the sense of the static error without it
-    bound = offset = None
-    if "cp_track" not in args.models:
-        bound = bound_sense(folder / "sense", header, netlist, vdd, fit["vc"], args.ratio)
-        print(f"# static phase error without the bound, PFD and CP_l at {fit['vc']:.3f} V: "
-              f"{bound['unbounded'] * 1e12:+.1f} ps ({bound['charge'] * 1e15:+.3f} fC a cycle); with the net up "
-              f"device 10% wider {bound['wider'] * 1e12:+.1f} ps, so the bound goes in the "
-              f"{'up' if bound['sense'] > 0 else 'down'} sense")
-        offsetting = folder / "offset"
-        offsetting.mkdir(exist_ok=True)
-        offset = pump_offset(offsetting, header, netlist, vdd, fit["vc"], args.ratio, bound["sense"])
-        netlist = folder / "cells_offset.spice"
-        netlist.write_text(offset["text"])
-        print(f"# CP_l net mismatch at {fit['vc']:.3f} V: {offset['nominal']:+.2f}% nominal, {offset['reached']:+.2f}% with "
-              f"XMnetup at {offset['factor']:.4f} of its width")
-
-    # the rest of the logic on the kit's cells at 1.0 GHz and typical, where the power row is judged;
-    # it runs beside the loop because it takes as long
+    # the logic on the kit's cells at 1.0 GHz and typical, where the power row is judged, beside the loop
     logic = None
-    if transistors and args.form == "whole" and args.corner == "typical" and args.ratio == 32:
-        logic = subprocess.Popen([sys.executable, str(ROOT / "benches/logic_power.py"), "--out", str(folder / "logic"),
-                                  "--header", str(header), "--vdd", str(vdd), "--ratio", str(args.ratio)],
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if args.form == "two" and args.corner == "typical" and 32 in ratios:
+        logic = logic_power(folder, header, vdd)
 
-    loop = Loop(folder, header, netlist, vdd, args.ratio, fit["band"], fit["vc"])
-    loop.beta = fit["beta"]
-    if args.form == "whole" or args.models:
-        result = settling(loop, fit, args.models, args, step)
-        check = None
-    else:
-        result = settling(loop, fit, SETTLING_MODELS, args, step)
-        check = in_lock(loop, result["static"], args, step)
-        print(f"# transistor run: cycles per period {check['counts']}, error {check['first_ps']:.1f} to "
-              f"{check['last_ps']:.1f} ps, combined control {check['rise_mv']:+.3f} mV")
-    print(f"# settling run: {result['reason']}")
-    loop_cpu = loop.cpu
+    parameters, _ = blocks.fit(folder / "fit", header, netlist, vdd, args.corner, steady=True)
+    parameters.save(folder / "parameters.json")
+    cpu = {"fit": children_cpu() - started}
 
-    # the model on the same step, with CP_l measured again on the netlist that carries the bound
-    agreement = None
-    if parameters is not None and bound is not None and args.form == "whole":
-        errors = result["errors"]
-        bounded, again = blocks.remeasure(parameters, folder / "remeasure", header, netlist, vdd, args.ratio)
-        bounded.save(folder / "parameters_bounded.json")
-        tag = f"track_n{args.ratio}"
-        print(f"# CP_l with the bound at {fit['vc']:.3f} V: {again[f'{tag}_lock_charge_fc']:+.3f} fC a cycle at zero "
-              f"offset, static offset {again[f'{tag}_static_ps']:+.1f} ps, Icp {again[f'{tag}_icp_small_ua']:.2f} uA "
-              f"and alpha {again[f'{tag}_alpha_small']:.3f} for small errors, {again[f'{tag}_icp_ua']:.2f} uA and "
-              f"{again[f'{tag}_alpha']:.3f} DC")
-        model_errors = edge.step(bounded, args.ratio, lead=args.step_ps * 1e-12, cycles=len(errors),
-                                 band=fit["band"], control_v=fit["vc"], first_pumped=1)
-        agreement = compare.model_error_pct(errors, model_errors, args.step_ps * 1e-12)
-        with open(folder / "errors.csv", "w") as table:
-            table.write("cycle,transistor_ps,model_ps\n")
-            for index, (ours, theirs) in enumerate(zip(errors, model_errors)):
-                table.write(f"{index},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
-        print(f"# model on the same step: static {model_errors[-1] * 1e12:+.1f} ps against "
-              f"{result['static_phase_signed_ps']:+.1f} ps on transistors")
+    # the ratios run side by side, each in a process of its own with its own folder
+    work = [(folder / f"n{ratio}", header, netlist, vdd, parameters, ratio, args.form) for ratio in ratios]
+    with multiprocessing.get_context("fork").Pool(len(work)) as pool:
+        done = pool.map(one_ratio, work)
+    results = {}
+    for ratio, (figures, seconds, steps, lines) in zip(ratios, done):
+        print("".join(line + "\n" for line in lines), end="")
+        results[ratio] = figures
+        cpu.update({f"{kind}_n{ratio}": value for kind, value in seconds.items()})
+        figures.update({f"steps_{kind}": count for kind, count in steps.items()})
 
-    logic_mw = logic_cpu = None
+    logic_mw = None
     if logic is not None:
         _, status, usage = os.wait4(logic.pid, 0)
         logic.returncode = os.waitstatus_to_exitcode(status)
@@ -452,51 +589,33 @@ def main():
         found = re.findall(r"^power_logic_mw = (\S+)$", output, re.M)
         if logic.returncode or len(found) != 1:
             raise BenchError(f"the logic power run failed; see {folder / 'logic_power.log'}")
-        logic_mw, logic_cpu = float(found[0]), usage.ru_utime + usage.ru_stime
+        logic_mw = float(found[0])
+        cpu["logic_power"] = usage.ru_utime + usage.ru_stime
         print("".join(line + "\n" for line in output.splitlines() if line.startswith("#")), end="")
 
-    locked = result["locked"] and (check is None or (check["count_ok"] and check["correction_ok"]))
-    print(f"locked = {int(locked)}")
-    print(f"settling_us = {result['settling_us']:.4f}")
-    print(f"static_phase_ps = {result['static_phase_ps']:.2f}")
-    print(f"static_phase_signed_ps = {result['static_phase_signed_ps']:.2f}")
-    print(f"step_ps = {result['step_ps']:.1f}")
-    print(f"spread_ps = {result['spread_ps']:.2f}")
-    print(f"spur_dbc = {result['spur_dbc']:.2f}")
-    print(f"phase_err_flags = {result['phase_err_flags']}")
-    print(f"pump_select_changes = {result['pump_select_changes']}")
-    if bound is not None:
-        print(f"bound_sense = {bound['sense']}")
-        print(f"unbounded_static_phase_ps = {bound['unbounded'] * 1e12:.2f}")
-        print(f"pump_offset_pct = {offset['reached']:.2f}")
-        print(f"pump_offset_width_factor = {offset['factor']:.4f}")
-    print(f"band = {fit['band']}")
-    print(f"vc_v = {fit['vc']:.4f}")
-    print(f"k1_mhz_per_v = {fit['k1'] / 1e6:.2f}")
-    print(f"beta = {fit['beta']:.4f}")
-    if agreement is not None:
-        print(f"model_error_pct = {agreement:.2f}")
-    if check is not None:
-        print(f"count_ok = {int(check['count_ok'])}")
-        print(f"correction_ok = {int(check['correction_ok'])}")
-        print(f"power_core_mw = {check['power_mw']:.3f}")
-    elif transistors:
-        print(f"power_core_mw = {result['power_mw']:.3f}")
-    if logic_mw is not None:
-        print(f"power_logic_mw = {logic_mw:.3f}")
-        print(f"power_mw = {result['power_mw'] + logic_mw:.3f}")
-    print(f"steps = {loop.steps}")
-    print(f"cpu_loop_min = {loop_cpu / 60:.2f}")
-    if logic_cpu is not None:
-        print(f"cpu_logic_power_min = {logic_cpu / 60:.2f}")
-    print(f"cpu_other_min = {(children_cpu() - started - loop_cpu) / 60:.2f}")
+    if args.form == "two":
+        for run, names in MADE_BY.items():
+            print(f"# from the {run}: " + ", ".join(names))
+    for ratio in ratios:
+        for name, value in results[ratio].items():
+            print(f"{named(name, ratio)} = {value:.6g}" if isinstance(value, float) else f"{named(name, ratio)} = {value}")
+    if args.form == "two" and 32 in ratios and 24 in ratios and all("model_error_pct" in results[n] for n in ratios):
+        print(f"# model_error_pct is the larger of N = 32 ({results[32]['model_error_pct']:.2f}%) and N = 24 "
+              f"({results[24]['model_error_pct']:.2f}%)")
+        print(f"model_error_pct = {max(results[n]['model_error_pct'] for n in ratios):.4g}")
+    if logic_mw is not None and "power_core_mw" in results[32]:
+        print(f"# power_mw: the analog core and divider in the transistor cycles at N = 32, and the logic's own run")
+        print(f"power_logic_mw = {logic_mw:.4g}")
+        print(f"power_mw = {results[32]['power_core_mw'] + logic_mw:.4g}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_min = {seconds / 60:.2f}")
     print(f"cpu_min = {(children_cpu() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, oscillator.BenchError, blocks.BenchError, charge.BenchError, 
+    except (BenchError, oscillator.BenchError, blocks.BenchError, charge.BenchError,
             tuning.TuningError, search.SearchError, waveform.WaveformError, lock.LockError, spur.SpurError,
             edge.ModelError, compare.CompareError, ParameterError, ChargeError, CornerError) as error:
         print(f"loop bench: {error}", file=sys.stderr)

@@ -42,10 +42,10 @@ class Simulator:
         self.runs = 0
         self.steps = 0
 
-    def deck(self, name, band, vcp, vcz, period, powerup=False):
+    def deck(self, name, band, vcp, vcz, period, powerup=False, settle=SETTLE, cycles=CYCLES, load=None):
         step = period / STEPS
-        settle = RAMP + POWERUP if powerup else SETTLE
-        stop = (settle + CYCLES + 4) * period
+        settle = RAMP + POWERUP if powerup else settle
+        stop = (settle + cycles + 4) * period
         supply = f"pwl(0 0 {RAMP * period:.6e} {self.vdd:g})" if powerup else f"{self.vdd:g}"
         bits = [(band >> k) & 1 for k in range(3)]
         lines = [
@@ -65,7 +65,7 @@ class Simulator:
         lines += [f"vb{k} b{k} 0 {supply if bit else 0}" for k, bit in enumerate(bits)]
         lines += [
             "xvco vcp vcz b0 b1 b2 clk vdd 0 vco",
-            "cl clk 0 15f",
+            *(load or ["cl clk 0 15f"]),
         ]
         # a run from the operating point needs a kick to start the ring
         if not powerup:
@@ -80,9 +80,9 @@ class Simulator:
         ]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, band, vcp, vcz, period, powerup=False):
+    def simulate(self, name, band, vcp, vcz, period, powerup=False, settle=SETTLE, cycles=CYCLES, load=None):
         deck = self.workdir / f"{name}.sp"
-        deck.write_text(self.deck(name, band, vcp, vcz, period, powerup))
+        deck.write_text(self.deck(name, band, vcp, vcz, period, powerup, settle, cycles, load))
         log = self.workdir / f"{name}.log"
         wave = self.workdir / f"{name}.txt"
         if wave.exists():
@@ -103,24 +103,25 @@ class Simulator:
             raise BenchError(f"{name}: ran at {temps[0]} C, not {self.temp} C")
         return read_wrdata(wave, ["clk", "isup"])
 
-    def point(self, name, band, vcp, vcz, guess):
-        """Frequency and supply power at one point; the step follows the frequency found."""
+    def point(self, name, band, vcp, vcz, guess, settle=SETTLE, cycles=CYCLES, load=None):
+        """Frequency and supply power at one point, measured over cycles after settle, with clk
+        loaded by load's lines (15 fF by default); the step follows the frequency found."""
         period = 1 / guess
         for _ in range(5):
-            t, wave = self.simulate(name, band, vcp, vcz, period)
+            t, wave = self.simulate(name, band, vcp, vcz, period, settle=settle, cycles=cycles, load=load)
             edges = crossings(t, wave["clk"], self.vdd / 2, "rise")
             try:
-                freq = tuning.frequency(t, wave["clk"], self.vdd / 2, SETTLE, CYCLES)
+                freq = tuning.frequency(t, wave["clk"], self.vdd / 2, settle, cycles)
             except tuning.TuningError:
                 if len(edges) >= 3:
                     period = (edges[-1] - edges[0]) / (len(edges) - 1)
                 else:
                     period *= 3
                 continue
-            inside = (t >= edges[SETTLE]) & (t <= edges[SETTLE + CYCLES])
-            if inside.sum() >= 0.9 * STEPS * CYCLES:
+            inside = (t >= edges[settle]) & (t <= edges[settle + cycles])
+            if inside.sum() >= 0.9 * STEPS * cycles:
                 self.steps += len(t)
-                power = -self.vdd * average(t, wave["isup"], edges[SETTLE], edges[SETTLE + CYCLES])
+                power = -self.vdd * average(t, wave["isup"], edges[settle], edges[settle + cycles])
                 return freq, power
             period = 1 / freq
         raise BenchError(f"{name}: no steady oscillation with {STEPS} steps a cycle")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and worked concrete cases through it by hand. The first ten faults below came from that review. Cases 11 and 12 came from a second reading of the plan and the specification, and were each checked by the shortest simulation that shows them. Cases 13 to 16 came from a review of the first transistor loop and are listed in their own table. Every fault was fixed in the plan or the circuit, and no limit of the specification was eased.
+The plan was reviewed before design by reviewers who had no part in it and worked concrete cases through it by hand. The first ten faults below came from that review. Cases 11 and 12 came from a second reading of the plan and the specification, and were each checked by the shortest simulation that shows them. Cases 13 to 16 came from a review of the first transistor loop, and cases 17 to 22 from a review of the project as built, each in a table of its own. Every fault was fixed in the plan or the circuit, and no limit of the specification was eased.
 
 The last column names the test or run that covers each fault in the current build. Where a test still misses, the column says so, and the miss stands in ``signoff/pending``.
 
@@ -28,7 +28,7 @@ The last column names the test or run that covers each fault in the current buil
      - About 330 PSP devices over 6.5 µs at 50 steps a cycle is 325,000 steps, so the ``loop`` command passes 30 minutes.
      - serious for CI
      - A 0.5 ns step, which settles sooner. The bench prints its time steps and CPU minutes. Over 30 minutes a corner, the two-run form replaces it.
-     - ``loop`` bench prints ``steps`` and ``cpu_min`` at every corner. The whole transistor loop took 24 to 29 CPU minutes a corner in the CI run, so the rows use it, and the two-run form stays a make target.
+     - ``loop`` bench prints the time steps and CPU minutes of each run (``steps_*``, ``cpu_*_min``) at every corner. The whole transistor loop took 29 to 34 CPU minutes a corner in the CI run of 15ace41, so the rows come from the two-run form (case 19), and the whole loop is ``make loop-all``.
    * - 4
      - CP_h at 4 times the tracking current puts fc at 1.6 MHz against a pole at 2.2 MHz, and its phase margin is 29° at slow with +30% gain.
      - moderate
@@ -63,7 +63,7 @@ The last column names the test or run that covers each fault in the current buil
      - A 2 ns preset error stays above 1 ns for 6 to 10 cycles, so the logic falls back to CP_h during the loop run.
      - serious, ``model_agreement``
      - A 0.5 ns step and a lock window of 1 to 2 ns at every corner.
-     - ``loop`` prints ``phase_err_flags`` (window flags raised across the step) and the pump selection. PFD bench rows ``pfd_window_low`` and ``pfd_window_high``.
+     - The ``loop`` bench's settling run prints ``phase_err_flags``, the window flags raised after the step, at both N. The bench holds the pump selection itself. PFD bench rows ``pfd_window_low`` and ``pfd_window_high``.
    * - 11
      - The band search can leave the target 57 MHz off a band's centre. Locked at -40 °C and heated to 125 °C, a ring that drifts 0.05%/K needs 137 MHz of a band's 113 MHz, so lock is lost and the network clock stops during a new search. Every row chooses its band at its own temperature, so all pass.
      - serious, lock over the specified ranges
@@ -101,16 +101,16 @@ The first transistor loop was reviewed after it was built, by a reviewer who had
      - serious, ``static_phase``
      - in form: the first CP_l's charge through the real PFD gave up to +109 ps at typical and -134 to +423 ps at slow over the window and both N; the reviewer's figures at 0.48 V were not reproduced exactly
      - CP_l's idle-node buffer has two stages and follows ``vcp`` within 0.4 mV at typical, and each steering pair has a swapped dummy that takes its channel charge back. The ``loop`` bench presets the band that the search's rule picks on its own fit of the ring at the corner, on target by secant steps.
-     - ``charge`` bench through the real PFD at 0.35, 0.6 and 0.85 V, at both N and every corner (row ``pump_zero_error_phase``). ``loop`` and ``loop_n24`` print the band as the search's pick.
+     - ``charge`` bench through the real PFD at 0.35, 0.6 and 0.85 V, at both N and every corner (row ``pump_zero_error_phase``). ``loop`` prints the band as the search's pick at both N.
    * - 15
      - N = 24 is never run, and ``nsel`` scales only CP_l's current, so its switch charge weighs more: about 290 ps against 100 ps at N = 32 in the reviewer's transient.
      - serious, ``static_phase``, ``ref_spur``, ``lock_corners``
      - in form: the first build's whole loop at N = 24 and typical locked with 129.6 ps against 113.4 ps at N = 32, both with the pump bound
      - The swapped dummies of case 14 cancel the switch charge at both N, and the charge bench holds both ratios.
-     - ``loop_n24`` bench: the whole transistor loop at N = 24 at every corner (rows ``lock_n24``, ``static_phase_n24``, ``ref_spur_n24``).
+     - ``loop`` bench at N = 24, both runs, at every corner (rows ``lock_n24``, ``static_phase_n24``, ``ref_spur_n24``).
    * - 16
      - The ``loop`` bench adds the pump bound in the sense of the nominal DC mismatch, whose sign need not match the static error, so the bound can cancel and understate the figure by up to 2·tr·0.2.
      - serious, ``static_phase``
      - not in the runs made: at every corner and both N the nominal mismatch and the static error without the bound called for the same sense
-     - The bound's sense is taken from a PFD and CP_l transient at the lock point, once with CP_l as drawn and once with its net up device 10% wider, and goes the way that makes the error larger.
-     - ``loop`` and ``loop_n24`` print ``bound_sense`` and ``unbounded_static_phase_ps``, and a comment line with both transients' figures.
+     - The bound's sense was first taken from a short PFD and CP_l transient at the lock point. Since case 17 the settling run is run with the bound in each sense and the worse is kept.
+     - ``loop`` prints ``static_phase_up_ps``, ``static_phase_dn_ps`` and ``bound_sense`` at both N.

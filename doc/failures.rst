@@ -25,13 +25,28 @@ Loop filter bench with floating nodes
   The filter bench's operating point failed, because both capacitor nodes floated behind the open precharge switches. The precharge input is now high from the start, so the operating point is defined, and the nodes start from 0.35 and 0.85 V by initial conditions.
 
 Two-run form chosen on a loaded estimate
-  A loop with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles while five other simulations ran, so the two-run form was built first. The whole transistor loop, measured once every block existed, took 24 to 29 CPU minutes a corner for 80 cycles, and the rows now use it. The two-run form stays as ``make loop-two``.
+  A loop with only the PFD and the feedback path on transistors took 36 CPU minutes for 90 reference cycles while five other simulations ran, so the two-run form was built first. The whole transistor loop, measured once every block existed, took 24 to 29 CPU minutes a corner for 80 cycles, and the rows used it while the two-run form stayed a make target. Once the whole loop passed 30 CPU minutes a corner (29 to 34 in the CI run of 15ace41) the rows moved to the two-run form, rebuilt so that its settling run's oscillator emits only the feedback edge, and the whole loop became ``make loop-all``.
 
 Operating point of the whole transistor loop
   The ten-cycle transistor run stopped at its first operating point (time step too small), because the initial conditions that start the ring forced one output to 0 V and the other to 0.72 V, a state that the ring's cross-coupled loads and the pumps' servo loops could not meet together. The ring outputs now start from 0.25 and 0.42 of vdd, which still starts the ring, and the operating point converges.
 
 Operating point of the N = 24 loop at fast
   In the CI run of 5378d24 the free run of the N = 24 loop at fast found no operating point. Gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 52 CPU minutes, when the run was stopped. The other five loop runs converged by source stepping. Test decks of that operating point showed a singular matrix at the compensation node of CP_l's buffer (``bcz``), with CP_l disabled as the run starts. With a 1 TΩ shunt on every node (``option rshunt=1e12``, at most 1.3 pA a node) source stepping converged in the same test deck, and the loop bench now sets it. With it the N = 24 loop at fast locked (``signoff sim signoff/pll.toml loop_n24 --corner fast`` on 9c107e7), with 31.2 ps of static phase error and -67.7 dBc of reference spur. The other loop runs were not run again with the shunt.
+
+Feedback edge stepped over in the settling run
+  The first behavioural oscillator for the settling run integrated its phase on a capacitor and drew the feedback edge from a B-source, tanh of a sine of that phase. Between reference edges the time step grew to 3 ns, and once the loop neared zero error a step that ended on the reference's breakpoint jumped over the whole feedback edge. The PFD's flops, which give the simulator no truncation error to see, then missed the edge, the cycle pumped the wrong way and the loop slipped (typical, N = 32, after about 900 ns). Breakpoints every 100 ps around each reference edge kept it locked but cost 146 time steps a cycle. The block now uses XSPICE's d_osc at fc / N behind a dac_bridge, whose every edge is a scheduled event with a breakpoint, and the run takes 88 steps a cycle with a 4 ns step limit and a relative tolerance of 3e-3, which moves the static phase error by 1 ps against the default 1e-3 (``benches/loop.py``).
+
+Settling run started on a falling feedback edge
+  A trial of the behavioural block whose feedback started high saw the PFD set dn on the first falling feedback edge, because the initial conditions that reset the PFD left its latches in a state that the first transition overturns, and the loop then ran 31 ns of dn a cycle. The block starts low, so its first transition is the rising edge that the reference pairs with.
+
+Ring off its steady frequency after the operating point
+  In the first ten-cycle runs the error rose by 5 to 10 ps a cycle before the lead while the model's stayed within 1 ps, and the last cycle was 29.5 ps (fast, N = 24) and 44.6 ps (typical, N = 32) from the model against 20 ps allowed. Started from its operating point, the ring runs about 1.3e-4 fast for its first 30 cycles and then 0.6e-4 slow for about 100 ns while its bias settles (typical, band 3, 0.6205 V: 999.996 MHz over cycles 10 to 30, 999.81 over 30 to 50, 999.867 from 200 cycles on). The fit read the lock point in cycles 10 to 30, so the settling run's oscillator ran 1.3e-4 faster than the transistor ring at the same control. The fit now reads the lock point's frequency after 200 cycles, and the ten cycles start from a snapshot of every node (``wrnodev``) after 150 ns of the transistor loop with the pump off, from which the ring runs at its steady frequency at once. With both, the last cycle came within 8.8 ps of the model at typical and 5.1 ps at slow (N = 32), but at fast and N = 24 the error still rose by 5.6 ps a cycle, 33.5 ps in all. There the loop's own load on the ring, the first divider stage and the output buffer with its 150 fF, slows it by 1.2e-4 against the 15 fF of the tuning sweep (750.08 against 750.17 MHz, band 0, 0.6923 V, cycles 200 to 450). The lock point's steady reading now carries that load.
+
+Ring count cut by the lead
+  The first ten-cycle bench counted ring edges between reference edges, so the period shortened by the 100 ps lead could hold N - 1 of them whenever a ring edge fell within 100 ps of the reference edge, and its spur window took in that shortened period. The count is taken between feedback edges, which the lead does not move, and the spur and power over the three periods before the lead.
+
+Snapshot written to a lower-case path
+  ``wrnodev`` wrote nothing to ``/tmp/Wfast/n32/cycles_warm.ic``, because ngspice lowers the case of the command's file name and ``/tmp/wfast`` does not exist. The bench gives it the bare file name, in the run folder, and fails when the snapshot holds no ring node.
 
 Preset between the window's points
   The loop bench preset the control voltage by a straight line between the band's points at 0.35, 0.6 and 0.85 V. The band is curved there, so the preset ran 0.1 to 0.2% off target (748.47 MHz at slow and N = 24), the loop spent its cycles pulling in, and it had not settled at the end of the run (+155 ps). The fit now takes secant steps on the measured K1 until the preset is within 0.03% of the target, and the model's band passes through that point.
@@ -185,6 +200,9 @@ Ports sharing a net in the synthesised logic
 
 Logic power run far too slow
   The first power deck of the synthesised logic (1199 cells, about 50,000 equations of PSP devices) ran 5 ns of transient in 12 CPU minutes, because its 50 ps print step also capped the time step and the sparse solver was used. With a 1 ns step limit, KLU, a reltol of 3e-3 and only the supply currents and state outputs saved, it runs about 3.5 CPU seconds a nanosecond. The measured window was cut to five reference cycles of the bias wait, which begins 100 ns after reset, because microseconds of transient would take hours.
+
+Logic power window on a state change
+  Cut to two reference cycles from 40 ns, the logic power run failed its own check, because the sequencer enables the bias only on the third reference edge after reset, at 67 ns. A first cut to three cycles ending on a reference edge stopped with a time step too small 0.6 ns after that edge. The window is now 68 to 132 ns, two cycles of the bias wait, with the reset released at 2 ns, and the run stops 2 ns after it. It gives 0.355 mW at typical against 0.396 mW over five cycles of the same state from 128 ns (9.4 and 21.5 CPU minutes on a loaded machine).
 
 Out-of-reach case that locked
   The logic bench's first case for a target outside every band made every band 60% faster, which brought band 0 within N/4 counts of the target, so the loop locked there. The case now runs every band at 0.6 of its speed, where band 7 reaches only 878 MHz at the top of the control window.

@@ -2,7 +2,7 @@
 """Plots for the datasheet, from the outputs of the vco, loop and logic benches.
 
     doc/plots.py tuning TUNING_CSV OUT.png
-    doc/plots.py lock STEP_TXT OUT.png
+    doc/plots.py lock LOOP_RATIO_FOLDER OUT.png
     doc/plots.py lock_reset TRACE_JSON OUT.png
 """
 
@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import lock, sequence, waveform  # noqa: E402
 
-PROBES = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr", "trk", "acq"]
+SETTLING_PROBES = ["ref", "fb", "vcp", "vcz", "perr"]
 SHADES = {"bias": "#eeeeee", "search": "#fde9c9", "acquire": "#dbe8f6", "track": "#dcf0dc", "locked": "#f4f4f4"}
 NAMES = {"acquire": "acquire, CP_h", "track": "track, CP_l"}
 ENABLES = [("bias_en", "bias"), ("pre", "precharge"), ("acq_en", "CP_h"), ("trk_en", "CP_l"), ("lock", "lock flag")]
@@ -51,18 +51,20 @@ def tuning(source, target):
 
 
 def lock_transient(source, target, vdd=1.2):
-    time, values = waveform.read_wrdata(source, PROBES)
-    ref = waveform.crossings(time, values["ref"], vdd / 2, "rise")
-    fb = waveform.crossings(time, values["fb"], vdd / 2, "rise")
-    edges, error = lock.offsets(ref, fb)
+    """The settling runs of one ratio, both senses of the pump bound, from the loop bench's folder."""
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=110)
-    upper.plot(edges * 1e6, error * 1e12, marker=".", markersize=3)
+    for sense in ("up", "dn"):
+        time, values = waveform.read_wrdata(source / f"settle_{sense}.txt", SETTLING_PROBES)
+        ref = waveform.crossings(time, values["ref"], vdd / 2, "rise")
+        fb = waveform.crossings(time, values["fb"], vdd / 2, "rise")
+        edges, error = lock.offsets(ref, fb)
+        upper.plot(edges * 1e6, error * 1e12, marker=".", markersize=2, linewidth=0.6, label=f"bound {sense}")
+        lower.plot(time * 1e6, values["vcp"], label=f"vcp, bound {sense}", linewidth=0.6)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("fb - ref (ps)")
-    upper.set_title("Lock transient after a 0.5 ns reference step, extracted ring core, typical corner", fontsize=8)
+    upper.set_title("Settling run after a 0.5 ns reference step, N = 32, typical corner", fontsize=8)
+    upper.legend(fontsize=7)
     upper.grid(linewidth=0.3)
-    lower.plot(time * 1e6, values["vcp"], label="vcp", linewidth=0.6)
-    lower.plot(time * 1e6, values["vcz"], label="vcz", linewidth=0.6)
     lower.set_xlabel("time (us)")
     lower.set_ylabel("V")
     lower.legend(fontsize=7)

@@ -1,5 +1,6 @@
 """Lock, settling and static phase error from the edges at the PFD and at the oscillator."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -56,15 +57,18 @@ def judge(ref, fb, vco, ratio, step_time, cycles=16, tolerance=50e-12):
     It holds lock when each of those periods contains exactly ratio oscillator rising edges
     and every feedback edge in them lies within tolerance of their mean offset. The settling
     time runs from step_time to the first reference edge after which every offset stays
-    within tolerance of that mean.
+    within tolerance of that mean. With vco None (an oscillator that emits only the feedback
+    edge) the count is not judged and counts is empty.
     """
     ref = _edges("reference", ref, cycles + 1)
-    vco = _edges("oscillator", vco, ratio * cycles)
+    if vco is not None:
+        vco = _edges("oscillator", vco, ratio * cycles)
     edges, error = offsets(ref, fb)
     if len(edges) < cycles + 1:
         return Lock(False, float("nan"), float("nan"), float("nan"), [], "fewer paired feedback edges than the window needs")
     last = ref[-(cycles + 1):]
-    counts = [int(np.count_nonzero((vco >= start) & (vco < stop))) for start, stop in zip(last[:-1], last[1:])]
+    counts = [] if vco is None else [int(np.count_nonzero((vco >= start) & (vco < stop)))
+                                     for start, stop in zip(last[:-1], last[1:])]
     window = (edges >= last[0]) & (edges <= last[-1])
     if np.count_nonzero(window) != cycles + 1:
         return Lock(False, float("nan"), float("nan"), float("nan"), counts, "a feedback edge is missing in the last reference cycles")
@@ -83,3 +87,25 @@ def judge(ref, fb, vco, ratio, step_time, cycles=16, tolerance=50e-12):
     if spread > tolerance:
         reasons.append(f"feedback edges spread {spread * 1e12:.1f} ps about their mean")
     return Lock(not reasons, mean, settling, spread, counts, "; ".join(reasons) or "locked")
+
+
+def residual(errors, period, tau, window=16):
+    """Mean of a decaying step's tail left in the last window cycles of a phase-error sequence.
+
+    The tail is taken as one exponential of time constant tau (s), which it is once the faster
+    poles of the loop have died. The last window and the window one tau earlier then differ by
+    the residual times (exp(m period / tau) - 1), where m is tau in whole reference periods.
+    Positive when the error is still falling.
+    """
+    errors = np.asarray(errors, dtype=float)
+    for name, value in (("period", period), ("tau", tau)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise LockError(f"the {name} must be a positive time, not {value!r}")
+    shift = max(1, round(tau / period))
+    if errors.ndim != 1 or len(errors) < window + shift:
+        raise LockError(f"{window + shift} or more cycles are needed for a tail of {tau:g} s, {errors.size} were given")
+    if not np.all(np.isfinite(errors)):
+        raise LockError("a phase error is not finite")
+    late = float(np.mean(errors[-window:]))
+    early = float(np.mean(errors[-window - shift:-shift]))
+    return (early - late) / math.expm1(shift * period / tau)

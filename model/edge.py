@@ -225,6 +225,18 @@ class Loop:
         for b in bands:
             self.drifts.append((self.t, duration, b, self.scale[b], self.scale[b] * factor))
 
+    def lead_reference(self, by):
+        """Moves the next rising reference edge, and every later one, earlier by `by` seconds."""
+        for index, (time, order, kind, level) in enumerate(self.queue):
+            if kind == "ref_rise":
+                if time - by <= self.t:
+                    raise ModelError(f"a lead of {by:g} s would put the next reference edge before the present")
+                self.queue[index] = (time - by, order, kind, level)
+                heapq.heapify(self.queue)
+                self._next = None
+                return
+        raise ModelError("no rising reference edge is pending")
+
     def frequency_error(self, share):
         """Every band runs share faster (negative: slower) and the control is held, so the
         loop cannot take the error out."""
@@ -446,29 +458,35 @@ class Loop:
 
 
 def step(parameters, n, lead=0.5e-9, cycles=80, band=None, control_v=None, pump="track", first_pumped=1,
-         mismatch=0.0):
+         mismatch=0.0, vcz=None, leads=None):
     """Phase error per reference cycle after a phase step, from a preset band and control voltage.
 
     The reference leads the first feedback edge by lead (the first error is +lead) and the
     ring starts at the frequency of the preset. first_pumped is the first reference cycle whose
     pulse reaches the filter: the loop bench enables its pump just after the first pair, which
-    is first_pumped = 1. band and control_v default to the lock point of ratio n. mismatch adds
-    a net pump mismatch to the measured one, 0.2 for the pump bound in the up sense.
+    is first_pumped = 1. band and control_v default to the lock point of ratio n, and vcz to
+    control_v. mismatch adds a net pump mismatch to the measured one, 0.2 for the pump bound in
+    the up sense. leads maps a reference cycle to a further lead of the reference from that
+    cycle on, as a phase step during the run.
     """
     if n not in (24, 32):
         raise ModelError(f"N must be 24 or 32, not {n!r}")
     if pump not in ("track", "acquire"):
         raise ModelError(f"no pump {pump!r}")
+    leads = dict(leads or {})
+    if any(not isinstance(cycle, int) or not 0 < cycle < cycles for cycle in leads):
+        raise ModelError(f"a lead must fall on a reference cycle from 1 to {cycles - 1}: {sorted(leads)}")
     lock = parameters.oscillator.lock[n]
     band = lock.band if band is None else band
     control_v = lock.control_v if control_v is None else control_v
+    vcz = control_v if vcz is None else vcz
     controls = Controls(bias_en=1, pre=0, trk_en=0, acq_en=0, nsel=int(n == 32), band=band, out_en=1)
     enable = "trk_en" if pump == "track" else "acq_en"
     if first_pumped == 0:
         setattr(controls, enable, 1)
 
     # ring phase and divider state that put the first feedback edge lead after the reference edge
-    probe = Loop(parameters, controls, control_v, control_v)
+    probe = Loop(parameters, controls, control_v, vcz)
     f0 = probe.frequency()
     delays = parameters.dividers.tap_delay_s + parameters.dividers.retime_delay_s
     extra = 0
@@ -478,15 +496,23 @@ def step(parameters, n, lead=0.5e-9, cycles=80, band=None, control_v=None, pump=
         raise ModelError(f"a lead of {lead:g} s is too large for the preset")
     reference_start = (2 + 8 * extra) / f0 + delays - lead
     count = (n // 8 - extra) % (n // 8)
-    loop = Loop(parameters, controls, control_v, control_v, phase=2.0, reference_start=reference_start,
+    loop = Loop(parameters, controls, control_v, vcz, phase=2.0, reference_start=reference_start,
                 divider=Divider(n, count, int(count == 0)))
     loop.mismatch = mismatch
 
+    # the pump's enable and each lead act half a period after the reference edge before them
     tref = parameters.tref
-    if first_pumped > 0:
-        loop.run(reference_start + (first_pumped - 1) * tref + tref / 2)
-        setattr(controls, enable, 1)
-    loop.run(reference_start + cycles * tref - tref / 4)
+    actions = sorted([(first_pumped - 1, "enable", None)] * (first_pumped > 0)
+                     + [(cycle - 1, "lead", by) for cycle, by in leads.items()], key=lambda action: action[0])
+    shifted = 0.0
+    for cycle, kind, by in actions:
+        loop.run(reference_start + cycle * tref + tref / 2 - shifted)
+        if kind == "enable":
+            setattr(controls, enable, 1)
+        else:
+            loop.lead_reference(by)
+            shifted += by
+    loop.run(reference_start + cycles * tref - tref / 4 - shifted)
     errors = loop.phase_errors()[:cycles]
     if len(errors) < cycles or np.any(np.isnan(errors)):
         raise ModelError("the loop slipped a cycle or lost an edge during the step")

@@ -341,7 +341,32 @@ def test_clk_out_counts_only_while_enabled():
     assert loop.clk_out_edges - start == pytest.approx(100 * TREF * loop.frequency(), abs=1)
 
 
-@pytest.mark.parametrize("arguments", [{"n": 16}, {"n": 32, "pump": "fast"}, {"n": 32, "lead": 30e-9}])
+@pytest.mark.parametrize("n", [32, 24])
+def test_lead_during_the_run(n):
+    p = parameters()
+    still = edge.step(p, n, lead=20e-12, cycles=10, first_pumped=1)
+    led = edge.step(p, n, lead=20e-12, cycles=10, first_pumped=1, leads={5: 100e-12})
+    # the cycles before the lead are untouched, and the reference edge of cycle 5 comes 100 ps early
+    assert led[:5] == pytest.approx(still[:5], abs=1e-15)
+    assert led[5] - still[5] == pytest.approx(100e-12, abs=0.5e-12)
+    assert led[9] < led[5]
+    # the same lead twice as large moves cycle 5 twice as far
+    twice = edge.step(p, n, lead=20e-12, cycles=10, first_pumped=1, leads={5: 200e-12})
+    assert twice[5] - still[5] == pytest.approx(200e-12, abs=1e-12)
+
+
+def test_lead_with_unequal_nodes():
+    p = parameters()
+    vc = p.oscillator.lock[32].control_v
+    level = edge.step(p, 32, lead=0.0, cycles=6, control_v=vc, vcz=vc)
+    apart = edge.step(p, 32, lead=0.0, cycles=6, control_v=vc + 0.01, vcz=vc)
+    # vcp 10 mV higher runs the ring faster, so the feedback edges come earlier
+    assert apart[3] < level[3] - 1e-12
+
+
+@pytest.mark.parametrize("arguments", [{"n": 16}, {"n": 32, "pump": "fast"}, {"n": 32, "lead": 30e-9},
+                                       {"n": 32, "cycles": 6, "leads": {6: 1e-10}},
+                                       {"n": 32, "cycles": 6, "leads": {0: 1e-10}}])
 def test_bad_step(arguments):
     with pytest.raises(edge.ModelError):
         edge.step(parameters(), **arguments)

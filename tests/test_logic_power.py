@@ -54,18 +54,18 @@ def rows(*segments):
 
 def test_state_in_the_window(tmp_path):
     path = tmp_path / "state.txt"
-    path.write_text(rows((0, 100e-9, (0, 0, 0, 0, 0)), (110e-9, 300e-9, (1, 0, 0, 0, 0))))
+    path.write_text(rows((0, 60e-9, (0, 0, 0, 0, 0)), (66e-9, 134e-9, (1, 0, 0, 0, 0))))
     assert power.state_in_window(path, 1.2) == "bias"
-    path.write_text(rows((0, 300e-9, (1, 0, 0, 1, 1))))
+    path.write_text(rows((0, 134e-9, (1, 0, 0, 1, 1))))
     assert power.state_in_window(path, 1.2) == "locked"
-    path.write_text(rows((0, 300e-9, (1, 1, 0, 0, 0))))
+    path.write_text(rows((0, 134e-9, (1, 1, 0, 0, 0))))
     assert power.state_in_window(path, 1.2) == "search"
 
 
 @pytest.mark.parametrize("text", [
-    rows((0, 200e-9, (1, 0, 0, 0, 0)), (201e-9, 300e-9, (1, 1, 0, 0, 0))),
-    rows((0, 300e-9, (1, 1, 1, 0, 0))),
-    rows((0, 100e-9, (1, 0, 0, 0, 0))),
+    rows((0, 100e-9, (1, 0, 0, 0, 0)), (101e-9, 134e-9, (1, 1, 0, 0, 0))),
+    rows((0, 134e-9, (1, 1, 1, 0, 0))),
+    rows((0, 60e-9, (1, 0, 0, 0, 0))),
     "0 1.2 0 0\n",
     "",
 ])
@@ -97,7 +97,7 @@ def test_deck_connects_every_port(monkeypatch):
     assert "8.0000e-09)" in next(line for line in deck.splitlines() if line.startswith("vtap "))
     deck24 = power.deck(Path("/nokit/header.spice"), 1.2, 24)
     assert "1.0667e-08)" in next(line for line in deck24.splitlines() if line.startswith("vtap "))
-    assert "from=1.2800e-07 to=2.8800e-07" in deck
+    assert "from=6.8000e-08 to=1.3200e-07" in deck
 
 
 def test_unknown_port_fails(monkeypatch):

@@ -32,17 +32,55 @@ def test_scaled_fails_without_the_device(text):
         loop.scaled(text, 1.2)
 
 
-def deck_text(tmp_path, models):
-    bench = loop.Loop(tmp_path, "header.spice", "cells.spice", 1.2, 32, 3, 0.6)
-    return bench.deck("settle", models, {}, 1e-6, 10e-9, 20e-9, ["fb", "ref"], 20e-12).read_text()
+def deck_text(tmp_path, settling):
+    runs = loop.Runs(tmp_path, "header.spice", 1.2, 32, 3)
+    parameters = {"fc": 1e9, "vc": 0.6, "k1": 650e6, "beta": -0.3, "n": 32} if settling else None
+    return runs.deck("run", "cells.spice", settling, parameters, 1e-6, "0", 20e-9, 0.61, 0.62, ["fb", "ref"], 20e-12,
+                     (0.25, 0.42)).read_text()
 
 
-def test_deck_starts_the_transistor_pfd_reset(tmp_path):
-    text = deck_text(tmp_path, ("fb_path",))
+@pytest.mark.parametrize("settling", [True, False])
+def test_deck_starts_the_transistor_pfd_reset(tmp_path, settling):
+    text = deck_text(tmp_path, settling)
     assert ".ic v(xpll.xpfd.nu)=0 v(xpll.xpfd.nd)=0 v(xpll.xpfd.yu)=1.2 v(xpll.xpfd.yd)=1.2" in text
+    assert ".ic v(xpll.vcp)=0.610000 v(xpll.vcz)=0.620000" in text
     labels = set(re.findall(r"lab=(\w+)", (ROOT / "cells/pfd.sch").read_text()))
     assert {"nu", "nd", "yu", "yd"} <= labels
 
 
-def test_deck_leaves_a_modelled_pfd_alone(tmp_path):
-    assert "xpfd" not in deck_text(tmp_path, ("pfd", "fb_path"))
+def test_settling_core_drives_fb_from_the_behavioural_block(tmp_path):
+    deck_text(tmp_path, True)
+    core = (tmp_path / "run.core.spice").read_text()
+    assert re.search(r"^xvco vcp vcz band0 band1 band2 fb vdd vss vco_fb_model fc=1e\+09 vc=0.6 k1=6.5e\+08 beta=-0.3 n=32$",
+                     core, re.M)
+    assert not re.search(r"^x(fb|out) ", core, re.M)
+    assert re.search(r"^xpfd ref_clk fb ", core, re.M)
+    text = (tmp_path / "run.sp").read_text()
+    assert "models.spice" in text and "fb_divider.spice" not in text and "xvco.outp" not in text
+
+
+def test_transistor_deck_holds_the_ring_and_divider(tmp_path):
+    text = deck_text(tmp_path, False)
+    assert "fb_divider.spice" in text and "models.spice" not in text
+    assert ".ic v(xpll.xvco.outp)=0.3 v(xpll.xvco.outn)=0.504" in text
+    assert (tmp_path / "run.core.spice").read_text() == (ROOT / "spice/pll.spice").read_text()
+
+
+def test_behavioural_block_has_the_core_ports():
+    text = (ROOT / "spice/behavioural/models.spice").read_text()
+    assert re.search(r"^\.subckt vco_fb_model vcp vcz band0 band1 band2 fb vdd vss$", text, re.M)
+
+
+@pytest.mark.parametrize("name, ratio, printed", [
+    ("static_phase_ps", 32, "static_phase_ps"), ("static_phase_ps", 24, "static_phase_n24_ps"),
+    ("spur_dbc", 24, "spur_n24_dbc"), ("locked", 24, "locked_n24"), ("k1_mhz_per_v", 24, "k1_mhz_per_v_n24"),
+    ("bound_sense", 24, "bound_sense_n24")])
+def test_printed_names(name, ratio, printed):
+    assert loop.named(name, ratio) == printed
+
+
+def test_rows_read_the_printed_names():
+    text = (ROOT / "signoff/pll.toml").read_text() + (ROOT / "signoff/pll.limits.toml").read_text()
+    figures = set(re.findall(r'figure = "loop\.(\w+)"', text))
+    assert figures == {"locked", "locked_n24", "static_phase_ps", "static_phase_n24_ps", "spur_dbc", "spur_n24_dbc",
+                       "model_error_pct", "power_mw"}

@@ -104,3 +104,30 @@ def test_remeasure_replaces_one_pump_at_one_ratio(monkeypatch, tmp_path):
     assert figures["track_n24_lock_charge_fc"] == pytest.approx(Q0 * 1e15, rel=1e-9)
     assert figures["track_n24_icp_ua"] == pytest.approx((1.2 * before.up_vcp_a + before.dn_vcp_a) / 2 * 1e6)
     assert "bounded.spice" in again.source
+
+
+def lean_pfd_deck(tmp_path, monkeypatch, bench_text=None):
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        return "reset_overlap_ps = 120\nwindow_low_ns = 1.44\nwindow_high_ns = 1.36\nflag_delay_ps = 175\n"
+
+    monkeypatch.setattr(fit, "run", run)
+    if bench_text is not None:
+        monkeypatch.setattr(fit, "block_deck", lambda *args: bench_text)
+    return fit.pfd(tmp_path, "header.spice", "cells.spice"), decks
+
+
+def test_fit_takes_the_pfd_bench_without_its_gain_runs(tmp_path, monkeypatch):
+    values, decks = lean_pfd_deck(tmp_path, monkeypatch)
+    assert "\nwhile run < 0\n" in decks[0] and "\nrepeat 5\n" in decks[0]
+    assert "\nwhile run < 2\n" not in decks[0] and "\nrepeat 8\n" not in decks[0]
+    # the window is the middle of the bracket, for lead and lag alike
+    assert values["window_lead_s"] == pytest.approx(1.40e-9) and values["window_lag_s"] == pytest.approx(1.40e-9)
+    assert values["reset_overlap_s"] == pytest.approx(120e-12)
+
+
+def test_fit_fails_on_a_pfd_bench_it_cannot_shorten(tmp_path, monkeypatch):
+    with pytest.raises(fit.BenchError):
+        lean_pfd_deck(tmp_path, monkeypatch, "pfd bench\nrepeat 8\n")

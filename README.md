@@ -96,7 +96,7 @@ Open items stand in `signoff/pending`, which `make test` prints: the area of the
 
 ## Using it
 
-The project needs the tools of this kind of machine on the path: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. cocotb, KLayout's Python module and the other Python packages come from the package registry.
+The project needs the tools of this kind of machine on the path: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Magic, Netgen, OpenROAD with the kit's stock flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), a Python (`$PYTHON_EXE`) with KLayout's module, and `signoff`, the sign-off tool, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The Python packages that the project imports (numpy, scipy, matplotlib, pytest, cocotb 2.1.0, klayout) come from the package registry.
 
 Build everything from source (xschem netlists, the synthesised logic and divider with their SPICE netlists, and the ring core's GDS and extracted netlist):
 
@@ -106,7 +106,7 @@ Run the tests and the sign-off, and print the open items:
 
     make test
 
-`.ci/run` installs the packages it uses, builds, and runs `make test`, which runs `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical RATIO=32` (the whole transistor loop at one corner and ratio outside signoff), `make loop-two` (the two-run form), `make behavioural` (the loop with every block behavioural except the kit's filter), `make logic` (synthesis alone), `make flow` (the logic placed and routed under `build/flow/`), `make plots` (the datasheet's plots from the last sign-off run, and the lock from reset in the model with the logic) and `make rows` or `make rows-rst` (the table of every row from the last sign-off run).
+Both commands first run `make setup`, which stops with the name of the first tool or kit that the machine lacks and installs the Python packages with `pip`. `.ci/run` installs the system packages it uses, runs the same two commands and prints its wall time and CPU minutes, children included. `make test` runs the unit tests, then `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical` (the loop bench's two runs at both ratios at one corner outside signoff), `make -j6 loop-all` (the whole transistor loop at every corner and both ratios, results gathered in `build/loop/whole.txt`), `make logic` (synthesis alone), `make flow` (the logic placed and routed under `build/flow/`), `make plots` (the datasheet's plots from the last sign-off run, and the lock from reset in the model with the logic) and `make rows` or `make rows-rst` (the table of every row from the last sign-off run).
 
 ## Layout of the repository
 
