@@ -114,3 +114,55 @@ The first transistor loop was reviewed after it was built, by a reviewer who had
      - not in the runs made: at every corner and both N the nominal mismatch and the static error without the bound called for the same sense
      - The bound's sense was first taken from a short PFD and CP_l transient at the lock point. Since case 17 the settling run is run with the bound in each sense and the worse is kept.
      - ``loop`` prints ``static_phase_up_ps``, ``static_phase_dn_ps`` and ``bound_sense`` at both N.
+
+Review of the project as built
+------------------------------
+
+The project as built, with the ring core drawn, the logic routed and the model and noise estimate in CI, was reviewed by a reviewer who had no part in it. The held column says what the shortest run here showed. The figures in it come from runs of ``benches/loop.py`` at the three corners on the sources of commit bc3f581 (``make loop``), schematic blocks with the ring core extracted, unless the column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Held
+     - Fix
+     - Covered by
+   * - 17
+     - The ``static_phase`` figure was the mean of cycles 40 to 56 after the 0.5 ns step, where the tail on the loop's zero still holds tens of picoseconds, and the bound's sense came from a short PFD and CP_l transient that the loop's own error can contradict.
+     - serious, ``static_phase``, ``static_phase_n24``
+     - yes: in the settling runs the mean of cycles 40 to 56 stood 0.5 to 145 ps from the settled figure (-148.1 against -3.3 ps at slow, N = 32, bound up), and the two senses of the bound settled 23 to 52 ps apart, the worse one dn at five of the six points and up at slow, N = 24
+     - The settling run starts from the preset with the step, runs five time constants of the zero as the fit gives it, and reads the last 16 cycles. It runs once with the bound in each sense and keeps the worse.
+     - ``loop`` bench at every corner and both N: ``static_phase_up_ps``, ``static_phase_dn_ps``, ``bound_sense`` and the residual step of each sense (``residual_up_ps``, ``residual_dn_ps``), from the last window and the one a time constant before it (``measure/lock.py``). The bench fails when the residual is 5 ps or more.
+   * - 18
+     - A 5% supply step in 5 ns moves the ring by -2.0% at worst, the phase error peaks at 1.67 ns outside the 1.42 ns window for 10 cycles, and ``lock_detect`` drops lock after 4.
+     - serious, lock over the supply range, ``monitor_quiet``
+     - not run here yet
+     - Loss of lock with hysteresis (32 cycles outside the window) and the ring's supply pushing measured and budgeted at 100 MHz/V, as the plan now says. Not built yet.
+     - Nothing yet. The case stands in ``signoff/pending`` (``review_supply_step``).
+   * - 19
+     - The two-run form as built kept the 1 GHz oscillator's time step, computed the model's agreement and the logic's power only in the whole form, and its ten-cycle check would pass a static shift or a loop gain several times off.
+     - serious, CI time, ``model_agreement``, ``power``
+     - yes: the whole transistor loop took 29 to 34 CPU minutes a corner in the CI run of 15ace41, and the two-run form then had no ``model_error_pct``
+     - The settling run's oscillator and dividers are one block that emits only the feedback edge. The ten cycles on transistors start from a snapshot of the warmed-up loop at the settled offset and control voltages, carry five cycles without a step, whose spur and power are the rows' figures, and then a lead of 100 ps. Every ring period must hold N cycles, the error must fall after the lead, and the last cycle must lie within 20 ps of the model's on the same lead.
+     - ``loop`` bench at every corner and both N (rows ``lock_typical``, ``lock_corners``, ``lock_n24``, ``ref_spur``, ``ref_spur_n24``, ``model_agreement``, ``power``), with ``count_ok``, ``fall_ok`` and ``final_difference_ps``. ``make loop-all`` runs the whole loop at every corner and both N.
+   * - 20
+     - The V-to-I stage gives 64.1 and 39.6 nV/√Hz at 100 kHz and 1 MHz referred to ``vcp``, twice its budget of 20 nV/√Hz, which the plan's power cannot meet.
+     - moderate, the plan's budget
+     - not rerun here: the ``noise`` bench gives 34 to 39 nV/√Hz at 1 MHz on the present stage, and ``jitter`` holds
+     - The budget stands with up to 3 mW more for the V-to-I stage, and the offset copy goes first. Not built yet.
+     - ``noise`` bench at typical for the jitter row. The redesign stands in ``signoff/pending`` (``review_vi_noise``).
+   * - 21
+     - Unequal wire load on ``up``/``dn`` and ``upb``/``dnb`` moves CP_l's zero-error phase by about 6.5 ps a femtofarad, and a drawn CP_h across the filter would load ``up`` and ``dn`` alone.
+     - serious once drawn, ``pump_zero_error_phase_crossed``, ``static_phase``
+     - not run here: the PFD and pumps are not drawn
+     - CP_h takes its own buffered copy of ``up`` and ``dn`` at the PFD, and CP_l's pairs run matched. Not built yet.
+     - Nothing yet, because the PFD and pumps are not drawn. The ``charge`` bench on their extraction will cover it. The blocks stand in ``signoff/pending`` (``pfd_area``, ``cp_track_area``, ``cp_acq_area``).
+   * - 22
+     - Supply and ground coupling into the filter is seen by no bench, because every supply is ideal and the extraction is capacitance only.
+     - moderate, ``ref_spur`` once drawn
+     - not run here: the IP is not assembled
+     - The filter plates and the V-to-I stage share one local ground, ``vcp`` and ``vcz`` are shielded, and the assembled IP's loop bench feeds its supplies through a package and grid model. Not built yet.
+     - Nothing yet, because the IP is not assembled. The assembly stands in ``signoff/pending`` (``datasheet_area``).
