@@ -154,6 +154,10 @@ class Runs:
                   # disabled its buffer's compensation node can leave the operating point singular, and a
                   # 1 Tohm shunt on every node lets source stepping converge, for at most 1.3 pA a node
                   "", ".control", "set num_threads=1", "option klu", "option rshunt=1e12",
+                  # ngspice's last resort for the operating point is a transient of 10 us, which on the
+                  # oscillating loop runs for hours; without it a failed start fails in seconds and the
+                  # next ring start is tried
+                  "optran 1 1 1 0 1e-6 0",
                   # the settling run keeps its static phase error within about 1 ps of a run at the
                   # default 1e-3, in 30% less time
                   *(["option reltol=3e-3"] if settling else []),
@@ -173,7 +177,7 @@ class Runs:
             done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
         self.cpu[kind] = self.cpu.get(kind, 0.0) + children_cpu() - before
         text = log.read_text(errors="replace")
-        if "Transient op failed" in text:
+        if "operating point could not be simulated" in text or "Transient op failed" in text:
             raise OperatingPointError(f"no operating point for {path.name}; see {log}")
         if done.returncode or re.search(r"^Error", text, re.M) or "imestep too small" in text:
             raise BenchError(f"ngspice failed on {path.name}; see {log}")

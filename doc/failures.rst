@@ -33,6 +33,9 @@ Operating point of the whole transistor loop
 Operating point of the N = 24 loop at fast
   In the CI run of 5378d24 the free run of the N = 24 loop at fast found no operating point. Gmin stepping and source stepping failed, and ngspice's transient operating point was still running after 52 CPU minutes, when the run was stopped. The other five loop runs converged by source stepping. Test decks of that operating point showed a singular matrix at the compensation node of CP_l's buffer (``bcz``), with CP_l disabled as the run starts. With a 1 TΩ shunt on every node (``option rshunt=1e12``, at most 1.3 pA a node) source stepping converged in the same test deck, and the loop bench now sets it. With it the N = 24 loop at fast locked (``signoff sim signoff/pll.toml loop_n24 --corner fast`` on 9c107e7), with 31.2 ps of static phase error and -67.7 dBc of reference spur. The other loop runs were not run again with the shunt.
 
+Transient operating point of the warm-up at fast and N = 24
+  In a clean-clone CI run of a909813 the warm-up of the ten transistor cycles at fast and N = 24 (band 0, 0.692 V, CP_l bound in the dn sense) found no operating point from the first ring start: gmin stepping and source stepping failed, and ngspice went on to its transient operating point, which by default runs 10 µs of the circuit. On the oscillating loop that is about 300 reference cycles of the whole transistor loop, and the run had spent 21 CPU minutes in it when CI was stopped at 43 minutes. The bench's three ring starts are there for a failed operating point, but the transient one does not fail, it runs on. A test of the same deck with the transient operating point turned off (``optran 1 1 1 0 1e-6 0``) failed in 22 CPU seconds from the first ring start, and from the second (0.30 and 0.40 of vdd) source stepping converged and the warm-up ran in 82 CPU seconds. Every loop deck now turns it off, and the bench reads ngspice's "operating point could not be simulated" as a failed start, so the next ring start is tried.
+
 Feedback edge stepped over in the settling run
   The first behavioural oscillator for the settling run integrated its phase on a capacitor and drew the feedback edge from a B-source, tanh of a sine of that phase. Between reference edges the time step grew to 3 ns, and once the loop neared zero error a step that ended on the reference's breakpoint jumped over the whole feedback edge. The PFD's flops, which give the simulator no truncation error to see, then missed the edge, the cycle pumped the wrong way and the loop slipped (typical, N = 32, after about 900 ns). Breakpoints every 100 ps around each reference edge kept it locked but cost 146 time steps a cycle. The block now uses XSPICE's d_osc at fc / N behind a dac_bridge, whose every edge is a scheduled event with a breakpoint, and the run takes 88 steps a cycle with a 4 ns step limit and a relative tolerance of 3e-3, which moves the static phase error by 1 ps against the default 1e-3 (``benches/loop.py``).
 
