@@ -10,6 +10,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,8 @@ TOP_MARGIN = 0.1
 # points CP_l's offsets rise in small steps after a settling cycle at the first, which leaves less
 # than 0.005 fC.
 CHARGE_OFFSETS = (-150e-12, 0.0, 150e-12)
+# pulse tables measured at once, one ngspice run each
+CHARGE_JOBS = 4
 # the preset's frequency within 0.03% of the target, in at most three secant steps
 LOCK_TOLERANCE = 3e-4
 LOCK_STEPS = 3
@@ -225,14 +228,22 @@ def charges(folder, header, netlist, vdd, result, lock, figures, full=True):
     import charge
     bench = charge.Bench(folder, header, netlist, vdd)
     bench.folder.mkdir(parents=True, exist_ok=True)
+    runs = []
     for pump, cell in PUMPS.items():
         for n in RATIOS:
             points = POINTS if full else (lock[str(n)]["control_v"],) if pump == "acquire" else ()
-            tables = [pulse_table(bench, cell, vc, n, CHARGE_OFFSETS, settle=False) for vc in points]
             if pump == "track":
                 vc = lock[str(n)]["control_v"]
-                tables = [table for table in tables if abs(table["control_v"] - vc) > 1e-3]
-                tables.append(pulse_table(bench, cell, vc, n, LOCK_OFFSETS, settle=True))
+                runs += [(pump, n, cell, point, CHARGE_OFFSETS, False) for point in points if abs(point - vc) > 1e-3]
+                runs.append((pump, n, cell, vc, LOCK_OFFSETS, True))
+            else:
+                runs += [(pump, n, cell, point, CHARGE_OFFSETS, False) for point in points]
+    # each table is a run of its own, so they run side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=CHARGE_JOBS) as pool:
+        measured = list(pool.map(lambda job: pulse_table(bench, job[2], job[3], job[1], job[4], settle=job[5]), runs))
+    for pump in PUMPS:
+        for n in RATIOS:
+            tables = [table for job, table in zip(runs, measured) if job[:2] == (pump, n)]
             tables.sort(key=lambda table: table["control_v"])
             result[pump][n]["pulses"] = tables
             for table in tables:
@@ -362,11 +373,13 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, stea
         parts[name] = folder / name
         parts[name].mkdir(parents=True, exist_ok=True)
 
-    pfd_values = pfd(parts["pfd"], header, netlist)
-    filter_values = loop_filter(parts["filter"], header, netlist)
-    divider_values = dividers(parts["dividers"], header, netlist, vdd)
-    oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full, steady)
-    pump_values = pumps(parts["pumps"], header, netlist, vdd)
+    # the oscillator's sweep takes longest, and the other blocks do not depend on it, so they run beside it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        others = pool.submit(lambda: (pfd(parts["pfd"], header, netlist), loop_filter(parts["filter"], header, netlist),
+                                      dividers(parts["dividers"], header, netlist, vdd),
+                                      pumps(parts["pumps"], header, netlist, vdd)))
+        oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full, steady)
+        pfd_values, filter_values, divider_values, pump_values = others.result()
     if with_charge:
         charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures, full)
         source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it"
