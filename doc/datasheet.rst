@@ -629,7 +629,7 @@ The ten transistor cycles run the whole loop with the extracted ring and the syn
 
 At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells, adds 0.355 mW in a run of its own (two reference cycles of the bias wait, ``benches/logic_power.py``, 10.6 CPU minutes), for 5.72 mW in all, the ``power`` row.
 
-In a clean-clone CI run of a909813, on the same circuits, the N = 24 loop at typical gave +40.8 ps of static phase error with the bound dn, -69.6 dBc of reference spur and 8.46% of model error, against +39.6 ps, -83.2 dBc and 6.37% here, and the operating point of the warm-up at fast and N = 24 failed from the first ring start there and converged here (``doc/failures.rst``). At typical and N = 32 the settling run gave the same +35.47 ps in both, and the ten cycles -81.60 against -81.57 dBc and 5.04 against 5.11%. The cause of the difference was not found, and ``signoff/pending`` lists it.
+In a clean-clone CI run of a909813, on the same circuits, the N = 24 loop at typical gave +40.8 ps of static phase error with the bound dn, -69.6 dBc of reference spur and 8.46% of model error, against +39.6 ps, -83.2 dBc and 6.37% here, and the operating point of the warm-up at fast and N = 24 failed from the first ring start there and converged here (``doc/failures.rst``). At typical and N = 32 the settling run gave the same +35.47 ps in both, and the ten cycles -81.60 against -81.57 dBc and 5.04 against 5.11%. The difference came from the extracted ring, whose coupling capacitors Magic lists in a different order in each build. ``layout/merge.py`` sorts them since this run, so that every build simulates the same netlist (``doc/failures.rst``).
 
 The bench starts the PFD reset, with up and dn low. In the run of 27b0bf6 the operating point at fast left dn high, which paired every feedback edge with the next reference edge, and the loop at fast and N = 32 did not lock (``doc/failures.rst``). In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing, a step of up to one reference period, was not run on transistors.
 

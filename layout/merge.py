@@ -97,14 +97,20 @@ def merge(flat_text, ports):
         if words[0][0] in "Xx":
             plain = [word for word in words[1:] if "=" not in word]
             reached |= set(plain[:-1])
-    kept = []
+    kept, capacitors = [], []
     for words in others:
         if words[0][0] in "Cc":
             if len(words) != 4:
                 raise NetlistError(f"cannot read the capacitor {' '.join(words)!r}")
             if value(words[3]) == 0 or not {words[1], words[2]} <= reached:
                 continue
-        kept.append(" ".join(words))
+            capacitors.append((*sorted(words[1:3]), value(words[3]), words[3]))
+        else:
+            kept.append(" ".join(words))
+    # Magic lists and names the coupling capacitors in a different order from one extraction to
+    # the next, and ngspice's sums then differ in their last digits, enough to move a loop that
+    # sits near a decision; sorted by their nets and renamed, the netlist is the same every time
+    kept += [f"C{number} {first} {second} {text}" for number, (first, second, _, text) in enumerate(sorted(capacitors))]
 
     lines = [f".subckt ring_core {' '.join(ports)}"]
     for number, group in enumerate(groups.values()):

@@ -76,3 +76,15 @@ def test_unknown_card_fails():
 def test_no_subckt_fails():
     with pytest.raises(NetlistError, match="0 subckts"):
         merge(FLAT.replace(".subckt ring_core_flat", ""), PORTS)
+
+
+def test_capacitors_in_any_order_give_the_same_netlist():
+    shuffled = FLAT.replace("C0 a vss 12f $ **FLOATING\nC1 b vss 0\nC2 a body 3f\n",
+                            "C7 a body 3f\nC5 b vss 0\nC9 vss b 2f\nC4 vss a 12f\n")
+    ordered = FLAT.replace("C0 a vss 12f $ **FLOATING\nC1 b vss 0\nC2 a body 3f\n",
+                           "C0 a vss 12f\nC1 b vss 2f\nC2 b vss 0\n")
+    assert shuffled != ordered
+    first, _, _ = merge(shuffled, PORTS)
+    second, _, _ = merge(ordered, PORTS)
+    assert first == second
+    assert [line for line in first.splitlines() if line.startswith("C")] == ["C0 a vss 12f", "C1 b vss 2f"]

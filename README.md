@@ -104,7 +104,7 @@ Two unit tests are kept as listed misses (strict xfail) on the fits of the ring 
 
 Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. Every other row held at every crossing.
 
-Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, CP_l with the pump bound near the top of the window, the supply step and the V-to-I stage's noise found by the design review, the loop figures that differ between two runs of the same circuits, and CI's time.
+Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, CP_l with the pump bound near the top of the window, the supply step and the V-to-I stage's noise found by the design review, and CI's time.
 
 ## Using it
 
