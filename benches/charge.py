@@ -245,7 +245,8 @@ def main():
         figures["crossed_static_phase_ps"] = value
         bench.runs += other.runs
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# charge bench: {bench.runs} ngspice runs, {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} CPU minutes")
+    print(f"# charge bench: {bench.runs} ngspice runs")
+    figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -4,9 +4,11 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,6 +205,10 @@ def main(argv=None):
         sys.exit(f"flow bench: {error}")
 
     print("\n".join(lines(found)))
+    if not args.reports:
+        # the flow's tools run as children of this process
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_min = {(time.process_time() + cpu.ru_utime + cpu.ru_stime) / 60:.3g}")
 
 
 if __name__ == "__main__":

@@ -811,7 +811,7 @@ def main(argv=None):
             print(f"case {record.case}: pass")
     print(f"cases run {len(records)}, missed {sum(1 for r in records if r.misses)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu seconds {time.process_time() - started + children.ru_utime + children.ru_stime:.0f}")
+    print(f"cpu_min = {(time.process_time() - started + children.ru_utime + children.ru_stime) / 60:.3g}")
 
     try:
         figures = summary(records, selected, LISTED_MISSES)
