@@ -98,7 +98,9 @@ The `loop` bench fits the blocks once at the corner, presets the band that the b
 
 The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI.
 
-CI took 41.2 minutes and 233.7 CPU minutes in this run, against 112.9 minutes and 556 CPU minutes for 15ace41, where the whole transistor loop made the loop rows. The loop bench took 110.7 of those CPU minutes over three corners, the model bench 15.9 and its rerun under the filter fault 15.0, the noise bench 10.3, the drift bench 10.9 and the vco bench 10.5. The 40-minute and 200-CPU-minute targets stand in `signoff/pending` with the attempts made (`doc/failures.rst`, CI time). After this run the block fit runs its parts side by side, which halves the model bench's wall time and leaves its figures unchanged.
+CI took 41.2 minutes and 233.7 CPU minutes in this run, against 112.9 minutes and 556 CPU minutes for 15ace41, where the whole transistor loop made the loop rows. The loop bench took 110.7 of those CPU minutes over three corners, the model bench 15.9 and its rerun under the filter fault 15.0, the noise bench 10.3, the drift bench 10.9 and the vco bench 10.5. The 40-minute and 200-CPU-minute targets stand in `signoff/pending` with the attempts made (`doc/failures.rst`, CI time). After this run the block fit runs its parts side by side, which halves the model bench's wall time and leaves its figures unchanged. A clean-clone run of 5658de7, which has that change, the sorted extraction (below) and every command bench printing `cpu_min`, also ended in SIGNOFF PASS for both configurations, with 475 unit tests passed, in 51.1 minutes and 232.9 CPU minutes while the six jobs of `make loop-all` ran beside it at normal priority; its filter fault took 7.7 minutes against 10.2.
+
+Two runs of the same circuits gave loop figures that differed by up to 1.2 ps of static error and 14 dB of reference spur at N = 24, because Magic lists the ring core's coupling capacitors in a different order in each extraction. `layout/merge.py` now sorts them, so that every build simulates the same netlist (`doc/failures.rst`).
 
 Two unit tests are kept as listed misses (strict xfail) on the fits of the ring as drawn: the model's free ring at 0.45 V differs from the band table by 8e-5 where the lock point's gain step replaces a table point, and the error tail of the stand-in's lock case rises from 3.3 to 4.6 ps where the case expects it to decay. A third keeps the N = 24 pump currents, 5.3 and 5.5% over their design values, against a 5% check.
 
