@@ -111,6 +111,9 @@ class Runs:
         self.cpu = {}
         self.steps = {}
         self.lines = []
+        # ngspice keeps every node of every time point in memory unless told which to save; the
+        # whole loop reached 4 GB at 4.4 us of its 12 us, so its decks save their probes alone
+        self.save_probes = False
 
     def say(self, line):
         self.lines.append(line)
@@ -161,6 +164,7 @@ class Runs:
                   # the settling run keeps its static phase error within about 1 ps of a run at the
                   # default 1e-3, in 30% less time
                   *(["option reltol=3e-3"] if settling else []),
+                  *(["save " + " ".join(PROBES[probe] for probe in probes)] if self.save_probes else []),
                   f"tran {min(step_limit, 1e-9):.4e} {stop:.6e} 0 {step_limit:.4e}",
                   # wrnodev takes the file's name in lower case, so it writes into the run folder by its bare name
                   *([f"wrnodev {Path(snapshot).name}"] if snapshot is not None else []),
@@ -409,6 +413,7 @@ def whole_loop(runs, netlist, fit, tau, name):
     cycles = math.ceil(ZERO_CONSTANTS * tau / PERIOD) + WINDOW
     probes = ["ref", "fb", "clk", "isup", "vcp", "vcz", "perr"]
     step_limit = 1 / (runs.ratio * REFERENCE_HZ * STEPS_PER_CYCLE)
+    runs.save_probes = True
     time, values, edges = runs.run(name, netlist, False, None, [STEP] * (cycles + 1), fit["vc"], fit["vc"], probes,
                                    step_limit)
     return read_settled(time, values, edges, edges["clk"], runs.ratio, runs.vdd, fit, tau)

@@ -84,3 +84,15 @@ def test_rows_read_the_printed_names():
     figures = set(re.findall(r'figure = "loop\.(\w+)"', text))
     assert figures == {"locked", "locked_n24", "static_phase_ps", "static_phase_n24_ps", "spur_dbc", "spur_n24_dbc",
                        "model_error_pct", "power_mw"}
+
+
+def test_whole_loop_deck_saves_its_probes_alone(tmp_path):
+    runs = loop.Runs(tmp_path, "header.spice", 1.2, 32, 3)
+    plain = runs.deck("run", "cells.spice", False, None, 1e-6, "0", 20e-9, 0.61, 0.62, ["fb", "isup"], 20e-12,
+                      (0.25, 0.42)).read_text()
+    assert "\nsave " not in plain
+    runs.save_probes = True
+    text = runs.deck("run", "cells.spice", False, None, 1e-6, "0", 20e-9, 0.61, 0.62, ["fb", "isup"], 20e-12,
+                     (0.25, 0.42)).read_text()
+    lines = text.splitlines()
+    assert lines[lines.index("save v(xpll.fb) i(vsup)") + 1].startswith("tran ")
