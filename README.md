@@ -96,7 +96,7 @@ The logic bench (`logic`, RTL in cocotb against the model's typical and slow fit
 
 The `loop` bench fits the blocks once at the corner, presets the band that the band search's rule picks on that fit for each N, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% and -20% of net mismatch. Both ratios then run side by side in two runs each. The settling run has the PFD, CP_l, CP_h, the filter and the bias on transistors, and the oscillator with its dividers as one behavioural block, fitted at that corner, that emits only the feedback edge. It starts from the preset with a 0.5 ns step and runs five time constants of the loop's zero and 16 cycles more, once with the bound in each sense. The static phase error of each sense is the mean error over those last 16 cycles, which must hold less than 5 ps of the step; the sense with the larger magnitude is kept. The ten transistor cycles then run the whole loop, the extracted ring and the synthesised divider included, from the settled offset and control voltages of the worse sense: five cycles at that offset, from which the reference spur and the core's power come, then a lead of 100 ps. Every period must hold N ring cycles, the error must fall after the lead, and the last cycle must come within 20% of the lead of the model, which runs the same lead with CP_l measured again on the netlist that carries the bound. `locked` is 1 only when all of these hold and the settling run locked. The `power` row adds the logic's own run at typical, 0.355 mW over two reference cycles of the bias wait, to the core's 5.36 mW.
 
-The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI.
+The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI. It ran once on c0d06a4: at fast and N = 32, typical and N = 24 and fast and N = 24 it locked with +23.8, +37.7 and +35.3 ps of static phase error against +17.3, +40.8 and +30.3 ps from its own settling runs, in 95 to 129 CPU minutes a job. The other three jobs ran out of memory or were stopped for it before they ended, and stand in `signoff/pending` (`doc/datasheet.rst`, Whole transistor loop).
 
 CI took 41.2 minutes and 233.7 CPU minutes in this run, against 112.9 minutes and 556 CPU minutes for 15ace41, where the whole transistor loop made the loop rows. The loop bench took 110.7 of those CPU minutes over three corners, the model bench 15.9 and its rerun under the filter fault 15.0, the noise bench 10.3, the drift bench 10.9 and the vco bench 10.5. The 40-minute and 200-CPU-minute targets stand in `signoff/pending` with the attempts made (`doc/failures.rst`, CI time). After this run the block fit runs its parts side by side, which halves the model bench's wall time and leaves its figures unchanged. A clean-clone run of 5658de7, which has that change, the sorted extraction (below) and every command bench printing `cpu_min`, also ended in SIGNOFF PASS for both configurations, with 475 unit tests passed, in 51.1 minutes and 232.9 CPU minutes while the six jobs of `make loop-all` ran beside it at normal priority; its filter fault took 7.7 minutes against 10.2.
 
@@ -106,7 +106,7 @@ Two unit tests are kept as listed misses (strict xfail) on the fits of the ring 
 
 Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. Every other row held at every crossing.
 
-Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, CP_l with the pump bound near the top of the window, the supply step and the V-to-I stage's noise found by the design review, and CI's time.
+Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, CP_l with the pump bound near the top of the window, the supply step and the V-to-I stage's noise found by the design review, CI's time, and three jobs of `make loop-all`.
 
 ## Using it
 
