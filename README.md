@@ -98,7 +98,7 @@ The `loop` bench fits the blocks once at the corner, presets the band that the b
 
 The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI. It ran once on c0d06a4: at fast and N = 32, typical and N = 24 and fast and N = 24 it locked with +23.8, +37.7 and +35.3 ps of static phase error against +17.3, +40.8 and +30.3 ps from its own settling runs, in 95 to 129 CPU minutes a job. The other three jobs ran out of memory or were stopped for it before they ended, and stand in `signoff/pending` (`doc/datasheet.rst`, Whole transistor loop).
 
-CI took 41.2 minutes and 233.7 CPU minutes in this run, against 112.9 minutes and 556 CPU minutes for 15ace41, where the whole transistor loop made the loop rows. The loop bench took 110.7 of those CPU minutes over three corners, the model bench 15.9 and its rerun under the filter fault 15.0, the noise bench 10.3, the drift bench 10.9 and the vco bench 10.5. The 40-minute and 200-CPU-minute targets stand in `signoff/pending` with the attempts made (`doc/failures.rst`, CI time). After this run the block fit runs its parts side by side, which halves the model bench's wall time and leaves its figures unchanged. A clean-clone run of 5658de7, which has that change, the sorted extraction (below) and every command bench printing `cpu_min`, also ended in SIGNOFF PASS for both configurations, with 475 unit tests passed, in 51.1 minutes and 232.9 CPU minutes while the six jobs of `make loop-all` ran beside it at normal priority; its filter fault took 7.7 minutes against 10.2.
+CI took 41.2 minutes and 233.7 CPU minutes in this run, against 112.9 minutes and 556 CPU minutes for 15ace41, where the whole transistor loop made the loop rows. The loop bench took 110.7 of those CPU minutes over three corners, the model bench 15.9 and its rerun under the filter fault 15.0, the noise bench 10.3, the drift bench 10.9 and the vco bench 10.5. The 40-minute and 200-CPU-minute targets stand in `signoff/pending` with the attempts made (`doc/failures.rst`, CI time). After this run the block fit runs its parts side by side, which halves the model bench's wall time and leaves its figures unchanged. A clean-clone run of 5658de7, which has that change, the sorted extraction (below) and every command bench printing `cpu_min`, also ended in SIGNOFF PASS for both configurations, with 475 unit tests passed, in 51.1 minutes and 232.9 CPU minutes while the six jobs of `make loop-all` ran beside it at normal priority; its filter fault took 7.7 minutes against 10.2. A clean-clone run of 2157c55 on an otherwise idle machine ended in SIGNOFF PASS for both configurations with 476 unit tests passed, in 35.2 minutes and 232.3 CPU minutes: inside the 40 minutes, over the 200 CPU minutes.
 
 Two runs of the same circuits gave loop figures that differed by up to 1.2 ps of static error and 14 dB of reference spur at N = 24, because Magic lists the ring core's coupling capacitors in a different order in each extraction. `layout/merge.py` now sorts them, so that every build simulates the same netlist (`doc/failures.rst`).
 
