@@ -499,7 +499,7 @@ def ratio_run(folder, header, netlist, vdd, parameters, ratio, form):
     locked = cycles["count_ok"] and cycles["fall_ok"] and final_ok
     if not locked:
         runs.say(f"# N = {ratio}, transistor cycles: count {'held' if cycles['count_ok'] else 'wrong'}, error "
-              f"{'fell' if cycles['fall_ok'] else 'did not fall'} after the lead, last cycle "
+              f"{'fell' if cycles['fall_ok'] else 'did not fall'} after the 100 ps phase step, last cycle "
               f"{(errors[-1] - model[-1]) * 1e12:+.1f} ps from the model")
     figures.update({"locked": int(locked), "spur_dbc": cycles["spur_dbc"], "model_error_pct": agreement,
                     "final_difference_ps": (errors[-1] - model[-1]) * 1e12, "count_ok": int(cycles["count_ok"]),

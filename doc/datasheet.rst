@@ -472,7 +472,7 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - at most 200 ps
      - schematic, ring_core extracted
    * - ``ref_spur_n24``
-     - transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their lead: reference spur
+     - transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur
      - -83.213
      - -81.243
      - -65.849
@@ -566,7 +566,7 @@ The ``loop`` bench runs both N at each corner in two runs, from one block fit of
 
 The settling run has the PFD, CP_l, CP_h, the filter and the bias on transistors, and the oscillator with its dividers as one behavioural block (``vco_fb_model``, an XSPICE ``d_osc`` on the fitted band line through the preset) that emits only the feedback edge, so the time step can grow between reference edges. It starts from the band and control voltage that the band search's rule picks on the fit, with the reference 0.5 ns ahead of the first feedback edge, and runs five time constants of the loop's zero and 16 cycles more. It runs twice, with CP_l's net up device widened and narrowed so that its net mismatch is +20% and -20% (the pump row's bound), and the sense that gives the larger static error is kept. The static phase error is the mean error over the last 16 cycles, whose own step must stay under 5 ps.
 
-The ten transistor cycles run the whole loop with the extracted ring and the synthesised divider from a snapshot taken after 150 ns of the transistor loop with the pump off, at the settled offset and control voltages of the worse sense. The first five cycles carry no step, and the reference spur and the core's power come from them. The reference then leads by 100 ps. Every period must hold N ring cycles, the error must fall after the lead, and the last cycle must come within 20 ps, 20% of the lead, of the model on the same lead, whose CP_l is measured again on the netlist that carries the bound. ``locked`` is 1 only when all of these hold and the settling run locked.
+The ten transistor cycles run the whole loop with the extracted ring and the synthesised divider from a snapshot taken after 150 ns of the transistor loop with the pump off, at the settled offset and control voltages of the worse sense. The first five cycles carry no step, and the reference spur and the core's power come from them. The reference then steps 100 ps early. Every period must hold N ring cycles, the error must fall after that step, and the last cycle must come within 20 ps, 20% of the step, of the model on the same step, whose CP_l is measured again on the netlist that carries the bound. ``locked`` is 1 only when all of these hold and the settling run locked.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +606,7 @@ The ten transistor cycles run the whole loop with the extracted ring and the syn
      - -81.5 dBc; -81.2 dBc
      - -77.1 dBc; -65.8 dBc
      - ten transistor cycles
-   * - model error over the lead, N = 32; N = 24
+   * - model error over the 100 ps phase step, N = 32; N = 24
      - 5.11%; 6.37%
      - 5.64%; 4.67%
      - 10.17%; 5.58%
@@ -922,6 +922,6 @@ The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz referred t
 
 After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the schematic ring before it was drawn, logic bench run on the sources of commit 31d87bf; not run again on the fit of the ring as drawn). The logic has no check on the control voltage leaving the window.
 
-The model follows the ten transistor cycles within 10.17% of the lead, the largest difference at fast and N = 32, where the last cycle is 9.4 ps from the model's. In the whole transistor loop of earlier runs the largest difference was 15.41% at slow and N = 32, and its cause was not found. The fit measures no leakage of the filter's precharge switches.
+The model follows the ten transistor cycles within 10.17% of the 100 ps phase step, the largest difference at fast and N = 32, where the last cycle is 9.4 ps from the model's. In the whole transistor loop of earlier runs the largest difference was 15.41% at slow and N = 32, and its cause was not found. The fit measures no leakage of the filter's precharge switches.
 
 With the earlier bias unit of 9 µA the pump servo needed up to 2.4 µs (CP_l) and 0.94 µs (CP_h) after the bias started at slow. It was not measured again at 6.8 µA, and the bias must stay enabled through relock.

@@ -66,7 +66,7 @@ The ring core with its band switches is drawn (`layout/ring_core.tcl`), and ever
 | `drift_margin` | transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other | 0.2098 | 0.1622 | 0.1447 | at least 0 V | schematic, ring_core extracted |
 | `lock_n24` | transistors at N = 24: the settling run locks and the ten cycles on transistors hold the count and follow the model | 1 | 1 | 1 | at least 1 | schematic, ring_core extracted |
 | `static_phase_n24` | transistors, settling run at 750 MHz, the worse sense of the pump row's bound, before any trim: magnitude of the static phase error once settled | 39.572 | 24.48 | 28.041 | at most 200 ps | schematic, ring_core extracted |
-| `ref_spur_n24` | transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their lead: reference spur | -83.213 | -81.243 | -65.849 | at most -35 dBc | schematic, ring_core extracted |
+| `ref_spur_n24` | transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur | -83.213 | -81.243 | -65.849 | at most -35 dBc | schematic, ring_core extracted |
 
 Loop figures of the same run, by the run that made them (`loop` bench, both N at each corner):
 
@@ -79,7 +79,7 @@ Loop figures of the same run, by the run that made them (`loop` bench, both N at
 | settling to within 50 ps after the 0.5 ns step, worse sense, N = 32; N = 24, µs | 1.06; 1.50 | 3.23; 2.72 | 0.58; 1.79 | settling run |
 | control-node spur through the fitted K1, N = 32; N = 24, dBc | -76.4; -78.2 | -79.5; -85.7 | -79.0; -76.6 | settling run |
 | reference spur, N = 32; N = 24, dBc | -81.6; -83.2 | -81.5; -81.2 | -77.1; -65.8 | ten transistor cycles |
-| model error over the 100 ps lead, N = 32; N = 24, % | 5.11; 6.37 | 5.64; 4.67 | 10.17; 5.58 | ten transistor cycles against the model |
+| model error over the 100 ps phase step, N = 32; N = 24, % | 5.11; 6.37 | 5.64; 4.67 | 10.17; 5.58 | ten transistor cycles against the model |
 | last cycle less the model's, N = 32; N = 24, ps (at most 20) | +4.4; +3.3 | +5.0; -1.7 | +9.4; +0.7 | ten transistor cycles against the model |
 | power of the analog core and divider, N = 32; N = 24, mW | 5.36; 4.41 | 5.02; 3.96 | 5.84; 4.96 | ten transistor cycles |
 | CPU minutes: fit, settling N = 32 and 24, transistors N = 32 and 24, logic power, whole bench | 6.8, 7.1, 6.9, 6.2, 5.0, 10.6, 44.4 | 6.7, 7.7, 8.4, 5.5, 4.5, -, 34.5 | 7.2, 5.7, 5.1, 6.6, 5.1, -, 31.8 | `loop` bench |
@@ -94,7 +94,7 @@ Other figures that no row judges, from the same run:
 
 The logic bench (`logic`, RTL in cocotb against the model's typical and slow fits, and the reset test on the synthesised gates in Icarus, no corner) ran 47 cases with 0 failures and no listed miss, left 0 outputs unknown after reset, flagged a 2% frequency error within 2 monitor windows and raised 0 false flags in lock. Yosys maps `pll_logic` to 1199 of the kit's cells, and after placement and routing by the kit's OpenROAD flow scripts (`make flow`) it holds 1,743 cells with 29,564 µm² of cell area. The flow times the kit's slow and fast Liberty at 1.08 and 1.32 V. The four planted faults are a PFD ramp capacitor drawn too small (aimed at `pfd_window_low`), the filter's zero resistor drawn at half its length (aimed at `peaking_n32`), a wrong Gray decode of the tap count (aimed at `logic_bench`) and, in `ring.toml`, a trunk of the ring core's layout that ends short of a band switch's gates (aimed at its LVS). All four were caught in that run.
 
-The `loop` bench fits the blocks once at the corner, presets the band that the band search's rule picks on that fit for each N, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% and -20% of net mismatch. Both ratios then run side by side in two runs each. The settling run has the PFD, CP_l, CP_h, the filter and the bias on transistors, and the oscillator with its dividers as one behavioural block, fitted at that corner, that emits only the feedback edge. It starts from the preset with a 0.5 ns step and runs five time constants of the loop's zero and 16 cycles more, once with the bound in each sense. The static phase error of each sense is the mean error over those last 16 cycles, which must hold less than 5 ps of the step; the sense with the larger magnitude is kept. The ten transistor cycles then run the whole loop, the extracted ring and the synthesised divider included, from the settled offset and control voltages of the worse sense: five cycles at that offset, from which the reference spur and the core's power come, then a lead of 100 ps. Every period must hold N ring cycles, the error must fall after the lead, and the last cycle must come within 20% of the lead of the model, which runs the same lead with CP_l measured again on the netlist that carries the bound. `locked` is 1 only when all of these hold and the settling run locked. The `power` row adds the logic's own run at typical, 0.355 mW over two reference cycles of the bias wait, to the core's 5.36 mW.
+The `loop` bench fits the blocks once at the corner, presets the band that the band search's rule picks on that fit for each N, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% and -20% of net mismatch. Both ratios then run side by side in two runs each. The settling run has the PFD, CP_l, CP_h, the filter and the bias on transistors, and the oscillator with its dividers as one behavioural block, fitted at that corner, that emits only the feedback edge. It starts from the preset with a 0.5 ns step and runs five time constants of the loop's zero and 16 cycles more, once with the bound in each sense. The static phase error of each sense is the mean error over those last 16 cycles, which must hold less than 5 ps of the step; the sense with the larger magnitude is kept. The ten transistor cycles then run the whole loop, the extracted ring and the synthesised divider included, from the settled offset and control voltages of the worse sense: five cycles at that offset, from which the reference spur and the core's power come, then a phase step of 100 ps. Every period must hold N ring cycles, the error must fall after that step, and the last cycle must come within 20% of the step of the model, which runs the same step with CP_l measured again on the netlist that carries the bound. `locked` is 1 only when all of these hold and the settling run locked. The `power` row adds the logic's own run at typical, 0.355 mW over two reference cycles of the bias wait, to the core's 5.36 mW.
 
 The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI. It ran once on c0d06a4: at fast and N = 32, typical and N = 24 and fast and N = 24 it locked with +23.8, +37.7 and +35.3 ps of static phase error against +17.3, +40.8 and +30.3 ps from its own settling runs, in 95 to 129 CPU minutes a job. The other three jobs ran out of memory or were stopped for it before they ended, and stand in `signoff/pending` (`doc/datasheet.rst`, Whole transistor loop).
 
