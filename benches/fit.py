@@ -3,6 +3,9 @@
 
 import argparse
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -30,8 +33,9 @@ REFERENCE_HZ = 31.25e6
 RATIOS = (32, 24)
 POINTS = (0.35, 0.6, 0.85)
 PUMPS = {"track": "cp_track", "acquire": "cp_acq"}
+# out_buf loads the ring in the steady reading of the lock points
 CELLS = ("bias_gen", "pfd", "cp_track", "cp_acq", "loop_filter", "vco_vi", "ring_core", "ring_level", "tspc_div2",
-         "fb_retime")
+         "fb_retime", "out_buf")
 WINDOW = (0.35, 0.85)
 # DC sweep of the pumps from ground to the supply
 CURRENT_STEPS = 24
@@ -57,6 +61,12 @@ STEADY_SETTLE = 200
 STEADY_CYCLES = 100
 LOOP_LOAD = ["xload clk loadq loadqb vdd 0 tspc_div2", "cloadq loadq 0 2f", "xload_out clk vdd load_out vdd 0 out_buf",
              "cload_out load_out 0 150f", "cload_wire clk 0 8f"]
+# The model and loop benches fit the same blocks at a corner. The first to come measures them and
+# files the parameter set and its figures in FILED, under a key of all that the fit reads: its
+# options, the corner's header, the lines of the cells' netlist that ngspice reads, and the
+# project's benches, measurements, model and SPICE files. The other waits for it and takes them.
+FILED = ROOT / "build" / "fit"
+KEYED = ("benches", "measure", "model", "spice")
 
 
 class BenchError(RuntimeError):
@@ -306,10 +316,10 @@ def dividers(folder, header, netlist, vdd):
     return {"tap_ratio": 8, "tap_delay_s": float(np.mean(delays)), "retime_delay_s": float(fb[0] - before[-1])}
 
 
-def oscillator_fit(folder, header, netlist, vdd, figures, full=True, steady=False):
+def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
     """Each band at the window's ends, vmid and, with full, beyond the window, the band that the
     search picks for each ratio, the control voltage that puts it on target, and K1 and beta
-    there. With steady, the lock point's frequency is read after the ring's bias has settled."""
+    there."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
     controls = sorted({WINDOW[0], vmid, WINDOW[1]} | ({*BEYOND, round(vdd - TOP_MARGIN, 6)} if full else set()))
@@ -345,12 +355,6 @@ def oscillator_fit(folder, header, netlist, vdd, figures, full=True, steady=Fals
         if abs(frequency - target) > LOCK_TOLERANCE * target:
             raise BenchError(f"band {band} at N = {n}: {frequency / 1e6:.3f} MHz at {vc:.4f} V after {LOCK_STEPS} "
                              f"secant steps, against {target / 1e6:.3f} MHz")
-        if steady:
-            # Started from its operating point the ring runs about 1e-4 fast for its first tens of
-            # cycles while its bias settles, and the loop's load slows it by up to 1.2e-4 against
-            # the sweep's 15 fF, so the preset's frequency is read once settled under that load.
-            frequency, _ = sim.point(f"lock_n{n}_steady", band, vc, vc, target, settle=STEADY_SETTLE, cycles=STEADY_CYCLES,
-                                     load=LOOP_LOAD)
         lock[str(n)] = {"band": band, "control_v": vc, "frequency_hz": frequency, "k1_hz_per_v": k1, "beta": beta}
         # the model's band passes through the measured lock point, so model and transistors start alike
         if min(abs(v - vc) for v, _ in curves[band]) > LOCK_APART:
@@ -360,12 +364,11 @@ def oscillator_fit(folder, header, netlist, vdd, figures, full=True, steady=Fals
     return {"bands": bands, "lock": lock}, sim.runs
 
 
-def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, steady=False):
+def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
     """The parameter set of the corner, and the figures to print. Without full, the bands are
     measured inside the control window alone and the pumps' pulses at the lock points alone,
     which is what the model's lock, relock and loop need; the committed fits of the logic bench,
-    whose drift cases leave the window, are taken in full. steady reads the lock points' frequencies
-    in steady oscillation, for a loop that starts a transistor ring against a fitted one."""
+    whose drift cases leave the window, are taken in full."""
     folder = Path(folder).resolve()
     figures = {}
     parts = {}
@@ -378,7 +381,7 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, stea
         others = pool.submit(lambda: (pfd(parts["pfd"], header, netlist), loop_filter(parts["filter"], header, netlist),
                                       dividers(parts["dividers"], header, netlist, vdd),
                                       pumps(parts["pumps"], header, netlist, vdd)))
-        oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full, steady)
+        oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full)
         pfd_values, filter_values, divider_values, pump_values = others.result()
     if with_charge:
         charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures, full)
@@ -402,6 +405,79 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, stea
         for n in RATIOS:
             figures.update(pump_figures(parameters, pump, n))
     return parameters, figures
+
+
+def fit_key(header, netlist, vdd, corner, options):
+    """The key under which a fit is filed: a digest of its options, the corner's header, the
+    netlist's lines less its comments (whose first names the bench it was written for), and every
+    file under KEYED."""
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        digest.update(f"{label}\0{len(data)}\0".encode())
+        digest.update(data)
+
+    add("options", json.dumps({"corner": corner, "vdd": vdd, **options}, sort_keys=True).encode())
+    add("header", Path(header).read_bytes())
+    lines = [line for line in Path(netlist).read_text().splitlines() if not line.startswith("*")]
+    add("netlist", "\n".join(lines).encode())
+    for top in KEYED:
+        for path in sorted((ROOT / top).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                add(str(path.relative_to(ROOT)), path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared(folder, header, netlist, vdd, corner, made_by, **options):
+    """fit() once for all benches that ask with the same inputs: the first measures and files the
+    result, the others wait on the key's lock and take it. Returns the parameter set, the figures
+    and where they came from. A fit that fails files nothing."""
+    key = fit_key(header, netlist, vdd, corner, options)
+    FILED.mkdir(parents=True, exist_ok=True)
+    entry = FILED / key
+    with open(FILED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "done").is_file():
+            try:
+                parameters = Parameters.load(entry / "parameters.json")
+                figures = json.loads((entry / "figures.json").read_text())
+                made = (entry / "made_by").read_text().strip()
+            except (ParameterError, OSError, ValueError) as error:
+                raise BenchError(f"the filed fit {entry} cannot be read: {error}") from None
+            if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
+                raise BenchError(f"the filed fit {entry} has figures that are not numbers")
+            return parameters, figures, f"taken from {entry}, measured by {made}"
+        parameters, figures = fit(folder, header, netlist, vdd, corner, **options)
+        entry.mkdir(exist_ok=True)
+        parameters.save(entry / "parameters.json")
+        (entry / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+        (entry / "made_by").write_text(made_by + "\n")
+        (entry / "done").touch()
+        return parameters, figures, f"measured here, filed in {entry}"
+
+
+def steady_lock(parameters, folder, header, netlist, vdd):
+    """The parameter set with each lock point's frequency read in steady oscillation, and the
+    band point put at the lock point by the fit moved with it. Started from its operating point
+    the ring runs about 1e-4 fast for its first tens of cycles while its bias settles, and the
+    loop's load slows it by up to 1.2e-4 against the sweep's 15 fF, so a loop that starts a
+    transistor ring against a fitted one takes the preset's frequency once settled under that load."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sim = oscillator.Simulator(folder, header, netlist, vdd)
+    oscillator_values = parameters.oscillator
+    bands = [list(points) for points in oscillator_values.bands]
+    lock = {}
+    for n in RATIOS:
+        point = oscillator_values.lock[n]
+        frequency, _ = sim.point(f"lock_n{n}_steady", point.band, point.control_v, point.control_v, n * REFERENCE_HZ,
+                                 settle=STEADY_SETTLE, cycles=STEADY_CYCLES, load=LOOP_LOAD)
+        lock[n] = dataclasses.replace(point, frequency_hz=frequency)
+        bands[point.band] = [(vc, frequency if vc == point.control_v else f) for vc, f in bands[point.band]]
+    steady = dataclasses.replace(oscillator_values, bands=tuple(tuple(points) for points in bands), lock=lock)
+    return dataclasses.replace(parameters, oscillator=steady,
+                               source=parameters.source + "; the lock points' frequencies read in steady oscillation "
+                                                          "under the loop's load")
 
 
 def pump_figures(parameters, pump, n):

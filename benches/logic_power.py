@@ -26,12 +26,15 @@ BUS_HZ = 100e6
 EDGE_S = 100e-12
 RAMP_S = 1e-9
 RELEASE_S = 2e-9
-# The reference domain leaves reset on its second edge, at 35 ns, and the sequencer enables the
-# bias on the next, at 67 ns, where the bias wait begins. The whole logic on transistors costs
-# about 4 CPU seconds a nanosecond, so the mean is taken over two reference cycles of that wait
+# The reference domain leaves reset on its second edge and the sequencer enables the bias on the
+# third, where the bias wait begins. The whole logic on transistors costs about 4 CPU seconds a
+# nanosecond, so those first edges come 8 ns apart, the tap's period at N = 32, and the reference
+# runs at its own 32 ns from the third on. The mean is taken over two reference cycles of the wait
 # (8 tap cycles at N = 32, 6.4 bus cycles), and the run stops just after them.
-WINDOW_S = (68e-9, 132e-9)
-STOP_S = 134e-9
+REFERENCE_EDGES_S = (3e-9, 11e-9, 19e-9, 51e-9, 83e-9)
+START_HIGH_S = 4e-9
+WINDOW_S = (20e-9, 84e-9)
+STOP_S = 86e-9
 # a step limit of 1 ns; the sources' corners are breakpoints, so the edges are still resolved
 STEP_S = 1e-9
 OUTPUT_LOAD = {"prdata": "4f", "pready": "4f", "lock": "10f", "bias_en": "10f", "pre": "10f", "trk_en": "10f",
@@ -62,6 +65,19 @@ def clock(name, frequency, vdd, delay=0.0):
             f"x{name}_b {name} {name}_b vdrive 0 sg13g2_inv_4"]
 
 
+def reference(vdd):
+    """The reference through drivers as clock() gives it, with its rising edges at
+    REFERENCE_EDGES_S: high for START_HIGH_S after each of the two fast edges of the start, and for
+    half its period after the others."""
+    points = [(0.0, 0.0)]
+    for k, edge in enumerate(REFERENCE_EDGES_S):
+        high = START_HIGH_S if k < 2 else 0.5 / REFERENCE_HZ
+        points += [(edge, 0.0), (edge + EDGE_S, vdd), (edge + high, vdd), (edge + high + EDGE_S, 0.0)]
+    return [f"vref_clk ref_clk_source 0 pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")",
+            "xref_clk_a ref_clk_b ref_clk_source vdrive 0 sg13g2_inv_2",
+            "xref_clk_b ref_clk ref_clk_b vdrive 0 sg13g2_inv_4"]
+
+
 def step_up(name, vdd, at):
     return [f"v{name} {name}_source 0 pwl(0 0 {at:.4e} 0 {at + EDGE_S:.4e} {vdd})",
             f"x{name}_a {name}_b {name}_source vdrive 0 sg13g2_inv_1",
@@ -81,7 +97,7 @@ def deck(header, vdd, ratio):
              f"vdrive vdrive 0 pwl(0 0 {RAMP_S:.1e} {vdd})"]
 
     # clocks and reset through drivers; phase_err low and the bus idle
-    lines += clock("ref_clk", REFERENCE_HZ, vdd, 3e-9)
+    lines += reference(vdd)
     lines += clock("tap", tap_hz, vdd, 1.3e-9)
     lines += clock("pclk", BUS_HZ, vdd, 0.7e-9)
     lines += step_up("rst_n", vdd, RELEASE_S)

@@ -574,9 +574,15 @@ def main():
     if args.form == "two" and args.corner == "typical" and 32 in ratios:
         logic = logic_power(folder, header, vdd)
 
-    parameters, _ = blocks.fit(folder / "fit", header, netlist, vdd, args.corner, steady=True)
-    parameters.save(folder / "parameters.json")
+    # the model bench at the same corner takes the same fit, and the first of the two measures it
+    parameters, _, came = blocks.shared(folder / "fit", header, netlist, vdd, args.corner,
+                                        f"the loop bench at {args.corner} in {folder}")
+    print(f"# block fit: {came}")
     cpu = {"fit": children_cpu() - started}
+    started_steady = children_cpu()
+    parameters = blocks.steady_lock(parameters, folder / "steady", header, netlist, vdd)
+    parameters.save(folder / "parameters.json")
+    cpu["steady"] = children_cpu() - started_steady
 
     # the ratios run side by side, each in a process of its own with its own folder
     work = [(folder / f"n{ratio}", header, netlist, vdd, parameters, ratio, args.form) for ratio in ratios]

@@ -54,18 +54,18 @@ def rows(*segments):
 
 def test_state_in_the_window(tmp_path):
     path = tmp_path / "state.txt"
-    path.write_text(rows((0, 60e-9, (0, 0, 0, 0, 0)), (66e-9, 134e-9, (1, 0, 0, 0, 0))))
+    path.write_text(rows((0, 19e-9, (0, 0, 0, 0, 0)), (19.5e-9, 86e-9, (1, 0, 0, 0, 0))))
     assert power.state_in_window(path, 1.2) == "bias"
-    path.write_text(rows((0, 134e-9, (1, 0, 0, 1, 1))))
+    path.write_text(rows((0, 86e-9, (1, 0, 0, 1, 1))))
     assert power.state_in_window(path, 1.2) == "locked"
-    path.write_text(rows((0, 134e-9, (1, 1, 0, 0, 0))))
+    path.write_text(rows((0, 86e-9, (1, 1, 0, 0, 0))))
     assert power.state_in_window(path, 1.2) == "search"
 
 
 @pytest.mark.parametrize("text", [
-    rows((0, 100e-9, (1, 0, 0, 0, 0)), (101e-9, 134e-9, (1, 1, 0, 0, 0))),
-    rows((0, 134e-9, (1, 1, 1, 0, 0))),
-    rows((0, 60e-9, (1, 0, 0, 0, 0))),
+    rows((0, 50e-9, (1, 0, 0, 0, 0)), (51e-9, 86e-9, (1, 1, 0, 0, 0))),
+    rows((0, 86e-9, (1, 1, 1, 0, 0))),
+    rows((0, 19e-9, (1, 0, 0, 0, 0))),
     "0 1.2 0 0\n",
     "",
 ])
@@ -97,7 +97,26 @@ def test_deck_connects_every_port(monkeypatch):
     assert "8.0000e-09)" in next(line for line in deck.splitlines() if line.startswith("vtap "))
     deck24 = power.deck(Path("/nokit/header.spice"), 1.2, 24)
     assert "1.0667e-08)" in next(line for line in deck24.splitlines() if line.startswith("vtap "))
-    assert "from=6.8000e-08 to=1.3200e-07" in deck
+    assert "from=2.0000e-08 to=8.4000e-08" in deck
+    assert "tran 1.0e-09 8.600e-08" in deck
+
+
+def test_reference_starts_fast_and_then_runs_at_its_rate():
+    source = power.reference(1.2)[0]
+    values = [float(value) for value in source[source.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rising = [t for t, v, before in zip(times[1:], levels[1:], levels[:-1]) if v > 0.6 >= before]
+    falling = [t for t, v, before in zip(times[1:], levels[1:], levels[:-1]) if v < 0.6 <= before]
+    # rises end 100 ps after each edge, falls 100 ps after the high time
+    assert rising == pytest.approx([edge + 100e-12 for edge in (3e-9, 11e-9, 19e-9, 51e-9, 83e-9)], abs=1e-13)
+    assert falling == pytest.approx([7.1e-9, 15.1e-9, 35.1e-9, 67.1e-9, 99.1e-9], abs=1e-13)
+    # the window holds two whole reference periods after the bias is enabled, and whole tap cycles
+    start, stop = power.WINDOW_S
+    assert start > 19e-9 and stop - start == pytest.approx(2 / power.REFERENCE_HZ)
+    assert [edge for edge in power.REFERENCE_EDGES_S if start < edge < stop] == [51e-9, 83e-9]
+    assert ((stop - start) * 32 * power.REFERENCE_HZ / 8) == pytest.approx(8)
+    assert power.STOP_S > stop
 
 
 def test_unknown_port_fails(monkeypatch):

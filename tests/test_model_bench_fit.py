@@ -131,3 +131,143 @@ def test_fit_takes_the_pfd_bench_without_its_gain_runs(tmp_path, monkeypatch):
 def test_fit_fails_on_a_pfd_bench_it_cannot_shorten(tmp_path, monkeypatch):
     with pytest.raises(fit.BenchError):
         lean_pfd_deck(tmp_path, monkeypatch, "pfd bench\nrepeat 8\n")
+
+
+def filed_inputs(tmp_path, device="xm1 d g s b sg13_lv_nmos w=1u l=0.13u"):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* The cells of bench model\n.subckt one d g s b\n{device}\n.ends\n")
+    return header, netlist
+
+
+def test_fit_key_follows_devices_header_and_options_not_comments(tmp_path):
+    header, netlist = filed_inputs(tmp_path)
+    key = fit.fit_key(header, netlist, 1.2, "typical", {})
+    netlist.write_text(netlist.read_text().replace("bench model", "bench loop"))
+    assert fit.fit_key(header, netlist, 1.2, "typical", {}) == key
+    assert fit.fit_key(header, netlist, 1.2, "slow", {}) != key
+    assert fit.fit_key(header, netlist, 1.2, "typical", {"full": True}) != key
+    netlist.write_text(netlist.read_text().replace("w=1u", "w=2u"))
+    wider = fit.fit_key(header, netlist, 1.2, "typical", {})
+    assert wider != key
+    header.write_text(".temp 125\n.param vdd=1.2\n")
+    assert fit.fit_key(header, netlist, 1.2, "typical", {}) not in (key, wider)
+
+
+class CountedFit:
+    """fit() that hands back the committed typical fit and counts its calls; with fail, it fails."""
+
+    def __init__(self, fail=False, entered=None, release=None):
+        self.calls, self.fail, self.entered, self.release = 0, fail, entered, release
+
+    def __call__(self, folder, header, netlist, vdd, corner, **options):
+        self.calls += 1
+        if self.entered is not None:
+            self.entered.set()
+            self.release.wait()
+        if self.fail:
+            raise fit.BenchError("the pfd bench printed nothing")
+        return Parameters.load(TYPICAL), {"band_n32": 3, "rz_kohm": 21.908}
+
+
+def test_shared_measures_once_and_files_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    counted = CountedFit()
+    monkeypatch.setattr(fit, "fit", counted)
+    header, netlist = filed_inputs(tmp_path)
+    first, figures, came = fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
+    assert came.startswith("measured here")
+    second, again, came = fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+    assert counted.calls == 1
+    assert came.startswith("taken from") and came.endswith("measured by the model bench")
+    assert second.to_dict() == first.to_dict() and again == figures
+    # another corner is measured again
+    fit.shared(tmp_path / "c", header, netlist, 1.2, "slow", "the loop bench")
+    assert counted.calls == 2
+
+
+def test_shared_files_nothing_when_the_fit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    monkeypatch.setattr(fit, "fit", CountedFit(fail=True))
+    header, netlist = filed_inputs(tmp_path)
+    with pytest.raises(fit.BenchError, match="printed nothing"):
+        fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
+    counted = CountedFit()
+    monkeypatch.setattr(fit, "fit", counted)
+    _, _, came = fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+    assert counted.calls == 1 and came.startswith("measured here")
+
+
+def test_shared_fails_on_a_garbled_filing(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    monkeypatch.setattr(fit, "fit", CountedFit())
+    header, netlist = filed_inputs(tmp_path)
+    fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
+    entry = next(path for path in (tmp_path / "filed").iterdir() if path.is_dir())
+    (entry / "parameters.json").write_text('{"corner": "typical"')
+    with pytest.raises(fit.BenchError, match="cannot be read"):
+        fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+    (entry / "parameters.json").unlink()
+    with pytest.raises(fit.BenchError, match="cannot be read"):
+        fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+
+
+def test_shared_second_bench_waits_for_the_first(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    entered, release = threading.Event(), threading.Event()
+    counted = CountedFit(entered=entered, release=release)
+    monkeypatch.setattr(fit, "fit", counted)
+    header, netlist = filed_inputs(tmp_path)
+    came = {}
+
+    def bench(name):
+        came[name] = fit.shared(tmp_path / name, header, netlist, 1.2, "typical", f"the {name} bench")[2]
+
+    first = threading.Thread(target=bench, args=("model",))
+    first.start()
+    assert entered.wait(60)
+    second = threading.Thread(target=bench, args=("loop",))
+    second.start()
+    # the second holds at the key's lock for as long as the first is inside its fit
+    second.join(1)
+    assert second.is_alive()
+    release.set()
+    first.join()
+    second.join()
+    assert counted.calls == 1
+    assert came["model"].startswith("measured here")
+    assert came["loop"].startswith("taken from") and came["loop"].endswith("measured by the model bench")
+
+
+def test_steady_lock_moves_the_lock_points_and_their_band_points(tmp_path, monkeypatch):
+    steady = {32: 999.61e6, 24: 749.83e6}
+
+    class Simulator:
+        def __init__(self, folder, header, netlist, vdd):
+            self.asked = []
+
+        def point(self, name, band, vcp, vcz, guess, settle, cycles, load):
+            assert (settle, cycles, load) == (fit.STEADY_SETTLE, fit.STEADY_CYCLES, fit.LOOP_LOAD)
+            assert vcp == vcz
+            return steady[round(guess / fit.REFERENCE_HZ)], None
+
+    monkeypatch.setattr(fit.oscillator, "Simulator", Simulator)
+    before = Parameters.load(TYPICAL)
+    after = fit.steady_lock(before, tmp_path / "steady", "header.spice", "cells.spice", 1.2)
+    for n, frequency in steady.items():
+        point = before.oscillator.lock[n]
+        assert after.oscillator.lock[n].frequency_hz == frequency
+        assert after.oscillator.lock[n].control_v == point.control_v
+        band = dict(after.oscillator.bands[point.band])
+        assert band[point.control_v] == frequency
+        others = {vc: f for vc, f in before.oscillator.bands[point.band] if vc != point.control_v}
+        assert {vc: band[vc] for vc in others} == others
+    # N = 32 in band 3 and N = 24 in band 1: the two moves land in their own bands
+    assert dict(after.oscillator.bands[3])[before.oscillator.lock[32].control_v] == steady[32]
+    assert dict(after.oscillator.bands[1])[before.oscillator.lock[24].control_v] == steady[24]
+    assert after.oscillator.bands[0] == before.oscillator.bands[0]
+    assert after.source.endswith("in steady oscillation under the loop's load")
+    assert after.pumps == before.pumps and after.filter == before.filter
+
