@@ -562,7 +562,7 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
 Lock on transistors
 -------------------
 
-The ``loop`` bench runs both N at each corner in two runs, from one block fit of that corner. The ``model`` bench and the ``loop`` bench take the same fit: the first of the two to come at a corner measures it and files it under ``build/fit`` with a key of all that it reads (the corner's header, the cells' netlist less its comments, the benches, measurements, model and SPICE files), and the other waits for it and takes it. The loop bench then reads each lock point's frequency again after 200 cycles of the ring under the loop's load.
+The ``loop`` bench runs both N at each corner in two runs, from one block fit of that corner. The ``model`` bench and the ``loop`` bench take the same fit: the first of the two to come at a corner measures each of its six parts (PFD, filter, dividers, pump currents, oscillator sweep, pulse tables) and files it under ``build/fit`` with a key of all that the part reads (the corner's header, the subcircuits of the cells that its decks instantiate, the parts it follows, and the benches, measurements, model and SPICE files), and the other waits for it and takes it. Every deck of a part is checked against the cells of its key before the part is filed. The loop bench then reads each lock point's frequency again after 200 cycles of the ring under the loop's load.
 
 The settling run has the PFD, CP_l, CP_h, the filter and the bias on transistors, and the oscillator with its dividers as one behavioural block (``vco_fb_model``, an XSPICE ``d_osc`` on the fitted band line through the preset) that emits only the feedback edge, so the time step can grow between reference edges. It starts from the band and control voltage that the band search's rule picks on the fit, with the reference 0.5 ns ahead of the first feedback edge, and runs five time constants of the loop's zero and 16 cycles more. It runs twice, with CP_l's net up device widened and narrowed so that its net mismatch is +20% and -20% (the pump row's bound), and the sense that gives the larger static error is kept. The static phase error is the mean error over the last 16 cycles, whose own step must stay under 5 ps.
 

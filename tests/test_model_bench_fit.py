@@ -133,112 +133,236 @@ def test_fit_fails_on_a_pfd_bench_it_cannot_shorten(tmp_path, monkeypatch):
         lean_pfd_deck(tmp_path, monkeypatch, "pfd bench\nrepeat 8\n")
 
 
-def filed_inputs(tmp_path, device="xm1 d g s b sg13_lv_nmos w=1u l=0.13u"):
+# cells of one transistor each, by their pins and the transistor's drain and gate
+ONE_DEVICE = {"pfd": ("ref fb up dn", "up ref"), "tspc_div2": ("clk q qb", "q clk"), "fb_retime": ("clk d q", "q d"),
+              "bias_gen": ("en vmid", "vmid en"), "cp_track": ("up dn vcp", "vcp up"), "cp_acq": ("up dn vcp", "vcp up"),
+              "vco_vi": ("vcp ictl", "ictl vcp"), "ring_level": ("inp inn out", "out inp"), "out_buf": ("in en out", "out in")}
+NETLIST = ("* The cells of bench model\n"
+           + "".join(f".subckt {name} {pins} vdd vss\nxm1 {drain_gate} vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+                     for name, (pins, drain_gate) in ONE_DEVICE.items())
+           + """.subckt loop_filter vcp vcz vdd vss
+xrz vcp vcz vss rppd w=1u l=85u m=1
+.ends
+.subckt ring_stage a y vdd vss
+xm1 y a vss vss sg13_lv_nmos w=1u
++ l=0.13u
+.ends
+.subckt ring_core ictl outp outn vdd vss
+x1 outp outn vdd vss ring_stage
+x2 outn outp vdd vss
++ ring_stage
+.ends
+""")
+
+
+def test_netlist_reading_joins_continuations_and_follows_instances():
+    defined = fit.subcircuits(NETLIST)
+    assert sorted(defined) == sorted(["pfd", "loop_filter", "tspc_div2", "fb_retime", "bias_gen", "cp_track", "cp_acq",
+                                      "vco_vi", "ring_stage", "ring_core", "ring_level", "out_buf"])
+    assert defined["ring_stage"][1] == "xm1 y a vss vss sg13_lv_nmos w=1u l=0.13u"
+    assert fit.instantiated(defined["ring_core"]) == {"ring_stage"}
+    assert fit.instantiated(["xrz vcp vcz vss rppd w=1u l=85u m=1"]) == {"rppd"}
+    assert fit.reached(defined, ["ring_core", "vco_vi"]) == {"ring_core", "ring_stage", "vco_vi"}
+    assert fit.reached(defined, ["pfd"]) == {"pfd"}
+    with pytest.raises(fit.BenchError, match="no subcircuit nokit_cell"):
+        fit.reached(defined, ["pfd", "nokit_cell"])
+    with pytest.raises(fit.BenchError, match="defines pfd twice"):
+        fit.subcircuits(NETLIST + ".subckt pfd a b\n.ends\n")
+
+
+class FakeParts:
+    """The fit's six parts as stand-ins: each writes a deck that instantiates its cells, counts
+    its calls, and gives back the committed typical fit's values."""
+
+    DECKS = {"pfd": ["xdut ref fb up dn vdd 0 pfd"], "filter": ["xdut vcp vcz vdd 0 loop_filter"],
+             "dividers": [".include {chain}", "xdiv clk tap vdd 0 div8", "xret tap d fb vdd 0 fb_retime"],
+             "pumps": ["xb en vmid vdd 0 bias_gen", "xt up dn vcp vdd 0 cp_track", "xa up dn vcp vdd 0 cp_acq",
+                       "xi a b vdd 0 bench_inv", ".subckt bench_inv a y vdd vss", ".ends"],
+             "vco": ["xvi vcp ictl vdd 0 vco_vi", "xring ictl outp outn vdd 0 ring_core", "xl outp outn clk vdd 0 ring_level"],
+             "charge": ["xb en vmid vdd 0 bias_gen", "xp ref fb up dn vdd 0 pfd", "xt up dn vcp vdd 0 cp_track",
+                        "xa up dn vcp vdd 0 cp_acq"]}
+
+    def __init__(self, monkeypatch, tmp_path, beyond=None, fail=None):
+        self.calls = {name: 0 for name in self.DECKS}
+        self.typical = Parameters.load(TYPICAL).to_dict()
+        self.beyond, self.fail, self.folder = beyond, fail, tmp_path
+        chain = tmp_path / "chain.spice"
+        chain.write_text(".subckt div8 clk tap vdd vss\nx1 clk tap qb vdd vss tspc_div2\n.ends\n")
+        self.chain = chain
+        for name, stand_in in (("pfd", self.pfd), ("loop_filter", self.filter), ("dividers", self.dividers),
+                               ("pumps", self.pumps), ("oscillator_fit", self.oscillator), ("charges", self.charges)):
+            monkeypatch.setattr(fit, name, stand_in)
+
+    def deck(self, name, folder):
+        self.calls[name] += 1
+        if self.fail == name:
+            raise fit.BenchError(f"the {name} bench printed nothing")
+        lines = [line.format(chain=self.chain) for line in self.DECKS[name]]
+        if self.beyond == name:
+            lines.append("xextra vcp vcz vdd 0 loop_filter")
+        includes = f".include {self.folder / 'header.spice'}\n.include {self.folder / 'cells.spice'}\n"
+        Path(folder, f"{name}.sp").write_text(f"{name} deck\n{includes}" + "\n".join(lines) + "\n.end\n")
+
+    def pfd(self, folder, header, netlist):
+        self.deck("pfd", folder)
+        return dict(self.typical["pfd"])
+
+    def filter(self, folder, header, netlist):
+        self.deck("filter", folder)
+        return dict(self.typical["filter"])
+
+    def dividers(self, folder, header, netlist, vdd):
+        self.deck("dividers", folder)
+        return dict(self.typical["dividers"])
+
+    def pumps(self, folder, header, netlist, vdd):
+        self.deck("pumps", folder)
+        return {pump: {int(n): {**entry, "pulses": []} for n, entry in entries.items()}
+                for pump, entries in self.typical["pumps"].items()}
+
+    def oscillator(self, folder, header, netlist, vdd, figures, full=True):
+        self.deck("vco", folder)
+        figures.update({"band_n32": 3, "vc_n32_v": 0.6199})
+        return dict(self.typical["oscillator"]), 35
+
+    def charges(self, folder, header, netlist, vdd, result, lock, figures, full=True):
+        self.deck("charge", folder)
+        for pump, entries in result.items():
+            for n, entry in entries.items():
+                entry["pulses"] = self.typical["pumps"][pump][str(n)]["pulses"]
+        figures["track_n32_lock_charge_fc"] = -0.0676
+
+
+def filed_inputs(tmp_path, netlist_text=NETLIST):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f"* The cells of bench model\n.subckt one d g s b\n{device}\n.ends\n")
+    netlist.write_text(netlist_text)
     return header, netlist
 
 
-def test_fit_key_follows_devices_header_and_options_not_comments(tmp_path):
-    header, netlist = filed_inputs(tmp_path)
-    key = fit.fit_key(header, netlist, 1.2, "typical", {})
-    netlist.write_text(netlist.read_text().replace("bench model", "bench loop"))
-    assert fit.fit_key(header, netlist, 1.2, "typical", {}) == key
-    assert fit.fit_key(header, netlist, 1.2, "slow", {}) != key
-    assert fit.fit_key(header, netlist, 1.2, "typical", {"full": True}) != key
-    netlist.write_text(netlist.read_text().replace("w=1u", "w=2u"))
-    wider = fit.fit_key(header, netlist, 1.2, "typical", {})
-    assert wider != key
-    header.write_text(".temp 125\n.param vdd=1.2\n")
-    assert fit.fit_key(header, netlist, 1.2, "typical", {}) not in (key, wider)
-
-
-class CountedFit:
-    """fit() that hands back the committed typical fit and counts its calls; with fail, it fails."""
-
-    def __init__(self, fail=False, entered=None, release=None):
-        self.calls, self.fail, self.entered, self.release = 0, fail, entered, release
-
-    def __call__(self, folder, header, netlist, vdd, corner, **options):
-        self.calls += 1
-        if self.entered is not None:
-            self.entered.set()
-            self.release.wait()
-        if self.fail:
-            raise fit.BenchError("the pfd bench printed nothing")
-        return Parameters.load(TYPICAL), {"band_n32": 3, "rz_kohm": 21.908}
-
-
-def test_shared_measures_once_and_files_it(tmp_path, monkeypatch):
+def test_shared_measures_each_part_once_and_gives_the_same_fit(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
-    counted = CountedFit()
-    monkeypatch.setattr(fit, "fit", counted)
+    parts = FakeParts(monkeypatch, tmp_path)
     header, netlist = filed_inputs(tmp_path)
     first, figures, came = fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
-    assert came.startswith("measured here")
+    assert parts.calls == {name: 1 for name in parts.calls}
+    assert came.count("measured here") == 6
     second, again, came = fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
-    assert counted.calls == 1
-    assert came.startswith("taken from") and came.endswith("measured by the model bench")
+    assert parts.calls == {name: 1 for name in parts.calls}
+    assert came.count("measured by the model bench") == 6 and "measured here" not in came
     assert second.to_dict() == first.to_dict() and again == figures
-    # another corner is measured again
-    fit.shared(tmp_path / "c", header, netlist, 1.2, "slow", "the loop bench")
-    assert counted.calls == 2
+    # the fit without filing gives the same parameter set
+    direct, figures_direct = fit.fit(tmp_path / "c", header, netlist, 1.2, "typical")
+    assert direct.to_dict() == first.to_dict() and figures_direct == figures
+    # another corner, or other options, measure again
+    fit.shared(tmp_path / "d", header, netlist, 1.2, "slow", "the loop bench")
+    assert parts.calls["pfd"] == 3
 
 
-def test_shared_files_nothing_when_the_fit_fails(tmp_path, monkeypatch):
+def test_a_changed_cell_measures_again_the_parts_that_hold_it_alone(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
-    monkeypatch.setattr(fit, "fit", CountedFit(fail=True))
-    header, netlist = filed_inputs(tmp_path)
-    with pytest.raises(fit.BenchError, match="printed nothing"):
-        fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
-    counted = CountedFit()
-    monkeypatch.setattr(fit, "fit", counted)
-    _, _, came = fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
-    assert counted.calls == 1 and came.startswith("measured here")
-
-
-def test_shared_fails_on_a_garbled_filing(tmp_path, monkeypatch):
-    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
-    monkeypatch.setattr(fit, "fit", CountedFit())
+    parts = FakeParts(monkeypatch, tmp_path)
     header, netlist = filed_inputs(tmp_path)
     fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
-    entry = next(path for path in (tmp_path / "filed").iterdir() if path.is_dir())
-    (entry / "parameters.json").write_text('{"corner": "typical"')
+    # a comment, such as the bench's name on the first line, is not read
+    netlist.write_text(NETLIST.replace("bench model", "bench loop"))
+    fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+    assert parts.calls == {name: 1 for name in parts.calls}
+    # the filter fault's change
+    netlist.write_text(NETLIST.replace("l=85u", "l=42.5u"))
+    _, _, came = fit.shared(tmp_path / "c", header, netlist, 1.2, "typical", "the filter fault")
+    assert parts.calls == {**{name: 1 for name in parts.calls}, "filter": 2}
+    assert "filter measured here" in came and came.count("taken from") == 5
+    # a subcircuit inside the ring core
+    netlist.write_text(NETLIST.replace("w=1u\n+ l=0.13u", "w=2u\n+ l=0.13u"))
+    fit.shared(tmp_path / "d", header, netlist, 1.2, "typical", "the loop bench")
+    assert parts.calls == {**{name: 1 for name in parts.calls}, "filter": 2, "vco": 2}
+    # the header
+    header.write_text(".temp 125\n.param vdd=1.2\n")
+    fit.shared(tmp_path / "e", header, netlist, 1.2, "typical", "the loop bench")
+    assert parts.calls["pfd"] == 2 and parts.calls["charge"] == 2
+
+
+def test_a_deck_beyond_its_part_fails_and_files_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    FakeParts(monkeypatch, tmp_path, beyond="pfd")
+    header, netlist = filed_inputs(tmp_path)
+    with pytest.raises(fit.BenchError, match="pfd.sp instantiates loop_filter, which the fit's pfd part is not keyed by"):
+        fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
+    parts = FakeParts(monkeypatch, tmp_path)
+    fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the model bench")
+    assert parts.calls["pfd"] == 1
+
+
+def test_a_failing_part_files_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    FakeParts(monkeypatch, tmp_path, fail="filter")
+    header, netlist = filed_inputs(tmp_path)
+    with pytest.raises(fit.BenchError, match="filter bench printed nothing"):
+        fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
+    parts = FakeParts(monkeypatch, tmp_path)
+    _, _, came = fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+    assert parts.calls["filter"] == 1 and "filter measured here" in came
+
+
+def test_a_garbled_filing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
+    FakeParts(monkeypatch, tmp_path)
+    header, netlist = filed_inputs(tmp_path)
+    fit.shared(tmp_path / "a", header, netlist, 1.2, "typical", "the model bench")
+    entry = next((tmp_path / "filed").glob("pumps-*[!k]"))
+    (entry / "value.json").write_text('{"track": {"32"')
     with pytest.raises(fit.BenchError, match="cannot be read"):
         fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
-    (entry / "parameters.json").unlink()
+    (entry / "value.json").write_text('{"track": {"n32": {}}}')
+    with pytest.raises(fit.BenchError, match="cannot be read"):
+        fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
+    (entry / "value.json").unlink()
     with pytest.raises(fit.BenchError, match="cannot be read"):
         fit.shared(tmp_path / "b", header, netlist, 1.2, "typical", "the loop bench")
 
 
-def test_shared_second_bench_waits_for_the_first(tmp_path, monkeypatch):
+def test_a_second_bench_waits_for_the_part_that_the_first_measures(tmp_path, monkeypatch):
     import threading
     monkeypatch.setattr(fit, "FILED", tmp_path / "filed")
-    entered, release = threading.Event(), threading.Event()
-    counted = CountedFit(entered=entered, release=release)
-    monkeypatch.setattr(fit, "fit", counted)
     header, netlist = filed_inputs(tmp_path)
+    entered, release = threading.Event(), threading.Event()
+    calls = []
+
+    def measure(folder):
+        def run():
+            calls.append(folder)
+            entered.set()
+            release.wait()
+            Path(folder, "pfd.sp").write_text("pfd deck\nxdut ref fb up dn vdd 0 pfd\n.end\n")
+            return {"reset_overlap_s": 1.2e-10}
+        return run
+
     came = {}
 
     def bench(name):
-        came[name] = fit.shared(tmp_path / name, header, netlist, 1.2, "typical", f"the {name} bench")[2]
+        folder = tmp_path / name
+        folder.mkdir()
+        filing = fit.Filing(header, netlist, {"corner": "typical"}, f"the {name} bench")
+        came[name] = filing.part("pfd", folder, None, measure(folder), lambda value: value)
+        came[name + " came"] = filing.came["pfd"]
 
     first = threading.Thread(target=bench, args=("model",))
     first.start()
     assert entered.wait(60)
     second = threading.Thread(target=bench, args=("loop",))
     second.start()
-    # the second holds at the key's lock for as long as the first is inside its fit
+    # the second holds at the part's lock for as long as the first is inside it
     second.join(1)
     assert second.is_alive()
     release.set()
     first.join()
     second.join()
-    assert counted.calls == 1
-    assert came["model"].startswith("measured here")
-    assert came["loop"].startswith("taken from") and came["loop"].endswith("measured by the model bench")
+    assert len(calls) == 1
+    assert came["model"] == came["loop"] == {"reset_overlap_s": 1.2e-10}
+    assert came["model came"] == "measured here"
+    assert came["loop came"].endswith("measured by the model bench")
 
 
 def test_steady_lock_moves_the_lock_points_and_their_band_points(tmp_path, monkeypatch):
@@ -271,3 +395,23 @@ def test_steady_lock_moves_the_lock_points_and_their_band_points(tmp_path, monke
     assert after.source.endswith("in steady oscillation under the loop's load")
     assert after.pumps == before.pumps and after.filter == before.filter
 
+
+
+def test_the_deck_check_follows_includes_however_deep(tmp_path):
+    header, netlist = filed_inputs(tmp_path)
+    filing = fit.Filing(header, netlist, {"corner": "typical"}, "the model bench")
+    folder = tmp_path / "pfd"
+    folder.mkdir()
+    inner, outer = tmp_path / "inner.spice", tmp_path / "outer.spice"
+    inner.write_text(".subckt helper a b\nx1 a b vdd 0 loop_filter\n.ends\n")
+    outer.write_text(f".include {inner}\n")
+    deck = folder / "pfd.sp"
+    deck.write_text(f"pfd deck\n.include {header}\n.include {netlist}\n.include {outer}\n"
+                    "xdut ref fb up dn vdd 0 pfd\nxh a b helper\n.end\n")
+    with pytest.raises(fit.BenchError, match="instantiates loop_filter"):
+        filing.check("pfd", folder)
+    inner.write_text(".subckt helper a b\nx1 a b c d vdd 0 pfd\n.ends\n")
+    filing.check("pfd", folder)
+    deck.unlink()
+    with pytest.raises(fit.BenchError, match="wrote no deck"):
+        filing.check("pfd", folder)
