@@ -18,6 +18,7 @@ noise by source from the bench's phase_noise.csv.
 
 import csv
 import math
+import os
 import re
 import resource
 import struct
@@ -32,12 +33,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import charge  # noqa: E402
 import fit as blocks  # noqa: E402
 import vco as oscillator  # noqa: E402
 from measure import tuning, waveform  # noqa: E402
 from model import linear, noise, search  # noqa: E402
-from model.parameters import ParameterError, Pump  # noqa: E402
 
 REFERENCE_HZ = 31.25e6
 RATIOS = (32, 24)
@@ -216,38 +215,6 @@ class Ring:
 
 def band_levels(band, vdd):
     return [f"vb{k} b{k} 0 {vdd if band >> k & 1 else 0}" for k in range(3)]
-
-
-# operating points
-
-def operating_points(sim, vdd):
-    """Band and control voltage by the search's rule at each ratio, and K1 and beta there."""
-    vmid = vdd / 2
-    at_vmid, guess = {}, 550e6
-    for band in range(8):
-        at_vmid[band], _ = sim.point(f"search_b{band}", band, vmid, vmid, guess)
-        guess = at_vmid[band] * 1.1
-    chosen = {}
-    for n in RATIOS:
-        target = n * REFERENCE_HZ
-        counts = {band: search.ideal_count(f, n) for band, f in at_vmid.items()}
-        band, reached = search.pick(counts.__getitem__, n)
-        if not reached:
-            raise BenchError(f"N = {n}: the band search fails, counts {counts}")
-        curve = [(vmid, at_vmid[band])]
-        for vc in (0.35, 0.85):
-            frequency, _ = sim.point(f"curve_n{n}_{round(vc * 1000)}", band, vc, vc, at_vmid[band])
-            curve.append((vc, frequency))
-        low, high = tuning.band_range(curve)
-        if not low <= target <= high:
-            raise BenchError(f"N = {n}: band {band} runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz in the window")
-        vc = tuning.control_for(curve, target)
-        frequency, _ = sim.point(f"check_n{n}", band, vc, vc, target)
-        curve.append((vc, frequency))
-        vc = tuning.control_for(curve, target)
-        k1, beta = oscillator.gains(sim, band, vc, target, f"n{n}")
-        chosen[n] = {"band": band, "vc": vc, "k1": k1, "beta": beta, "counts": counts}
-    return chosen
 
 
 # impulse sensitivity
@@ -497,27 +464,6 @@ def pump_duty(spice, vc):
     return widths, (max(widths) + STATIC_LIMIT) / period
 
 
-def tracking_gain(folder, header, netlist, vdd, points):
-    """CP_l's Icp and alpha for small phase errors in lock at each ratio, as the model's fit takes
-    them (the slopes of its charge through the PFD about the static offset, at the lock point),
-    and the filter's Rz and C."""
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        rz_c = blocks.loop_filter(folder, header, netlist)
-        overlap = blocks.pfd(folder, header, netlist)["reset_overlap_s"]
-        measured = blocks.pumps(folder, header, netlist, vdd)["track"]
-        bench = charge.Bench(folder, header, netlist, vdd)
-        gains = {}
-        for n, point in points.items():
-            entry = measured[n]
-            entry["pulses"] = [blocks.pulse_table(bench, "cp_track", point["vc"], n, blocks.LOCK_OFFSETS, settle=True)]
-            gains[n] = Pump.from_dict(entry, f"cp_track at N = {n}").small_signal(point["vc"], overlap,
-                                                                                 1 / REFERENCE_HZ)
-    except (blocks.BenchError, charge.BenchError, ParameterError, waveform.WaveformError) as error:
-        raise BenchError(f"CP_l's gain in lock: {error}") from None
-    return gains, rz_c["rz_ohm"], rz_c["c_f"]
-
-
 # arithmetic on the sources
 
 def group_on_grid(frequency, densities, scale=1.0):
@@ -532,12 +478,25 @@ def main():
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     ring = Ring(netlist_text)
     spice = Spice(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
-    sim = oscillator.Simulator(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("not set: SIGNOFF_CORNER")
 
-    chosen = operating_points(sim, vdd)
+    # the band and control voltage that the band search's rule picks at each ratio, K1 and beta
+    # there, CP_l's gain for small errors at the lock point and the filter, from the block fit that
+    # the model and loop benches take at this corner
+    try:
+        parameters, _, came = blocks.shared(folder / "fit", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, corner,
+                                            f"the noise bench at {corner} in {folder}")
+    except blocks.FAILURES as error:
+        raise BenchError(f"block fit: {error}") from None
+    print(f"# block fit: {came}")
+    chosen = {n: {"band": point.band, "vc": point.control_v, "k1": point.k1_hz_per_v, "beta": point.beta}
+              for n, point in parameters.oscillator.lock.items()}
+    gains = {n: parameters.small_signal("track", n, chosen[n]["vc"]) for n in RATIOS}
+    rz, c = parameters.filter.rz_ohm, parameters.filter.c_f
     figures, rows, tops = {}, [], []
     duty_widths, duty = pump_duty(spice, chosen[32]["vc"])
-    gains, rz, c = tracking_gain(folder / "gain", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, chosen)
     figures["pump_duty_pct"] = 100 * duty
 
     for n in RATIOS:
@@ -616,7 +575,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu.ru_utime + cpu.ru_stime) / 60
     print("noise bench: an estimate from simulated sensitivities and device noise, not a simulated random jitter")
-    print(f"noise bench: {spice.runs + sim.runs} ngspice runs, {cpu:.2f} CPU minutes, "
+    print(f"noise bench: {spice.runs} ngspice runs besides the block fit, {cpu:.2f} CPU minutes, "
           f"{(time.time() - started) / 60:.2f} minutes; PFD pulses {duty_widths[0] * 1e12:.0f} and "
           f"{duty_widths[1] * 1e12:.0f} ps")
     for line in tops:

@@ -677,7 +677,7 @@ The other three did not finish. The slow N = 32 run was stopped by the kernel fo
 Noise
 -----
 
-ngspice's devices are silent in transient, so the jitter is an estimate. The ``noise`` bench takes the ring's impulse sensitivity from small charge kicks, ``.noise`` of every device at the cycle's bias points, and CP_l with the filter, and carries each through the linear loop with CP_l's gain in lock. It integrates from 10 kHz to 15.6 MHz (extracted ring core, the other blocks' schematics, typical).
+ngspice's devices are silent in transient, so the jitter is an estimate. The ``noise`` bench takes the ring's impulse sensitivity from small charge kicks, ``.noise`` of every device at the cycle's bias points, and CP_l with the filter, and carries each through the linear loop with CP_l's gain in lock. The band, the control voltage of each lock point, K1, beta, CP_l's gain and the filter come from the block fit that the ``model`` and ``loop`` benches take at the same corner. It integrates from 10 kHz to 15.6 MHz (extracted ring core, the other blocks' schematics, typical).
 
 .. list-table::
    :header-rows: 1
