@@ -636,43 +636,76 @@ The bench starts the PFD reset, with up and dn low. In the run of 27b0bf6 the op
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make -j6 loop-all`` runs the whole loop, every block on transistors with the extracted ring and the synthesised divider, from the preset through the settling run's step and length, at every corner and both N, with the pump bound in the worse sense of its own settling runs, and reads the static error in the same way. It ran once, outside CI, on commit c0d06a4, its six jobs side by side. Three finished:
+``make -j6 loop-all`` runs the whole loop, every block on transistors with the extracted ring and the synthesised divider, from the preset through the settling run's step and length, at every corner and both N, with the pump bound in the worse sense of its own settling runs, and reads the static error in the same way. It ran once, outside CI, in two parts: its six jobs side by side on commit c0d06a4, of which fast N = 32, typical N = 24 and fast N = 24 finished, and the other three, three jobs side by side on commit f124068, whose decks save their probes alone (``doc/failures.rst``, Whole loop out of memory). The circuits are the same in both commits; f124068 sorts the ring core's extracted coupling capacitors, which moves the loop's figures by a few ps and dB (``doc/failures.rst``). All six locked:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Fast, N = 32
+     - Typical, N = 32
      - Typical, N = 24
+     - Slow, N = 32
+     - Slow, N = 24
+     - Fast, N = 32
      - Fast, N = 24
-   * - static phase error, whole loop; settling run of the same job, bound dn
-     - +23.8 ps; +17.3 ps
+   * - commit of the run
+     - f124068
+     - c0d06a4
+     - f124068
+     - f124068
+     - c0d06a4
+     - c0d06a4
+   * - locked
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - static phase error, whole loop; settling run of the same job, worse sense
+     - +38.9 ps; +34.7 ps
      - +37.7 ps; +40.8 ps
+     - +46.5 ps; +48.8 ps
+     - -17.5 ps; -24.5 ps
+     - +23.8 ps; +17.3 ps
      - +35.3 ps; +30.3 ps
    * - residual step in the read window, whole loop
-     - -0.48 ps
+     - -0.01 ps
      - -0.05 ps
+     - -0.44 ps
+     - -0.89 ps
+     - -0.48 ps
      - -0.60 ps
    * - settling to within 50 ps, whole loop; settling run
-     - 0.54 µs; 0.58 µs
+     - 0.99 µs; 1.06 µs
      - 1.50 µs; 1.63 µs
+     - 3.26 µs; 3.23 µs
+     - 2.72 µs; 2.69 µs
+     - 0.54 µs; 0.58 µs
      - 1.79 µs; 1.79 µs
    * - reference spur over the read window, whole loop
-     - -79.1 dBc
+     - -77.6 dBc
      - -67.3 dBc
+     - -83.6 dBc
+     - -86.4 dBc
+     - -79.1 dBc
      - -63.2 dBc
    * - power of the analog core and divider, whole loop
-     - 5.84 mW
+     - 5.36 mW
      - 4.41 mW
+     - 5.02 mW
+     - 3.96 mW
+     - 5.84 mW
      - 4.96 mW
    * - simulated length; CPU minutes of the whole loop; of the job
-     - 8.13 µs; 116.2; 129.0
+     - 9.80 µs; 137.8; 150.7
      - 9.61 µs; 102.9; 116.1
-     - 7.27 µs; 83.2; 95.6
+     - 11.81 µs; 152.1; 165.3
+     - 13.24 µs; 135.9; 150.3
+     - 8.13 µs; 116.2; 129.0
+     - 7.27 µs; 83.2; 95.5
 
-The whole loop settles to within 6.5 ps of the settling run, the largest difference at fast and N = 32 (+23.8 against +17.3 ps) and fast and N = 24 (+35.3 against +30.3 ps), and all three stay far inside the 200 ps of the static phase rows. The reference spur of the whole loop, read over the 16 settled cycles, lies within 3 dB of the ten cycles' figure of the CI run at fast (-79.1 against -77.1 dBc at N = 32, -63.2 against -65.8 dBc at N = 24), and 16 dB above it at typical and N = 24 (-67.3 against -83.2 dBc), where the CI run of a909813 gave -69.6 dBc; every figure is far under the -35 dBc of the spur rows. At typical and N = 24 the whole loop's free run found no operating point from the first ring start and converged from the second, as the bench provides.
-
-The other three did not finish. The slow N = 32 run was stopped by the kernel for want of memory at 4.43 of its 11.81 µs, because ngspice kept every node of the loop in memory, and the slow N = 24 and typical N = 32 runs were stopped at 5.57 of 13.24 µs and 4.26 of 9.80 µs so that the others could finish (``doc/failures.rst``). The whole loop's decks now save their probes alone. At 11 to 14 CPU minutes a microsecond of loop time, as the three finished runs took, those three need about 2.3 to 3.1 hours each, and they stand in ``signoff/pending`` until they have run.
+The whole loop settles to within 7 ps of its own settling run at every corner and N, the largest differences at slow and N = 24 (-17.5 against -24.5 ps, the bound in the up sense) and fast and N = 32 (+23.8 against +17.3 ps), and every figure stays far inside the 200 ps of the static phase rows. The reference spur of the whole loop, read over the 16 settled cycles, lies within 6 dB of the ten transistor cycles' figure in the CI run of 8b6548b (-77.6 against -81.0 dBc at typical and N = 32, -63.2 against -69.2 dBc at fast and N = 24), and every figure is far under the -35 dBc of the spur rows. The power of the analog core and divider agrees with the ten cycles' to 0.01 mW. At typical and N = 24 the whole loop's free run found no operating point from the first ring start and converged from the second, as the bench provides. The six jobs took 96 to 165 CPU minutes each, 10 to 15 CPU minutes a microsecond of loop time.
 
 Noise
 -----

@@ -43,7 +43,7 @@ Loop figures that differ between two runs of the same circuits
   The clean-clone CI runs of a909813 and c0d06a4 differ only in the loop decks' transient operating point, which takes part only where an operating point fails. At typical and N = 32 the settling run gave +35.47 ps in both, but the ten transistor cycles gave -81.60 and -81.57 dBc of spur and 5.04 and 5.11% of model error. At typical and N = 24 the settling run with the bound dn gave +40.76 and +39.57 ps, and the ten cycles -69.6 and -83.2 dBc and 8.46 and 6.37%. At fast and N = 24 the warm-up started from ``vcp`` at 0.692059 V in the first and 0.692056 V in the second, and its operating point failed in the first and converged by source stepping in the second. The loop's block fits of two builds differed in the eighth or ninth digit of the ring's frequencies, where two runs of the model bench on one build gave the same fit to the byte. The cause was the extracted ring: Magic lists and names the 229 coupling capacitors of the ring core in a different order in each extraction, the same capacitors with the same values, and ngspice's sums then differ in their last digits. The settling run's static error and the five quiet cycles, whose wander of 5 to 7 ps moves the spur by up to 14 dB, carry that difference into the figures. Every figure stayed inside its row in both runs. ``layout/merge.py`` now sorts the capacitors by their nets and value and numbers them in that order, and the extractions of two builds then give the same netlist to the byte.
 
 Whole loop out of memory
-  The first ``make -j6 loop-all`` (commit c0d06a4) ran its six whole-loop runs side by side on a machine of 23 GB. ngspice keeps every node of the loop at every time point unless the deck names what to save, and each run held about 4 GB at 4.4 µs of its 7.3 to 13.2 µs. The kernel stopped the slow N = 32 run at 4.43 µs for want of memory, and the slow N = 24 and typical N = 32 runs were stopped at 5.6 and 4.3 µs so that the other three could finish. The whole loop's decks now save their probes alone. A 50 ns copy of the slow N = 32 deck with and without the ``save`` line gave the same waveforms to the byte, in 65 MB against 113 MB.
+  The first ``make -j6 loop-all`` (commit c0d06a4) ran its six whole-loop runs side by side on a machine of 23 GB. ngspice keeps every node of the loop at every time point unless the deck names what to save, and each run held about 4 GB at 4.4 µs of its 7.3 to 13.2 µs. The kernel stopped the slow N = 32 run at 4.43 µs for want of memory, and the slow N = 24 and typical N = 32 runs were stopped at 5.6 and 4.3 µs so that the other three could finish. The whole loop's decks now save their probes alone. A 50 ns copy of the slow N = 32 deck with and without the ``save`` line gave the same waveforms to the byte, in 65 MB against 113 MB. The three jobs ran again on f124068, side by side, in about 71 MB each, and all three locked (``doc/datasheet.rst``, Whole transistor loop).
 
 Feedback edge stepped over in the settling run
   The first behavioural oscillator for the settling run integrated its phase on a capacitor and drew the feedback edge from a B-source, tanh of a sine of that phase. Between reference edges the time step grew to 3 ns, and once the loop neared zero error a step that ended on the reference's breakpoint jumped over the whole feedback edge. The PFD's flops, which give the simulator no truncation error to see, then missed the edge, the cycle pumped the wrong way and the loop slipped (typical, N = 32, after about 900 ns). Breakpoints every 100 ps around each reference edge kept it locked but cost 146 time steps a cycle. The block now uses XSPICE's d_osc at fc / N behind a dac_bridge, whose every edge is a scheduled event with a breakpoint, and the run takes 88 steps a cycle with a 4 ns step limit and a relative tolerance of 3e-3, which moves the static phase error by 1 ps against the default 1e-3 (``benches/loop.py``).

@@ -96,7 +96,7 @@ The logic bench (`logic`, RTL in cocotb against the model's typical and slow fit
 
 The `loop` bench takes the block fit of the corner, which it shares with the `model` and `noise` benches (the first bench to reach a part of the fit measures it and files it under `build/fit`, and the others take it), reads its two lock points again in steady oscillation under the loop's load, presets the band that the band search's rule picks on that fit for each N, and puts the ring on target at the control voltage found by secant steps. The pump row's bound goes in as a width offset of CP_l's net up device, +20% and -20% of net mismatch. Both ratios then run side by side in two runs each. The settling run has the PFD, CP_l, CP_h, the filter and the bias on transistors, and the oscillator with its dividers as one behavioural block, fitted at that corner, that emits only the feedback edge. It starts from the preset with a 0.5 ns step and runs five time constants of the loop's zero and 16 cycles more, once with the bound in each sense. The static phase error of each sense is the mean error over those last 16 cycles, which must hold less than 5 ps of the step; the sense with the larger magnitude is kept. The ten transistor cycles then run the whole loop, the extracted ring and the synthesised divider included, from the settled offset and control voltages of the worse sense: five cycles at that offset, from which the reference spur and the core's power come, then a phase step of 100 ps. Every period must hold N ring cycles, the error must fall after that step, and the last cycle must come within 20% of the step of the model, which runs the same step with CP_l measured again on the netlist that carries the bound. `locked` is 1 only when all of these hold and the settling run locked. The `power` row adds the logic's own run at typical, 0.361 mW over two reference cycles of the bias wait, to the core's 5.36 mW.
 
-The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI. It ran once on c0d06a4: at fast and N = 32, typical and N = 24 and fast and N = 24 it locked with +23.8, +37.7 and +35.3 ps of static phase error against +17.3, +40.8 and +30.3 ps from its own settling runs, in 95 to 129 CPU minutes a job. The other three jobs ran out of memory or were stopped for it before they ended, and stand in `signoff/pending` (`doc/datasheet.rst`, Whole transistor loop).
+The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI. It ran once, in two parts: on c0d06a4 for fast and N = 32, typical and N = 24 and fast and N = 24, and on f124068, whose decks save their probes alone, for the three jobs that had run out of memory or been stopped for it on c0d06a4. All six locked, with static phase errors of -17.5 to +46.5 ps, each within 7 ps of its own settling run, reference spurs of -63.2 to -86.4 dBc, and 96 to 165 CPU minutes a job (`doc/datasheet.rst`, Whole transistor loop).
 
 CI took 35.8 minutes and 231.1 CPU minutes in this run, with three jobs of `make loop-all` beside it at the lowest priority. The loop bench took 114.8 of those CPU minutes over three corners (the typical run with the logic's power run), the charge bench 26.3, the model bench 16.2 (it measured most of the block fit at each corner, and the loop and noise benches took it), the drift bench 12.9, the vco bench 12.3, the noise bench 7.1, the flow 7.4, and the filter fault's rerun of the model bench 0.45, as it measured the filter again and took the fit's other parts. The 200-CPU-minute target is missed and stands in `signoff/pending` with the attempts made (`doc/failures.rst`, CI over its time): the same code, less the noise bench's sharing of the fit, took 207.5 CPU minutes in the clean-clone run of d11c844 under the same load, and the CPU minutes of a bench with the same work moved by up to 22% between those two runs (the drift bench at fast 3.55 and 4.35, the vco bench at typical 3.75 and 4.16). The run of 15ace41, where the whole transistor loop made the loop rows, took 112.9 minutes and 556 CPU minutes.
 
@@ -106,7 +106,7 @@ Two unit tests are kept as listed misses (strict xfail) on the fits of the ring 
 
 Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. Every other row held at every crossing.
 
-Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, CP_l with the pump bound near the top of the window, the supply step and the V-to-I stage's noise found by the design review, CI's time, and three jobs of `make loop-all`.
+Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, the N = 24 pump currents, CP_l with the pump bound near the top of the window, the supply step and the V-to-I stage's noise found by the design review, and CI's CPU minutes.
 
 ## Using it
 
