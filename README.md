@@ -98,7 +98,7 @@ The `loop` bench takes the block fit of the corner, which it shares with the `mo
 
 The whole transistor loop, every block on transistors from the preset through the settling run's step and length, is `make -j6 loop-all`, outside CI. It ran once, in two parts: on c0d06a4 for fast and N = 32, typical and N = 24 and fast and N = 24, and on f124068, whose decks save their probes alone, for the three jobs that had run out of memory or been stopped for it on c0d06a4. All six locked, with static phase errors of -17.5 to +46.5 ps, each within 7 ps of its own settling run, reference spurs of -63.2 to -86.4 dBc, and 96 to 165 CPU minutes a job (`doc/datasheet.rst`, Whole transistor loop).
 
-CI took 35.8 minutes and 231.1 CPU minutes in this run, with three jobs of `make loop-all` beside it at the lowest priority. The loop bench took 114.8 of those CPU minutes over three corners (the typical run with the logic's power run), the charge bench 26.3, the model bench 16.2 (it measured most of the block fit at each corner, and the loop and noise benches took it), the drift bench 12.9, the vco bench 12.3, the noise bench 7.1, the flow 7.4, and the filter fault's rerun of the model bench 0.45, as it measured the filter again and took the fit's other parts. The 200-CPU-minute target is missed and stands in `signoff/pending` with the attempts made (`doc/failures.rst`, CI over its time): the same code, less the noise bench's sharing of the fit, took 207.5 CPU minutes in the clean-clone run of d11c844 under the same load, and the CPU minutes of a bench with the same work moved by up to 22% between those two runs (the drift bench at fast 3.55 and 4.35, the vco bench at typical 3.75 and 4.16). The run of 15ace41, where the whole transistor loop made the loop rows, took 112.9 minutes and 556 CPU minutes.
+CI took 35.8 minutes and 231.1 CPU minutes in this run, with three jobs of `make loop-all` beside it at the lowest priority. The loop bench took 114.8 of those CPU minutes over three corners (the typical run with the logic's power run), the charge bench 26.3, the model bench 16.2 (it measured most of the block fit at each corner, and the loop and noise benches took it), the drift bench 12.9, the vco bench 12.3, the noise bench 7.1, the flow 7.4, and the filter fault's rerun of the model bench 0.45, as it measured the filter again and took the fit's other parts. The 200-CPU-minute target is missed and stands in `signoff/pending` with the attempts made (`doc/failures.rst`, CI over its time): the same code, less the noise bench's sharing of the fit, took 207.5 CPU minutes in the clean-clone run of d11c844 under the same load, and the CPU minutes of a bench with the same work moved by up to 22% between those two runs (the drift bench at fast 3.55 and 4.35, the vco bench at typical 3.75 and 4.16). A clean-clone run of 0f006f8, the same code with this README's figures of 8b6548b and `make loop-all` complete, ended in SIGNOFF PASS for both configurations with 486 unit tests passed, in 30.9 minutes and 201.5 CPU minutes, with nothing beside it but the last faults of the run below at the lowest priority: inside the 40 minutes, 1.5 CPU minutes over the 200. A clean-clone run of 69098b6 started at the lowest priority beside it failed its faults check, because the logic bench under the logic fault had not finished within signoff's 20 minutes while the other run held the cores (`doc/failures.rst`). The run of 15ace41, where the whole transistor loop made the loop rows, took 112.9 minutes and 556 CPU minutes.
 
 Two runs of the same circuits gave loop figures that differed by up to 1.2 ps of static error and 14 dB of reference spur at N = 24, because Magic lists the ring core's coupling capacitors in a different order in each extraction. `layout/merge.py` now sorts them, so that every build simulates the same netlist (`doc/failures.rst`).
 
