@@ -26,6 +26,7 @@ import vco as oscillator  # noqa: E402
 from measure import tuning  # noqa: E402
 from measure.charge import ChargeError  # noqa: E402
 from measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+from layout.merge import NetlistError, cards  # noqa: E402
 from model import search  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
 
@@ -463,16 +464,12 @@ def subcircuits(text):
 
 
 def joined(text):
-    """The lines of a SPICE text that ngspice reads, with each '+' continuation joined to its line."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+    """The cards of a SPICE text, as the ring core's merge reads them: comments dropped and
+    continuations joined."""
+    try:
+        return cards(text)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def instantiated(lines):

@@ -51,10 +51,10 @@ RESIDUAL_LIMIT = 5e-12
 # between reference edges the settling run has nothing faster than the filter to follow
 SETTLING_STEP_LIMIT = 4e-9
 STEPS_PER_CYCLE = 50
-# ten cycles on transistors: QUIET cycles at the settled offset, then the reference leads by LEAD
+# ten cycles on transistors: QUIET cycles at the settled offset, then the reference comes PHASE_STEP early
 CYCLES = 10
 QUIET = 5
-LEAD = 100e-12
+PHASE_STEP = 100e-12
 AGREEMENT = 0.2
 SENSES = {"up": 1, "dn": -1}
 # free runs that look for the first feedback edge, the second when the first finds none
@@ -385,9 +385,9 @@ def read_settled(time, values, edges, clk, ratio, vdd, fit, tau):
 
 def transistor_cycles(runs, netlist, settled, name):
     """Ten reference cycles on transistors from the settled offset and control voltages: QUIET
-    cycles at that offset, then a lead of LEAD from cycle QUIET on."""
+    cycles at that offset, then a phase step of PHASE_STEP from cycle QUIET on."""
     static = settled["static"]
-    offsets = [static] * QUIET + [static + LEAD] * (CYCLES - QUIET)
+    offsets = [static] * QUIET + [static + PHASE_STEP] * (CYCLES - QUIET)
     probes = ["ref", "fb", "clk", "isup", "vcp", "vcz"]
     step_limit = 1 / (runs.ratio * REFERENCE_HZ * STEPS_PER_CYCLE)
     snapshot = runs.warm_up(name, netlist, settled["vcp"], settled["vcz"], step_limit)
@@ -397,7 +397,7 @@ def transistor_cycles(runs, netlist, settled, name):
     if len(ref) != CYCLES:
         raise BenchError(f"{name}: {len(ref)} reference edges at the PFD, {CYCLES} were placed")
     paired, errors = lock.offsets(ref, edges["fb"])
-    # ring cycles between feedback edges, which the reference's lead does not cut
+    # ring cycles between feedback edges, which the reference's phase step does not cut
     fb = edges["fb"][edges["fb"] > ref[0] - PERIOD / 2]
     counts = [int(((clk >= a) & (clk < b)).sum()) for a, b in zip(fb[:-1], fb[1:])]
     quiet = (ref[1], ref[QUIET - 1])
@@ -480,13 +480,13 @@ def ratio_run(folder, header, netlist, vdd, parameters, ratio, form):
     bounded, again = blocks.remeasure(parameters, folder / "remeasure", header, chosen["netlist"], vdd, ratio)
     bounded.save(folder / f"parameters_{worse}.json")
     model = edge.step(bounded, ratio, lead=chosen["static"], cycles=CYCLES, band=fit["band"], control_v=chosen["vcp"],
-                      vcz=chosen["vcz"], first_pumped=1, leads={QUIET: LEAD})
+                      vcz=chosen["vcz"], first_pumped=1, leads={QUIET: PHASE_STEP})
     runs.cpu["model"] = children_cpu() - before
     errors = cycles["errors"]
     if len(errors) != CYCLES:
         raise BenchError(f"N = {ratio}, transistor cycles: {len(errors)} of {CYCLES} feedback edges paired")
-    agreement = compare.model_error_pct(errors, model, LEAD)
-    final_ok = abs(errors[-1] - model[-1]) <= AGREEMENT * LEAD
+    agreement = compare.model_error_pct(errors, model, PHASE_STEP)
+    final_ok = abs(errors[-1] - model[-1]) <= AGREEMENT * PHASE_STEP
     with open(folder / "cycles.csv", "w") as table:
         table.write("cycle,transistor_ps,model_ps\n")
         for index, (ours, theirs) in enumerate(zip(errors, model)):

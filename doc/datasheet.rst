@@ -430,14 +430,14 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - at most 200 ps
      - schematic
    * - ``pfd_window_low``
-     - transistors: smallest phase error flagged by the window sampler, lead or lag
+     - transistors: smallest phase error flagged by the window sampler, reference early or late
      - 1.418
      - 1.7696
      - 1.1347
      - at least 1 ns
      - schematic
    * - ``pfd_window_high``
-     - transistors: largest phase error left unflagged by the window sampler, lead or lag
+     - transistors: largest phase error left unflagged by the window sampler, reference early or late
      - 1.4179
      - 1.7696
      - 1.125

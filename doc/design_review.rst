@@ -94,7 +94,7 @@ The first transistor loop was reviewed after it was built, by a reviewer who had
      - The band reference of ``vco_vi`` sets the ring's band legs through a mirror of about 35, so its noise dominates: 187 nV/√Hz at 1 MHz referred to ``vcp`` and about 61 ps rms through the linear loop at N = 32, against 15 ps.
      - serious, ``jitter``
      - yes: the ``noise`` bench on the first ``vco_vi`` gave 61.1 ps at N = 32, 49 ps of it from the reference device's flicker noise
-     - The reference's sense branch runs at about 0.5 mA with long devices, the offset leg is a mirrored copy of the band line, the band steps use 0.5 µm devices with rhigh degeneration, and a lead zero keeps the reference loop's phase margin at 66° or more. No gate-line filter is used, because a MOS capacitor's leakage at the megohms a 100 kHz corner needs sets millivolts of offset.
+     - The reference's sense branch runs at about 0.5 mA with long devices, the offset leg is a mirrored copy of the band line, the band steps use 0.5 µm devices with rhigh degeneration, and a compensation zero keeps the reference loop's phase margin at 66° or more. No gate-line filter is used, because a MOS capacitor's leakage at the megohms a 100 kHz corner needs sets millivolts of offset.
      - ``noise`` bench at typical (rows ``jitter`` and ``jitter_stretch``): impulse sensitivity of the ring from charge kicks, ``.noise`` of every source at the cycle's bias points, and the jitter by source through the linear loop with CP_l's gain in lock at both N. The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz and 56 to 63 nV/√Hz at 100 kHz referred to ``vcp``, over the plan's budget of 20 nV/√Hz, and the loop still meets the jitter row.
    * - 14
      - The band search at ``vmid`` picks another band than the ``loop`` bench's preset, so the loop can lock near the bottom of the window, where CP_l's charge at zero phase error gave 180 to 240 ps before the pump bound.
@@ -146,7 +146,7 @@ The project as built, with the ring core drawn, the logic routed and the model a
      - The two-run form as built kept the 1 GHz oscillator's time step, computed the model's agreement and the logic's power only in the whole form, and its ten-cycle check would pass a static shift or a loop gain several times off.
      - serious, CI time, ``model_agreement``, ``power``
      - yes: the whole transistor loop took 29 to 34 CPU minutes a corner in the CI run of 15ace41, and the two-run form then had no ``model_error_pct``
-     - The settling run's oscillator and dividers are one block that emits only the feedback edge. The ten cycles on transistors start from a snapshot of the warmed-up loop at the settled offset and control voltages, carry five cycles without a step, whose spur and power are the rows' figures, and then a lead of 100 ps. Every ring period must hold N cycles, the error must fall after the lead, and the last cycle must lie within 20 ps of the model's on the same lead.
+     - The settling run's oscillator and dividers are one block that emits only the feedback edge. The ten cycles on transistors start from a snapshot of the warmed-up loop at the settled offset and control voltages, carry five cycles without a step, whose spur and power are the rows' figures, and then a phase step of 100 ps. Every ring period must hold N cycles, the error must fall after the lead, and the last cycle must lie within 20 ps of the model's on the same lead.
      - ``loop`` bench at every corner and both N (rows ``lock_typical``, ``lock_corners``, ``lock_n24``, ``ref_spur``, ``ref_spur_n24``, ``model_agreement``, ``power``), with ``count_ok``, ``fall_ok`` and ``final_difference_ps``. ``make loop-all`` runs the whole loop at every corner and both N.
    * - 20
      - The V-to-I stage gives 64.1 and 39.6 nV/√Hz at 100 kHz and 1 MHz referred to ``vcp``, twice its budget of 20 nV/√Hz, which the plan's power cannot meet.

@@ -52,10 +52,10 @@ Settling run started on a falling feedback edge
   A trial of the behavioural block whose feedback started high saw the PFD set dn on the first falling feedback edge, because the initial conditions that reset the PFD left its latches in a state that the first transition overturns, and the loop then ran 31 ns of dn a cycle. The block starts low, so its first transition is the rising edge that the reference pairs with.
 
 Ring off its steady frequency after the operating point
-  In the first ten-cycle runs the error rose by 5 to 10 ps a cycle before the lead while the model's stayed within 1 ps, and the last cycle was 29.5 ps (fast, N = 24) and 44.6 ps (typical, N = 32) from the model against 20 ps allowed. Started from its operating point, the ring runs about 1.3e-4 fast for its first 30 cycles and then 0.6e-4 slow for about 100 ns while its bias settles (typical, band 3, 0.6205 V: 999.996 MHz over cycles 10 to 30, 999.81 over 30 to 50, 999.867 from 200 cycles on). The fit read the lock point in cycles 10 to 30, so the settling run's oscillator ran 1.3e-4 faster than the transistor ring at the same control. The fit now reads the lock point's frequency after 200 cycles, and the ten cycles start from a snapshot of every node (``wrnodev``) after 150 ns of the transistor loop with the pump off, from which the ring runs at its steady frequency at once. With both, the last cycle came within 8.8 ps of the model at typical and 5.1 ps at slow (N = 32), but at fast and N = 24 the error still rose by 5.6 ps a cycle, 33.5 ps in all. There the loop's own load on the ring, the first divider stage and the output buffer with its 150 fF, slows it by 1.2e-4 against the 15 fF of the tuning sweep (750.08 against 750.17 MHz, band 0, 0.6923 V, cycles 200 to 450). The lock point's steady reading now carries that load.
+  In the first ten-cycle runs the error rose by 5 to 10 ps a cycle before the phase step while the model's stayed within 1 ps, and the last cycle was 29.5 ps (fast, N = 24) and 44.6 ps (typical, N = 32) from the model against 20 ps allowed. Started from its operating point, the ring runs about 1.3e-4 fast for its first 30 cycles and then 0.6e-4 slow for about 100 ns while its bias settles (typical, band 3, 0.6205 V: 999.996 MHz over cycles 10 to 30, 999.81 over 30 to 50, 999.867 from 200 cycles on). The fit read the lock point in cycles 10 to 30, so the settling run's oscillator ran 1.3e-4 faster than the transistor ring at the same control. The fit now reads the lock point's frequency after 200 cycles, and the ten cycles start from a snapshot of every node (``wrnodev``) after 150 ns of the transistor loop with the pump off, from which the ring runs at its steady frequency at once. With both, the last cycle came within 8.8 ps of the model at typical and 5.1 ps at slow (N = 32), but at fast and N = 24 the error still rose by 5.6 ps a cycle, 33.5 ps in all. There the loop's own load on the ring, the first divider stage and the output buffer with its 150 fF, slows it by 1.2e-4 against the 15 fF of the tuning sweep (750.08 against 750.17 MHz, band 0, 0.6923 V, cycles 200 to 450). The lock point's steady reading now carries that load.
 
-Ring count cut by the lead
-  The first ten-cycle bench counted ring edges between reference edges, so the period shortened by the 100 ps lead could hold N - 1 of them whenever a ring edge fell within 100 ps of the reference edge, and its spur window took in that shortened period. The count is taken between feedback edges, which the lead does not move, and the spur and power over the three periods before the lead.
+Ring count cut by the phase step
+  The first ten-cycle bench counted ring edges between reference edges, so the period shortened by the 100 ps phase step could hold N - 1 of them whenever a ring edge fell within 100 ps of the reference edge, and its spur window took in that shortened period. The count is taken between feedback edges, which the phase step does not move, and the spur and power over the three periods before the lead.
 
 Snapshot written to a lower-case path
   ``wrnodev`` wrote nothing to ``/tmp/Wfast/n32/cycles_warm.ic``, because ngspice lowers the case of the command's file name and ``/tmp/wfast`` does not exist. The bench gives it the bare file name, in the run folder, and fails when the snapshot holds no ring node.
@@ -97,7 +97,7 @@ Step legs at 0.2 µm set the feed's flicker noise
   The band steps used L = 0.2 µm so that they rise with temperature, and their flicker noise was 4 to 5 ps of jitter at band 3. The steps now use L = 0.5 µm with rhigh degeneration, whose negative temperature coefficient gives the same rise, and they dropped out of the largest sources.
 
 Reference loop lost its phase margin
-  With the 600 µm sense device and the 240 µm load on the band line, the reference loop had 7° of phase margin at typical and -5° at slow process, 1.14 V and -40 °C, where the power-up run found the frequency swinging ±1% around 1.0 GHz. A 5 kΩ resistor and a 10 pF MOS capacitor from node ``b`` add a lead zero, which gives 66 to 73° at typical and at the four extreme and crossing corners.
+  With the 600 µm sense device and the 240 µm load on the band line, the reference loop had 7° of phase margin at typical and -5° at slow process, 1.14 V and -40 °C, where the power-up run found the frequency swinging ±1% around 1.0 GHz. A 5 kΩ resistor and a 10 pF MOS capacitor from node ``b`` add a compensation zero, which gives 66 to 73° at typical and at the four extreme and crossing corners.
 
 Second operating point from a starved sense device
   A longer R1A, tried to cancel the legs' channel-length modulation, left MP5 in triode at low supply and cold, and the DC solution then landed on a state with twice the current. R1A stays at 325 Ω, which keeps MP5's drain about 0.6 V below the supply.

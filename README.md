@@ -60,8 +60,8 @@ The ring core with its band switches is drawn (`layout/ring_core.tcl`), and ever
 | `pump_zero_error_phase_crossed` | transistors: static phase error from CP_l's charge at zero phase error through the PFD at the crossed temperature, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32 |  | -36.032 | -85.028 | -100 to 100 ps | schematic |
 | `pump_leakage` | transistors: net current into the filter with CP_l idle and CP_h off | 0.052821 | 0.50966 | 0.104 | at most 3 nA | schematic |
 | `pfd_overlap` | transistors: width of the up and dn pulses at zero phase error |  | 168.2 | 89.76 | at most 200 ps | schematic |
-| `pfd_window_low` | transistors: smallest phase error flagged by the window sampler, lead or lag | 1.418 | 1.7696 | 1.1347 | at least 1 ns | schematic |
-| `pfd_window_high` | transistors: largest phase error left unflagged by the window sampler, lead or lag | 1.4179 | 1.7696 | 1.125 | at most 2 ns | schematic |
+| `pfd_window_low` | transistors: smallest phase error flagged by the window sampler, reference early or late | 1.418 | 1.7696 | 1.1347 | at least 1 ns | schematic |
+| `pfd_window_high` | transistors: largest phase error left unflagged by the window sampler, reference early or late | 1.4179 | 1.7696 | 1.125 | at most 2 ns | schematic |
 | `outbuf_runt` | transistors: runt pulses at clk_out over a sweep of the enable's edges | 0 | 0 | 0 | at most 0 | schematic |
 | `drift_margin` | transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other | 0.2098 | 0.1622 | 0.1447 | at least 0 V | schematic, ring_core extracted |
 | `lock_n24` | transistors at N = 24: the settling run locks and the ten cycles on transistors hold the count and follow the model | 1 | 1 | 1 | at least 1 | schematic, ring_core extracted |
