@@ -3,9 +3,6 @@
 
 import argparse
 import dataclasses
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -26,7 +23,6 @@ import vco as oscillator  # noqa: E402
 from measure import tuning  # noqa: E402
 from measure.charge import ChargeError  # noqa: E402
 from measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
-from layout.merge import NetlistError, cards  # noqa: E402
 from model import search  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
 
@@ -62,18 +58,7 @@ STEADY_SETTLE = 200
 STEADY_CYCLES = 100
 LOOP_LOAD = ["xload clk loadq loadqb vdd 0 tspc_div2", "cloadq loadq 0 2f", "xload_out clk vdd load_out vdd 0 out_buf",
              "cload_out load_out 0 150f", "cload_wire clk 0 8f"]
-# The model and loop benches fit the same blocks at a corner, and the filter fault reruns the model
-# bench in a copy of the project that differs in the filter alone. Each part of the fit is filed in
-# FILED by the first bench to measure it, under a key of all that the part reads: the fit's options,
-# the corner's header, the subcircuits of the cells that the part's decks instantiate, the parts it
-# follows, and the project's benches, measurements, model and SPICE files. A bench that comes later
-# waits for the part and takes it. PART_CELLS names the cells of each part, and every deck of a
-# part is checked against them before the part is filed.
-FILED = ROOT / "build" / "fit"
-KEYED = ("benches", "measure", "model", "spice")
-PART_CELLS = {"pfd": ("pfd",), "filter": ("loop_filter",), "dividers": ("tspc_div2", "fb_retime"),
-              "pumps": ("bias_gen", "cp_track", "cp_acq"), "vco": ("vco_vi", "ring_core", "ring_level"),
-              "charge": ("bias_gen", "pfd", "cp_track", "cp_acq")}
+PARTS = ("pfd", "filter", "dividers", "pumps", "vco", "charge")
 
 
 class BenchError(RuntimeError):
@@ -371,51 +356,27 @@ def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
     return {"bands": bands, "lock": lock}, sim.runs
 
 
-def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, filing=None):
+def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
     """The parameter set of the corner, and the figures to print. Without full, the bands are
     measured inside the control window alone and the pumps' pulses at the lock points alone,
     which is what the model's lock, relock and loop need; the committed fits of the logic bench,
-    whose drift cases leave the window, are taken in full. With a Filing, each part is taken from
-    it or measured and filed."""
+    whose drift cases leave the window, are taken in full."""
     folder = Path(folder).resolve()
     parts = {}
-    for name in PART_CELLS:
+    for name in PARTS:
         parts[name] = folder / name
         parts[name].mkdir(parents=True, exist_ok=True)
 
-    def part(name, upstream, measure, restore=lambda value: value):
-        if filing is None:
-            return measure()
-        return filing.part(name, parts[name], upstream, measure, restore)
-
-    def oscillator_part():
-        found = {}
-        values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, found, full)
-        return {"values": values, "figures": found}
-
     # the oscillator's sweep takes longest, and the other blocks do not depend on it, so they run beside it
     with ThreadPoolExecutor(max_workers=1) as pool:
-        others = pool.submit(lambda: (
-            part("pfd", None, lambda: pfd(parts["pfd"], header, netlist)),
-            part("filter", None, lambda: loop_filter(parts["filter"], header, netlist)),
-            part("dividers", None, lambda: dividers(parts["dividers"], header, netlist, vdd)),
-            part("pumps", None, lambda: pumps(parts["pumps"], header, netlist, vdd), by_ratio)))
-        oscillator = part("vco", None, oscillator_part)
+        others = pool.submit(lambda: (pfd(parts["pfd"], header, netlist), loop_filter(parts["filter"], header, netlist),
+                                      dividers(parts["dividers"], header, netlist, vdd),
+                                      pumps(parts["pumps"], header, netlist, vdd)))
+        figures = {}
+        oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full)
         pfd_values, filter_values, divider_values, pump_values = others.result()
-    oscillator_values, figures = oscillator["values"], dict(oscillator["figures"])
     if with_charge:
-        def charge_part():
-            found = {}
-            entries = {pump: {n: dict(entry) for n, entry in values.items()} for pump, values in pump_values.items()}
-            charges(parts["charge"], header, netlist, vdd, entries, oscillator_values["lock"], found, full)
-            return {"pulses": {pump: {n: entries[pump][n]["pulses"] for n in RATIOS} for pump in PUMPS},
-                    "figures": found}
-        pulses = part("charge", {"pumps": pump_values, "lock": oscillator_values["lock"]}, charge_part,
-                      lambda value: {**value, "pulses": by_ratio(value["pulses"])})
-        for pump in PUMPS:
-            for n in RATIOS:
-                pump_values[pump][n] = {**pump_values[pump][n], "pulses": pulses["pulses"][pump][n]}
-        figures.update(pulses["figures"])
+        charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures, full)
         source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it"
                   + ("" if full else ", the bands inside the control window and the pulses at the lock points"))
     else:
@@ -436,158 +397,6 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, fili
         for n in RATIOS:
             figures.update(pump_figures(parameters, pump, n))
     return parameters, figures
-
-
-def by_ratio(values):
-    """Each pump's entries keyed by the ratio as a number, as JSON gives them back keyed by text."""
-    return {pump: {int(n): entry for n, entry in entries.items()} for pump, entries in values.items()}
-
-
-def subcircuits(text):
-    """Each subcircuit that a netlist's text defines, with its lines, less comments and with
-    continuations joined."""
-    found, current = {}, None
-    for line in joined(text):
-        fields = line.split()
-        if fields[0].lower() == ".subckt" and len(fields) > 1:
-            current = fields[1]
-            if current in found:
-                raise BenchError(f"the netlist defines {current} twice")
-            found[current] = [line]
-        elif fields[0].lower() == ".ends":
-            if current is not None:
-                found[current].append(line)
-            current = None
-        elif current is not None:
-            found[current].append(line)
-    return found
-
-
-def joined(text):
-    """The cards of a SPICE text, as the ring core's merge reads them: comments dropped and
-    continuations joined."""
-    try:
-        return cards(text)
-    except NetlistError as error:
-        raise BenchError(str(error)) from None
-
-
-def instantiated(lines):
-    """The subcircuit that each X line of lines names: its last field that is not a parameter."""
-    names = set()
-    for line in lines:
-        if line[:1].lower() == "x":
-            fields = [field for field in line.split()[1:] if "=" not in field]
-            if fields:
-                names.add(fields[-1])
-    return names
-
-
-def reached(defined, cells):
-    """cells and every subcircuit of defined that they instantiate, however deep."""
-    found, todo = set(), list(cells)
-    while todo:
-        cell = todo.pop()
-        if cell in found:
-            continue
-        if cell not in defined:
-            raise BenchError(f"the netlist has no subcircuit {cell}")
-        found.add(cell)
-        todo += [name for name in instantiated(defined[cell][1:]) if name in defined]
-    return found
-
-
-class Filing:
-    """The fit's parts as FILED holds them for one corner's header and netlist and one set of options."""
-
-    def __init__(self, header, netlist, options, made_by):
-        self.header = Path(header).read_bytes()
-        self.netlist = Path(netlist).resolve()
-        self.defined = subcircuits(self.netlist.read_text())
-        self.paths = {Path(header).resolve(), self.netlist}
-        self.options = json.dumps(options, sort_keys=True)
-        self.made_by = made_by
-        self.sources = hashlib.sha256()
-        for top in KEYED:
-            for path in sorted((ROOT / top).rglob("*")):
-                if path.is_file() and "__pycache__" not in path.parts:
-                    self.sources.update(f"{path.relative_to(ROOT)}\0{path.stat().st_size}\0".encode())
-                    self.sources.update(path.read_bytes())
-        self.came = {}
-
-    def key(self, name, upstream):
-        digest = hashlib.sha256()
-        cells = sorted(reached(self.defined, PART_CELLS[name]))
-        for label, data in (("part", name), ("options", self.options), ("header", self.header),
-                            *((f"cell {cell}", "\n".join(self.defined[cell])) for cell in cells),
-                            ("upstream", json.dumps(upstream, sort_keys=True)), ("sources", self.sources.hexdigest())):
-            data = data if isinstance(data, bytes) else data.encode()
-            digest.update(f"{label}\0{len(data)}\0".encode())
-            digest.update(data)
-        return digest.hexdigest()[:24]
-
-    def check(self, name, folder):
-        """Every deck that the part wrote instantiates no cell of the netlist beyond the part's own."""
-        allowed = reached(self.defined, PART_CELLS[name])
-        decks = sorted(Path(folder).glob("*.sp"))
-        if not decks:
-            raise BenchError(f"the fit's {name} part wrote no deck to {folder}")
-        for deck in decks:
-            # the deck and the project's files that it includes, however deep, less the corner's two
-            lines, queue, seen = [], [deck.resolve()], set(self.paths)
-            while queue:
-                read = joined(queue.pop().read_text())
-                lines += read
-                for line in read:
-                    if line.lower().startswith(".include"):
-                        path = (deck.parent / line.split(None, 1)[1].strip().strip("'\"")).resolve()
-                        if path not in seen:
-                            seen.add(path)
-                            queue.append(path)
-            local = subcircuits("\n".join(lines))
-            used = {cell for cell in instantiated(lines) if cell in self.defined and cell not in local}
-            beyond = sorted(reached(self.defined, used) - allowed)
-            if beyond:
-                raise BenchError(f"{deck} instantiates {', '.join(beyond)}, which the fit's {name} part is not "
-                                 f"keyed by (PART_CELLS in benches/fit.py)")
-
-    def part(self, name, folder, upstream, measure, restore):
-        """The part's value as filed, or measured, checked and filed; either way as JSON gives it back."""
-        key = self.key(name, upstream)
-        FILED.mkdir(parents=True, exist_ok=True)
-        entry = FILED / f"{name}-{key}"
-        with open(FILED / f"{name}-{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if (entry / "done").is_file():
-                try:
-                    value = json.loads((entry / "value.json").read_text())
-                    made = (entry / "made_by").read_text().strip()
-                    value = restore(value)
-                except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-                    raise BenchError(f"the filed part {entry} cannot be read: {error}") from None
-                self.came[name] = f"taken from {entry}, measured by {made}"
-                return value
-            value = measure()
-            self.check(name, folder)
-            text = json.dumps(value, indent=1)
-            entry.mkdir(exist_ok=True)
-            (entry / "value.json").write_text(text + "\n")
-            (entry / "made_by").write_text(self.made_by + "\n")
-            (entry / "done").touch()
-            self.came[name] = "measured here"
-            return restore(json.loads(text))
-
-
-def shared(folder, header, netlist, vdd, corner, made_by, **options):
-    """fit() with each part taken from FILED where a bench has measured it on the same inputs, and
-    measured and filed where none has. Returns the parameter set, the figures, and a line that
-    says where each part came from. A part that fails files nothing."""
-    filing = Filing(header, netlist, {"corner": corner, "vdd": vdd, **options}, made_by)
-    parameters, figures = fit(folder, header, netlist, vdd, corner, filing=filing, **options)
-    if not all(isinstance(value, (int, float)) for value in figures.values()):
-        raise BenchError("the fit gave figures that are not numbers")
-    came = "; ".join(f"{name} {filing.came[name]}" for name in PART_CELLS if name in filing.came)
-    return parameters, figures, came
 
 
 def steady_lock(parameters, folder, header, netlist, vdd):

@@ -574,10 +574,7 @@ def main():
     if args.form == "two" and args.corner == "typical" and 32 in ratios:
         logic = logic_power(folder, header, vdd)
 
-    # the model bench at the same corner takes the same fit, and the first of the two measures it
-    parameters, _, came = blocks.shared(folder / "fit", header, netlist, vdd, args.corner,
-                                        f"the loop bench at {args.corner} in {folder}")
-    print(f"# block fit: {came}")
+    parameters, _ = blocks.fit(folder / "fit", header, netlist, vdd, args.corner)
     cpu = {"fit": children_cpu() - started}
     started_steady = children_cpu()
     parameters = blocks.steady_lock(parameters, folder / "steady", header, netlist, vdd)

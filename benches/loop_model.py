@@ -358,12 +358,9 @@ def main():
             else:
                 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
                 vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
-            # the loop bench at the same corner takes the same fit, and the first of the two measures it
-            parameters, figures, came = fit.shared(folder / "fit", header, netlist, vdd, corner,
-                                                   f"the model bench at {corner} in {folder}")
+            parameters, figures = fit.fit(folder / "fit", header, netlist, vdd, corner)
         except fit.FAILURES as error:
             raise BenchError(f"block fit: {error}") from None
-        print(f"# block fit: {came}")
         fit.report(parameters, figures)
     parameters.save(path)
     cpu_fit = children_cpu() - before

@@ -483,14 +483,13 @@ def main():
         raise BenchError("not set: SIGNOFF_CORNER")
 
     # the band and control voltage that the band search's rule picks at each ratio, K1 and beta
-    # there, CP_l's gain for small errors at the lock point and the filter, from the block fit that
-    # the model and loop benches take at this corner
+    # there, CP_l's gain for small errors at the lock point and the filter, from the bench's own block fit
     try:
-        parameters, _, came = blocks.shared(folder / "fit", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, corner,
-                                            f"the noise bench at {corner} in {folder}")
+        parameters, _ = blocks.fit(folder / "fit", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, corner)
     except blocks.FAILURES as error:
         raise BenchError(f"block fit: {error}") from None
-    print(f"# block fit: {came}")
+    fit_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_fit = (fit_usage.ru_utime + fit_usage.ru_stime) / 60
     chosen = {n: {"band": point.band, "vc": point.control_v, "k1": point.k1_hz_per_v, "beta": point.beta}
               for n, point in parameters.oscillator.lock.items()}
     gains = {n: parameters.small_signal("track", n, chosen[n]["vc"]) for n in RATIOS}
@@ -575,13 +574,15 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu.ru_utime + cpu.ru_stime) / 60
     print("noise bench: an estimate from simulated sensitivities and device noise, not a simulated random jitter")
-    print(f"noise bench: {spice.runs} ngspice runs besides the block fit, {cpu:.2f} CPU minutes, "
+    print(f"noise bench: {spice.runs} ngspice runs besides its block fit, {cpu:.2f} CPU minutes with the fit's "
+          f"{cpu_fit:.2f}, "
           f"{(time.time() - started) / 60:.2f} minutes; PFD pulses {duty_widths[0] * 1e12:.0f} and "
           f"{duty_widths[1] * 1e12:.0f} ps")
     for line in tops:
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_fit_min = {cpu_fit:.3g}")
     print(f"cpu_min = {cpu:.3g}")
 
 
