@@ -309,27 +309,37 @@ def dividers(folder, header, netlist, vdd):
 
 
 def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
-    """Each band at the window's ends, vmid and, with full, beyond the window, the band that the
-    search picks for each ratio, the control voltage that puts it on target, and K1 and beta
-    there."""
+    """Each band at vmid, the band that the search picks for each ratio, the control voltage that
+    puts it on target, and K1 and beta there. With full, every band is also measured at the
+    window's ends and beyond the window; without, only the picked bands are measured at the
+    window's ends, since the model runs every other band at vmid alone, where the precharge holds
+    both nodes during the search."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
     controls = sorted({WINDOW[0], vmid, WINDOW[1]} | ({*BEYOND, round(vdd - TOP_MARGIN, 6)} if full else set()))
     curves, guess = {}, 450e6
     for band in range(8):
         curves[band] = []
-        for k, vc in enumerate(controls):
-            frequency, _ = sim.point(f"b{band}_v{k}", band, vc, vc, guess)
+        for vc in controls if full else [vmid]:
+            frequency, _ = sim.point(f"b{band}_v{controls.index(vc)}", band, vc, vc, guess)
             curves[band].append((vc, frequency))
             guess = frequency
         guess = curves[band][0][1] * 1.1
+    counts = {n: {band: search.ideal_count(dict(curves[band])[vmid], n) for band in curves} for n in RATIOS}
+    picked = {n: search.pick(counts[n].__getitem__, n) for n in RATIOS}
+    if not full:
+        for band in sorted({band for band, _ in picked.values()}):
+            middle = curves[band][0][1]
+            for vc in (WINDOW[0], WINDOW[1]):
+                frequency, _ = sim.point(f"b{band}_v{controls.index(vc)}", band, vc, vc, middle)
+                curves[band].append((vc, frequency))
+            curves[band].sort()
     lock = {}
     for n in RATIOS:
         target = n * REFERENCE_HZ
-        counts = {band: search.ideal_count(tuning.at(curves[band], vmid), n) for band in curves}
-        band, reached = search.pick(counts.__getitem__, n)
+        band, reached = picked[n]
         if not reached:
-            raise BenchError(f"the band search fails at N = {n}: counts {counts} against {search.target(n)}")
+            raise BenchError(f"the band search fails at N = {n}: counts {counts[n]} against {search.target(n)}")
         low, high = tuning.band_range(curves[band])
         if not low <= target <= high:
             raise BenchError(f"band {band}, picked by the search at N = {n}, runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
@@ -357,8 +367,9 @@ def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
 
 
 def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
-    """The parameter set of the corner, and the figures to print. Without full, the bands are
-    measured inside the control window alone and the pumps' pulses at the lock points alone,
+    """The parameter set of the corner, and the figures to print. Without full, the picked bands
+    are measured inside the control window alone, the others at vmid, and the pumps' pulses at
+    the lock points alone,
     which is what the model's lock, relock and loop need; the committed fits of the logic bench,
     whose drift cases leave the window, are taken in full."""
     folder = Path(folder).resolve()
@@ -378,7 +389,8 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
     if with_charge:
         charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures, full)
         source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it"
-                  + ("" if full else ", the bands inside the control window and the pulses at the lock points"))
+                  + ("" if full else ", the picked bands inside the control window, the others at vmid, and the "
+                                      "pulses at the lock points"))
     else:
         dc_pulses(pump_values, pfd_values["reset_overlap_s"], 1 / REFERENCE_HZ)
         source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it; the charge of the "

@@ -24,12 +24,12 @@ class ModelError(RuntimeError):
 
 class Curve:
     """Frequency against the combined control, linear between knots and held beyond the end
-    knots, which are the band's last measured points."""
+    knots, which are the band's last measured points. One knot gives a flat curve."""
 
     def __init__(self, knots, hertz):
         u, f = np.asarray(knots, dtype=float), np.asarray(hertz, dtype=float)
-        if len(u) < 2 or np.any(np.diff(u) <= 0) or np.any(f <= 0):
-            raise ModelError("a tuning curve needs two or more rising knots of positive frequency")
+        if u.ndim != 1 or len(u) < 1 or len(u) != len(f) or np.any(np.diff(u) <= 0) or np.any(f <= 0):
+            raise ModelError("a tuning curve needs rising knots of positive frequency")
         self.u = u
         # line k holds for u between knots k - 1 and k, f = intercept + slope u
         self.slope = np.concatenate(([0.0], np.diff(f) / np.diff(u), [0.0]))

@@ -289,7 +289,8 @@ class LockPoint:
 
 @dataclass(frozen=True)
 class Oscillator:
-    """Each band's frequency against control with vcp = vcz, and the lock point of each ratio."""
+    """Each band's frequency against control with vcp = vcz, and the lock point of each ratio. A
+    band of one point runs at that frequency whatever its control."""
     bands: tuple
     lock: dict
 
@@ -302,8 +303,8 @@ class Oscillator:
         bands = []
         for band, points in enumerate(entries):
             name = f"{where}.bands[{band}]"
-            if not isinstance(points, list) or len(points) < 2:
-                raise ParameterError(f"{name}: expected a list of two or more [control_v, frequency_hz] points")
+            if not isinstance(points, list) or not points:
+                raise ParameterError(f"{name}: expected a list of [control_v, frequency_hz] points")
             pairs = []
             for k, point in enumerate(points):
                 if not isinstance(point, list) or len(point) != 2:
@@ -315,6 +316,11 @@ class Oscillator:
             bands.append(tuple(pairs))
         _fields(data["lock"], f"{where}.lock", [str(n) for n in RATIOS])
         lock = {n: LockPoint.from_dict(data["lock"][str(n)], f"{where}.lock.{n}") for n in RATIOS}
+        # a band that the search does not pick may hold vmid alone, but the loop tunes along a locked one
+        for n, point in lock.items():
+            if len(bands[point.band]) < 2:
+                raise ParameterError(f"{where}.bands[{point.band}]: the lock point of N = {n} lies in this band, "
+                                     f"which needs two or more points")
         return cls(tuple(bands), lock)
 
     def beta(self, band):

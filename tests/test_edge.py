@@ -125,6 +125,17 @@ def test_curve_holds_beyond_its_ends():
         edge.Curve([0.5, 0.3], [5e8, 7e8])
     with pytest.raises(edge.ModelError):
         edge.Curve([0.3, 0.5], [5e8, 0])
+    with pytest.raises(edge.ModelError):
+        edge.Curve([], [])
+    with pytest.raises(edge.ModelError):
+        edge.Curve([0.3, 0.5], [5e8])
+
+
+def test_curve_of_one_knot_is_flat():
+    curve = edge.Curve([0.6], [8e8])
+    assert [curve(u) for u in (-1.0, 0.6, 2.0)] == [8e8] * 3
+    interval = edge.Interval(0.45, 0.45, 12e-6, 0, 9.75e-12, 9.75e-12, 21.9e3, 0.0, curve, 1, 200e-9)
+    assert interval.phase(200e-9) == pytest.approx(8e8 * 200e-9, rel=1e-12)
 
 
 # loop

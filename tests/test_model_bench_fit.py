@@ -162,3 +162,40 @@ def test_steady_lock_moves_the_lock_points_and_their_band_points(tmp_path, monke
     assert after.oscillator.bands[0] == before.oscillator.bands[0]
     assert after.source.endswith("in steady oscillation under the loop's load")
     assert after.pumps == before.pumps and after.filter == before.filter
+
+
+class LinearRing:
+    """A stand-in for the ring's operating points: bands 115 MHz apart, 650 MHz/V on vcp and -0.3
+    of that on vcz, each point recorded."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.asked, self.runs = [], 0
+
+    def point(self, name, band, vcp, vcz, guess, **options):
+        self.asked.append((band, round(vcp, 6), round(vcz, 6)))
+        return 520e6 + 115e6 * band + 650e6 * (vcp - 0.6) - 0.3 * 650e6 * (vcz - 0.6), 1e-3
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_sweep_measures_the_window_on_the_picked_bands(monkeypatch, tmp_path, full):
+    rings = []
+    monkeypatch.setattr(fit.oscillator, "Simulator", lambda *args: rings.append(LinearRing(*args)) or rings[-1])
+    figures = {}
+    values, _ = fit.oscillator_fit(tmp_path, "header.spice", "cells.spice", 1.2, figures, full)
+    asked = {(band, vcp) for band, vcp, vcz in rings[0].asked if vcp == vcz}
+    # 1.0 GHz and 750 MHz at vmid lie in bands 4 and 2, and the search picks them
+    assert {n: values["lock"][str(n)]["band"] for n in (32, 24)} == {32: 4, 24: 2}
+    assert figures["band_n32"] == 4 and figures["band_n24"] == 2
+    for band, points in enumerate(values["bands"]):
+        volts = [vc for vc, _ in points]
+        if full:
+            assert {0.35, 0.6, 0.85} <= set(volts) and len(volts) >= 6
+        elif band in (2, 4):
+            assert {0.35, 0.6, 0.85} <= set(volts)
+            assert {(band, 0.35), (band, 0.85)} <= asked
+        else:
+            assert volts == [0.6] and {(band, 0.35), (band, 0.85)}.isdisjoint(asked)
+    for n, band in ((32, 4), (24, 2)):
+        lock = values["lock"][str(n)]
+        assert lock["frequency_hz"] == pytest.approx(n * 31.25e6, rel=3e-4)
+        assert lock["k1_hz_per_v"] == pytest.approx(650e6, rel=1e-6) and lock["beta"] == pytest.approx(-0.3, rel=1e-6)

@@ -222,3 +222,20 @@ def test_load_names_the_file(tmp_path, data):
     path.write_text(json.dumps(broken))
     with pytest.raises(ParameterError, match=r"corner.json: filter.c_f: missing"):
         Parameters.load(path)
+
+
+def test_band_of_one_point_runs_flat(data):
+    data["oscillator"]["bands"][6] = [[0.6, 1.31e9]]
+    p = Parameters.from_dict(data)
+    assert [p.oscillator.at(6, vc) for vc in (0.2, 0.6, 1.0)] == [1.31e9] * 3
+
+
+@pytest.mark.parametrize("n, band", [(32, 3), (24, 1)])
+def test_lock_point_needs_a_band_of_two_points(data, n, band):
+    assert data["oscillator"]["lock"][str(n)]["band"] == band
+    data["oscillator"]["bands"][band] = [[0.6, n * 31.25e6]]
+    with pytest.raises(ParameterError, match=f"lock point of N = {n}"):
+        Parameters.from_dict(data)
+    data["oscillator"]["bands"][band] = []
+    with pytest.raises(ParameterError, match=rf"oscillator.bands\[{band}\]"):
+        Parameters.from_dict(data)
