@@ -12,7 +12,7 @@ the pump enabled and idle and the other pump off, positive when it raises the no
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -170,6 +170,14 @@ class Pump:
                 "pulses": [{"control_v": p.control_v, "offset_s": list(p.offset_s), "vcp_c": list(p.vcp_c),
                             "vcz_c": list(p.vcz_c)} for p in self.pulses],
                 "leak_a": self.leak_a}
+
+    def scaled(self, factor):
+        """The pump with every DC current, every pulse charge and the leakage multiplied by factor."""
+        currents = tuple(replace(c, **{key: factor * getattr(c, key) for key in Currents.KEYS[1:]})
+                         for c in self.currents)
+        pulses = tuple(replace(p, vcp_c=tuple(factor * q for q in p.vcp_c), vcz_c=tuple(factor * q for q in p.vcz_c))
+                       for p in self.pulses)
+        return Pump(currents, pulses, factor * self.leak_a)
 
     def current(self, control_v):
         """DC currents at a control voltage, linear between points and held beyond the ends."""
@@ -411,6 +419,15 @@ class Parameters:
     @property
     def tref(self):
         return 1 / self.reference_hz
+
+    def scaled_pump(self, name, factor):
+        """The same set with one pump's gain, at both ratios, multiplied by factor."""
+        if name not in PUMPS:
+            raise ParameterError(f"no pump {name!r}")
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+            raise ParameterError(f"a pump's gain factor must be a finite positive number, not {factor!r}")
+        scaled = {n: pump.scaled(factor) for n, pump in self.pumps[name].items()}
+        return replace(self, pumps={**self.pumps, name: scaled})
 
     def pump_charge(self, name, n, control_v, offset):
         """Charge into vcp and into vcz of one reference cycle of a pump at a constant feedback offset."""

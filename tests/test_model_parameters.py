@@ -123,6 +123,32 @@ def test_static_offset_beyond_the_table(leak, side):
     assert pump.small_signal(0.8, OVERLAP, TREF) == pytest.approx((12e-6, 0.8))
 
 
+@pytest.mark.parametrize("factor", [0.7, 1.4])
+def test_scaled_pump(factor):
+    p = Parameters.load(TYPICAL)
+    scaled = p.scaled_pump("track", factor)
+    for n in (24, 32):
+        control_v = p.oscillator.lock[n].control_v
+        static = p.static_offset("track", n, control_v)
+        # on a measured offset, between two, beyond the table and at the static offset
+        for offset in (-154.4e-12, -20e-12, 50e-12, 400e-12, static):
+            charge = p.pump_charge("track", n, control_v, offset)
+            assert scaled.pump_charge("track", n, control_v, offset) == pytest.approx(
+                tuple(factor * q for q in charge), rel=1e-12, abs=1e-30)
+        assert scaled.static_offset("track", n, control_v) == pytest.approx(static, rel=1e-9)
+        icp, alpha = p.small_signal("track", n, control_v)
+        assert scaled.small_signal("track", n, control_v) == pytest.approx((factor * icp, alpha), rel=1e-9)
+        assert scaled.pumps["track"][n].leak_a == factor * p.pumps["track"][n].leak_a
+        assert scaled.pumps["acquire"][n] is p.pumps["acquire"][n]
+
+
+@pytest.mark.parametrize("name, factor", [("fast", 1.4), ("track", 0), ("track", -0.7), ("track", math.inf),
+                                          ("track", True), ("track", "1.4")])
+def test_bad_scaled_pump(name, factor):
+    with pytest.raises(ParameterError):
+        Parameters.load(TYPICAL).scaled_pump(name, factor)
+
+
 @pytest.mark.parametrize("change, name", [
     (lambda t: t.update(offset_s=[50e-12, -50e-12, 100e-12]), "offsets must rise"),
     (lambda t: t.update(offset_s=[10e-12, 50e-12, 100e-12]), "take in zero"),
