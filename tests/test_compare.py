@@ -1,13 +1,23 @@
+import functools
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import edge, linear
 from model.compare import CompareError, fall, fall_difference_pct, model_error_pct
+from model.parameters import Parameters
 
+CASES = Path(__file__).resolve().parent / "cases"
 STEP = 0.5e-9
 PS = 1e-12
 QUIET = 5
+AFTER = 5
+LIMIT = 20
+ZERO_CONSTANTS = 5
+WINDOW = 16
+MODELS = [(corner, n) for corner in ("typical", "slow") for n in (32, 24)]
 
 
 def test_known_answer():
@@ -155,3 +165,75 @@ def test_bad_quiet_fails(quiet, length, message):
 def test_fall_names_its_sequence():
     with pytest.raises(CompareError, match="no transistor sequence"):
         fall(None, QUIET, "transistor")
+
+
+# the model against itself with CP_l's gain scaled
+
+@pytest.fixture(scope="module")
+def parameters():
+    return {corner: Parameters.load(CASES / f"model_{corner}.json") for corner in ("typical", "slow")}
+
+
+@pytest.fixture(scope="module")
+def ten_cycles(parameters):
+    """The model's ten cycles about the phase step with CP_l's gain multiplied by a factor."""
+    @functools.cache
+    def run(corner, n, gain):
+        # the run starts at zero offset and not at the pump's static one. Both nodes start at
+        # the lock point's control voltage, where a cycle at zero offset puts almost no charge
+        # into the ring's control. At the static offset the pulses carry charge from vcp to vcz
+        # until the nodes' settled difference builds up, which bends the slow corner's quiet
+        # cycles off their line by up to 0.5 ps, against 0.01 ps at zero offset.
+        return edge.step(parameters[corner].scaled_pump("track", gain), n, lead=0.0, cycles=QUIET + AFTER,
+                         first_pumped=1, leads={QUIET: STEP})
+    return run
+
+
+@pytest.fixture(scope="module")
+def settling(parameters):
+    """The model's phase errors after the 0.5 ns step over the settling run's cycles, with CP_l's
+    gain multiplied by a factor."""
+    @functools.cache
+    def run(corner, n, gain):
+        p = parameters[corner]
+        tau = 1 / linear.from_parameters(p, n).zero()
+        cycles = math.ceil(ZERO_CONSTANTS * tau / p.tref) + WINDOW + 1
+        return edge.step(p.scaled_pump("track", gain), n, lead=STEP, cycles=cycles, first_pumped=1)
+    return run
+
+
+@pytest.mark.parametrize("corner, n", MODELS)
+def test_fall_catches_the_gain_of_cp_track(ten_cycles, corner, n):
+    nominal = ten_cycles(corner, n, 1.0)
+    assert nominal[QUIET] - nominal[QUIET - 1] == pytest.approx(STEP, abs=20 * PS)
+    assert fall_difference_pct(nominal, nominal, QUIET) == 0
+    for gain in (0.7, 1.4):
+        scaled = ten_cycles(corner, n, gain)
+        # five cycles after the step the fall still grows nearly in proportion to CP_l's gain
+        assert fall(scaled, QUIET) / fall(nominal, QUIET) == pytest.approx(gain, rel=0.05)
+        assert fall_difference_pct(scaled, nominal, QUIET) > LIMIT
+
+
+@pytest.mark.parametrize("corner, n", MODELS)
+@pytest.mark.parametrize("slope", [2 * PS, -2 * PS])
+@pytest.mark.parametrize("drifting", ["transistor", "model"])
+def test_fall_takes_out_a_drift(ten_cycles, corner, n, slope, drifting):
+    nominal = ten_cycles(corner, n, 1.0)
+    drifted = nominal + slope * np.arange(len(nominal))
+    pair = (drifted, nominal) if drifting == "transistor" else (nominal, drifted)
+    assert fall_difference_pct(*pair, QUIET) == pytest.approx(0, abs=1e-6)
+    # without the line four cycles of the drift would count as fall, 8 to 15% of the model's fall
+    moved = (drifted[QUIET] - drifted[-1]) - (nominal[QUIET] - nominal[-1])
+    assert moved == pytest.approx(-slope * (AFTER - 1), rel=1e-6)
+    assert 100 * abs(moved) / fall(nominal, QUIET) > 5
+
+
+@pytest.mark.parametrize("corner, n", MODELS)
+def test_settling_catches_the_gain_of_cp_track(settling, corner, n):
+    nominal = settling(corner, n, 1.0)
+    assert model_error_pct(nominal, nominal, STEP) == 0
+    for gain in (0.5, 2.0):
+        scaled = settling(corner, n, gain)
+        assert len(scaled) == len(nominal)
+        assert model_error_pct(scaled, nominal, STEP) > LIMIT
+        assert model_error_pct(nominal, scaled, STEP) == model_error_pct(scaled, nominal, STEP)
