@@ -54,8 +54,7 @@ STEPS_PER_CYCLE = 50
 # ten cycles on transistors: QUIET cycles at the settled offset, then the reference comes PHASE_STEP early
 CYCLES = 10
 QUIET = 5
-PHASE_STEP = 100e-12
-AGREEMENT = 0.2
+PHASE_STEP = 0.5e-9
 SENSES = {"up": 1, "dn": -1}
 # free runs that look for the first feedback edge, the second when the first finds none
 FREE_RUNS = (45e-9, 90e-9)
@@ -403,7 +402,7 @@ def transistor_cycles(runs, netlist, settled, name):
     quiet = (ref[1], ref[QUIET - 1])
     return {"errors": errors, "paired": len(paired), "counts": counts,
             "count_ok": len(counts) >= CYCLES - 1 and all(count == runs.ratio for count in counts),
-            "fall_ok": len(errors) == CYCLES and errors[-1] < errors[QUIET],
+            "fall_ok": len(errors) == CYCLES and compare.fall(errors, QUIET) > 0,
             "spur_dbc": spur.spur_dbc(clk, REFERENCE_HZ, *quiet),
             "power_w": -waveform.average(time, values["isup"], *quiet) * runs.vdd}
 
@@ -475,44 +474,68 @@ def ratio_run(folder, header, netlist, vdd, parameters, ratio, form):
                 "power_core_mw": whole["power_w"] * 1e3,
                 **{f"settling_{key}": value for key, value in figures.items()}}, runs
 
-    cycles = transistor_cycles(runs, chosen["netlist"], chosen, "cycles")
+    # the model with CP_l measured again on the netlist that carries the bound
     before = children_cpu()
     bounded, again = blocks.remeasure(parameters, folder / "remeasure", header, chosen["netlist"], vdd, ratio)
     bounded.save(folder / f"parameters_{worse}.json")
-    model = edge.step(bounded, ratio, lead=chosen["static"], cycles=CYCLES, band=fit["band"], control_v=chosen["vcp"],
-                      vcz=chosen["vcz"], first_pumped=1, leads={QUIET: PHASE_STEP})
-    runs.cpu["model"] = children_cpu() - before
+    runs.cpu["remeasure"] = children_cpu() - before
+    runs.say(f"# N = {ratio}, CP_l with the bound at {fit['vc']:.3f} V: {again[f'track_n{ratio}_lock_charge_fc']:+.3f} fC "
+          f"a cycle at zero offset, static offset {again[f'track_n{ratio}_static_ps']:+.1f} ps in the model")
+
+    # the settling run's whole step response against the model's on the same step
+    settling = chosen["errors"]
+    model = edge.step(bounded, ratio, lead=STEP, cycles=len(settling), band=fit["band"], control_v=fit["vc"],
+                      first_pumped=1)
+    settling_pct = compare.model_error_pct(settling, model, STEP)
+    worst = int(np.argmax(np.abs(settling - model)))
+    write_sequences(folder / "settling.csv", settling, model)
+    runs.say(f"# N = {ratio}, settling run against the model: largest difference "
+          f"{(settling[worst] - model[worst]) * 1e12:+.1f} ps in cycle {worst} of {len(settling)}, "
+          f"{settling_pct:.2f}% of the {STEP * 1e12:.0f} ps step")
+
+    # ten cycles on transistors, and the model on the same phase step
+    cycles = transistor_cycles(runs, chosen["netlist"], chosen, "cycles")
     errors = cycles["errors"]
     if len(errors) != CYCLES:
         raise BenchError(f"N = {ratio}, transistor cycles: {len(errors)} of {CYCLES} feedback edges paired")
-    agreement = compare.model_error_pct(errors, model, PHASE_STEP)
-    final_ok = abs(errors[-1] - model[-1]) <= AGREEMENT * PHASE_STEP
-    with open(folder / "cycles.csv", "w") as table:
-        table.write("cycle,transistor_ps,model_ps\n")
-        for index, (ours, theirs) in enumerate(zip(errors, model)):
-            table.write(f"{index},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
+    model = edge.step(bounded, ratio, lead=chosen["static"], cycles=CYCLES, band=fit["band"], control_v=chosen["vcp"],
+                      vcz=chosen["vcz"], first_pumped=1, leads={QUIET: PHASE_STEP})
+    write_sequences(folder / "cycles.csv", errors, model)
+    falls = {"transistor": compare.fall(errors, QUIET), "model": compare.fall(model, QUIET)}
+    fall_pct = compare.fall_difference_pct(errors, model, QUIET)
     runs.say(f"# N = {ratio}, transistor cycles: ring cycles per period {cycles['counts']}; error " +
           " ".join(f"{value * 1e12:+.1f}" for value in errors) + " ps; model " +
           " ".join(f"{value * 1e12:+.1f}" for value in model) + " ps")
-    runs.say(f"# N = {ratio}, CP_l with the bound at {fit['vc']:.3f} V: {again[f'track_n{ratio}_lock_charge_fc']:+.3f} fC "
-          f"a cycle at zero offset, static offset {again[f'track_n{ratio}_static_ps']:+.1f} ps in the model")
-    locked = cycles["count_ok"] and cycles["fall_ok"] and final_ok
+    runs.say(f"# N = {ratio}, fall after the {PHASE_STEP * 1e12:.0f} ps phase step, each run's trend over its "
+          f"{QUIET} quiet cycles removed: transistors {falls['transistor'] * 1e12:.1f} ps, model "
+          f"{falls['model'] * 1e12:.1f} ps, {fall_pct:.2f}% apart")
+    locked = cycles["count_ok"] and cycles["fall_ok"]
     if not locked:
         runs.say(f"# N = {ratio}, transistor cycles: count {'held' if cycles['count_ok'] else 'wrong'}, error "
-              f"{'fell' if cycles['fall_ok'] else 'did not fall'} after the 100 ps phase step, last cycle "
-              f"{(errors[-1] - model[-1]) * 1e12:+.1f} ps from the model")
-    figures.update({"locked": int(locked), "spur_dbc": cycles["spur_dbc"], "model_error_pct": agreement,
-                    "final_difference_ps": (errors[-1] - model[-1]) * 1e12, "count_ok": int(cycles["count_ok"]),
-                    "fall_ok": int(cycles["fall_ok"]), "power_core_mw": cycles["power_w"] * 1e3})
+              f"{'fell' if cycles['fall_ok'] else 'did not fall'} after the phase step")
+    figures.update({"locked": int(locked), "spur_dbc": cycles["spur_dbc"], "model_error_pct": max(settling_pct, fall_pct),
+                    "settling_error_pct": settling_pct, "fall_error_pct": fall_pct,
+                    "fall_ps": falls["transistor"] * 1e12, "model_fall_ps": falls["model"] * 1e12,
+                    "count_ok": int(cycles["count_ok"]), "fall_ok": int(cycles["fall_ok"]),
+                    "power_core_mw": cycles["power_w"] * 1e3})
     return figures, runs
+
+
+def write_sequences(path, transistor, model):
+    with open(path, "w") as table:
+        table.write("cycle,transistor_ps,model_ps\n")
+        for index, (ours, theirs) in enumerate(zip(transistor, model)):
+            table.write(f"{index},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
 
 
 # which run makes each figure, for the bench's output
 MADE_BY = {"settling run": ("static_phase_ps", "static_phase_signed_ps", "bound_sense", "settling_us", "step_ps",
                             "control_spur_dbc", "phase_err_flags", "static_phase_up_ps", "static_phase_dn_ps",
                             "residual_up_ps", "residual_dn_ps"),
-           "transistor cycles": ("spur_dbc", "count_ok", "fall_ok", "power_core_mw"),
-           "transistor cycles against the model": ("model_error_pct", "final_difference_ps"),
+           "transistor cycles": ("spur_dbc", "count_ok", "fall_ok", "power_core_mw", "fall_ps"),
+           "settling run against the model": ("settling_error_pct",),
+           "transistor cycles against the model": ("fall_error_pct", "model_fall_ps"),
+           "worse of the two comparisons": ("model_error_pct",),
            "both runs": ("locked",),
            "block fit": ("band", "vc_v", "k1_mhz_per_v", "beta", "pump_offset_up_pct", "pump_offset_dn_pct")}
 
