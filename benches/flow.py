@@ -13,7 +13,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
-WORK = ROOT / "build" / "flow"
 STAGE_FOLDER = Path("ihp-sg13g2") / "pll_logic" / "base"
 CORNERS = ("slow", "fast")
 
@@ -192,16 +191,21 @@ def main(argv=None):
     parser.add_argument("--reports", type=Path,
                         help="read the finished reports in this folder, or in a run folder of the "
                              "flow, and run nothing")
+    parser.add_argument("--out", type=Path,
+                        help="run folder, in which the flow works in flow/ (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     try:
         if args.reports:
             folder = args.reports
         else:
-            run_flow(WORK, WORK / "flow.log")
-            folder = WORK
+            out = args.out or os.environ.get("SIGNOFF_DIR")
+            if not out:
+                raise BenchError("no run folder: give --out, or run under signoff with SIGNOFF_DIR set")
+            folder = Path(out).resolve() / "flow"
+            run_flow(folder, folder / "flow.log")
         found = figures(folder)
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         sys.exit(f"flow bench: {error}")
 
     print("\n".join(lines(found)))

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -113,3 +114,39 @@ def test_stopped_flow_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(bench.BenchError, match="exit code 2"):
         bench.run_flow(work, work / "flow.log")
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("given", [None, ""])
+def test_no_run_folder_fails(given):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if given is not None:
+        env["SIGNOFF_DIR"] = given
+    result = subprocess.run([sys.executable, str(BENCH)], capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip() == ("flow bench: no run folder: give --out, or run under signoff "
+                                     "with SIGNOFF_DIR set")
+
+
+@pytest.mark.parametrize("way", ["out", "signoff"])
+def test_flow_works_in_the_run_folder(tmp_path, monkeypatch, capsys, way):
+    monkeypatch.setattr(bench, "RUN_SCRIPT", CASES / "flow_finishes.sh")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    if way == "out":
+        bench.main(["--out", str(tmp_path)])
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        bench.main([])
+    found = printed(capsys.readouterr().out)
+    assert found["setup_slack_ns"] == "0.4321"
+    assert float(found["cpu_min"]) >= 0
+    assert sorted(path.name for path in (tmp_path / "flow").iterdir()) == sorted(REPORTS + ["flow.log"])
+
+
+def test_run_folder_that_is_a_file_fails(tmp_path):
+    taken = tmp_path / "taken"
+    taken.write_text("")
+    result = subprocess.run([sys.executable, str(BENCH), "--out", str(taken)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("flow bench: ")
