@@ -122,6 +122,8 @@ Run the tests and the sign-off, and print the open items:
 
 Both commands first run `make setup`, which stops with the name of the first tool or kit that the machine lacks and installs the Python packages with `pip`. `.ci/run` installs the system packages it uses, runs the same two commands and prints its wall time and CPU minutes, children included. `make test` runs the unit tests, then `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical` (the loop bench's two runs at both ratios at one corner outside signoff), `make -j6 loop-all` (the whole transistor loop at every corner and both ratios, results gathered in `build/loop/whole.txt`), `make logic` (synthesis alone), `make flow` (the logic placed and routed under `build/flow/`), `make plots` (the datasheet's plots from the last sign-off run, and the lock from reset in the model with the logic) and `make rows` or `make rows-rst` (the table of every row from the last sign-off run).
 
+Each command bench of `signoff/pll.toml` runs through `benches/own_folder`, which gives it the project read-only but for its own run folder, `$SIGNOFF_DIR`, in a mount namespace of its own, so that a bench that writes anywhere else in the project fails. The namespace needs root, as in CI, and the wrapper stops with a one-line message where it cannot make one or where `$SIGNOFF_DIR` is not a folder. Run by hand, the flow and logic benches take their run folder from `--out`.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -129,7 +131,7 @@ Both commands first run `make setup`, which stops with the name of the first too
 | `cells/` | xschem leaf schematics of the analog blocks |
 | `spice/` | hand-written SPICE above the leaf cells, and the settling run's behavioural oscillator with its dividers (`vco_fb_model`) |
 | `rtl/`, `syn/` | the logic in SystemVerilog, its Yosys scripts and the converter to SPICE |
-| `benches/` | ngspice decks and command benches |
+| `benches/` | ngspice decks and command benches, and `own_folder`, which confines each command bench to its run folder |
 | `measure/` | measurement code (edges, lock, spur, tuning, charge) |
 | `model/` | the loop model: parameters fitted to the blocks, the edge-by-edge loop, its cocotb link to the logic, the linear loop and the noise arithmetic |
 | `tests/` | pytest tests, cocotb tests of the logic in `tests/logic/`, planted faults in `tests/faults/` and inputs in `tests/cases/` |
