@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning bench of the ring oscillator over its eight bands and the control window."""
+"""Tuning bench of the ring oscillator over its eight bands and the control window, and its
+fixed-band drift between the extremes of temperature and supply."""
 
 import os
 import re
@@ -24,6 +25,8 @@ STEPS = 50
 RAMP = 100
 POWERUP = 1000
 TARGETS = {"n32": 1000e6, "n24": 750e6}
+EXTREMES = [(-40.0, 1.14), (-40.0, 1.26), (125.0, 1.14), (125.0, 1.26)]
+DRIFT_TARGETS = [750e6, 1000e6]
 
 
 class BenchError(RuntimeError):
@@ -147,6 +150,26 @@ class Simulator:
         return freq, power
 
 
+class Points:
+    """Frequency and supply power of each point that one simulator has measured, by band and
+    control voltages. A point asked for again is taken from its first run."""
+
+    def __init__(self, sim):
+        self.sim = sim
+        self.measured = {}
+        self.repeated = set()
+
+    # a shared point keeps the step of its first guess, and a run made again on another guess
+    # would land up to about 5e-4 away in frequency
+    def point(self, name, band, vcp, vcz, guess):
+        key = (band, round(vcp, 6), round(vcz, 6))
+        if key in self.measured:
+            self.repeated.add(key)
+        else:
+            self.measured[key] = self.sim.point(name, band, vcp, vcz, guess)
+        return self.measured[key]
+
+
 def environment():
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in needed if not os.environ.get(name)]
@@ -179,14 +202,107 @@ def gains(sim, band, vmid, guess, tag):
     return k1, tuning.gain(z_up, z_down, STEP_V) / k1
 
 
+def header_temperature(text):
+    """The temperature that the corner's header sets with its one .temp line."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} .temp lines in the corner's header, one expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the corner's header sets .temp {found[0]}") from None
+
+
+def label(extreme):
+    temp, vdd = extreme
+    return f"t{temp:+.0f}_v{vdd * 100:.0f}".replace("+", "p").replace("-", "m")
+
+
+class Extreme:
+    """Frequencies at one temperature and supply, by band and control voltage."""
+
+    def __init__(self, extreme, points):
+        self.temp, self.vdd = extreme
+        self.vmid = self.vdd / 2
+        self.tag = label(extreme)
+        self.points = points
+
+    def freq(self, band, vc, guess):
+        name = f"d_{self.tag}_b{band}_v{round(vc * 1000):d}"
+        return self.points.point(name, band, vc, vc, guess)[0]
+
+    def at_vmid(self):
+        found = {}
+        guess = 550e6
+        for band in BANDS:
+            found[band] = self.freq(band, self.vmid, guess)
+            guess = found[band] * 1.1
+        return found
+
+    def curve(self, band):
+        guess = self.freq(band, self.vmid, 1e9)
+        return [(vc, self.freq(band, vc, guess)) for vc in sorted(set(CONTROL) | {self.vmid})]
+
+
+def extremes_at(corner, temp, vdd, simulator):
+    """An Extreme for each of EXTREMES. The one at the corner's own temperature and supply takes the
+    corner's points, and each other one the points of simulator(temp, vdd). A deck on the header's
+    own .temp and one with the same .temp added give the same waveform to the byte."""
+    found = {}
+    for extreme in EXTREMES:
+        if abs(extreme[0] - temp) < 1e-9 and abs(extreme[1] - vdd) < 1e-9:
+            found[extreme] = Extreme(extreme, corner)
+        else:
+            found[extreme] = Extreme(extreme, Points(simulator(*extreme)))
+    return found
+
+
+def drift(extremes):
+    """Each band that the search picks at one extreme for each target, kept at every other extreme.
+    A case is (target, chosen at, band, vc there, kept at, vc there, margin in V, drift in %), with
+    the drift in frequency at the first extreme's control voltage, held inside the window."""
+    chosen = {}
+    for extreme, x in extremes.items():
+        at_vmid = x.at_vmid()
+        for target in DRIFT_TARGETS:
+            chosen[(target, extreme)] = tuning.nearest_band(at_vmid, target)
+
+    cases = []
+    for (target, a), band in sorted(chosen.items()):
+        curve_a = extremes[a].curve(band)
+        vc_a = tuning.control_for(curve_a, target, extrapolate=True)
+        held = min(max(vc_a, tuning.WINDOW[0]), tuning.WINDOW[1])
+        for b in extremes:
+            if b == a:
+                continue
+            curve_b = extremes[b].curve(band)
+            vc_b = tuning.control_for(curve_b, target, extrapolate=True)
+            change = 100 * (tuning.at(curve_b, held) / tuning.at(curve_a, held) - 1)
+            cases.append((target, a, band, vc_a, b, vc_b, tuning.margin(vc_b), change))
+    return cases
+
+
+def least_margin(cases):
+    if not cases:
+        raise BenchError("no drift cases")
+    return min(cases, key=lambda case: case[6])
+
+
+def widest_drift(cases):
+    if not cases:
+        raise BenchError("no drift cases")
+    return max(cases, key=lambda case: abs(case[7]))
+
+
 def main():
     env = environment()
     start = time.time()
     vdd = float(env["SIGNOFF_VDD"])
     vmid = vdd / 2
     sim = Simulator(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
+    corner = Points(sim)
 
-    curves = sweep(sim)
+    curves = sweep(corner)
     tuning.write_tuning_csv(Path(env["SIGNOFF_DIR"]) / "tuning.csv", curves)
     f_low, f_high, overlap = tuning.coverage(curves)
     figures = {"f_low_mhz": f_low / 1e6, "f_high_mhz": f_high / 1e6, "overlap_min_pct": overlap}
@@ -195,7 +311,7 @@ def main():
     for tag, target in TARGETS.items():
         band = tuning.holding_band(curves, target, vmid)
         vc = tuning.control_for(curves[band], target)
-        k1, beta = gains(sim, band, vmid, tuning.at(curves[band], vmid), tag)
+        k1, beta = gains(corner, band, vmid, tuning.at(curves[band], vmid), tag)
         chosen[tag] = (band, vc)
         figures[f"k1_{tag}_mhz_per_v"] = k1 / 1e6
         figures[f"beta_{tag}"] = beta
@@ -208,12 +324,34 @@ def main():
         raise BenchError(f"after power-up the oscillator runs at {freq / 1e6:.1f} MHz, not 1000 MHz")
     figures["f_power_mhz"] = freq / 1e6
     figures["power_vco_mw"] = power * 1e3
+    tuning_runs = sim.runs
+    tuning_points = set(corner.measured)
+    tuning_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # drift, with the corner's points where the corner is one of the extremes
+    temp = header_temperature(Path(env["SIGNOFF_HEADER"]).read_text())
+    extremes = extremes_at(corner, temp, vdd, lambda t, v: Simulator(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"],
+                                                                       env["SIGNOFF_NETLIST"], v, t))
+    cases = drift(extremes)
+    worst = least_margin(cases)
+    widest = widest_drift(cases)
+    figures["drift_margin_v"] = worst[6]
+    figures["drift_pct"] = abs(widest[7])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"vco bench: {sim.runs} ngspice runs, {sim.steps} time points, {cpu / 60:.2f} CPU minutes, "
+    sims = [sim] + [x.points.sim for x in extremes.values() if x.points is not corner]
+    runs = sum(s.runs for s in sims)
+    print(f"vco bench: {runs} ngspice runs, {sum(s.steps for s in sims)} time points, {cpu / 60:.2f} CPU minutes, "
           f"{(time.time() - start) / 60:.2f} minutes")
+    print(f"tuning: {tuning_runs} ngspice runs, {tuning_cpu / 60:.2f} CPU minutes")
+    print(f"drift: {runs - tuning_runs} ngspice runs and {len(corner.repeated & tuning_points)} points of the tuning, "
+          f"{(cpu - tuning_cpu) / 60:.2f} CPU minutes")
     for band in BANDS:
         print(f"band {band}: " + "  ".join(f"{vc:.3f} V {f / 1e6:7.1f} MHz" for vc, f in curves[band]))
+    print("target MHz, chosen at, band, vc there, kept at, vc there, margin V, drift %")
+    for target, a, band, vc_a, b, vc_b, m, change in cases:
+        print(f"{target / 1e6:6.0f}  {label(a):10s} {band}  {vc_a:.3f}  {label(b):10s} {vc_b:.3f}  {m:+.3f}  {change:+.2f}")
+    print(f"least margin: {worst[0] / 1e6:.0f} MHz, band {worst[2]} chosen at {label(worst[1])}, kept at {label(worst[4])}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_min = {cpu / 60:.3g}")

@@ -68,7 +68,7 @@ The last column names the test or run that covers each fault in the current buil
      - The band search can leave the target 57 MHz off a band's centre. Locked at -40 °C and heated to 125 °C, a ring that drifts 0.05%/K needs 137 MHz of a band's 113 MHz, so lock is lost and the network clock stops during a new search. Every row chooses its band at its own temperature, so all pass.
      - serious, lock over the specified ranges
      - Fixed-band drift over -40 to 125 °C and ±5% supply is kept inside the margin that the search leaves. The oscillator's bias is shaped in temperature (a base current that falls with temperature, band steps that rise with it) and its reference rejects the supply, which leaves 1.7 to 3.0% of fixed-band drift.
-     - ``drift`` bench at every corner: the band chosen at one extreme of temperature and supply is kept at the others (row ``drift_margin``, 0.071 V left at typical, 0.192 V at slow, 0.171 V at fast).
+     - The ``vco`` bench's drift cases at every corner: the band chosen at one extreme of temperature and supply is kept at the others (row ``drift_margin``, 0.071 V left at typical, 0.192 V at slow, 0.171 V at fast).
    * - 12
      - The transfer path's PMOS-to-NMOS skew puts Ip - In into the filter with the same sign on UP and on DN, so it adds 2α/(1 - α) times the skew to the net mismatch, 8 times for CP_l. Mirrors of one current do not cancel it.
      - serious, ``pump_mismatch``, ``static_phase``
