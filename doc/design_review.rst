@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and worked concrete cases through it by hand. The first ten faults below came from that review. Cases 11 and 12 came from a second reading of the plan and the specification, and were each checked by the shortest simulation that shows them. Cases 13 to 16 came from a review of the first transistor loop, and cases 17 to 22 from a review of the project as built, each in a table of its own. Every fault was fixed in the plan or the circuit, and no limit of the specification was eased.
+The plan was reviewed before design by reviewers who had no part in it and worked concrete cases through it by hand. The first ten faults below came from that review. Cases 11 and 12 came from a second reading of the plan and the specification, and were each checked by the shortest simulation that shows them. Cases 13 to 16 came from a review of the first transistor loop, cases 17 to 22 from a review of the project as built, and cases 23 and 24 from a review of the two-run sign-off, each in a table of its own. Every fault has a fix in the plan or the circuit; where the fix is not built yet, its row says so and the case stands in ``signoff/pending``. No limit of the specification was eased.
 
 The last column names the test or run that covers each fault in the current build. Where a test still misses, the column says so, and the miss stands in ``signoff/pending``.
 
@@ -146,8 +146,8 @@ The project as built, with the ring core drawn, the logic routed and the model a
      - The two-run form as built kept the 1 GHz oscillator's time step, computed the model's agreement and the logic's power only in the whole form, and its ten-cycle check would pass a static shift or a loop gain several times off.
      - serious, CI time, ``model_agreement``, ``power``
      - yes: the whole transistor loop took 29 to 34 CPU minutes a corner in the CI run of 15ace41, and the two-run form then had no ``model_error_pct``
-     - The settling run's oscillator and dividers are one block that emits only the feedback edge. The ten cycles on transistors start from a snapshot of the warmed-up loop at the settled offset and control voltages, carry five cycles without a step, whose spur and power are the rows' figures, and then a phase step of 100 ps. Every ring period must hold N cycles, the error must fall after the lead, and the last cycle must lie within 20 ps of the model's on the same lead.
-     - ``loop`` bench at every corner and both N (rows ``lock_typical``, ``lock_corners``, ``lock_n24``, ``ref_spur``, ``ref_spur_n24``, ``model_agreement``, ``power``), with ``count_ok``, ``fall_ok`` and ``final_difference_ps``. ``make loop-all`` runs the whole loop at every corner and both N.
+     - The settling run's oscillator and dividers are one block that emits only the feedback edge. The ten cycles on transistors start from a snapshot of the warmed-up loop at the settled offset and control voltages, carry five cycles without a step, whose spur and power are the rows' figures, and then a phase step. Every ring period must hold N cycles and the error must fall after the step. The first build held the last cycle within 20 ps of the model's after a 100 ps step, which case 23 found too weak; the comparison with the model is now case 23's.
+     - ``loop`` bench at every corner and both N (rows ``lock_typical``, ``lock_corners``, ``lock_n24``, ``ref_spur``, ``ref_spur_n24``, ``model_agreement``, ``power``), with ``count_ok`` and ``fall_ok``, and case 23's comparisons. ``make loop-all`` runs the whole loop at every corner and both N.
    * - 20
      - The V-to-I stage gives 64.1 and 39.6 nV/√Hz at 100 kHz and 1 MHz referred to ``vcp``, twice its budget of 20 nV/√Hz, which the plan's power cannot meet.
      - moderate, the plan's budget
@@ -166,3 +166,31 @@ The project as built, with the ring core drawn, the logic routed and the model a
      - not run here: the IP is not assembled
      - The filter plates and the V-to-I stage share one local ground, ``vcp`` and ``vcz`` are shielded, and the assembled IP's loop bench feeds its supplies through a package and grid model. Not built yet.
      - Nothing yet, because the IP is not assembled. The assembly stands in ``signoff/pending`` (``datasheet_area``).
+
+Review of the two-run sign-off
+------------------------------
+
+The two-run sign-off, as it first passed in CI, was reviewed by a reviewer who had no part in it, with the specification, the plan, the project and a clean-clone CI run of it. The reviewer ran the project's edge model on each corner's saved parameter set with CP_l's currents and charges scaled. The held column says what the shortest run here showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Held
+     - Fix
+     - Covered by
+   * - 23
+     - ``model_agreement`` could not fail on a wrong loop gain. After the 100 ps phase step the transistor error fell only 11 to 21 ps in the five cycles read, and the row allowed 20 ps of difference in the last of them. Lock time, relock time, bandwidth and peaking all rest on the model.
+     - serious, ``model_agreement``, and through it ``lock_time``, ``relock_time``, ``bandwidth_*``, ``peaking_*``
+     - yes: on the committed test parameter sets of typical and slow (``tests/cases/model_typical.json``, ``model_slow.json``), the model with 1% of CP_l's gain ended the 100 ps step 13.0 to 35.2 ps from the model as fitted, and with 30% of it 9.2 to 24.5 ps, so the old check of 20 ps passed 1% of the gain at slow at both N, and 30% of it at slow at both N and at typical at N = 24 (edge model alone, run here)
+     - The model is held against the settling run's whole 0.5 ns step response, largest difference over the step. The ten transistor cycles take a 0.5 ns phase step, and the fall of the error over the five cycles after it, each run's least-squares line over the five quiet cycles taken out, must lie within 20% of the model's fall. ``model_error_pct`` is the worse of the two at both N. The count and the sign of the fall are judged as before.
+     - ``tests/test_compare.py``: sequences made by the model on both parameter sets at both N with CP_l's gain at 0.7 and 1.4 fail the fall check, at 0.5 and 2 fail the settling comparison, and at 1.0 pass both; missing, short and garbled sequences fail. ``loop`` bench at every corner and both N (row ``model_agreement``: 4.64% at typical, 10.92% at slow and 4.83% at fast in the clean-clone CI run of 0321b65, the largest from the fall at slow and N = 24, 47.6 ps against the model's 53.5 ps).
+   * - 24
+     - The ``model``, ``loop`` and ``noise`` benches shared one block fit, filed under ``build/fit`` by the first bench to reach a part, keyed by the header's text, which names the kit's model files by path only. A changed model file or simulator gave the same key, and the fit's CPU time was booked to whichever bench came first.
+     - serious, every model and loop row, the filter fault's rerun, CI's time figures
+     - yes: the loop bench printed 0.0 CPU minutes for its fit at slow and fast in the CI run of 8b6548b
+     - Each of the three benches measures the block fit in its own run folder, and the filing code and ``build/fit`` are gone. The ``noise`` bench stays a bench of its own, since the locked jitter rows read ``noise.jitter_ps``. Every command bench runs through ``benches/own_folder``, which leaves it only its run folder writable. Against the CPU that the fits add, the fit measures the bands that the search does not pick at mid-window alone, and one ``vco`` bench measures the tuning and the drift.
+     - ``tests/test_own_folder.py``: a write anywhere in the project outside the run folder fails and leaves the file as it was, and every command bench of ``signoff/pll.toml`` runs through the wrapper. In the clean-clone CI run of 0321b65 every command bench ran confined, ``pll.toml`` ended in SIGNOFF PASS, and the loop bench's CPU minutes counted its own fit, 3.5 to 4.1 at each corner. The CPU that the fits add was not all found: CI's time on 8 cores and on 2, over its CPU and 2-core limits, stands in ``signoff/pending`` (``ci_time``).
