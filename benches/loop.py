@@ -50,6 +50,8 @@ ZERO_CONSTANTS = 5
 RESIDUAL_LIMIT = 5e-12
 # between reference edges the settling run has nothing faster than the filter to follow
 SETTLING_STEP_LIMIT = 4e-9
+# the ring's step in the ten cycles is that of the steady reading of the lock points (STEPS in
+# benches/vco.py), to which the model's oscillator is set; at 40 or 100 the ring runs 1e-3 off it
 STEPS_PER_CYCLE = 50
 # ten cycles on transistors: QUIET cycles at the settled offset, then the reference comes PHASE_STEP early
 CYCLES = 10
