@@ -193,4 +193,4 @@ The two-run sign-off, as it first passed in CI, was reviewed by a reviewer who h
      - serious, every model and loop row, the filter fault's rerun, CI's time figures
      - yes: the loop bench printed 0.0 CPU minutes for its fit at slow and fast in the CI run of 8b6548b
      - Each of the three benches measures the block fit in its own run folder, and the filing code and ``build/fit`` are gone. The ``noise`` bench stays a bench of its own, since the locked jitter rows read ``noise.jitter_ps``. Every command bench runs through ``benches/own_folder``, which leaves it only its run folder writable. Against the CPU that the fits add, the fit measures the bands that the search does not pick at mid-window alone, and one ``vco`` bench measures the tuning and the drift.
-     - ``tests/test_own_folder.py``: a write anywhere in the project outside the run folder fails and leaves the file as it was, and every command bench of ``signoff/pll.toml`` runs through the wrapper. In the clean-clone CI run of 0321b65 every command bench ran confined, ``pll.toml`` ended in SIGNOFF PASS, and the loop bench's CPU minutes counted its own fit, 3.5 to 4.1 at each corner. The CPU that the fits add was not all found: CI's time on 8 cores and on 2, over its CPU and 2-core limits, stands in ``signoff/pending`` (``ci_time``).
+     - ``tests/test_own_folder.py``: a write anywhere in the project outside the run folder fails and leaves the file as it was, and every command bench of ``signoff/pll.toml`` runs through the wrapper. In the clean-clone CI run of 0321b65 every command bench ran confined, ``pll.toml`` ended in SIGNOFF PASS, and the loop bench's CPU minutes counted its own fit, 3.5 to 4.1 at each corner. The CPU that the fits add was not all found: CI's time, 226.3 CPU minutes on 8 cores and 129.1 minutes on 2 for 0321b65, over its CPU and 2-core limits, stands in ``signoff/pending`` (``ci_time``).

@@ -39,7 +39,7 @@ Transient operating point of the warm-up at fast and N = 24
 CI over its time
   CI must run in at most 40 minutes on 8 cores and 200 CPU minutes in all. The clean-clone run of 15ace41 took 112.9 minutes and 556 CPU minutes, 327 of them in six runs of the whole transistor loop and 29 in the logic's power run. Four cuts followed, each measured. The loop rows moved to one ``loop`` bench that runs both N side by side in the two-run form (110.7 CPU minutes over the three corners in the run of c0d06a4). The block fit measures the bands inside the control window and the pulse tables at the lock points alone, which took the ``model`` bench from 9.3 to 5.0 to 5.6 CPU minutes a corner. The settling run takes a reltol of 3e-3, 30% less time than at 1e-3 for a static error within about 1 ps. The logic's power run covers two reference cycles of the bias wait, 10.6 CPU minutes at typical. The clean-clone run of c0d06a4 then took 41.2 minutes and 233.7 CPU minutes, with ``make -j6 loop-all`` running beside it at the lowest priority. Its CPU minutes went to the ``loop`` bench (fit 20.7, settling runs 40.9, transistor cycles 32.9, models 4.4, logic run 10.6), the ``model`` bench with its rerun under the filter fault (30.9), ``noise`` (10.3), ``drift`` (10.9), ``vco`` (10.5) and the rest (about 40: the decks of the other benches, the build, the ring's sign-off and the unit tests). The filter fault reruns the ``model`` bench at three corners after the spec check, 10.2 minutes of wall time. After that run the block fit runs its PFD, filter, divider and pump runs beside the oscillator's sweep and its pulse tables side by side, which gives the same typical fit to the byte in 3.0 minutes of wall time against 6.3 (``signoff sim signoff/pll.toml model --corner typical``); it saves wall time and no CPU time. The clean-clone run of 5658de7, which has it, took 51.1 minutes and 232.9 CPU minutes with the six jobs of ``make loop-all`` beside it at normal priority, and its filter fault 7.7 minutes of wall time against 10.2. The clean-clone run of 2157c55 on an otherwise idle machine took 35.2 minutes and 232.3 CPU minutes. Three more cuts were then measured with ``signoff sim`` at typical on a loaded machine. The ``model`` and ``loop`` benches now take one block fit at each corner: the first to come measures it and files it under ``build/fit``, keyed by all that it reads, and the other waits and takes it; the loop bench reads its two lock points in steady oscillation after that. Run side by side, the model bench measured the fit in 5.49 CPU minutes, and the loop bench took it and spent 1.32 on the steady reading, against 6.58 for its own fit in the run of 2157c55, with the same parameter set but for its source line and the same loop figures. The logic's power run reaches the bias wait by three reference edges 8 ns apart and stops at 86 ns, not 134: 7.41 CPU minutes against 9.91, and 0.361 mW against 0.355. The clean-clone run of efab38d, which has both, took 34.5 minutes and 228.2 CPU minutes with the three remaining jobs of ``make loop-all`` beside it at the lowest priority; the loop bench took 100.2 CPU minutes over the three corners and the filter fault's rerun of the model bench 15.5. The signoff copy of the project for a fault carries the build folder, so the fit is now filed by parts, each keyed by the subcircuits of the cells that its decks instantiate: under the filter fault the model bench measures the filter again and takes the other five parts, 0.16 CPU minutes against 5.25 at typical, and its parameter set equals the one that the run of efab38d measured whole under the fault (``signoff sim`` in a copy with the fault's patch). The clean-clone run of d11c844, which has it, took 31.6 minutes and 207.5 CPU minutes with the same three jobs beside it, the filter fault's rerun 0.42 CPU minutes. The ``noise`` bench then gave up its own search of the lock points and its own runs of CP_l's gain and the filter, and takes the block fit as the model and loop benches do; it now runs at the fit's lock points, 0.619899 and 0.608556 V at typical against its own 0.620477 and 0.608795 V, and its jitter came to 10.41 and 13.01 ps against 10.33 and 12.98 ps (``signoff sim`` at typical, 11.1 CPU minutes with four of the fit's six parts measured by it, against 9.97 in the run of d11c844 with none). The clean-clone run of 8b6548b, which has it, ended in SIGNOFF PASS in 35.8 minutes and 231.1 CPU minutes with the same three jobs beside it: the noise bench took 7.06 CPU minutes, the filter fault 0.45, but every bench with the same work as in the run of d11c844 took more, by up to 22% (drift at fast 3.55 and 4.35, flow 6.11 and 7.38, vco at typical 3.75 and 4.16), so the CPU minutes of one run on this machine, with other work beside it, do not settle the last 10%. The clean-clone run of 0f006f8, with the same code, took 30.9 minutes and 201.5 CPU minutes with only another run's last faults beside it at the lowest priority. That other run, of 69098b6, had been started at the lowest priority beside the first and failed its faults check: under the logic fault the ``logic`` bench had not finished after signoff's 20 minutes of wall time, since the run of 0f006f8 held the cores, where it takes about 3 CPU minutes; the same fault was caught in every other run. The 200 CPU minutes stay open in ``signoff/pending``. Tried and dropped: guessing each point of the fit's band sweep from the band below, so that fewer runs are made twice, took the oscillator's part from 44 runs and 2.10 CPU minutes to 35 and 1.78, but a run kept on its guess has 45 to 55 steps a cycle where a run made again has 50, which moved band points by up to 3.6e-4 and the N = 32 preset by 0.6 mV, so the sweep keeps its guesses. The filter fault's rerun of the ``model`` bench, in a copy of the project with the filter changed, still measures its own fit at three corners. Not tried yet: the bands that the search does not pick measured at mid-window alone.
 
-  The clean-clone run of 8b6548b split its 231.1 CPU minutes as follows: the loop bench 114.8 over three corners (the typical run with the logic's power run), the charge bench 26.3, the model bench 16.2 (it measured most of the shared fit at each corner), the drift bench 12.9, the vco bench 12.3, the noise bench 7.1, the flow 7.4 and the filter fault's rerun of the model bench 0.45. The clean-clone run of 2a5efde, the two-run sign-off as it landed, ended in SIGNOFF PASS in 28.0 minutes and 184.2 CPU minutes on 8 cores, and in 105.0 minutes and 204.9 CPU minutes on a clean clone limited to 2 cores (``taskset -c 0,1``). The design review then found the shared fit a fault (case 24): the ``model``, ``loop`` and ``noise`` benches now each measure the block fit in their own run folder, 3.5 to 4.1 CPU minutes a fit, ten fits a CI run with the filter fault's rerun of the model bench at three corners, and the loop bench measures CP_l again on the netlist with the pump bound for the model comparisons of case 23, 0.6 to 0.9 CPU minutes for each N. Three cuts were tried against that. The fit measures the bands that the search does not pick at mid-window alone, where the model runs them: the fit took 4.0 to 4.3 CPU minutes at typical against 4.78 (``signoff sim`` of the model bench), its lock points moved by less than 0.1% and the mid-window points by up to 3.5e-4. The ``vco`` bench measures the fixed-band drift in the same run as the tuning and takes the corner's own points where the corner is one of the extremes; that shares 10 of 118 to 137 runs at slow and fast and none at typical, and the one bench took 19.6 CPU minutes over three corners against 19 for the two in the run of 2a5efde. A longer largest time step in the charge bench's runs, whose pulse tables the fit and the loop bench's second measurement of CP_l also take, was tried and dropped: at typical, 1 ns in place of 50 ps took the bench from 5.73 to 2.93 CPU minutes and 200 ps to 4.31, but moved CP_l's zero-error phase by up to 5.0 and 2.4 ps and its gain by up to 10%, where 25 ps (9.25 CPU minutes) stayed within 0.7 ps of 50 ps (``signoff sim`` of the charge bench at typical in copies of the project). The logic's power run over one reference cycle of the bias wait in place of two took 5.2 CPU minutes against 7.3 and gave 0.383 mW against 0.361 (``benches/logic_power.py`` at typical on signoff's typical header, outside signoff); it was dropped, since it saves 1% of CI's CPU and moves the figure by 6%. The ten transistor cycles at 40 steps a ring cycle in place of 50 took 5.65 CPU minutes against 6.58 at typical and N = 32 and failed ``model_agreement`` (next entry), so they keep 50. The clean-clone run of 0321b65, which has the fits of case 24, the model comparisons of case 23 and the first two cuts, ended in SIGNOFF PASS in 33.5 minutes and 226.3 CPU minutes on 8 cores with nothing beside it: the loop bench took 107.0 CPU minutes over the three corners (39.9 at typical with 7.3 for the logic's power run; its fit 3.5 to 4.1 and its settling runs 5.4 to 8.8 and transistor cycles 5.3 to 7.4 for each N), the charge bench 23.5, the vco bench 19.6, the model bench 12.7, the noise bench 10.1 with its fit's 4.1, the flow 6.3 and the logic bench 4.7, and the spec check 27.2 minutes of wall time and the faults 4.6. Its time on 2 cores is not measured yet. The 200 CPU minutes and the 100 minutes on 2 cores stay open in ``signoff/pending``.
+  The clean-clone run of 8b6548b split its 231.1 CPU minutes as follows: the loop bench 114.8 over three corners (the typical run with the logic's power run), the charge bench 26.3, the model bench 16.2 (it measured most of the shared fit at each corner), the drift bench 12.9, the vco bench 12.3, the noise bench 7.1, the flow 7.4 and the filter fault's rerun of the model bench 0.45. The clean-clone run of 2a5efde, the two-run sign-off as it landed, ended in SIGNOFF PASS in 28.0 minutes and 184.2 CPU minutes on 8 cores, and in 105.0 minutes and 204.9 CPU minutes on a clean clone limited to 2 cores (``taskset -c 0,1``). The design review then found the shared fit a fault (case 24): the ``model``, ``loop`` and ``noise`` benches now each measure the block fit in their own run folder, 3.5 to 4.1 CPU minutes a fit, ten fits a CI run with the filter fault's rerun of the model bench at three corners, and the loop bench measures CP_l again on the netlist with the pump bound for the model comparisons of case 23, 0.6 to 0.9 CPU minutes for each N. Three cuts were tried against that. The fit measures the bands that the search does not pick at mid-window alone, where the model runs them: the fit took 4.0 to 4.3 CPU minutes at typical against 4.78 (``signoff sim`` of the model bench), its lock points moved by less than 0.1% and the mid-window points by up to 3.5e-4. The ``vco`` bench measures the fixed-band drift in the same run as the tuning and takes the corner's own points where the corner is one of the extremes; that shares 10 of 118 to 137 runs at slow and fast and none at typical, and the one bench took 19.6 CPU minutes over three corners against 19 for the two in the run of 2a5efde. A longer largest time step in the charge bench's runs, whose pulse tables the fit and the loop bench's second measurement of CP_l also take, was tried and dropped: at typical, 1 ns in place of 50 ps took the bench from 5.73 to 2.93 CPU minutes and 200 ps to 4.31, but moved CP_l's zero-error phase by up to 5.0 and 2.4 ps and its gain by up to 10%, where 25 ps (9.25 CPU minutes) stayed within 0.7 ps of 50 ps (``signoff sim`` of the charge bench at typical in copies of the project). The logic's power run over one reference cycle of the bias wait in place of two took 5.2 CPU minutes against 7.3 and gave 0.383 mW against 0.361 (``benches/logic_power.py`` at typical on signoff's typical header, outside signoff); it was dropped, since it saves 1% of CI's CPU and moves the figure by 6%. The ten transistor cycles at 40 steps a ring cycle in place of 50 took 5.65 CPU minutes against 6.58 at typical and N = 32 and failed ``model_agreement`` (next entry), so they keep 50. The clean-clone run of 0321b65, which has the fits of case 24, the model comparisons of case 23 and the first two cuts, ended in SIGNOFF PASS in 33.5 minutes and 226.3 CPU minutes on 8 cores with nothing beside it: the loop bench took 107.0 CPU minutes over the three corners (39.9 at typical with 7.3 for the logic's power run; its fit 3.5 to 4.1 and its settling runs 5.4 to 8.8 and transistor cycles 5.3 to 7.4 for each N), the charge bench 23.5, the vco bench 19.6, the model bench 12.7, the noise bench 10.1 with its fit's 4.1, the flow 6.3 and the logic bench 4.7, and the spec check 27.2 minutes of wall time and the faults 4.6. A clean clone of the same commit limited to 2 cores (``taskset -c 0,1 bash .ci/run``), started beside nothing but runs of single benches on the other six cores, ended in SIGNOFF PASS on both configurations in 129.1 minutes and 253.3 CPU minutes, every bench within its ``minutes``: the loop bench took 125.2 CPU minutes there against 107.0, the spec check 113.7 minutes of wall time and the faults 13.4; that is over the 100 minutes and over CI's 120. The 200 CPU minutes and the 100 minutes on 2 cores stay open in ``signoff/pending``.
 
 Ring time step of the ten transistor cycles
   The ten cycles' ring runs at most 1/50 of a ring cycle a step, as the steady reading of the lock points does, to which the model's oscillator is set. At 40 steps a cycle the ring ran about 7.5e-4 slow against that reading and drifted +24 ps a cycle in the quiet cycles, and at 100 steps about 1e-3 fast, -30 ps a cycle (typical, N = 32, ``signoff sim`` of the loop bench in a copy of 0321b65). The quiet cycles' straight line does not take such a drift out, since the pumps answer it, and the fall after the 0.5 ns phase step came to 98.7 and 42.2 ps against the model's 77.5 ps, 27% and 46% apart, against 75.7 ps and 2.4% at 50 steps; N = 24 gave 26% and 42%. The settling run and its comparison with the model did not move. The ring keeps the steady reading's 50 steps a cycle; any change to one of the two steps must change the other with it.
