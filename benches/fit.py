@@ -20,11 +20,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import vco as oscillator  # noqa: E402
-from measure import tuning  # noqa: E402
+from measure import pushing, tuning  # noqa: E402
 from measure.charge import ChargeError  # noqa: E402
 from measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import search  # noqa: E402
-from model.parameters import ParameterError, Parameters  # noqa: E402
+from model.parameters import ParameterError, Parameters, SupplyStep  # noqa: E402
 
 REFERENCE_HZ = 31.25e6
 RATIOS = (32, 24)
@@ -58,14 +58,14 @@ STEADY_SETTLE = 200
 STEADY_CYCLES = 100
 LOOP_LOAD = ["xload clk loadq loadqb vdd 0 tspc_div2", "cloadq loadq 0 2f", "xload_out clk vdd load_out vdd 0 out_buf",
              "cload_out load_out 0 150f", "cload_wire clk 0 8f"]
-PARTS = ("pfd", "filter", "dividers", "pumps", "vco", "charge")
+PARTS = ("pfd", "filter", "dividers", "pumps", "vco", "charge", "supply")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-FAILURES = (BenchError, oscillator.BenchError, tuning.TuningError, search.SearchError, WaveformError, ChargeError,
+FAILURES = (BenchError, oscillator.BenchError, tuning.TuningError, pushing.PushingError, search.SearchError, WaveformError, ChargeError,
             ParameterError, OSError)
 
 
@@ -366,12 +366,29 @@ def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
     return {"bands": bands, "lock": lock}, sim.runs
 
 
-def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
+def supply_steps(folder, header, netlist, vdd, lock, figures):
+    """The ring's response to the supply stepping by 60 mV either way in 5 ns at the lock point of
+    N = 32, loaded as in the loop."""
+    sim = oscillator.Simulator(folder, header, netlist, vdd)
+    point = lock["32"]
+    found = []
+    for delta in (-oscillator.PUSH_V, oscillator.PUSH_V):
+        sense = "down" if delta < 0 else "up"
+        response = sim.supply_step(f"step_{sense}", point["band"], point["control_v"], point["frequency_hz"], delta,
+                                   load=LOOP_LOAD)
+        found.append({"delta_v": response.delta_v, "frequency_hz": response.frequency_hz,
+                      "edges_s": list(response.edges_s), "fraction": list(response.fraction)})
+        figures[f"supply_{sense}_extreme_pct"] = 100 * response.extreme()
+        figures[f"supply_{sense}_settled_pct"] = 100 * response.settled(SupplyStep.SETTLED_CYCLES)
+    return found
+
+
+def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, supply=False):
     """The parameter set of the corner, and the figures to print. Without full, the picked bands
     are measured inside the control window alone, the others at vmid, and the pumps' pulses at
-    the lock points alone,
-    which is what the model's lock, relock and loop need; the committed fits of the logic bench,
-    whose drift cases leave the window, are taken in full."""
+    the lock points alone, which is what the model's lock, relock and loop need. The committed
+    fits of the logic bench, whose drift cases leave the window, are taken in full. With supply
+    the set also holds the ring's response to the supply steps."""
     folder = Path(folder).resolve()
     parts = {}
     for name in PARTS:
@@ -385,6 +402,8 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
                                       pumps(parts["pumps"], header, netlist, vdd)))
         figures = {}
         oscillator_values, _ = oscillator_fit(parts["vco"], header, netlist, vdd, figures, full)
+        if supply:
+            supply_values = supply_steps(parts["supply"], header, netlist, vdd, oscillator_values["lock"], figures)
         pfd_values, filter_values, divider_values, pump_values = others.result()
     if with_charge:
         charges(parts["charge"], header, netlist, vdd, pump_values, oscillator_values["lock"], figures, full)
@@ -396,10 +415,13 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False):
         source = (f"benches/fit.py at {corner}, from the block benches on the cells given to it; the charge of the "
                   f"pulses through the PFD was not measured, and the pulses carry the DC currents alone")
 
+    if supply:
+        source += "; the ring's response to a supply step of 60 mV either way at the lock point of N = 32"
     parameters = Parameters.from_dict({
         "source": source, "corner": corner, "vdd_v": vdd, "vmid_v": vdd / 2, "reference_hz": REFERENCE_HZ,
         "pfd": pfd_values, "pumps": {pump: {str(n): entry for n, entry in values.items()} for pump, values in pump_values.items()},
-        "filter": filter_values, "oscillator": oscillator_values, "dividers": divider_values})
+        "filter": filter_values, "oscillator": oscillator_values, "dividers": divider_values}
+        | ({"supply": supply_values} if supply else {}))
 
     figures.update({"reset_overlap_ps": pfd_values["reset_overlap_s"] * 1e12, "window_ns": pfd_values["window_lead_s"] * 1e9,
                     "rz_kohm": filter_values["rz_ohm"] / 1e3, "c_pf": filter_values["c_f"] * 1e12,
@@ -522,7 +544,8 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
     start = time.time()
-    parameters, figures = fit(folder, header, netlist, vdd, corner, not args.without_charge, args.save is not None)
+    parameters, figures = fit(folder, header, netlist, vdd, corner, not args.without_charge, args.save is not None,
+                              args.save is not None)
     if args.save:
         options = f"--corner {corner}" + (" --without-charge" if args.without_charge else "") + f" --save {args.save}"
         source = (f"generated by python3 benches/fit.py {options}, from the block benches on the schematic netlists "

@@ -36,6 +36,9 @@ SLOW_RING = 0.6
 HIGH_LOCK_V = 0.85
 # both drift cases: factor and time
 DRIFT = 0.92
+# supply steps in lock, down and back, then up and back, each followed for SUPPLY_HOLD cycles
+SUPPLY_STEPS = (-0.06, 0.06, 0.06, -0.06)
+SUPPLY_HOLD = 256
 DRIFT_S = 200e-6
 # written at every rising reference edge with --trace
 TRACE_COLUMNS = ("time_us", "state", "band", "bias_en", "pre", "acq_en", "trk_en", "lock", "vcp_v", "vcz_v", "f_mhz")
@@ -79,6 +82,9 @@ def cases():
         Case("reference_stops", "stop"),
         Case("gain_high_slow", "cold", 32, gain=1.3, quiet=True, fit="model_slow.json"),
         Case("gain_low", "cold", 32, gain=0.7, quiet=True),
+        Case("supply_step_n32", "supply", 32),
+        Case("supply_step_n24", "supply", 24),
+        Case("supply_step_slow_n32", "supply", 32, fit="model_slow.json"),
         Case("long_lock_n32", "long", 32, quiet=True, cycles=6400),
         Case("long_lock_n24", "long", 24, quiet=True, cycles=6400),
     ]
@@ -297,6 +303,13 @@ class Run:
             return None
         return self.now_us() - start
 
+    async def first_lock(self, n):
+        """Starts the run at ratio n and waits for the lock flag, as lock() does."""
+        await self.start()
+        if n == 24:
+            await self.write_n(24)
+        return await self.lock(LOCK_LIMIT_US, "reset")
+
     async def write_n(self, n):
         await self.write(CTRL, 0x1 | (n == 32) << 1)
 
@@ -310,10 +323,7 @@ class Run:
 
 
 async def cold(run, case):
-    await run.start()
-    if case.n == 24:
-        await run.write_n(24)
-    took = await run.lock(LOCK_LIMIT_US, "reset")
+    took = await run.first_lock(case.n)
     if took is None:
         return
     run.note(f"lock flag {took:.2f} us after reset")
@@ -333,10 +343,7 @@ async def cold(run, case):
 
 
 async def relock(run, case):
-    await run.start()
-    if case.n == 24:
-        await run.write_n(24)
-    if await run.lock(LOCK_LIMIT_US, "reset") is None:
+    if await run.first_lock(case.n) is None:
         return
     await ClockCycles(run.dut.ref_clk, 128)
 
@@ -552,6 +559,28 @@ async def step(run, case):
     run.check((await run.status())["lol"] == 0, "lol set again in lock")
 
 
+async def supply(run, case):
+    """The ring follows its measured response to each supply step, and the lock flag must hold."""
+    if await run.first_lock(case.n) is None:
+        return
+    await ClockCycles(run.dut.ref_clk, 128)
+    window = run.parameters.pfd.window_lead_s
+    for delta in SUPPLY_STEPS:
+        await FallingEdge(run.dut.ref_clk)
+        first = len(run.link.loop.ref_edges)
+        run.link.supply_step(delta)
+        await ClockCycles(run.dut.ref_clk, SUPPLY_HOLD)
+        errors = [abs(e) for e in run.link.phase_errors()[first:] if not math.isnan(e)]
+        if run.check(errors, f"no closed PFD cycle after the {1e3 * delta:+.0f} mV step"):
+            run.note(f"{1e3 * delta:+.0f} mV: largest phase error {1e12 * max(errors):.0f} ps, "
+                     f"{sum(e > window for e in errors)} cycles outside the window")
+    run.check(run.lol_events == 0 and run.state() == LOCKED and int(run.dut.lock.value) == 1,
+              f"{run.lol_events} losses of lock, state {run.state()} and lock flag {int(run.dut.lock.value)} "
+              f"after the supply steps")
+    fields = await run.status()
+    run.check(fields["lol"] == 0 and fields["lock"] == 1, f"STATUS {fields} after the supply steps")
+
+
 async def stop(run, case):
     await run.start()
     if await run.lock(LOCK_LIMIT_US, "reset") is None:
@@ -605,10 +634,7 @@ async def reset_case(run, case):
 
 
 async def frequency(run, case):
-    await run.start()
-    if case.n == 24:
-        await run.write_n(24)
-    if await run.lock(LOCK_LIMIT_US, "reset") is None:
+    if await run.first_lock(case.n) is None:
         return
     await ClockCycles(run.dut.ref_clk, 200)
     windows = len(run.windows)
@@ -625,10 +651,7 @@ async def frequency(run, case):
 async def monitor(run, case):
     # Lock, then turn the sequencer off, which leaves the band and holds the control, so that
     # the error stays in the count and no search follows.
-    await run.start()
-    if case.n == 24:
-        await run.write_n(24)
-    if await run.lock(LOCK_LIMIT_US, "reset") is None:
+    if await run.first_lock(case.n) is None:
         return
     await run.write(CTRL, (case.n == 32) << 1)
     if not run.check(await run.until(lambda: run.state() == OFF, 16) is not None, "enable cleared and not off"):
@@ -651,10 +674,7 @@ async def monitor(run, case):
 
 
 async def long_lock(run, case):
-    await run.start()
-    if case.n == 24:
-        await run.write_n(24)
-    if await run.lock(LOCK_LIMIT_US, "reset") is None:
+    if await run.first_lock(case.n) is None:
         return
     await ClockCycles(run.dut.ref_clk, case.cycles)
     run.check(run.state() == LOCKED and run.lol_events == 0, f"state {run.state()}, {run.lol_events} losses")
@@ -666,8 +686,8 @@ async def long_lock(run, case):
 
 
 KINDS = {"cold": cold, "relock": relock, "out_of_reach": out_of_reach, "held": held, "drift": drift,
-         "past_reach": past_reach, "step": step, "stop": stop, "reset": reset_case, "frequency": frequency,
-         "monitor": monitor, "long": long_lock}
+         "past_reach": past_reach, "step": step, "stop": stop, "supply": supply, "reset": reset_case,
+         "frequency": frequency, "monitor": monitor, "long": long_lock}
 
 if cocotb is not None:
     @cocotb.test()

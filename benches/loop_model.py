@@ -29,6 +29,9 @@ PHASE = 0.37
 LOCK_CYCLES = 4000
 SETTLE_CYCLES = 128
 HOLD_CYCLES = 64
+# supply steps in lock at each ratio: down, back, up, back, each followed for STEP_HOLD cycles
+SUPPLY_STEPS = (-0.06, 0.06, 0.06, -0.06)
+STEP_HOLD = 256
 # printed for a lock that was never reached, far outside every limit
 NEVER_US = 1e4
 # the pump row's bound on the net mismatch, added in each sense
@@ -136,6 +139,30 @@ def timings(record):
     return found
 
 
+def supply_figures(record):
+    """Falls of the lock flag during the supply steps, and the largest phase error there in ps.
+
+    record holds the steps as {"n", "delta_v", "start_ns", "end_ns", "peak_ps"} and every lock
+    flag edge; a run whose steps did not all take place fails.
+    """
+    if not isinstance(record, dict):
+        raise MeasureError("the record is not a table")
+    steps = record.get("supply_steps")
+    if not isinstance(steps, list) or len(steps) != len(SUPPLY_STEPS) * 2:
+        raise MeasureError(f"expected {len(SUPPLY_STEPS) * 2} supply steps in the record, got {steps!r}")
+    edges = _edges(record)
+    drops, peaks = 0, []
+    for k, step in enumerate(steps):
+        if not isinstance(step, dict):
+            raise MeasureError(f"supply step {k} is not a table")
+        start, end = _number(step, "start_ns"), _number(step, "end_ns")
+        if not end > start:
+            raise MeasureError(f"supply step {k} ends before it starts")
+        peaks.append(abs(_number(step, "peak_ps")))
+        drops += sum(1 for t, level in edges if level == 0 and start <= t < end)
+    return drops, max(peaks)
+
+
 def worse(figures):
     """Sense and value of the larger figure of the two senses of the pump bound."""
     if not isinstance(figures, dict) or set(figures) != set(SENSES):
@@ -210,6 +237,24 @@ async def _watch_handover(dut, record):
             record["handover_ns"] = get_sim_time("ns")
 
 
+async def _supply_steps(dut, link, record):
+    """Each of SUPPLY_STEPS in lock, with the largest phase error while it is followed. A parameter
+    set without the ring's measured response takes no step, and the record shows none."""
+    if link.parameters.supply is None:
+        return
+    for delta in SUPPLY_STEPS:
+        await FallingEdge(dut.ref_clk)
+        start = get_sim_time("ns")
+        link.supply_step(delta)
+        await ClockCycles(dut.ref_clk, STEP_HOLD)
+        end = get_sim_time("ns")
+        edges, errors = link.loop.ref_edges, link.phase_errors()
+        inside = [abs(e) * 1e12 for t, e in zip(edges, errors) if start * 1e-9 <= t < end * 1e-9]
+        record["supply_steps"].append({"n": link.loop.n, "delta_v": delta, "start_ns": start, "end_ns": end,
+                                       "peak_ps": max(inside) if inside and not any(map(math.isnan, inside))
+                                       else math.inf})
+
+
 async def lock_and_relock(dut, parameters, mismatch):
     from model.link import Link
 
@@ -217,7 +262,7 @@ async def lock_and_relock(dut, parameters, mismatch):
     link.mismatch = mismatch
     record = {"mismatch": mismatch, "reset_ns": None, "write_ns": None, "lock_edges": [], "lock_status": None,
               "relock_status": None, "ratio_after": None, "unknown_reads": 0, "handover_ns": None,
-              "handover_error_ps": None, "errors_after_handover_ps": [], "bands": {}}
+              "handover_error_ps": None, "errors_after_handover_ps": [], "bands": {}, "supply_steps": []}
     dut.rst_n.value = 0
     dut.presetn.value = 0
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
@@ -235,19 +280,22 @@ async def lock_and_relock(dut, parameters, mismatch):
         await ClockCycles(dut.ref_clk, SETTLE_CYCLES)
         record["lock_status"] = await _status_read(dut)
         record["bands"][str(link.loop.n)] = int(dut.band.value)
-        record["write_ns"], _ = await _bus(dut, CTRL, 0x1 | int(RATIO_AFTER == 32) << 1)
         if record["handover_ns"] is not None:
+            quiet_end = get_sim_time("ns")
             edges, errors = link.loop.ref_edges, link.phase_errors()
             after = [e * 1e12 for t, e in zip(edges, errors)
-                     if record["handover_ns"] * 1e-9 <= t < record["write_ns"] * 1e-9 and not math.isnan(e)]
+                     if record["handover_ns"] * 1e-9 <= t < quiet_end * 1e-9 and not math.isnan(e)]
             record["errors_after_handover_ps"] = after
             record["handover_error_ps"] = max(map(abs, after)) if after else None
+        await _supply_steps(dut, link, record)
+        record["write_ns"], _ = await _bus(dut, CTRL, 0x1 | int(RATIO_AFTER == 32) << 1)
         if await _until(dut, lambda: int(dut.lock.value) == 0, 16):
             if await _until(dut, lambda: int(dut.lock.value) == 1, LOCK_CYCLES):
                 await ClockCycles(dut.ref_clk, HOLD_CYCLES)
                 record["relock_status"] = await _status_read(dut)
                 record["ratio_after"] = link.loop.n
                 record["bands"][str(link.loop.n)] = int(dut.band.value)
+                await _supply_steps(dut, link, record)
     record["unknown_reads"] = link.unknown_reads
     return record
 
@@ -358,7 +406,7 @@ def main():
             else:
                 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
                 vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
-            parameters, figures = fit.fit(folder / "fit", header, netlist, vdd, corner)
+            parameters, figures = fit.fit(folder / "fit", header, netlist, vdd, corner, supply=True)
         except fit.FAILURES as error:
             raise BenchError(f"block fit: {error}") from None
         fit.report(parameters, figures)
@@ -395,6 +443,22 @@ def main():
         sense, value = worse(both)
         print(f"# {name} set by the {sense} sense")
         print(f"{name} = {value:.3f}")
+    # supply steps in lock
+    try:
+        steps = {sense: supply_figures(record) for sense, record in records.items()}
+    except MeasureError as error:
+        steps = None
+        print(f"# no supply step figures: {error}")
+    if steps:
+        for sense, (drops, peak) in steps.items():
+            print(f"supply_step_drops_{sense} = {drops}")
+            print(f"supply_step_peak_{sense}_ps = {peak:.1f}")
+            for step in records[sense]["supply_steps"]:
+                print(f"# {sense} sense, N = {step['n']}, {1e3 * step['delta_v']:+.0f} mV: largest phase error "
+                      f"{step['peak_ps']:.0f} ps")
+        print(f"supply_step_drops = {sum(drops for drops, _ in steps.values())}")
+        print(f"supply_step_peak_ps = {worse({sense: peak for sense, (_, peak) in steps.items()})[1]:.1f}")
+
     handover = {sense: records[sense]["handover_error_ps"] for sense in SENSES}
     if all(isinstance(value, (int, float)) for value in handover.values()):
         for sense, value in handover.items():

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import tuning  # noqa: E402
+from measure import pushing, tuning  # noqa: E402
 from measure.waveform import average, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
@@ -27,6 +27,13 @@ POWERUP = 1000
 TARGETS = {"n32": 1000e6, "n24": 750e6}
 EXTREMES = [(-40.0, 1.14), (-40.0, 1.26), (125.0, 1.14), (125.0, 1.26)]
 DRIFT_TARGETS = [750e6, 1000e6]
+# supply pushing over a step of 5% of the nominal supply either side of the corner's own
+PUSH_V = 0.06
+# a supply step of PUSH_V in 5 ns after the ring has run SETTLE and STEP_BEFORE cycles, followed
+# for STEP_AFTER cycles
+STEP_RISE = 5e-9
+STEP_BEFORE = 20
+STEP_AFTER = 250
 
 
 class BenchError(RuntimeError):
@@ -45,11 +52,15 @@ class Simulator:
         self.runs = 0
         self.steps = 0
 
-    def deck(self, name, band, vcp, vcz, period, powerup=False, settle=SETTLE, cycles=CYCLES, load=None):
+    def deck(self, name, band, vcp, vcz, period, powerup=False, settle=SETTLE, cycles=CYCLES, load=None,
+             supply_step=None):
         step = period / STEPS
         settle = RAMP + POWERUP if powerup else settle
         stop = (settle + cycles + 4) * period
         supply = f"pwl(0 0 {RAMP * period:.6e} {self.vdd:g})" if powerup else f"{self.vdd:g}"
+        if supply_step is not None:
+            start, delta = supply_step
+            supply = f"pwl(0 {self.vdd:g} {start:.6e} {self.vdd:g} {start + STEP_RISE:.6e} {self.vdd + delta:g})"
         bits = [(band >> k) & 1 for k in range(3)]
         lines = [
             f"vco operating point {name}",
@@ -77,15 +88,16 @@ class Simulator:
             ".control",
             "set num_threads=1",
             f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-            f"wrdata {name}.txt v(clk) i(vsup)",
+            f"wrdata {name}.txt v(clk) i(vsup) v(vdd)",
             ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, band, vcp, vcz, period, powerup=False, settle=SETTLE, cycles=CYCLES, load=None):
+    def simulate(self, name, band, vcp, vcz, period, powerup=False, settle=SETTLE, cycles=CYCLES, load=None,
+                 supply_step=None):
         deck = self.workdir / f"{name}.sp"
-        deck.write_text(self.deck(name, band, vcp, vcz, period, powerup, settle, cycles, load))
+        deck.write_text(self.deck(name, band, vcp, vcz, period, powerup, settle, cycles, load, supply_step))
         log = self.workdir / f"{name}.log"
         wave = self.workdir / f"{name}.txt"
         if wave.exists():
@@ -104,7 +116,7 @@ class Simulator:
             raise BenchError(f"{name}: no analysis ran, see {log}")
         if self.temp is not None and any(abs(float(t) - self.temp) > 1e-6 for t in temps):
             raise BenchError(f"{name}: ran at {temps[0]} C, not {self.temp} C")
-        return read_wrdata(wave, ["clk", "isup"])
+        return read_wrdata(wave, ["clk", "isup", "vdd"])
 
     def point(self, name, band, vcp, vcz, guess, settle=SETTLE, cycles=CYCLES, load=None):
         """Frequency and supply power at one point, measured over cycles after settle, with clk
@@ -148,6 +160,22 @@ class Simulator:
         power = -self.vdd * average(t, wave["isup"], edges[-CYCLES - 1], edges[-1])
         self.steps += len(t)
         return freq, power
+
+
+    def supply_step(self, name, band, vc, guess, delta, load=None):
+        """The ring's response at one point to a supply step of delta volts in 5 ns, with vcp and
+        vcz held to ground as the filter's capacitors hold them; STEP_AFTER cycles are kept."""
+        period = 1 / guess
+        start = (SETTLE + STEP_BEFORE + 0.5) * period
+        # room for a ring slowed by up to 20%
+        cycles = STEP_BEFORE + round(1.2 * STEP_AFTER)
+        t, wave = self.simulate(name, band, vc, vc, period, cycles=cycles, load=load, supply_step=(start, delta))
+        found = pushing.step_response(t, wave["clk"], wave["vdd"], start, delta, STEP_BEFORE)
+        if len(found.fraction) < STEP_AFTER:
+            raise BenchError(f"{name}: {len(found.fraction)} cycles after the supply step, {STEP_AFTER} needed")
+        self.steps += len(t)
+        return pushing.Response(found.delta_v, found.frequency_hz, found.edges_s[:STEP_AFTER + 1],
+                                found.fraction[:STEP_AFTER])
 
 
 class Points:
@@ -318,6 +346,21 @@ def main():
         figures[f"band_{tag}"] = band
         figures[f"vc_{tag}_v"] = vc
 
+    # supply pushing at each lock point
+    pushed = {delta: Simulator(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd + delta)
+              for delta in (-PUSH_V, PUSH_V)}
+    for tag, (band, vc) in chosen.items():
+        guess = TARGETS[tag]
+        points = [(vdd, corner.point(f"p_{tag}_v0", band, vc, vc, guess)[0])]
+        for delta, other in pushed.items():
+            points.append((vdd + delta, other.point(f"p_{tag}_v{'m' if delta < 0 else 'p'}", band, vc, vc, guess)[0]))
+        worst, slopes = pushing.static(points)
+        figures[f"pushing_{tag}_mhz_per_v"] = worst / 1e6
+        print(f"pushing at {tag}, band {band}, {vc:.3f} V: " + ", ".join(
+            f"{f / 1e6:.2f} MHz at {v:.2f} V" for v, f in sorted(points)) + " (" + ", ".join(
+            f"{slope / 1e6:+.1f}" for slope in slopes) + " MHz/V)")
+    figures["pushing_mhz_per_v"] = max(figures["pushing_n32_mhz_per_v"], figures["pushing_n24_mhz_per_v"])
+
     band, vc = chosen["n32"]
     freq, power = sim.powerup("power_n32", band, vc, TARGETS["n32"])
     if abs(freq / TARGETS["n32"] - 1) > 0.01:
@@ -339,11 +382,11 @@ def main():
     figures["drift_pct"] = abs(widest[7])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    sims = [sim] + [x.points.sim for x in extremes.values() if x.points is not corner]
+    sims = [sim, *pushed.values()] + [x.points.sim for x in extremes.values() if x.points is not corner]
     runs = sum(s.runs for s in sims)
     print(f"vco bench: {runs} ngspice runs, {sum(s.steps for s in sims)} time points, {cpu / 60:.2f} CPU minutes, "
           f"{(time.time() - start) / 60:.2f} minutes")
-    print(f"tuning: {tuning_runs} ngspice runs, {tuning_cpu / 60:.2f} CPU minutes")
+    print(f"tuning and pushing: {tuning_runs + sum(s.runs for s in pushed.values())} ngspice runs, {tuning_cpu / 60:.2f} CPU minutes")
     print(f"drift: {runs - tuning_runs} ngspice runs and {len(corner.repeated & tuning_points)} points of the tuning, "
           f"{(cpu - tuning_cpu) / 60:.2f} CPU minutes")
     for band in BANDS:
@@ -360,6 +403,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, tuning.TuningError, OSError, ValueError) as error:
+    except (BenchError, tuning.TuningError, pushing.PushingError, OSError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

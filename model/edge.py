@@ -183,6 +183,8 @@ class Loop:
         self.gain, self.mismatch, self.hold = 1.0, 0.0, False
         self.scale = [1.0] * 8
         self.drifts = []
+        self.supply_from = None
+        self.supply_share = 0.0
         self.stopped = False
         self.curves = {}
 
@@ -237,6 +239,34 @@ class Loop:
                 return
         raise ModelError("no rising reference edge is pending")
 
+    def supply_step(self, delta_v, at=None):
+        """The supply steps by delta_v in 5 ns from at (now by default), and the ring follows the share of
+        its frequency that the fit measured at the lock point of N = 32, at either ratio. A step back to the nominal supply
+        follows the mirror image of the first about the level that it left. The pumps, the PFD
+        and the dividers are taken as unmoved by the supply."""
+        steps = self.p.supply
+        if not steps:
+            raise ModelError("the parameter set holds no supply step")
+        if any(kind == "supply" for _, _, kind, _ in self.queue):
+            raise ModelError("a supply step before the last one has run its course")
+        if self.supply_from is None:
+            measured = [delta for delta in steps if abs(delta - delta_v) < 1e-6]
+            if not measured:
+                raise ModelError(f"no step of {delta_v:+g} V was measured, only {sorted(steps)}")
+            step, base, sign = steps[measured[0]], 0.0, 1.0
+            self.supply_from = measured[0]
+        elif abs(delta_v + self.supply_from) < 1e-6:
+            step = steps[self.supply_from]
+            base, sign = step.settled, -1.0
+            self.supply_from = None
+        else:
+            raise ModelError(f"the supply stands {self.supply_from:+g} V off nominal and can only step back")
+        start = self.t if at is None else at
+        if start < self.t:
+            raise ModelError(f"a supply step at {start:g} s lies before the present {self.t:g} s")
+        for after, share in step.plan():
+            self._push(start + after, "supply", base + sign * share)
+
     def frequency_error(self, share):
         """Every band runs share faster (negative: slower) and the control is held, so the
         loop cannot take the error out."""
@@ -266,7 +296,7 @@ class Loop:
     def frequency(self):
         band = self.latched.band
         beta = self.p.oscillator.beta(band)
-        return self.scale[band] * self.curve(band)(self.vcp + beta * self.vcz)
+        return self.scale[band] * (1 + self.supply_share) * self.curve(band)(self.vcp + beta * self.vcz)
 
     # pumps
 
@@ -321,7 +351,7 @@ class Loop:
         band = self.latched.band
         f = self.p.filter
         return Interval(self.vcp, self.vcz, ip, iz, f.c_f, f.c_f, f.rz_ohm, self.p.oscillator.beta(band),
-                        self.curve(band), self.scale[band], horizon)
+                        self.curve(band), self.scale[band] * (1 + self.supply_share), horizon)
 
     def upcoming(self):
         """The next event's time and kind, without acting on it."""
@@ -415,6 +445,9 @@ class Loop:
         lag = max(self.widest["dn"], self.t - self.dn_start - pfd.reset_overlap_s if self.dn else 0.0)
         self.widest = {"up": 0.0, "dn": 0.0}
         self._push(self.t + pfd.flag_delay_s, "flag", int(lead > pfd.window_lead_s or lag > pfd.window_lag_s))
+
+    def _supply(self, event, level):
+        self.supply_share = level
 
     def _flag(self, event, level):
         event.pin, event.level = "phase_err", level

@@ -37,6 +37,7 @@ class Link:
       gain                          factor on every pump current (loop gain), 1 by default
       mismatch                      net pump mismatch added in the up sense (0.2) or down (-0.2)
       frequency_error(share)        every band runs share faster and the control is held
+      supply_step(delta_v)          the supply steps by delta_v now, with the fit's measured response
       clk_out_edges                 oscillator cycles counted while out_en was high
       phase_errors()                feedback edge less reference edge for each reference edge (s)
       unknown_reads                 logic outputs read as X or Z, which the plant took as 0
@@ -117,6 +118,9 @@ class Link:
 
     def frequency_error(self, share):
         self.loop.frequency_error(share)
+
+    def supply_step(self, delta_v):
+        self.loop.supply_step(delta_v, at=max(self.loop.t, get_sim_time("ps") * 1e-12))
 
     @property
     def clk_out_edges(self):

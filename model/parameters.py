@@ -343,6 +343,48 @@ class Oscillator:
 
 
 @dataclass(frozen=True)
+class SupplyStep:
+    """The ring's frequency at a lock point after the supply steps by delta_v in 5 ns at 0 s: its
+    rising edges from the last one before the step, and each cycle's frequency between them as a
+    fraction off the steady frequency_hz before the step."""
+    delta_v: float
+    frequency_hz: float
+    edges_s: tuple
+    fraction: tuple
+
+    KEYS = ("delta_v", "frequency_hz", "edges_s", "fraction")
+    # the frequency that the step leaves, the mean of this many last cycles
+    SETTLED_CYCLES = 40
+
+    @classmethod
+    def from_dict(cls, data, where):
+        _fields(data, where, cls.KEYS)
+        count = len(_list(data, "fraction", where, cls.SETTLED_CYCLES))
+        edges = _numbers(data, "edges_s", where, count + 1, -1e-7, 1e-4)
+        _rising(edges, f"{where}.edges_s", "edge times")
+        if not edges[0] <= 0 < edges[1]:
+            raise ParameterError(f"{where}.edges_s: the first cycle must hold the step at 0 s")
+        return cls(_number(data, "delta_v", where, -0.5, 0.5), _number(data, "frequency_hz", where, 0, 1e11, strict=True),
+                   edges, _numbers(data, "fraction", where, count, -0.5, 0.5))
+
+    def to_dict(self):
+        return {"delta_v": self.delta_v, "frequency_hz": self.frequency_hz, "edges_s": list(self.edges_s),
+                "fraction": list(self.fraction)}
+
+    @property
+    def settled(self):
+        return float(np.mean(self.fraction[-self.SETTLED_CYCLES:]))
+
+    def plan(self):
+        """Times from the step and the fraction that holds from each on, the last held for good.
+        The first cycle's share after the step is set so that the cycle still ends on its edge."""
+        f0 = self.frequency_hz
+        first = (1 + self.edges_s[0] * f0) / (self.edges_s[1] * f0) - 1
+        steps = [(0.0, first)] + [(t, value) for t, value in zip(self.edges_s[1:-1], self.fraction[1:])]
+        return steps + [(self.edges_s[-1], self.settled)]
+
+
+@dataclass(frozen=True)
 class Dividers:
     tap_ratio: int
     tap_delay_s: float
@@ -367,12 +409,14 @@ class Parameters:
     oscillator: Oscillator
     dividers: Dividers
     source: str = ""
+    # {delta_v: SupplyStep} measured at the lock point of N = 32, and taken at both ratios
+    supply: dict = None
 
     KEYS = ("corner", "vdd_v", "vmid_v", "reference_hz", "pfd", "pumps", "filter", "oscillator", "dividers")
 
     @classmethod
     def from_dict(cls, data):
-        _fields(data, "parameters", cls.KEYS, ("source",))
+        _fields(data, "parameters", cls.KEYS, ("source", "supply"))
         corner = data["corner"]
         if not isinstance(corner, str) or not corner:
             raise ParameterError(f"parameters.corner: expected a name, got {corner!r}")
@@ -388,7 +432,17 @@ class Parameters:
         return cls(corner, vdd, _number(data, "vmid_v", "parameters", 0, vdd, strict=True),
                    _number(data, "reference_hz", "parameters", 0, 1e10, strict=True),
                    Pfd.from_dict(data["pfd"]), pumps, Filter.from_dict(data["filter"]),
-                   Oscillator.from_dict(data["oscillator"]), Dividers.from_dict(data["dividers"]), source)
+                   Oscillator.from_dict(data["oscillator"]), Dividers.from_dict(data["dividers"]), source,
+                   cls._supply(data["supply"]) if "supply" in data else None)
+
+    @staticmethod
+    def _supply(data):
+        steps = [SupplyStep.from_dict(entry, f"supply[{k}]") for k, entry in enumerate(_list({"supply": data}, "supply",
+                                                                                              "parameters", 1))]
+        deltas = [step.delta_v for step in steps]
+        if len(set(deltas)) != len(deltas):
+            raise ParameterError("supply: two steps of one size")
+        return {step.delta_v: step for step in steps}
 
     @classmethod
     def load(cls, path):
@@ -417,7 +471,7 @@ class Parameters:
             "oscillator": {"bands": [[list(point) for point in band] for band in self.oscillator.bands],
                            "lock": {str(n): vars(self.oscillator.lock[n]).copy() for n in RATIOS}},
             "dividers": vars(self.dividers).copy(),
-        }
+        } | ({"supply": [step.to_dict() for step in self.supply.values()]} if self.supply is not None else {})
 
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")

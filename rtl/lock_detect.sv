@@ -17,12 +17,14 @@ module lock_detect (
 );
 
     localparam int LOCK_CYCLES = 64;
-    localparam int LOSS_CYCLES = 4;
+    // a 5% supply step in 5 ns takes the phase out of the window for about 10 cycles, so loss
+    // needs a run well beyond that
+    localparam int LOSS_CYCLES = 32;
 
     logic       sampled;
     logic       seen;
     logic [6:0] inside_count;
-    logic [2:0] outside_count;
+    logic [5:0] outside_count;
 
     // phase_err moves just after the falling edge, so the rising edge samples it directly
     always_ff @(posedge clk or negedge rst_n)
@@ -51,7 +53,7 @@ module lock_detect (
     assign settled = tracking && window_done && inside_count == LOCK_CYCLES && !freq_err;
     assign lost    = locked && (outside_count == LOSS_CYCLES || (window_done && freq_err));
 
-    // phase-error flag: any cycle outside_count the window during the last monitor window
+    // phase-error flag: any cycle outside the window during the last monitor window
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             seen       <= 1'b0;

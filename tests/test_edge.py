@@ -386,3 +386,92 @@ def test_bad_step(arguments):
 def test_bad_phase():
     with pytest.raises(edge.ModelError):
         edge.Loop(parameters(), phase=8.0)
+
+
+# supply steps
+
+def supply(f0, fractions, start=0.0):
+    """A measured step whose cycles run at f0 (1 + fraction), the first edge start before the step."""
+    edges = [start]
+    for share in fractions:
+        edges.append(edges[-1] + 1 / (f0 * (1 + share)))
+    return {"delta_v": -0.06, "frequency_hz": f0, "edges_s": edges, "fraction": list(fractions)}
+
+
+def stepped(fractions, start=0.0):
+    p = parameters()
+    f0 = edge.Loop(p, edge.Controls(band=3), 0.6, 0.6).frequency()
+
+    def change(data):
+        response = supply(f0, fractions, start)
+        data["supply"] = [response, dict(response, delta_v=0.06)]
+    return parameters(change), f0
+
+
+def cycles(loop):
+    return 8 * loop.tap_periods + loop.phase
+
+
+def test_supply_step_follows_the_measured_cycles():
+    fractions = [-0.02] * 50 + [-0.005] * 50
+    p, f0 = stepped(fractions)
+    loop = edge.Loop(p, edge.Controls(band=3), 0.6, 0.6, divider=edge.Divider(32))
+    loop.run(100e-9)
+    begin, before = loop.t, cycles(loop)
+    loop.supply_step(-0.06)
+    response = p.supply[-0.06]
+    loop.run(begin + response.edges_s[-1])
+    assert loop.t == pytest.approx(begin + response.edges_s[-1], abs=1e-18)
+    # exactly one ring cycle for each measured one, 1.25 cycles fewer than without the step
+    assert cycles(loop) - before == pytest.approx(100, abs=1e-6)
+    assert f0 * response.edges_s[-1] - 100 == pytest.approx(1.25, rel=0.02)
+    loop.run(loop.t + 50e-9)
+    assert loop.frequency() == pytest.approx(f0 * 0.995, rel=1e-9)
+
+
+def test_supply_step_first_cycle_shares_the_step():
+    # the last edge before the step lies 0.4 ns before it: the rest of that cycle is sped up so
+    # that it still ends on its measured edge
+    p, f0 = stepped([-0.02] * 50, start=-0.4e-9)
+    loop = edge.Loop(p, edge.Controls(band=3), 0.6, 0.6, divider=edge.Divider(32))
+    loop.run(100e-9)
+    begin, before = loop.t, cycles(loop)
+    loop.supply_step(-0.06)
+    edges = p.supply[-0.06].edges_s
+    loop.run(begin + edges[1])
+    assert cycles(loop) - before == pytest.approx(1 - 0.4e-9 * f0, abs=1e-9)
+
+
+def test_supply_step_back_is_the_mirror():
+    p, f0 = stepped([-0.02] * 50 + [-0.005] * 50)
+    loop = edge.Loop(p, edge.Controls(band=3), 0.6, 0.6, divider=edge.Divider(32))
+    loop.run(100e-9)
+    loop.supply_step(-0.06)
+    loop.run(300e-9)
+    loop.supply_step(0.06)
+    loop.run(loop.t + 10e-9)
+    assert loop.frequency() == pytest.approx(f0 * (1 - 0.005 + 0.02), rel=1e-9)
+    loop.run(loop.t + 200e-9)
+    assert loop.frequency() == pytest.approx(f0, rel=1e-9)
+    # and from nominal the measured step up
+    loop.supply_step(0.06)
+    loop.run(loop.t + 200e-9)
+    assert loop.frequency() == pytest.approx(f0 * 0.995, rel=1e-9)
+
+
+def test_bad_supply_steps():
+    p, _ = stepped([-0.02] * 50)
+    loop = edge.Loop(p, edge.Controls(band=3), 0.6, 0.6, divider=edge.Divider(32))
+    with pytest.raises(edge.ModelError):
+        loop.supply_step(-0.03)
+    loop.supply_step(-0.06)
+    with pytest.raises(edge.ModelError):
+        loop.supply_step(0.06)
+    loop.run(200e-9)
+    with pytest.raises(edge.ModelError):
+        loop.supply_step(-0.06)
+    with pytest.raises(edge.ModelError):
+        loop.supply_step(0.06, at=loop.t - 1e-9)
+    bare = edge.Loop(parameters(), edge.Controls(band=3), 0.6, 0.6)
+    with pytest.raises(edge.ModelError):
+        bare.supply_step(-0.06)

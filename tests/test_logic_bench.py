@@ -135,7 +135,13 @@ def test_every_case_has_its_fit():
     found = bench.cases()
     assert all((bench.CASES / case.fit).is_file() for case in found)
     slow = [case for case in found if case.fit == "model_slow.json"]
-    assert [(case.kind, case.gain, case.quiet) for case in slow] == [("cold", 1.3, True)]
+    assert [(case.kind, case.gain, case.quiet) for case in slow] == [("cold", 1.3, True), ("supply", 1.0, False)]
+
+
+def test_supply_cases_at_both_ratios():
+    found = [(case.n, case.fit) for case in bench.cases() if case.kind == "supply"]
+    assert sorted(found) == [(24, "model_typical.json"), (32, "model_slow.json"), (32, "model_typical.json")]
+    assert bench.SUPPLY_STEPS == (-0.06, 0.06, 0.06, -0.06)
 
 
 def run_main(monkeypatch, tmp_path, capsys, misses, listed):

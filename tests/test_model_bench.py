@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_model  # noqa: E402
-from loop_model import NEVER_US, MeasureError, timings, worse  # noqa: E402
+from loop_model import NEVER_US, MeasureError, supply_figures, timings, worse  # noqa: E402
 
 LOCKED = {"lock": 1, "acquire": 0, "cal_fail": 0, "freq_err": 0, "phase_err": 0, "lol": 0, "state": 5, "band": 3}
 RECORD = {"reset_ns": 100.0, "write_ns": 13000.0,
@@ -95,6 +95,41 @@ def test_worse_takes_the_larger_in_either_order():
 def test_worse_fails_on_a_missing_or_garbled_figure(figures):
     with pytest.raises(MeasureError):
         worse(figures)
+
+
+# supply steps
+
+def steps(peaks=(900, 1500, 700, 650, 880, 1400, 690, 640)):
+    return [{"n": 32 if k < 4 else 24, "delta_v": (-0.06, 0.06, 0.06, -0.06)[k % 4], "start_ns": 20000.0 + 9000 * k,
+             "end_ns": 28192.0 + 9000 * k, "peak_ps": peak} for k, peak in enumerate(peaks)]
+
+
+def test_supply_steps_hold_lock():
+    found = record(supply_steps=steps(), lock_edges=[[9100.0, 1], [13050.0, 0], [19000.0, 1]])
+    assert supply_figures(found) == (0, 1500)
+
+
+def test_supply_step_drops_are_counted_inside_the_steps_alone():
+    edges = [[9100.0, 1], [21000.0, 0], [25000.0, 1], [65000.0, 0], [70000.0, 1], [95000.0, 0]]
+    assert supply_figures(record(supply_steps=steps(), lock_edges=edges)) == (2, 1500)
+
+
+def test_supply_step_peak_in_either_order():
+    assert supply_figures(record(supply_steps=steps((300, 1800, 20, 0, 0, 0, 0, 0))))[1] == 1800
+    assert supply_figures(record(supply_steps=steps((1800, 300, 20, 0, 0, 0, 0, 0))))[1] == 1800
+    assert supply_figures(record(supply_steps=steps((0, 0, 0, 0, 20, 300, 1800, -2000))))[1] == 2000
+
+
+@pytest.mark.parametrize("changed", [None, [], steps()[:6], steps()[:7] + [None],
+                                     steps()[:7] + [dict(steps()[7], peak_ps=math.inf)],
+                                     steps()[:7] + [dict(steps()[7], end_ns=1000.0)],
+                                     steps()[:7] + [{"n": 24, "delta_v": -0.06, "start_ns": 1.0}]])
+def test_supply_steps_missing_or_garbled(changed):
+    found = record(supply_steps=changed)
+    if changed is None:
+        del found["supply_steps"]
+    with pytest.raises(MeasureError):
+        supply_figures(found)
 
 
 def test_lock_and_relock_against_the_typical_model(tmp_path):

@@ -265,3 +265,56 @@ def test_lock_point_needs_a_band_of_two_points(data, n, band):
     data["oscillator"]["bands"][band] = []
     with pytest.raises(ParameterError, match=rf"oscillator.bands\[{band}\]"):
         Parameters.from_dict(data)
+
+
+# supply steps
+
+def supply_step(delta=-0.06, count=60, start=-0.2e-9):
+    return {"delta_v": delta, "frequency_hz": 1e9, "edges_s": [start + k * 1.01e-9 for k in range(count + 1)],
+            "fraction": [-0.01] * count}
+
+
+def test_supply_round_trip(tmp_path, data):
+    data["supply"] = [supply_step(), supply_step(0.06)]
+    p = Parameters.from_dict(data)
+    assert sorted(p.supply) == [-0.06, 0.06] and p.supply[-0.06].settled == pytest.approx(-0.01)
+    p.save(tmp_path / "again.json")
+    assert Parameters.load(tmp_path / "again.json") == p
+    assert p.to_dict() == data
+
+
+def test_supply_plan_keeps_the_measured_edges():
+    data = supply_step()
+    data["fraction"] = [-0.02] * 20 + [-0.005] * 40
+    step = Parameters.from_dict(dict(json.loads(TYPICAL.read_text()), supply=[data])).supply[-0.06]
+    plan = step.plan()
+    # the first cycle's 0.81 ns after the step hold 1 - 0.2 cycles at 1 GHz
+    assert plan[0] == (0.0, pytest.approx(0.8 / 0.81 - 1))
+    assert [t for t, _ in plan[1:]] == pytest.approx(data["edges_s"][1:])
+    assert plan[5][1] == -0.02 and plan[-2][1] == -0.005 and plan[-1][1] == pytest.approx(-0.005)
+
+
+@pytest.mark.parametrize("change, name", [
+    (lambda s: s.pop("edges_s"), "edges_s"),
+    (lambda s: s.update(fraction=s["fraction"][:10], edges_s=s["edges_s"][:11]), "fraction"),
+    (lambda s: s.update(edges_s=s["edges_s"][:-1]), "edges_s"),
+    (lambda s: s["edges_s"].reverse(), "edges_s"),
+    (lambda s: s.update(edges_s=[t + 1e-9 for t in s["edges_s"]]), "edges_s"),
+    (lambda s: s["fraction"].__setitem__(3, "x"), "fraction"),
+    (lambda s: s.update(frequency_hz=0), "frequency_hz"),
+])
+def test_garbled_supply_step(data, change, name):
+    step = supply_step()
+    change(step)
+    data["supply"] = [step]
+    with pytest.raises(ParameterError, match=name):
+        Parameters.from_dict(data)
+
+
+def test_two_supply_steps_of_one_size(data):
+    data["supply"] = [supply_step(), supply_step()]
+    with pytest.raises(ParameterError, match="two steps"):
+        Parameters.from_dict(data)
+    data["supply"] = []
+    with pytest.raises(ParameterError):
+        Parameters.from_dict(data)

@@ -60,17 +60,17 @@ async def not_found_unless_acquiring(dut):
 
 
 @cocotb.test()
-async def lost_after_four_errors(dut):
+async def lost_after_32_errors(dut):
     cocotb.start_soon(Clock(dut.clk, 32, unit="ns").start())
     await start(dut, "locked")
-    assert await run(dut, [0] * 10 + [1] * 6, "lost") == 10 + 4
+    assert await run(dut, [0] * 10 + [1] * 40, "lost") == 10 + 32
 
 
 @cocotb.test()
-async def three_errors_are_not_a_loss(dut):
+async def runs_of_31_errors_are_not_a_loss(dut):
     cocotb.start_soon(Clock(dut.clk, 32, unit="ns").start())
     await start(dut, "locked")
-    errors = ([0] * 5 + [1] * 3) * 20
+    errors = ([0] * 5 + [1] * 31) * 6
     assert await run(dut, errors, "lost") is None
 
 
