@@ -32,6 +32,8 @@ HOLD_CYCLES = 64
 # supply steps in lock at each ratio: down, back, up, back, each followed for STEP_HOLD cycles
 SUPPLY_STEPS = (-0.06, 0.06, 0.06, -0.06)
 STEP_HOLD = 256
+# peak supply ripple at the reference rate printed for this spur
+SPUR_DBC = -35
 # printed for a lock that was never reached, far outside every limit
 NEVER_US = 1e4
 # the pump row's bound on the net mismatch, added in each sense
@@ -140,10 +142,11 @@ def timings(record):
 
 
 def supply_figures(record):
-    """Falls of the lock flag during the supply steps, and the largest phase error there in ps.
+    """Falls of the lock flag during the supply steps, and the largest phase error of the PFD
+    cycles that closed there in ps, or None where a step closed fewer than half its cycles.
 
-    record holds the steps as {"n", "delta_v", "start_ns", "end_ns", "peak_ps"} and every lock
-    flag edge; a run whose steps did not all take place fails.
+    record holds the steps as {"n", "delta_v", "start_ns", "end_ns", "closed", "peak_ps"} and
+    every lock flag edge; a run whose steps did not all take place fails.
     """
     if not isinstance(record, dict):
         raise MeasureError("the record is not a table")
@@ -158,9 +161,12 @@ def supply_figures(record):
         start, end = _number(step, "start_ns"), _number(step, "end_ns")
         if not end > start:
             raise MeasureError(f"supply step {k} ends before it starts")
-        peaks.append(abs(_number(step, "peak_ps")))
+        closed, peak = _number(step, "closed"), _number(step, "peak_ps", optional=True)
+        if (peak is None) != (closed == 0):
+            raise MeasureError(f"supply step {k} has {closed:g} closed cycles and a peak of {peak}")
+        peaks.append(abs(peak) if peak is not None and closed >= STEP_HOLD / 2 else None)
         drops += sum(1 for t, level in edges if level == 0 and start <= t < end)
-    return drops, max(peaks)
+    return drops, None if None in peaks else max(peaks)
 
 
 def worse(figures):
@@ -249,10 +255,9 @@ async def _supply_steps(dut, link, record):
         await ClockCycles(dut.ref_clk, STEP_HOLD)
         end = get_sim_time("ns")
         edges, errors = link.loop.ref_edges, link.phase_errors()
-        inside = [abs(e) * 1e12 for t, e in zip(edges, errors) if start * 1e-9 <= t < end * 1e-9]
+        closed = [abs(e) * 1e12 for t, e in zip(edges, errors) if start * 1e-9 <= t < end * 1e-9 and not math.isnan(e)]
         record["supply_steps"].append({"n": link.loop.n, "delta_v": delta, "start_ns": start, "end_ns": end,
-                                       "peak_ps": max(inside) if inside and not any(map(math.isnan, inside))
-                                       else math.inf})
+                                       "closed": len(closed), "peak_ps": max(closed) if closed else None})
 
 
 async def lock_and_relock(dut, parameters, mismatch):
@@ -288,6 +293,9 @@ async def lock_and_relock(dut, parameters, mismatch):
             record["errors_after_handover_ps"] = after
             record["handover_error_ps"] = max(map(abs, after)) if after else None
         await _supply_steps(dut, link, record)
+        # a loss during the steps is their own row's, so the relock starts from lock with lol clear
+        await _until(dut, lambda: int(dut.lock.value) == 1, LOCK_CYCLES)
+        await _bus(dut, STATUS, 0x20)
         record["write_ns"], _ = await _bus(dut, CTRL, 0x1 | int(RATIO_AFTER == 32) << 1)
         if await _until(dut, lambda: int(dut.lock.value) == 0, 16):
             if await _until(dut, lambda: int(dut.lock.value) == 1, LOCK_CYCLES):
@@ -421,6 +429,18 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
+    # supply ripple at the reference rate that gives the spur limit, from the fit's step responses
+    if parameters.supply:
+        from measure.pushing import PushingError, Response, ripple_for_spur, ripple_gain
+        try:
+            gain = max(ripple_gain(Response(step.delta_v, step.frequency_hz, step.edges_s, step.fraction),
+                                   parameters.reference_hz, fit.oscillator.STEP_RISE) for step in parameters.supply.values())
+            ripple = ripple_for_spur(gain, parameters.reference_hz, SPUR_DBC)
+        except PushingError as error:
+            raise BenchError(f"supply ripple: {error}") from None
+        print(f"supply_ripple_gain_mhz_per_v = {gain / 1e6:.1f}")
+        print(f"supply_ripple_mv = {ripple * 1e3:.2f}")
+
     # lock and relock with the logic
     before = children_cpu()
     records = simulate(folder / "cocotb", path)
@@ -452,12 +472,15 @@ def main():
     if steps:
         for sense, (drops, peak) in steps.items():
             print(f"supply_step_drops_{sense} = {drops}")
-            print(f"supply_step_peak_{sense}_ps = {peak:.1f}")
             for step in records[sense]["supply_steps"]:
                 print(f"# {sense} sense, N = {step['n']}, {1e3 * step['delta_v']:+.0f} mV: largest phase error "
-                      f"{step['peak_ps']:.0f} ps")
+                      f"{step['peak_ps'] or math.nan:.0f} ps over {step['closed']} closed cycles")
         print(f"supply_step_drops = {sum(drops for drops, _ in steps.values())}")
-        print(f"supply_step_peak_ps = {worse({sense: peak for sense, (_, peak) in steps.items()})[1]:.1f}")
+        peaks = {sense: peak for sense, (_, peak) in steps.items()}
+        if None in peaks.values():
+            print("# no largest phase error of the supply steps: a step closed fewer than half its PFD cycles")
+        else:
+            print(f"supply_step_peak_ps = {worse(peaks)[1]:.1f}")
 
     handover = {sense: records[sense]["handover_error_ps"] for sense in SENSES}
     if all(isinstance(value, (int, float)) for value in handover.values()):

@@ -84,3 +84,32 @@ def step_response(time, clock, supply, start, delta_v, before):
         raise PushingError("edge times do not increase")
     return Response(float(delta_v), float(steady), tuple(float(t - start) for t in after),
                     tuple(float(1 / (p * steady) - 1) for p in periods))
+
+
+def ripple_gain(response, frequency, rise):
+    """Frequency change in Hz per volt of a sinusoidal supply ripple at frequency, from a step
+    response whose supply ramp took rise seconds. The step response's jumps give its derivative,
+    whose transform at frequency, with the ramp's own transform divided out, is the ripple's
+    share; after the last cycle it holds the settled mean of the last 40 cycles."""
+    frequency, rise = _positive(frequency, "the ripple frequency"), float(rise)
+    if not math.isfinite(rise) or rise < 0:
+        raise PushingError(f"the step's rise must be zero or more, not {rise!r}")
+    edges, shares = np.asarray(response.edges_s), np.asarray(response.fraction)
+    if len(shares) < 40 or len(edges) != len(shares) + 1:
+        raise PushingError("the step response needs 40 or more cycles and one edge more than cycles")
+    times = np.concatenate(([0.0], edges[1:]))
+    levels = np.concatenate(([0.0], shares, [response.settled(40)]))
+    omega = 2 * math.pi * frequency
+    transform = np.sum(np.diff(levels) * np.exp(-1j * omega * times))
+    half = omega * rise / 2
+    ramp = 1.0 if rise == 0 else math.sin(half) / half
+    return abs(transform / ramp) * response.frequency_hz / abs(response.delta_v)
+
+
+def ripple_for_spur(gain, frequency, dbc):
+    """Peak supply ripple at frequency that gives a spur of dbc at that offset, for a ring moved
+    by gain Hz/V, by narrow-band frequency modulation (sideband beta/2)."""
+    gain, frequency = _positive(gain, "the ripple gain"), _positive(frequency, "the ripple frequency")
+    if not math.isfinite(dbc) or dbc >= 0:
+        raise PushingError(f"a spur must be below the carrier, not {dbc!r} dBc")
+    return 2 * 10 ** (dbc / 20) * frequency / gain

@@ -101,7 +101,7 @@ def test_worse_fails_on_a_missing_or_garbled_figure(figures):
 
 def steps(peaks=(900, 1500, 700, 650, 880, 1400, 690, 640)):
     return [{"n": 32 if k < 4 else 24, "delta_v": (-0.06, 0.06, 0.06, -0.06)[k % 4], "start_ns": 20000.0 + 9000 * k,
-             "end_ns": 28192.0 + 9000 * k, "peak_ps": peak} for k, peak in enumerate(peaks)]
+             "end_ns": 28192.0 + 9000 * k, "closed": 256, "peak_ps": peak} for k, peak in enumerate(peaks)]
 
 
 def test_supply_steps_hold_lock():
@@ -120,8 +120,18 @@ def test_supply_step_peak_in_either_order():
     assert supply_figures(record(supply_steps=steps((0, 0, 0, 0, 20, 300, 1800, -2000))))[1] == 2000
 
 
+def test_supply_step_peak_needs_closed_cycles():
+    found = steps()
+    found[2].update(closed=0, peak_ps=None)
+    assert supply_figures(record(supply_steps=found)) == (0, None)
+    found[2].update(closed=100, peak_ps=300.0)
+    assert supply_figures(record(supply_steps=found)) == (0, None)
+
+
 @pytest.mark.parametrize("changed", [None, [], steps()[:6], steps()[:7] + [None],
                                      steps()[:7] + [dict(steps()[7], peak_ps=math.inf)],
+                                     steps()[:7] + [dict(steps()[7], peak_ps=None)],
+                                     steps()[:7] + [dict(steps()[7], closed=0)],
                                      steps()[:7] + [dict(steps()[7], end_ns=1000.0)],
                                      steps()[:7] + [{"n": 24, "delta_v": -0.06, "start_ns": 1.0}]])
 def test_supply_steps_missing_or_garbled(changed):

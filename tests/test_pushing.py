@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from measure.pushing import PushingError, Response, static, step_response
+from measure.pushing import PushingError, Response, ripple_for_spur, ripple_gain, static, step_response
 
 
 # steady slope
@@ -96,3 +98,49 @@ def test_step_response_bad_input():
         step_response(time, clock[:-1], supply, start, -0.06, 20)
     with pytest.raises(PushingError):
         step_response(time, np.zeros_like(clock), supply, start, -0.06, 20)
+
+
+# ripple at the reference rate
+
+def exponential(first, last, tau, cycles=600, f0=1e9, rise=0.0):
+    """Response that jumps to first and decays to last with tau, sampled once a 1 ns cycle, after
+    a ramp of rise seconds over which it climbs linearly to first."""
+    edges = [0.0] + [k * 1e-9 for k in range(1, cycles + 1)]
+    middle = (np.array(edges[1:]) + np.array(edges[:-1])) / 2
+    share = last + (first - last) * np.exp(-np.maximum(middle - rise, 0) / tau)
+    if rise:
+        share = np.where(middle < rise, first * middle / rise, share)
+    return Response(-0.06, f0, tuple(edges), tuple(share))
+
+
+def test_ripple_gain_known_answer():
+    first, last, tau, f = -0.02, -0.005, 50e-9, 31.25e6
+    expected = abs(first - (first - last) / (1 + 2j * math.pi * f * tau)) * 1e9 / 0.06
+    assert ripple_gain(exponential(first, last, tau), f, 0.0) == pytest.approx(expected, rel=0.03)
+    # slow ripple sees the settled pushing, fast ripple the first jump
+    assert ripple_gain(exponential(first, last, tau), 1e5, 0.0) == pytest.approx(0.005 * 1e9 / 0.06, rel=0.03)
+    assert ripple_gain(exponential(first, last, tau), 200e6, 0.0) == pytest.approx(0.02 * 1e9 / 0.06, rel=0.05)
+
+
+def test_ripple_gain_takes_out_the_ramp():
+    flat = ripple_gain(exponential(-0.01, -0.01, 1e-6, rise=5e-9), 31.25e6, 5e-9)
+    assert flat == pytest.approx(0.01 * 1e9 / 0.06, rel=0.03)
+    assert ripple_gain(exponential(-0.01, -0.01, 1e-6, rise=5e-9), 31.25e6, 0.0) < 0.97 * flat
+
+
+def test_ripple_for_spur():
+    # 1 mV at 31.25 MHz on 166.7 MHz/V: beta = 0.00533, sideband -51.5 dBc
+    assert ripple_for_spur(166.7e6, 31.25e6, -51.5) == pytest.approx(1e-3, rel=0.01)
+    assert ripple_for_spur(333.4e6, 31.25e6, -51.5) == pytest.approx(0.5e-3, rel=0.01)
+    for bad in ((0.0, 31.25e6, -35), (1e8, -1.0, -35), (1e8, 31.25e6, 3.0), (None, 31.25e6, -35)):
+        with pytest.raises(PushingError):
+            ripple_for_spur(*bad)
+
+
+def test_ripple_gain_bad_input():
+    with pytest.raises(PushingError):
+        ripple_gain(Response(-0.06, 1e9, (0.0, 1e-9, 2e-9), (-0.01, -0.01)), 31.25e6, 5e-9)
+    with pytest.raises(PushingError):
+        ripple_gain(exponential(-0.02, -0.005, 50e-9), 0.0, 5e-9)
+    with pytest.raises(PushingError):
+        ripple_gain(exponential(-0.02, -0.005, 50e-9), 31.25e6, -1e-9)
