@@ -131,7 +131,7 @@ In the model with the typical fit, reset to the lock flag takes 9.13 µs, and th
 Loss of lock, retries and failure
 ---------------------------------
 
-Loss of lock is armed only while the lock flag is set. Four consecutive reference cycles outside the phase window, or a monitor window whose count is out of tolerance, clear the lock flag, set the sticky ``lol`` bit, close the output and start a new band search with the bias kept on.
+Loss of lock is armed only while the lock flag is set. Thirty-two consecutive reference cycles outside the phase window, or a monitor window whose count is out of tolerance, clear the lock flag, set the sticky ``lol`` bit, close the output and start a new band search with the bias kept on. The run of 32 cycles is longer than the excursion of a 5% supply step in 5 ns, which can take the phase out of the window for up to a few tens of cycles while the ring keeps its frequency. A band that runs away still leaves the count out of tolerance within two monitor windows.
 
 The acquisition and the tracking each have a time-out of 256 reference cycles, counted from the end of the search to the lock indicator and from the lock indicator to the lock flag. A time-out, or a search whose band is out of reach, is a failure. The first failure starts a new search, and a second ends in the fail state with both pumps off, the filter held at ``vmid`` and ``cal_fail`` set. The lock flag, a restart and a loss of lock clear the count of failures. The fail state is left by a restart, by clearing ``CTRL.enable`` or by reset.
 
