@@ -82,14 +82,14 @@ C {sg13g2_pr/rppd.sym} 2100 640 0 0 {name=RZB w=3.3u l=19u model=rppd body=vss s
 C {lab_pin.sym} 2100 610 0 1 {name=l35 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2100 670 0 1 {name=l36 sig_type=std_logic lab=bz}
 T {lead zero of the loop} 2220 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=MCZ l=10u w=264u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MCZ l=10u w=264u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=53.2062p ad=50.16p ps=294.7877u pd=273.88u}
-C {lab_pin.sym} 20 830 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 830 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 860 0 0 {name=l38 sig_type=std_logic lab=bz}
-C {lab_pin.sym} 20 890 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 860 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {loop phase margin 60 deg} 120 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 890 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 860 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {loop margin 60 deg, to vss so supply steps miss b} 120 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 860 0 0 {name=MGP l=1u w=280u ng=140 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=53.8p ad=53.2p ps=337.8u pd=333.2u}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 1380 1080 0 0 {name=l58 sig_type=std_logic lab=zd}
 C {lab_pin.sym} 1420 1110 0 1 {name=l59 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 1420 1080 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {subtracts vcz current} 1520 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1080 0 0 {name=RC w=1.75u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1080 0 0 {name=RC w=6u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1050 0 1 {name=l61 sig_type=std_logic lab=zd}
 C {lab_pin.sym} 2100 1110 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {cancels supply slope of control} 2220 1060 0 0 0.2 0.2 {}
+T {cancels the ring's supply pushing} 2220 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPD l=2u w=896u ng=448 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=170.84p ad=170.24p ps=1070.84u pd=1066.24u}
@@ -150,30 +150,22 @@ C {lab_pin.sym} 680 1300 0 0 {name=l68 sig_type=std_logic lab=iband}
 C {lab_pin.sym} 720 1330 0 1 {name=l69 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 720 1300 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {offset copy of the band line, long for flicker} 820 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MND l=2u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MND l=0.5u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=18.84p ad=18.24p ps=118.84u pd=114.24u}
+as=9.42p ad=9.12p ps=68.84u pd=66.24u}
 C {lab_pin.sym} 1420 1270 0 1 {name=l71 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1380 1300 0 0 {name=l72 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 1420 1330 0 1 {name=l73 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1420 1330 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1300 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {offset diode, long for flicker} 1520 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=RD w=8u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1270 0 1 {name=l75 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 2100 1330 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {degeneration, quiet mirror} 2220 1280 0 0 0.2 0.2 {}
+T {short diode, offset flat in t} 1520 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=MNO l=2u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=18.84p ad=18.24p ps=118.84u pd=114.24u}
 C {lab_pin.sym} 20 1490 0 1 {name=l77 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} -20 1520 0 0 {name=l78 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 20 1550 0 1 {name=l79 sig_type=std_logic lab=so}
+C {lab_pin.sym} 20 1550 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1520 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {offset keeps mpd biased at 0.35 v} 120 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1520 0 0 {name=RO w=8u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1490 0 1 {name=l81 sig_type=std_logic lab=so}
-C {lab_pin.sym} 700 1550 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {degeneration, quiet mirror} 820 1500 0 0 0.2 0.2 {}
 C {capa.sym} 1400 1520 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1400 1490 0 1 {name=l83 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 1400 1550 0 1 {name=l84 sig_type=std_logic lab=vss}
