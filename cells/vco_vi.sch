@@ -71,9 +71,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps 
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 720 610 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 640 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 670 0 1 {name=l31 sig_type=std_logic lab=b}
+C {lab_pin.sym} 720 670 0 1 {name=l31 sig_type=std_logic lab=st}
 C {lab_pin.sym} 720 640 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {start-up leak, 0.2 ua} 820 620 0 0 0.2 0.2 {}
+T {start-up pull-up, 0.2 ua} 820 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 640 0 0 {name=CB model=cap_cmim w=18.1659u l=18.1659u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 610 0 1 {name=l33 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1400 670 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -174,3 +174,19 @@ C {capa.sym} 2100 1520 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire lo
 C {lab_pin.sym} 2100 1490 0 1 {name=l85 sig_type=std_logic lab=iband}
 C {lab_pin.sym} 2100 1550 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {to ring feed} 2220 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1740 0 0 {name=MSN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 1710 0 1 {name=l87 sig_type=std_logic lab=st}
+C {lab_pin.sym} -20 1740 0 0 {name=l88 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 1770 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1740 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {releases start-up once a rises} 120 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1740 0 0 {name=MSU l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 720 1710 0 1 {name=l91 sig_type=std_logic lab=iband}
+C {lab_pin.sym} 680 1740 0 0 {name=l92 sig_type=std_logic lab=st}
+C {lab_pin.sym} 720 1770 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1740 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {pulls the band line on at power-up} 820 1720 0 0 0.2 0.2 {}
