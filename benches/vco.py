@@ -33,7 +33,7 @@ PUSH_V = 0.06
 # for STEP_AFTER cycles
 STEP_RISE = 5e-9
 STEP_BEFORE = 20
-STEP_AFTER = 250
+STEP_AFTER = 150
 
 
 class BenchError(RuntimeError):
