@@ -46,23 +46,23 @@ C {lab_pin.sym} -20 420 0 0 {name=l16 sig_type=std_logic lab=iband}
 C {lab_pin.sym} 20 450 0 1 {name=l17 sig_type=std_logic lab=iband}
 C {lab_pin.sym} 20 420 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {line diode, loop holds its noise} 120 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 420 0 0 {name=MP5 l=2u w=1980u ng=396 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 420 0 0 {name=MP5 l=2u w=1680u ng=336 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=377.7p ad=376.2p ps=2141.08u pd=2130.48u}
+as=320.5p ad=319.2p ps=1816.7u pd=1807.7u}
 C {lab_pin.sym} 720 390 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 420 0 0 {name=l20 sig_type=std_logic lab=iband}
 C {lab_pin.sym} 720 450 0 1 {name=l21 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 720 420 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {sense copy at 1.9 ma, long for flicker} 820 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 420 0 0 {name=R1A w=13.2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sense copy at 1.6 ma, long for flicker} 820 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 420 0 0 {name=R1A w=11.2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 390 0 1 {name=l23 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 1400 450 0 1 {name=l24 sig_type=std_logic lab=a}
 T {mp5 drain near vr, clm cancels} 1520 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 420 0 0 {name=R1B w=13.2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 420 0 0 {name=R1B w=11.2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 390 0 1 {name=l25 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2100 450 0 1 {name=l26 sig_type=std_logic lab=r1s}
 T {vgs over r sets iref} 2220 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 640 0 0 {name=R1S w=3.3u l=20u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 640 0 0 {name=R1S w=2.8u l=20u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 610 0 1 {name=l27 sig_type=std_logic lab=r1s}
 C {lab_pin.sym} 0 670 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {+3100 ppm/k, line falls with t} 120 620 0 0 0.2 0.2 {}
