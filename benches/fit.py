@@ -308,11 +308,25 @@ def dividers(folder, header, netlist, vdd):
     return {"tap_ratio": 8, "tap_delay_s": float(np.mean(delays)), "retime_delay_s": float(fb[0] - before[-1])}
 
 
+def rivals(at_vmid, n, band):
+    """The picked band, and each neighbour that the logic's search could pick in its place,
+    since a trial counts one edge more or fewer than the steady count with the tap's phase."""
+    goal = search.target(n)
+
+    def distances(b):
+        count = search.ideal_count(at_vmid[b], n)
+        return [abs(count + step - goal) for step in (0, 1)]
+
+    worst = max(distances(band))
+    return {band} | {b for b in (band - 1, band + 1) if b in at_vmid and min(distances(b)) <= worst}
+
+
 def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
     """Each band at vmid, the band that the search picks for each ratio, the control voltage that
     puts it on target, and K1 and beta there. With full, every band is also measured at the
     window's ends and beyond the window; without, only the picked bands are measured at the
-    window's ends, since the model runs every other band at vmid alone, where the precharge holds
+    window's ends, and so is a neighbour that the search could pick in its place by a count's
+    quantisation, since the model runs every other band at vmid alone, where the precharge holds
     both nodes during the search."""
     sim = oscillator.Simulator(folder, header, netlist, vdd)
     vmid = vdd / 2
@@ -328,7 +342,8 @@ def oscillator_fit(folder, header, netlist, vdd, figures, full=True):
     counts = {n: {band: search.ideal_count(dict(curves[band])[vmid], n) for band in curves} for n in RATIOS}
     picked = {n: search.pick(counts[n].__getitem__, n) for n in RATIOS}
     if not full:
-        for band in sorted({band for band, _ in picked.values()}):
+        for band in sorted(set().union(*(rivals({b: dict(curves[b])[vmid] for b in curves}, n, picked[n][0])
+                                         for n in RATIOS))):
             middle = curves[band][0][1]
             for vc in (WINDOW[0], WINDOW[1]):
                 frequency, _ = sim.point(f"b{band}_v{controls.index(vc)}", band, vc, vc, middle)

@@ -199,3 +199,21 @@ def test_sweep_measures_the_window_on_the_picked_bands(monkeypatch, tmp_path, fu
         lock = values["lock"][str(n)]
         assert lock["frequency_hz"] == pytest.approx(n * 31.25e6, rel=3e-4)
         assert lock["k1_hz_per_v"] == pytest.approx(650e6, rel=1e-6) and lock["beta"] == pytest.approx(-0.3, rel=1e-6)
+
+
+# bands that the search could pick
+
+FAST = {0: 671.7e6, 1: 817.8e6, 2: 954.1e6, 3: 1082.0e6}
+
+
+def test_a_neighbour_the_search_could_pick_is_a_rival():
+    # 42.99 and 52.34 counts against 48: either band can count 5 away
+    assert fit.rivals(FAST, 24, 1) == {0, 1}
+    assert fit.rivals(FAST, 24, 0) == {0, 1}
+
+
+def test_a_clear_pick_has_no_rival():
+    clear = {**FAST, 0: 640e6}
+    assert fit.rivals(clear, 24, 1) == {1}
+    assert fit.rivals(FAST, 32, 2) == {2}
+    assert fit.rivals({7: 1.0e9, 6: 0.9e9}, 32, 7) == {7}
