@@ -130,10 +130,10 @@ C {lab_pin.sym} 1380 1080 0 0 {name=l58 sig_type=std_logic lab=zd}
 C {lab_pin.sym} 1420 1110 0 1 {name=l59 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 1420 1080 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {subtracts vcz current} 1520 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1080 0 0 {name=RC w=6u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1080 0 0 {name=RC w=8u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1050 0 1 {name=l61 sig_type=std_logic lab=zd}
 C {lab_pin.sym} 2100 1110 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {cancels the ring's supply pushing} 2220 1060 0 0 0.2 0.2 {}
+T {cancels the ring's supply pushing, slow at 1.08 v sets it} 2220 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPD l=2u w=896u ng=448 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=170.84p ad=170.24p ps=1070.84u pd=1066.24u}

@@ -117,7 +117,13 @@ V-to-I noise over its budget
   With the reference at 3.3 times and the control paths at 3.5 times their current, and the degenerated 1:1 offset copy, the same deck on commit 8d425b6 gives 25.6 and 22.9 nV/√Hz at 1 MHz and 44.0 and 38.7 at 100 kHz, for 2.95 mW more than the stage before it (4.85 mW against 1.90 mW at 0.6 V, typical). The budget is missed. The ring's current legs alone give 15.2 nV/√Hz at 1 MHz and, through their flicker noise, about 31 nV/√Hz at 100 kHz at N = 32, with a flicker corner near 1 MHz, so no V-to-I stage meets a flicker corner under 100 kHz with the legs as drawn. The band line reaches the ring with about five times the weight of ``vcp`` at N = 32, and a filter on it cannot help at 1 MHz: a resistor of 1 MΩ and 20 pF to the supply still adds about 5 nV/√Hz at 1 MHz and 50 nV/√Hz at 100 kHz, and its 30 µs time constant misses the vco bench's power-up point (1% after about 1.1 µs). Capacitors of 0.9 pF from both gate lines to the supply left the -60 mV supply step's dip at -2.02% against -2.04% (typical, N = 32), since the lines are already held to the supply by the legs' gates, and were dropped.
 
 Fixed-band drift from the new offset copy
-  The signoff sim of the vco bench at typical on commit 8d425b6 kept the tuning (503 to 1528 MHz, 11.45% of overlap, K1 652 and 631 MHz/V, β -0.296) but missed ``drift_margin`` with -0.047 V against 0.210 V before, and the fixed-band drift rose from 1.6 to 7.2%: band 4, chosen for 1.0 GHz at -40 °C and 1.14 V, needs 0.303 V at 125 °C and 1.26 V. The old offset ran its diode MND short and dense so that the offset fell with temperature, where the degenerated 1:1 copy follows the band line. The offset's temperature coefficient has to be set again before the stage can be used.
+  The signoff sim of the vco bench at typical on commit 8d425b6 kept the tuning (503 to 1528 MHz, 11.45% of overlap, K1 652 and 631 MHz/V, β -0.296) but missed ``drift_margin`` with -0.047 V against 0.210 V before, and the fixed-band drift rose from 1.6 to 7.2%: band 4, chosen for 1.0 GHz at -40 °C and 1.14 V, needs 0.303 V at 125 °C and 1.26 V. The old offset ran its diode MND short and dense so that the offset fell with temperature, where the degenerated 1:1 copy follows the band line. The offset again runs from a short, dense diode (MND, 48 by 0.5 µm) into a long mirror (MNO, 96 by 2 µm), which took the band-3 frequency's change from -40 to 125 °C at 0.62 V from -5.0 to 0.0% (scratch decks at typical) and ``drift_margin`` back to 0.078 to 0.125 V at the three corners (signoff sim of the vco bench on commit 7432506). The quieter degenerated mirrors are given up for it.
+
+Supply step through the reference's compensation
+  With the V-to-I stage of e09aae4 the model bench at typical, on its fit with the ring's measured response to the supply steps, dropped the lock flag in 4 of its 16 steps of 60 mV. After a 60 mV fall the ring ran 2.1% slow for 50 to 100 ns before it settled at -0.47%. With both gate lines held to the supply by ideal sources the ring moved by -0.5% at once with no dip (scratch deck at typical, band 3, 0.62 V), which put the dip in the V-to-I stage. MCZ, the reference loop's compensation capacitor, was tied to the supply and coupled the step into node ``b`` through RZB, so the band current fell until the loop recovered. MCZ now goes to ground, and the dip lasts about 20 ns. The settled -0.47% alone still gave 1.3 to 1.7 ns of error and two drops in the dn sense, because the loop holds a frequency step's error on its proportional path until the integral path catches up on the zero, for longer than the 32 cycles of the loss rule. The canceller RC on ``zd`` was widened from 1.75 to 6 µm, which took the settled change to -0.08% and the largest error to 411 ps with no drop (model bench at typical on commit 7432506).
+
+Start-up with the compensation to ground
+  With MCZ to ground, the 0.2 µA start-up leak into node ``b`` could not charge its 20 pF within the vco bench's power-up time, and the ring gave 7, 3 and 8 of the 21 edges needed after power-up at typical, slow and fast (signoff sim of the vco bench on commit 307ea82). The leak now holds up a node ``st`` that turns on MSU, which pulls the band line on until MSN sees the reference's sense node ``a`` rise and releases it. The ring then reached its steady frequency after power-up at every corner (within 0.02%, scratch decks at the lock point of N = 32).
 
 Kick fit with one period for the whole run
   The first impulse-sensitivity fit took one period for the whole transient and a step at each kick. With the slow band line, a kick on ``vr`` drifts the bias for about 100 ns, so the fit's residual grew from 28 to 118 fs and the sensitivity's scatter from 4 to 20%. Each run of clean edges between kicks now gets a line of its own, and a kick's step is taken at the kick.
