@@ -120,10 +120,13 @@ Fixed-band drift from the new offset copy
   The signoff sim of the vco bench at typical on commit 8d425b6 kept the tuning (503 to 1528 MHz, 11.45% of overlap, K1 652 and 631 MHz/V, β -0.296) but missed ``drift_margin`` with -0.047 V against 0.210 V before, and the fixed-band drift rose from 1.6 to 7.2%: band 4, chosen for 1.0 GHz at -40 °C and 1.14 V, needs 0.303 V at 125 °C and 1.26 V. The old offset ran its diode MND short and dense so that the offset fell with temperature, where the degenerated 1:1 copy follows the band line. The offset again runs from a short, dense diode (MND, 48 by 0.5 µm) into a long mirror (MNO, 96 by 2 µm), which took the band-3 frequency's change from -40 to 125 °C at 0.62 V from -5.0 to 0.0% (scratch decks at typical) and ``drift_margin`` back to 0.078 to 0.125 V at the three corners (signoff sim of the vco bench on commit 7432506). The quieter degenerated mirrors are given up for it.
 
 Supply step through the reference's compensation
-  With the V-to-I stage of e09aae4 the model bench at typical, on its fit with the ring's measured response to the supply steps, dropped the lock flag in 4 of its 16 steps of 60 mV. After a 60 mV fall the ring ran 2.1% slow for 50 to 100 ns before it settled at -0.47%. With both gate lines held to the supply by ideal sources the ring moved by -0.5% at once with no dip (scratch deck at typical, band 3, 0.62 V), which put the dip in the V-to-I stage. MCZ, the reference loop's compensation capacitor, was tied to the supply and coupled the step into node ``b`` through RZB, so the band current fell until the loop recovered. MCZ now goes to ground, and the dip lasts about 20 ns. The settled -0.47% alone still gave 1.3 to 1.7 ns of error and two drops in the dn sense, because the loop holds a frequency step's error on its proportional path until the integral path catches up on the zero, for longer than the 32 cycles of the loss rule. The canceller RC on ``zd`` was widened from 1.75 to 6 µm, which took the settled change to -0.08% and the largest error to 411 ps with no drop (model bench at typical on commit 7432506).
+  With the V-to-I stage of e09aae4 the model bench at typical, on its fit with the ring's measured response to the supply steps, dropped the lock flag in 4 of its 16 steps of 60 mV. After a 60 mV fall the ring ran 2.1% slow for 50 to 100 ns before it settled at -0.47%. With both gate lines held to the supply by ideal sources the ring moved by -0.5% at once with no dip (scratch deck at typical, band 3, 0.62 V), which put the dip in the V-to-I stage. MCZ, the reference loop's compensation capacitor, was tied to the supply and coupled the step into node ``b`` through RZB, so the band current fell until the loop recovered. MCZ now goes to ground, and the dip lasts about 20 ns. The settled -0.47% alone still gave 1.3 to 1.7 ns of error and two drops in the dn sense, because the loop holds a frequency step's error on its proportional path until the integral path catches up on the zero, for longer than the 32 cycles of the loss rule. The canceller RC on ``zd`` was widened from 1.75 to 6 µm, which took the settled change to -0.08% and the largest error to 411 ps with no drop (model bench at typical on commit 7432506). At slow the 60 mV fall goes to 1.08 V, where the ring's current sources lose headroom, and with RC at 6 µm the ring still settled 0.44% slow, the error reached 2.0 ns against the 1.26 ns window and the lock flag fell in 4 of the 16 steps (model bench at slow on 7432506). RC at 8 µm took that to -0.33%, 1.71 ns and no drop, and left fast with no drop and 847 ps (model bench at slow and fast on the circuits of ce83e39).
 
 Start-up with the compensation to ground
   With MCZ to ground, the 0.2 µA start-up leak into node ``b`` could not charge its 20 pF within the vco bench's power-up time, and the ring gave 7, 3 and 8 of the 21 edges needed after power-up at typical, slow and fast (signoff sim of the vco bench on commit 307ea82). The leak now holds up a node ``st`` that turns on MSU, which pulls the band line on until MSN sees the reference's sense node ``a`` rise and releases it. The ring then reached its steady frequency after power-up at every corner (within 0.02%, scratch decks at the lock point of N = 32).
+
+Relock through a band that the fit left flat
+  With the canceller at 6 µm the bands at fast moved so that 750 MHz lay nearly midway between bands 0 and 1 at ``vmid`` (671.7 and 817.8 MHz, 43.0 and 52.3 counts against 48). The model bench's relock took 20.01 µs against 20 (model bench at fast on commit 7432506): the logic's search, whose trial counts one edge more or fewer with the tap's phase, took band 0 on a tie, and the fit had measured band 0 at ``vmid`` alone, so the model held it flat below the target, the acquisition timed out and a second search took band 1. The transistor band 0 reaches 750 MHz inside the window. The fit now measures over the window every neighbour that the search could pick in place of its own rule's band, and the relock took 9.1 µs (model bench at fast on the circuits of ce83e39).
 
 Kick fit with one period for the whole run
   The first impulse-sensitivity fit took one period for the whole transient and a step at each kick. With the slow band line, a kick on ``vr`` drifts the bias for about 100 ns, so the fit's residual grew from 28 to 118 fs and the sensitivity's scatter from 4 to 20%. Each run of clean edges between kicks now gets a line of its own, and a kick's step is taken at the kick.

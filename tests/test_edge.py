@@ -140,8 +140,6 @@ def test_curve_of_one_knot_is_flat():
 
 # loop
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the typical fit's lock point at 0.620 V replaces band 3's point "
-                                       "at 0.6 V in the model's curve, which then differs from the table by 8e-5 at 0.45 V")
 def test_free_ring_runs_at_the_band_table():
     p = parameters()
     loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.45, 0.45, divider=edge.Divider(32))
@@ -472,6 +470,6 @@ def test_bad_supply_steps():
         loop.supply_step(-0.06)
     with pytest.raises(edge.ModelError):
         loop.supply_step(0.06, at=loop.t - 1e-9)
-    bare = edge.Loop(parameters(), edge.Controls(band=3), 0.6, 0.6)
+    bare = edge.Loop(parameters(lambda data: data.pop("supply")), edge.Controls(band=3), 0.6, 0.6)
     with pytest.raises(edge.ModelError):
         bare.supply_step(-0.06)

@@ -100,10 +100,7 @@ def runner(tmp_path_factory):
 
 # listed miss: with the typical fit of the ring as drawn, the phase error in the last 32 cycles rises
 # from 3.3 to 4.6 ps towards its static offset, where the case expects a tail that still decays
-TAIL_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the error's tail rises from 3.3 to 4.6 ps")
-
-
-@pytest.mark.parametrize("case", [pytest.param("standin_locks", marks=TAIL_MISS), "standin_frequency_error",
+@pytest.mark.parametrize("case", ["standin_locks", "standin_frequency_error",
                                   "standin_reference_stops"])
 def test_link(runner, case):
     from cocotb_tools.runner import get_results

@@ -148,4 +148,4 @@ def test_lock_and_relock_against_the_typical_model(tmp_path):
         measured = timings(found)
         assert measured["lock_us"][1] is None and 5 < measured["lock_us"][0] < 40, sense
         assert measured["relock_us"][1] is None and 5 < measured["relock_us"][0] < 20, sense
-        assert found["bands"] == {"32": 3, "24": 1}
+        assert found["bands"] == {"32": 4, "24": 1}

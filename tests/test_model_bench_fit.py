@@ -156,8 +156,8 @@ def test_steady_lock_moves_the_lock_points_and_their_band_points(tmp_path, monke
         assert band[point.control_v] == frequency
         others = {vc: f for vc, f in before.oscillator.bands[point.band] if vc != point.control_v}
         assert {vc: band[vc] for vc in others} == others
-    # N = 32 in band 3 and N = 24 in band 1: the two moves land in their own bands
-    assert dict(after.oscillator.bands[3])[before.oscillator.lock[32].control_v] == steady[32]
+    # N = 32 in band 4 and N = 24 in band 1: the two moves land in their own bands
+    assert dict(after.oscillator.bands[4])[before.oscillator.lock[32].control_v] == steady[32]
     assert dict(after.oscillator.bands[1])[before.oscillator.lock[24].control_v] == steady[24]
     assert after.oscillator.bands[0] == before.oscillator.bands[0]
     assert after.source.endswith("in steady oscillation under the loop's load")

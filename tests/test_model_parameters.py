@@ -31,8 +31,6 @@ def test_typical_reads(data):
         assert 0.35 <= lock.control_v <= 0.85 and -0.35 < lock.beta < -0.25
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at N = 24 the fit gives 7.11 uA for CP_l and 17.8 uA for CP_h, "
-                                       "5.3 and 5.5% over three units of 2.25 uA and 2.5 times that")
 def test_typical_n24_currents_on_design():
     p = Parameters.load(TYPICAL)
     assert p.pumps["track"][24].icp_alpha(0.6) == pytest.approx((6.75e-6, 0.8), rel=0.05)
@@ -167,8 +165,9 @@ def test_garbled_pulses(change, name):
 def test_beta_of_the_nearest_lock_band(data):
     data["oscillator"]["lock"]["24"]["beta"] = -0.25
     osc = Parameters.from_dict(data).oscillator
-    assert osc.beta(0) == -0.25 and osc.beta(1) == -0.25
-    assert osc.beta(2) == osc.lock[32].beta and osc.beta(7) == osc.lock[32].beta
+    # lock bands 1 and 4: band 2 is nearer N = 24's, band 3 N = 32's
+    assert osc.beta(0) == -0.25 and osc.beta(1) == -0.25 and osc.beta(2) == -0.25
+    assert osc.beta(3) == osc.lock[32].beta and osc.beta(7) == osc.lock[32].beta
 
 
 def remove(data, path):
@@ -256,7 +255,7 @@ def test_band_of_one_point_runs_flat(data):
     assert [p.oscillator.at(6, vc) for vc in (0.2, 0.6, 1.0)] == [1.31e9] * 3
 
 
-@pytest.mark.parametrize("n, band", [(32, 3), (24, 1)])
+@pytest.mark.parametrize("n, band", [(32, 4), (24, 1)])
 def test_lock_point_needs_a_band_of_two_points(data, n, band):
     assert data["oscillator"]["lock"][str(n)]["band"] == band
     data["oscillator"]["bands"][band] = [[0.6, n * 31.25e6]]

@@ -131,8 +131,9 @@ def test_cold_start_trace_from_the_logic_bench(tmp_path):
     found = {name: (start, end) for name, start, end in segments(trace)}
     assert found["search"][0] - found["bias"][0] == pytest.approx(16 * 0.032)
     assert found["search"][1] - found["search"][0] == pytest.approx(81 * 0.032)
+    # the result is band 4, the last trial's, which holds on through the cycle that sets it
     assert [(band, round((end - start) / 0.032)) for band, start, end in trials(trace)] == \
-        [(4, 20), (2, 20), (3, 20), (4, 20)]
+        [(4, 20), (2, 20), (3, 20), (4, 21)]
     note = [text for text in record.notes if text.startswith("lock flag")]
     assert note == [f"lock flag {lock_us(trace):.2f} us after reset"]
     assert 5 < lock_us(trace) < 20
