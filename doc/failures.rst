@@ -291,7 +291,7 @@ Circuit fault that stopped the fit
   The first planted fault for the model's peaking rows wired the V-to-I stage's ``vcz`` input in the wrong sense. It raised every band so far at fast that the fit's band search found no band for N = 24 and the model bench stopped, which the sign-off counts as an error and not as a caught fault (CI run of 30f0c7a). The fault is now the filter's zero resistor drawn at half its length, which leaves the ring alone. At slow the model bench then gave 2.90 dB of peaking at N = 32 against 2 dB.
 
 Fits of the present circuits off the design currents
-  Fitted again after the bias unit was cut to 0.75, the typical parameter set gives CP_l 9.35 µA at N = 32 but 7.10 µA at N = 24 and CP_h 17.8 µA, 5.2 and 5.5% over three units of 2.25 µA and 2.5 times that, so the unit test that held them within 5% failed. The ratios are held within 2 and 5%, and the absolute check stays as a listed miss (strict xfail) until the mirrors are trimmed.
+  Fitted again after the bias unit was cut to 0.75, the typical parameter set gives CP_l 9.35 µA at N = 32 but 7.10 µA at N = 24 and CP_h 17.8 µA, 5.2 and 5.5% over three units of 2.25 µA and 2.5 times that, so the unit test that held them within 5% failed. The ratios are held within 2 and 5%, and the absolute check stays as a listed miss (strict xfail) until the mirrors are trimmed. The fits taken again on the V-to-I stage of 13c3eb0 give CP_l 8.68 µA at N = 32 and 6.58 µA at N = 24 and CP_h 16.4 µA at N = 24, within 4% of the design, so the check passes and is no longer a listed miss. The mirrors were not trimmed, and the currents moved with the bias unit of 6.2 µA.
 
 Ring core layout
 ----------------
@@ -330,7 +330,7 @@ Loop at fast that does not lock on the extracted ring
   In the CI run of 27b0bf6 (4.1 µm ring capacitors) the whole transistor loop at fast and N = 32, preset to band 2 at 0.625 V, did not lock. From the moment CP_l was enabled ``vcp`` fell and ``vcz`` rose at about 1 mV/ns, about 10 µA, with the phase-error flag high from the start, so the ring slowed and the phase error grew by more than 1 ns a cycle. At typical the flag falls within 16 ns of the enable and ``vcp`` rises on the first up pulse. The run before (453255c, 4.8 µm) showed the same failure at fast and N = 24 at 0.720 V while N = 32 locked at fast, and a copy at 4.1 µm locked at fast and N = 24. The loop on the schematic ring locked at every corner. A run of the same loop at fast on a copy, with the PFD's outputs probed, shows the cause. The operating point at the start of the run leaves the PFD's dn output high. The first reference edge then resets both outputs, and the feedback edge 0.5 ns later sets dn again. From there dn stays high from each feedback edge to the next reference edge, about 31.5 ns a cycle, as if the feedback led by almost a whole period. This is the pairing fault of the first loop runs (First feedback edge without a reference edge, above). There the bench's timing cured it, but here it comes from the PFD's state in the operating point, which the bench does not set, and which at fast differs with the ring's netlist. Fix: the loop deck starts the PFD reset, with initial conditions on its two state latches that put up and dn low, as it already does for the ring's outputs and the filter nodes, and the bench now fails when ngspice ignores an initial condition on a node it cannot find. The free run that times the first feedback edge gets the same conditions, so both runs start from the same divider state. ``signoff sim signoff/pll.toml loop --corner fast`` then locked, and the clean-clone CI run of 59fe36b locked both loops at every corner: at fast and N = 32 the static phase error with the pump bound was -56.6 ps and the model error 5.91%. In silicon the pairing at the pump's enable follows the phase of the band search's last trials; a start with the wrong pairing is a step of up to one reference period, which the PFD's frequency action takes up, and that case has not been run on transistors.
 
 Model tests on the fits of the ring as drawn
-  With the typical fit of the drawn ring two unit tests of the model failed. The lock point at 0.620 V replaces band 3's table point at 0.6 V in the model's curve, so the free ring at 0.45 V runs 8e-5 away from the band table. The stand-in's lock case found its error tail rising from 3.3 to 4.6 ps towards the static offset, where the case expects it to decay. Both stay as listed misses (strict xfail), and the free ring's division by N is checked by a test of its own.
+  With the typical fit of the drawn ring two unit tests of the model failed. The lock point at 0.620 V replaces band 3's table point at 0.6 V in the model's curve, so the free ring at 0.45 V runs 8e-5 away from the band table. The stand-in's lock case found its error tail rising from 3.3 to 4.6 ps towards the static offset, where the case expects it to decay. Both stay as listed misses (strict xfail), and the free ring's division by N is checked by a test of its own. On the fits taken again on 13c3eb0 the lock point of N = 32 lies in band 4, where its gain steps make the model's curve differ from the table by 4e-4 at 0.45 V, and the free-ring test now checks the lock band of N = 32 and stays a listed miss. The stand-in's lock case passes on those fits, and the cause of its earlier rise was not found.
 
 Logic flow
 ----------

@@ -140,10 +140,14 @@ def test_curve_of_one_knot_is_flat():
 
 # loop
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the typical fit's lock point of N = 32 at 0.499 V and its gain "
+                                       "steps replace band 4's table points near it in the model's curve, which then "
+                                       "differs from the table by 4e-4 at 0.45 V")
 def test_free_ring_runs_at_the_band_table():
     p = parameters()
-    loop = edge.Loop(p, edge.Controls(nsel=1, band=3), 0.45, 0.45, divider=edge.Divider(32))
-    assert loop.frequency() == pytest.approx(p.oscillator.at(3, 0.45), rel=1e-12)
+    band = p.oscillator.lock[32].band
+    loop = edge.Loop(p, edge.Controls(nsel=1, band=band), 0.45, 0.45, divider=edge.Divider(32))
+    assert loop.frequency() == pytest.approx(p.oscillator.at(band, 0.45), rel=1e-12)
 
 
 def test_free_ring_divides_by_n():

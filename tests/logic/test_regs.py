@@ -100,7 +100,7 @@ async def lol_sticky_and_cleared_by_one(dut):
     await wait_state(dut, LOCKED, 400)
     await FallingEdge(dut.ref_clk)
     dut.phase_err.value = 1
-    await ClockCycles(dut.ref_clk, 5, rising=False)
+    await ClockCycles(dut.ref_clk, 33, rising=False)
     dut.phase_err.value = 0
     await wait_state(dut, SEARCH, 10)
     await wait_state(dut, LOCKED, 400)

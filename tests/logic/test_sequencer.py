@@ -105,14 +105,14 @@ async def loss_of_lock_on_phase(dut):
     tap, recorder = await lock_then(dut)
     await FallingEdge(dut.ref_clk)
     dut.phase_err.value = 1
-    await ClockCycles(dut.ref_clk, 3, rising=False)
+    await ClockCycles(dut.ref_clk, 31, rising=False)
     dut.phase_err.value = 0
     await ClockCycles(dut.ref_clk, 10)
     assert int(dut.control.state.value) == LOCKED
     assert status_fields(await apb_read(dut, STATUS))["lol"] == 0
 
     dut.phase_err.value = 1
-    await ClockCycles(dut.ref_clk, 4, rising=False)
+    await ClockCycles(dut.ref_clk, 32, rising=False)
     dut.phase_err.value = 0
     await ClockCycles(dut.ref_clk, 3)
     assert int(dut.control.state.value) == SEARCH
