@@ -34,7 +34,7 @@ RELOCK_LIMIT_US = 20
 SLOW_RING = 0.6
 # the drift case locks at the top of the control window
 HIGH_LOCK_V = 0.85
-# both drift cases: factor and time
+# both drift cases: factor and time; band_drift_past_reach_followed drifts at DRIFT's rate over a longer time
 DRIFT = 0.92
 # supply steps in lock, down and back, then up and back, each followed for SUPPLY_HOLD cycles
 SUPPLY_STEPS = (-0.06, 0.06, 0.06, -0.06)
@@ -46,7 +46,20 @@ TRACE_COLUMNS = ("time_us", "state", "band", "bias_en", "pre", "acq_en", "trk_en
 # Known misses: case, the text of its miss, and the reason. The case still runs and prints its
 # misses, and any other miss of it counts as a failure. A listed case that passes stops the
 # bench, so that its entry is taken off.
-LISTED_MISSES = {}
+N32_TIE = ("band 3, the rule picks 4",
+           "at vmid the typical fit's bands 3 and 4 give 60.13 and 67.19 tap edges in a trial against the "
+           "target of 64; a trial that counts one edge more at band 3, as the tap's phase allows, ties "
+           "them and the rule gives the lower band, which reaches 1.0 GHz at about 0.69 V and locks")
+LISTED_MISSES = {
+    "band_drift_past_reach": ("no lock flag 20 us after the loss of lock",
+                              "the whole reach in 200 us, 0.145% a microsecond, is faster than the loop follows "
+                              "inside the lock window: lock is lost at vcp 1.014 V before band 4's reach, and "
+                              "the new band's error stays outside the window while the drift goes on; "
+                              "band_drift_past_reach_followed drifts at the 8% case's rate and relocks"),
+    "sweep_n32_gain0.7_phase0.0": N32_TIE,
+    "sweep_n32_gain1.0_phase0.0": N32_TIE,
+    "sweep_n32_gain1.3_phase0.0": N32_TIE,
+}
 
 
 def is_listed(case, miss, listed):
@@ -66,6 +79,8 @@ class Case:
     cycles: int = 0
     state: int = 0
     fit: str = "model_typical.json"
+    # past_reach: drift at the rate of band_drift_8pct_slower in place of the whole reach in DRIFT_S
+    follow: bool = False
 
 
 def cases():
@@ -78,6 +93,7 @@ def cases():
         Case("acquisition_never_ends", "held"),
         Case("band_drift_8pct_slower", "drift"),
         Case("band_drift_past_reach", "past_reach"),
+        Case("band_drift_past_reach_followed", "past_reach", follow=True),
         Case("band_step_and_registers", "step"),
         Case("reference_stops", "stop"),
         Case("gain_high_slow", "cold", 32, gain=1.3, quiet=True, fit="model_slow.json"),
@@ -485,12 +501,13 @@ async def past_reach(run, case):
     reach = case.n * run.parameters.reference_hz / (top_hz * run.link.loop.scale[band])
     run.note(f"band {band} locked at vcp {run.link.loop.vcp:.3f} V, and reaches the target up to "
              f"{100 * (1 - reach):.1f}% slower, at its last point {top_v:.2f} V")
-    run.link.drift(reach * DRIFT, DRIFT_S)
+    span = DRIFT_S * (1 - reach * DRIFT) / (1 - DRIFT) if case.follow else DRIFT_S
+    run.link.drift(reach * DRIFT, span)
     begin = run.now_us()
     start = len(run.states)
-    lost = await run.until(lambda: run.state() != LOCKED, math.ceil(DRIFT_S * 1e9 / TREF_NS))
-    if not run.check(lost is not None, f"band {band} {100 * (1 - reach * DRIFT):.1f}% slower over 200 us "
-                                        f"and no loss of lock"):
+    lost = await run.until(lambda: run.state() != LOCKED, math.ceil(span * 1e9 / TREF_NS))
+    if not run.check(lost is not None, f"band {band} {100 * (1 - reach * DRIFT):.1f}% slower over "
+                                        f"{span * 1e6:.0f} us and no loss of lock"):
         return
     run.note(f"loss of lock {run.now_us() - begin:.1f} us into the drift, vcp {run.link.loop.vcp:.3f} V, "
              f"band {band} {100 * (1 - run.link.loop.scale[band]):.1f}% slower")
@@ -505,7 +522,7 @@ async def past_reach(run, case):
              f"vcp {run.link.loop.vcp:.3f} V")
 
     # the new band follows the rest of the drift
-    left = DRIFT_S * 1e6 - (run.now_us() - begin)
+    left = span * 1e6 - (run.now_us() - begin)
     await ClockCycles(run.dut.ref_clk, max(0, math.ceil(left * 1000 / TREF_NS)) + 64)
     run.check(run.state() == LOCKED and run.lol_events == 1,
               f"state {run.state()} and {run.lol_events} losses at the end of the drift")

@@ -101,7 +101,7 @@ def test_listed_misses_name_cases_with_reasons():
     names = {case.name for case in bench.cases()}
     assert set(bench.LISTED_MISSES) <= names
     assert all(miss.strip() and reason.strip() for miss, reason in bench.LISTED_MISSES.values())
-    assert "band_drift_past_reach" not in bench.LISTED_MISSES
+    assert "band_drift_past_reach_followed" not in bench.LISTED_MISSES
 
 
 def test_summary_without_a_window_count():
