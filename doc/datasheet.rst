@@ -1,7 +1,7 @@
 Ring PLL, IHP SG13G2, datasheet
 ================================
 
-The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 8b6548b (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast). Both ended in SIGNOFF PASS, with every row of ``pll.toml`` met at every corner it names and every planted fault caught. The specification rows, the loop's figures, the lock on transistors and the noise come from the later clean-clone run of commit 0321b65, in which every bench measures its own block fit and the model is held to the loop's real response (the same configurations, both in SIGNOFF PASS), and their sections say so.
+The PLL multiplies a 31.25 MHz reference by 24 or 32 to clock a network-on-chip at 750 MHz or 1.0 GHz. It uses the 1.2 V core devices of IHP SG13G2 and works from 1.14 to 1.26 V and from -40 to 125 °C. After reset it enables its bias, searches the oscillator band, acquires lock on CP_h, hands over to CP_l and opens its output, with no software action. Every figure below says which run made it and whether it comes from the model, the schematic or an extracted layout. The ring core is the one drawn block, and every figure of a bench that holds it comes from its extracted netlist beside the other blocks' schematics. Unless stated otherwise the figures come from the run of ``.ci/run`` on a clean clone of commit 186fa47 (``signoff run`` on ``signoff/ring.toml`` and ``signoff/pll.toml`` at typical, slow and fast), the first on the quieter V-to-I stage with its supply canceller. Both ended in SIGNOFF PASS, with every row of ``pll.toml`` met at every corner it names and every planted fault caught. Sections whose figures come from earlier runs name them.
 
 Pins
 ----
@@ -177,7 +177,7 @@ The reference period is 32 ns. Every mode change of the pumps and the precharge 
    * - locked
      - the lock flag, with ``clk_out`` enabled
      - until a loss of lock or a register change
-     - 4 consecutive cycles outside the phase window (128 ns), or a monitor window out of tolerance
+     - 32 consecutive cycles outside the phase window (1.02 µs), or a monitor window out of tolerance
    * - fail
      - a second failure in a row
      - until a restart, ``CTRL.enable`` cleared or reset
@@ -187,20 +187,20 @@ The reference period is 32 ns. Every mode change of the pumps and the precharge 
      - until ``CTRL.enable`` is set
      - ``CTRL.enable``
 
-Start-up runs with no software action. In the model with the logic in cocotb, reset to the lock flag takes 9.5, 10.4 and 9.0 µs at typical, slow and fast, against the specification's 40 µs (``model`` bench). ``doc/img/lock_reset.png`` shows the sequence at typical and N = 32 on the committed typical fit.
+Start-up runs with no software action. In the model with the logic in cocotb, reset to the lock flag takes 8.3, 8.9 and 9.4 µs at typical, slow and fast, against the specification's 40 µs (``model`` bench). ``doc/img/lock_reset.png`` shows the sequence at typical and N = 32 on the committed typical fit.
 
-A write that changes ``CTRL.nsel`` closes the output and restarts the band search with the bias kept on, five reference cycles after the write. From 32 to 24 the lock flag returns 9.1, 8.3 and 8.1 µs after the restart, against the specification's 20 µs (``model`` bench). A write of the same N restarts nothing.
+A write that changes ``CTRL.nsel`` closes the output and restarts the band search with the bias kept on, five reference cycles after the write. From 32 to 24 the lock flag returns 9.7, 9.8 and 9.1 µs after the restart, against the specification's 20 µs (``model`` bench). A write of the same N restarts nothing.
 
-Loss of lock is armed only while the lock flag is set. It clears the lock flag and ``lock``, sets the sticky ``STATUS.lol``, closes the output and starts a new band search with the bias on. When the reference stops, the tap domain drops ``lock`` and the output enable after 16 tap edges with no reference edge (171 ns at N = 32 in the model), and a new search starts when the reference returns.
+Loss of lock is armed only while the lock flag is set, and takes 32 consecutive cycles outside the phase window, so that a supply step, which takes the phase out of the window for a few cycles while the ring keeps its frequency, leaves the lock flag set (Supply, below). It clears the lock flag and ``lock``, sets the sticky ``STATUS.lol``, closes the output and starts a new band search with the bias on. When the reference stops, the tap domain drops ``lock`` and the output enable after 16 tap edges with no reference edge (171 ns at N = 32 in the model), and a new search starts when the reference returns.
 
 A search whose band is out of reach, or a time-out of the acquisition or the tracking, is a failure. The first starts a new search, and the second ends in the fail state with both pumps off, the filter held at ``vmid``, the bias on, the output closed and ``STATUS.cal_fail`` set. The lock flag, a restart and a loss of lock clear the count of failures. By the counts above, two searches out of reach end in the fail state 178 reference cycles (5.7 µs) after reset, and two acquisition time-outs 690 cycles (22.1 µs) after it. The logic bench runs both cases against the model and checks the number of searches and the time-outs of 256 cycles.
 
 Specification rows
 ------------------
 
-Every row of ``signoff/pll.toml``, the specification's and the project's own, with its figure at each corner of the clean-clone CI run of 0321b65. Each block's bench can be run alone with ``signoff sim signoff/pll.toml BENCH --corner CORNER``. In the Source column, "schematic, ring_core extracted" means the ring core's extraction beside the other blocks' schematics, and "model" the loop model fitted to the block benches of the same corner. A figure given as a range is the least and greatest over mismatch samples or points. A blank cell is a corner at which the row is not judged. ``doc/rows.py`` generated the table from the run's ``values.csv`` (``make rows-rst``).
+Every row of ``signoff/pll.toml``, the specification's and the project's own, with its figure at each corner of the clean-clone CI run of 186fa47. Each block's bench can be run alone with ``signoff sim signoff/pll.toml BENCH --corner CORNER``. In the Source column, "schematic, ring_core extracted" means the ring core's extraction beside the other blocks' schematics, and "model" the loop model fitted to the block benches of the same corner. A figure given as a range is the least and greatest over mismatch samples or points. A blank cell is a corner at which the row is not judged. ``doc/rows.py`` generated the table from the run's ``values.csv`` (``make rows-rst``).
 
-.. generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of 0321b65
+.. generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of 186fa47
 
 .. list-table::
    :header-rows: 1
@@ -214,23 +214,23 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - Source
    * - ``vco_low_end``
      - transistors: lowest frequency of the lowest band inside the control window
-     - 502.72
-     - 447.13
-     - 572.9
+     - 446.91
+     - 405.13
+     - 497.55
      - at most 750 MHz
      - schematic, ring_core extracted
    * - ``vco_high_end``
      - transistors: highest frequency of the highest band inside the control window
-     - 1531.5
-     - 1339.7
-     - 1726.3
+     - 1488
+     - 1313.8
+     - 1657.9
      - at least 1000 MHz
      - schematic, ring_core extracted
    * - ``vco_band_overlap``
      - transistors: least overlap of adjacent bands, as a share of the upper band's lowest frequency
-     - 11.532
-     - 9.2873
-     - 13.377
+     - 13.816
+     - 11.272
+     - 15.892
      - at least 5 %
      - schematic, ring_core extracted
    * - ``pump_mismatch``
@@ -242,56 +242,56 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - schematic
    * - ``lock_time``
      - model with the logic: reset to the lock flag, band search included
-     - 9.51
-     - 10.47
-     - 9.03
+     - 8.294
+     - 8.87
+     - 9.414
      - at most 40 µs
      - model
    * - ``relock_time``
      - model with the logic: N from 32 to 24 to the lock flag, band search included
-     - 9.032
-     - 8.298
-     - 8.104
+     - 9.7
+     - 9.804
+     - 9.1
      - at most 20 µs
      - model
    * - ``bandwidth_n24``
      - model: tracking closed-loop -3 dB bandwidth at N = 24
-     - 0.7569
-     - 0.6315
-     - 1.1146
+     - 0.7415
+     - 0.601
+     - 1.1043
      - 0.5 to 1.2 MHz
      - model
    * - ``bandwidth_n32``
      - model: tracking closed-loop -3 dB bandwidth at N = 32
-     - 0.9084
-     - 0.6034
-     - 1.1537
+     - 0.8809
+     - 0.6345
+     - 1.1136
      - 0.5 to 1.2 MHz
      - model
    * - ``peaking_n24``
      - model: tracking closed-loop peaking at N = 24
-     - 1.3084
-     - 1.1536
-     - 1.3442
+     - 1.552
+     - 1.4625
+     - 1.671
      - at most 2 dB
      - model
    * - ``peaking_n32``
      - model: tracking closed-loop peaking at N = 32
-     - 1.2714
-     - 1.3428
-     - 1.164
+     - 1.2604
+     - 1.3185
+     - 1.6042
      - at most 2 dB
      - model
    * - ``jitter``
      - model estimate from simulated oscillator and pump noise: rms, 10 kHz to 15.6 MHz, worse of N = 24 and N = 32
-     - 13.046
+     - 10.291
      -
      -
      - at most 15 ps
      - model
    * - ``jitter_stretch``
      - model estimate, stretch
-     - 13.046
+     - 10.291
      -
      -
      - at most 12 ps (stretch)
@@ -312,35 +312,35 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - schematic, ring_core extracted
    * - ``ref_spur``
      - transistors, locked at 1.0 GHz with the pump row's bound added in the adverse sense: reference spur
-     - -81.491
-     - -81.849
-     - -82.257
+     - -86.807
+     - -96.188
+     - -78.871
      - at most -35 dBc
      - schematic, ring_core extracted
    * - ``ref_spur_stretch``
      - transistors: reference spur, stretch
-     - -81.491
-     - -81.849
-     - -82.257
+     - -86.807
+     - -96.188
+     - -78.871
      - at most -45 dBc (stretch)
      - schematic, ring_core extracted
    * - ``static_phase``
      - transistors, locked, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error
-     - 34.91
-     - 48.788
-     - 17.176
+     - 18.58
+     - 24.458
+     - 16.76
      - at most 200 ps
      - schematic, ring_core extracted
    * - ``model_agreement``
      - transistors against the model on the same phase step: largest phase difference over the step size
-     - 4.5827 to 4.643
-     - 5.5732 to 10.92
-     - 3.2591 to 4.833
+     - 13.34 to 13.344
+     - 12.639 to 12.64
+     - 13.443 to 15.58
      - at most 20 %
      - schematic, ring_core extracted
    * - ``power``
      - schematic at 1.0 GHz: supply power of the whole IP, logic included
-     - 5.723
+     - 8.232
      -
      -
      - at most 20 mW
@@ -382,14 +382,14 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - routed logic
    * - ``setup_slack``
      - routed logic: worst setup slack at the slow and fast corners with a 5% derate
-     - 0.9229
+     - 1.011
      -
      -
      - at least 0 ns
      - routed logic
    * - ``hold_slack``
      - routed logic: worst hold slack at the slow and fast corners with a 5% derate
-     - 0.1013
+     - 0.0952
      -
      -
      - at least 0 ns
@@ -452,11 +452,25 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - schematic
    * - ``drift_margin``
      - transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other
-     - 0.20983
-     - 0.16224
-     - 0.14466
+     - 0.063703
+     - 0.11188
+     - 0.10834
      - at least 0 V
      - schematic, ring_core extracted
+   * - ``supply_pushing``
+     - transistors: magnitude of the ring's frequency change per volt of supply at the lock point of each N, worst of 60 mV down and up
+     - 40.187
+     - 60.398
+     - 59.176
+     - at most 100 MHz/V
+     - schematic, ring_core extracted
+   * - ``supply_step_drops``
+     - model with the logic: falls of the lock flag while the supply steps by 60 mV down and up in 5 ns, and back, at N = 32 and 24, the ring moved as its measured response moves it, both senses of the pump row's bound
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - model
    * - ``lock_n24``
      - transistors at N = 24: the settling run locks, and in the ten cycles on transistors every period holds N ring cycles and the error falls after the phase step
      - 1
@@ -466,16 +480,16 @@ Every row of ``signoff/pll.toml``, the specification's and the project's own, wi
      - schematic, ring_core extracted
    * - ``static_phase_n24``
      - transistors, settling run at 750 MHz, the worse sense of the pump row's bound, before any trim: magnitude of the static phase error once settled
-     - 39.571
-     - 21.364
-     - 31.144
+     - 51.685
+     - 49.958
+     - 15.813
      - at most 200 ps
      - schematic, ring_core extracted
    * - ``ref_spur_n24``
      - transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur
-     - -72.047
-     - -80.409
-     - -67.972
+     - -78.155
+     - -89.403
+     - -67.82
      - at most -35 dBc
      - schematic, ring_core extracted
 
@@ -497,39 +511,39 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - Fast
      - Source
    * - band and control voltage at 1.0 GHz
-     - 3, 0.620 V
-     - 4, 0.653 V
-     - 2, 0.625 V
+     - 4, 0.499 V
+     - 5, 0.510 V
+     - 3, 0.526 V
      - extracted ring, ``model`` bench fit, band by the search's rule
    * - band and control voltage at 750 MHz
-     - 1, 0.609 V
-     - 2, 0.530 V
-     - 0, 0.692 V
+     - 1, 0.709 V
+     - 2, 0.626 V
+     - 1, 0.545 V
      - extracted ring, ``model`` bench fit
    * - K1, β at 1.0 GHz
-     - 659 MHz/V, -0.296
-     - 519 MHz/V, -0.281
-     - 788 MHz/V, -0.302
+     - 653 MHz/V, -0.254
+     - 509 MHz/V, -0.242
+     - 802 MHz/V, -0.265
      - extracted ring, ``model`` bench fit
    * - K1, β at 750 MHz
-     - 637 MHz/V, -0.296
-     - 499 MHz/V, -0.286
-     - 757 MHz/V, -0.301
+     - 647 MHz/V, -0.252
+     - 516 MHz/V, -0.228
+     - 776 MHz/V, -0.266
      - extracted ring, ``model`` bench fit
    * - CP_l at N = 32, DC and in lock
-     - 8.7 µA, α 0.80; 12.8 µA, α 0.789
-     - 7.4 µA, α 0.80; 9.8 µA, α 0.799
-     - 10.7 µA, α 0.80; 15.0 µA, α 0.806
+     - 8.5 µA, α 0.80; 12.8 µA, α 0.809
+     - 7.2 µA, α 0.80; 10.7 µA, α 0.812
+     - 10.5 µA, α 0.80; 14.4 µA, α 0.760
      - schematic, ``model`` bench fit (design: four units, α = 0.8)
    * - CP_l at N = 24, DC and in lock
-     - 6.6 µA; 8.3 µA, α 0.800
-     - 5.5 µA; 8.0 µA, α 0.820
-     - 8.2 µA; 11.3 µA, α 0.781
+     - 6.7 µA; 8.1 µA, α 0.786
+     - 5.6 µA; 7.5 µA, α 0.804
+     - 8.0 µA; 11.0 µA, α 0.751
      - schematic, ``model`` bench fit (design: three units)
    * - CP_h at N = 32, DC
-     - 21.6 µA, α 0.70
-     - 18.1 µA, α 0.70
-     - 26.9 µA, α 0.70
+     - 21.3 µA, α 0.70
+     - 18.0 µA, α 0.70
+     - 26.4 µA, α 0.70
      - schematic, ``model`` bench fit (design: 2.5 times CP_l, α = 0.7)
    * - Rz, Cz = Cp
      - 21.9 kΩ, 9.75 pF
@@ -537,27 +551,27 @@ and the open-loop gain is G(s) = Icp·K1·Z(s)·e^(-s·Tref/2) / (N·s), with K1
      - 19.5 kΩ, 8.78 pF
      - schematic, ``filter`` bench in the fit (rppd and cap_cmim)
    * - tracking loop at N = 32: phase margin, -3 dB, peaking
-     - 58°, 0.91 MHz, 1.27 dB
-     - 60°, 0.60 MHz, 1.34 dB
-     - 58°, 1.15 MHz, 1.16 dB
+     - 58°, 0.88 MHz, 1.26 dB
+     - 59°, 0.63 MHz, 1.32 dB
+     - 55°, 1.11 MHz, 1.60 dB
      - model, linear loop on the fit
    * - tracking loop at N = 24: phase margin, -3 dB, peaking
-     - 60°, 0.76 MHz, 1.31 dB
-     - 61°, 0.63 MHz, 1.15 dB
-     - 57°, 1.11 MHz, 1.34 dB
+     - 58°, 0.74 MHz, 1.55 dB
+     - 59°, 0.60 MHz, 1.46 dB
+     - 55°, 1.10 MHz, 1.67 dB
      - model, linear loop on the fit
    * - acquisition loop at N = 32; N = 24: phase margin
-     - 47°; 44°
-     - 49°; 50°
-     - 42°; 43°
+     - 47°; 45°
+     - 49°; 48°
+     - 41°; 40°
      - model, linear loop on the fit
    * - reset to lock flag; N from 32 to 24 to lock flag
-     - 9.5 µs; 9.0 µs
-     - 10.5 µs; 8.3 µs
-     - 9.0 µs; 8.1 µs
+     - 8.3 µs; 9.7 µs
+     - 8.9 µs; 9.8 µs
+     - 9.4 µs; 9.1 µs
      - model with the logic in cocotb, ``model`` bench
 
-The figures of this table come from the ``model`` bench in the clean-clone CI run of 0321b65.
+The figures of this table come from the ``model`` bench in the clean-clone CI run of 186fa47.
 
 Lock on transistors
 -------------------
@@ -577,69 +591,69 @@ The ten transistor cycles run the whole loop with the extracted ring and the syn
      - Fast
      - Run
    * - static phase error, bound up; bound dn, N = 32
-     - +0.8 ps; +34.9 ps
-     - -3.3 ps; +48.8 ps
-     - -6.0 ps; +17.2 ps
+     - -18.6 ps; +7.4 ps
+     - -24.5 ps; +13.9 ps
+     - -16.8 ps; +2.3 ps
      - settling run
    * - static phase error, bound up; bound dn, N = 24
-     - +5.1 ps; +39.6 ps
-     - -21.4 ps; +17.2 ps
-     - +1.2 ps; +31.1 ps
+     - +13.1 ps; +51.7 ps
+     - +0.6 ps; +50.0 ps
+     - -15.8 ps; +5.2 ps
      - settling run
    * - residual step of the worse sense, N = 32; N = 24
-     - -0.14 ps; -0.01 ps
-     - -0.31 ps; -1.29 ps
-     - +0.10 ps; -1.60 ps
+     - -0.07 ps; -0.04 ps
+     - -0.13 ps; -0.55 ps
+     - -0.08 ps; -0.05 ps
      - settling run
    * - settling to within 50 ps, worse sense, N = 32; N = 24
-     - 0.96 µs; 2.18 µs
-     - 3.23 µs; 2.88 µs
-     - 1.31 µs; 1.79 µs
+     - 2.05 µs; 2.21 µs
+     - 3.01 µs; 2.78 µs
+     - 1.98 µs; 1.86 µs
      - settling run
    * - model against the settling run, largest difference over the 0.5 ns step, N = 32; N = 24
-     - 4.58%; 3.94%
-     - 5.57%; 5.44%
-     - 2.20%; 2.98%
+     - 3.72%; 5.96%
+     - 6.42%; 7.30%
+     - 3.03%; 3.87%
      - settling run against the model
    * - reference spur, N = 32; N = 24
-     - -81.5 dBc; -72.0 dBc
-     - -81.8 dBc; -80.4 dBc
-     - -82.3 dBc; -68.0 dBc
+     - -86.8 dBc; -78.2 dBc
+     - -96.2 dBc; -89.4 dBc
+     - -78.9 dBc; -67.8 dBc
      - ten transistor cycles
    * - fall over the five cycles after the 0.5 ns phase step, transistors; model, N = 32
-     - 75.7 ps; 77.5 ps
-     - 50.6 ps; 50.6 ps
-     - 110.6 ps; 114.3 ps
+     - 68.7 ps; 79.3 ps
+     - 45.6 ps; 52.2 ps
+     - 103.8 ps; 119.9 ps
      - ten transistor cycles and the model
    * - the same, N = 24
-     - 79.4 ps; 75.9 ps
-     - 47.6 ps; 53.5 ps
-     - 107.2 ps; 112.6 ps
+     - 76.1 ps; 75.1 ps
+     - 48.1 ps; 48.7 ps
+     - 99.5 ps; 117.9 ps
      - ten transistor cycles and the model
    * - fall difference over the model's fall, N = 32; N = 24
-     - 2.41%; 4.64%
-     - 0.04%; 10.92%
-     - 3.26%; 4.83%
+     - 13.34%; 1.30%
+     - 12.64%; 1.18%
+     - 13.44%; 15.58%
      - ten transistor cycles against the model
    * - ``model_error_pct``, worse of both comparisons and both N
-     - 4.64%
-     - 10.92%
-     - 4.83%
+     - 13.34%
+     - 12.64%
+     - 15.58%
      - ``loop`` bench
    * - power of the analog core and divider, N = 32; N = 24
-     - 5.36 mW; 4.41 mW
-     - 5.02 mW; 3.96 mW
-     - 5.84 mW; 4.96 mW
+     - 7.87 mW; 7.44 mW
+     - 7.13 mW; 6.36 mW
+     - 8.86 mW; 7.98 mW
      - ten transistor cycles
    * - CPU minutes: fit; steady lock points; settling, N = 32 and 24; CP_l measured again, N = 32 and 24; transistor cycles, N = 32 and 24
-     - 4.1; 1.4; 6.5, 6.6; 0.8, 0.8; 6.6, 5.5
-     - 3.5; 1.3; 7.7, 8.8; 0.6, 0.6; 6.4, 5.3
-     - 3.8; 1.5; 5.9, 5.4; 0.9, 0.8; 7.4, 6.3
+     - 9.3; 3.3; 13.1, 12.0; 1.4, 1.4; 11.4, 9.4
+     - 8.0; 2.8; 14.6, 13.7; 1.3, 1.3; 9.2, 8.3
+     - 9.6; 2.7; 8.7, 8.6; 1.6, 1.7; 11.8, 9.9
      - ``loop`` bench
 
-The figures of this table come from the ``loop`` bench in the clean-clone CI run of 0321b65.
+The figures of this table come from the ``loop`` bench in the clean-clone CI run of 186fa47.
 
-At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells, adds 0.361 mW in a run of its own (two reference cycles of the bias wait, which three reference edges 8 ns apart reach at 19 ns, ``benches/logic_power.py``, 7.3 CPU minutes in the run of 0321b65), for 5.72 mW in all, the ``power`` row.
+At typical and 1.0 GHz the rest of the logic, synthesised to the kit's cells, adds 0.363 mW in a run of its own (two reference cycles of the bias wait, which three reference edges 8 ns apart reach at 19 ns, ``benches/logic_power.py``, 13.3 CPU minutes in the run of 186fa47), for 8.23 mW in all, the ``power`` row. The quieter V-to-I stage adds about 2.5 mW: the analog core takes 7.87 mW at N = 32 against 5.36 mW with the stage before it in the clean-clone CI run of 0321b65.
 
 The ring core's extraction is the same netlist in every build since ``layout/merge.py`` sorts Magic's coupling capacitors, which Magic lists in a different order in each extraction (``doc/failures.rst``). Before that sort, clean-clone CI runs of a909813 and c0d06a4, on the same circuits, gave +40.8 and +39.6 ps of static phase error with the bound dn at typical and N = 24, -69.6 and -83.2 dBc of reference spur and 8.46 and 6.37% of model error; with it, the runs of 2157c55, d11c844 and 8b6548b gave the same +40.8 ps, -71.2 dBc and 6.67%. At typical and N = 32 the settling run gave +35.5 ps in all of them. In the run of 0321b65, whose fit measures the bands that the search does not pick at mid-window alone and whose ten cycles take the 0.5 ns phase step, the settling runs gave +39.6 ps at N = 24 and +34.9 ps at N = 32 and the ten cycles -72.0 dBc at N = 24.
 
@@ -648,7 +662,7 @@ The bench starts the PFD reset, with up and dn low. In the run of 27b0bf6 the op
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make -j6 loop-all`` runs the whole loop, every block on transistors with the extracted ring and the synthesised divider, from the preset through the settling run's step and length, at every corner and both N, with the pump bound in the worse sense of its own settling runs, and reads the static error in the same way. It ran once, outside CI, in two parts: its six jobs side by side on commit c0d06a4, of which fast N = 32, typical N = 24 and fast N = 24 finished, and the other three, three jobs side by side on commit f124068, whose decks save their probes alone (``doc/failures.rst``, Whole loop out of memory). The circuits are the same in both commits; f124068 sorts the ring core's extracted coupling capacitors, which moves the loop's figures by a few ps and dB (``doc/failures.rst``). All six locked:
+These runs used the V-to-I stage before its redesign for noise and supply steps, and were not made again on the present stage. ``make -j6 loop-all`` runs the whole loop, every block on transistors with the extracted ring and the synthesised divider, from the preset through the settling run's step and length, at every corner and both N, with the pump bound in the worse sense of its own settling runs, and reads the static error in the same way. It ran once, outside CI, in two parts: its six jobs side by side on commit c0d06a4, of which fast N = 32, typical N = 24 and fast N = 24 finished, and the other three, three jobs side by side on commit f124068, whose decks save their probes alone (``doc/failures.rst``, Whole loop out of memory). The circuits are the same in both commits; f124068 sorts the ring core's extracted coupling capacitors, which moves the loop's figures by a few ps and dB (``doc/failures.rst``). All six locked:
 
 .. list-table::
    :header-rows: 1
@@ -722,7 +736,7 @@ The whole loop settles to within 7 ps of its own settling run at every corner an
 Noise
 -----
 
-ngspice's devices are silent in transient, so the jitter is an estimate. The ``noise`` bench takes the ring's impulse sensitivity from small charge kicks, ``.noise`` of every device at the cycle's bias points, and CP_l with the filter, and carries each through the linear loop with CP_l's gain in lock. The band, the control voltage of each lock point, K1, beta, CP_l's gain and the filter come from the block fit that the bench measures in its own run folder, as the ``model`` and ``loop`` benches measure theirs. It integrates from 10 kHz to 15.6 MHz (extracted ring core, the other blocks' schematics, typical, clean-clone CI run of 0321b65).
+ngspice's devices are silent in transient, so the jitter is an estimate. The ``noise`` bench takes the ring's impulse sensitivity from small charge kicks, ``.noise`` of every device at the cycle's bias points, and CP_l with the filter, and carries each through the linear loop with CP_l's gain in lock. The band, the control voltage of each lock point, K1, beta, CP_l's gain and the filter come from the block fit that the bench measures in its own run folder, as the ``model`` and ``loop`` benches measure theirs. It integrates from 10 kHz to 15.6 MHz (extracted ring core, the other blocks' schematics, typical, clean-clone CI run of 186fa47). The figure of merit takes the whole IP's power at 1.0 GHz, the ``power`` row, for both N.
 
 .. list-table::
    :header-rows: 1
@@ -731,24 +745,70 @@ ngspice's devices are silent in transient, so the jitter is an estimate. The ``n
      - N = 32
      - N = 24
    * - rms jitter
-     - 10.38 ps
-     - 13.05 ps
+     - 8.35 ps
+     - 10.29 ps
    * - of which the V-to-I stage and its references, the ring stages, CP_l, the filter
-     - 9.44, 2.98, 2.06, 2.36 ps
-     - 11.70, 3.76, 2.89, 3.30 ps
+     - 7.08, 3.05, 2.22, 2.30 ps
+     - 8.47, 3.74, 3.01, 3.33 ps
    * - phase noise at 100 kHz and 1 MHz
-     - -86.1, -91.6 dBc/Hz
-     - -85.5, -93.3 dBc/Hz
+     - -87.2, -94.1 dBc/Hz
+     - -87.3, -96.0 dBc/Hz
    * - V-to-I noise referred to ``vcp`` at 100 kHz and 1 MHz
-     - 62.9, 39.2 nV/√Hz
-     - 56.1, 34.4 nV/√Hz
+     - 49.8, 28.4 nV/√Hz
+     - 42.1, 23.1 nV/√Hz
+   * - figure of merit 10·log10(σ²·P / 1 mW), P = 8.23 mW
+     - -212.4 dB
+     - -210.6 dB
 
 The reference clock, the PFD's own noise, the dividers, the level converter and the output buffer are left out.
+
+The V-to-I stage was redesigned for noise: its reference runs at 3.3 times and its control paths at 3.5 times their former current, and the offset copy that set the band line's fall with temperature comes from a short, dense diode into a long mirror (``cells/vco_vi.sch``). With the stage before it the same bench gave 10.38 and 13.05 ps at N = 32 and 24, 9.44 and 11.70 ps of them from the stage, and 39.2 and 34.4 nV/√Hz at 1 MHz (clean-clone CI run of 0321b65). The stage still misses its budget of 20 nV/√Hz at 1 MHz with a flicker corner under 100 kHz, and the jitter at N = 24 misses the target of 8 ps. The ring's current legs alone give about 15 nV/√Hz at 1 MHz and 31 nV/√Hz of flicker noise at 100 kHz at N = 32, and the four stages tried are in ``doc/failures.rst``. Both stand in ``signoff/pending``. The ``jitter`` row (15 ps) and the ``jitter_stretch`` row (12 ps) are met.
+
+Supply
+------
+
+A step of the supply moves the ring at once through its gate lines, and the V-to-I stage's supply canceller then takes most of the change back. The ``vco`` bench gives the ring's supply pushing at the lock point of each N from runs at the corner's supply ±60 mV, and the ``model`` bench's fit measures the ring's response to a 60 mV step in 5 ns either way on transistors, its largest and its settled change, which the model follows. In the model with the logic, the loop locked at each N then takes four steps of 60 mV, down and back and up and back, 256 reference cycles apart, in both senses of the pump bound (row ``supply_step_drops``, none allowed). The supply ripple at the reference rate that gives -35 dBc of spur comes from the measured step responses, transformed at 31.25 MHz, where the loop does not help, by narrow-band frequency modulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - supply pushing at the lock point of N = 32; N = 24
+     - 26.8; 40.2 MHz/V
+     - 60.4; 25.1 MHz/V
+     - 47.5; 59.2 MHz/V
+     - extracted ring, ``vco`` bench (row ``supply_pushing``, at most 100 MHz/V)
+   * - ring after a 60 mV fall: largest, settled
+     - -2.06%, +0.10%
+     - -2.42%, -0.33%
+     - -1.91%, +0.25%
+     - extracted ring, ``model`` bench fit
+   * - ring after a 60 mV rise: largest, settled
+     - +1.75%, -0.18%
+     - +1.95%, +0.06%
+     - +1.73%, -0.30%
+     - extracted ring, ``model`` bench fit
+   * - largest phase error over the four steps; lock flag drops
+     - 712 ps; 0
+     - 1715 ps; 0
+     - 847 ps; 0
+     - model with the logic, ``model`` bench (row ``supply_step_drops``)
+   * - supply ripple at 31.25 MHz for -35 dBc of spur
+     - 2.85 mV peak
+     - 2.75 mV peak
+     - 2.85 mV peak
+     - the extracted ring's step responses in the fit, ``model`` bench
+
+The figures of this table come from the clean-clone CI run of 186fa47. Without the hysteresis of 32 cycles and the canceller, a step of 5% dropped lock after 4 cycles outside the window (``doc/design_review.rst``, case 18). At slow the first two steps of each run take the error to 1.39 to 1.72 ns, past that corner's lock window of 1.26 ns, for fewer than 32 consecutive cycles, since the lock flag stays set. The logic bench runs the same four steps against the committed typical and slow fits and found no cycle outside the window (``supply_step_n32``, ``supply_step_n24``, ``supply_step_slow_n32``).
 
 Power and area by block
 -----------------------
 
-Each block's power comes from its own bench at typical, with its supply on a source of its own, and the whole IP's from the ten transistor cycles of the locked loop at 1.0 GHz with the logic's own run added (``loop`` bench, ``power`` row, limit 20 mW). The ``vco``, ``pfd``, ``outbuf`` and ``loop`` figures are from the CI run named above. No row uses the ``bias``, ``level``, ``div2`` and ``divider`` benches, so CI does not run them, and their figures come from ``signoff sim signoff/pll.toml BENCH --corner typical`` on commit 5378d24, whose circuits are those of 8b6548b. The blocks' figures add up to 5.70 mW, within 0.02 mW of the loop's 5.72 mW.
+Each block's power comes from its own bench at typical, with its supply on a source of its own, and the whole IP's from the ten transistor cycles of the locked loop at 1.0 GHz with the logic's own run added (``loop`` bench, ``power`` row, limit 20 mW). The ``vco``, ``pfd``, ``outbuf`` and ``loop`` figures are from the CI run named above. No row uses the ``bias``, ``level``, ``div2`` and ``divider`` benches, so CI does not run them, and their figures come from ``signoff sim signoff/pll.toml BENCH --corner typical`` on commit 5378d24, whose circuits are those of 8b6548b. The blocks' figures add up to 8.21 mW, within 0.02 mW of the loop's 8.23 mW.
 
 .. list-table::
    :header-rows: 1
@@ -757,10 +817,10 @@ Each block's power comes from its own bench at typical, with its supply on a sou
      - Power
      - Conditions
      - Source
-   * - ring core with its level converter
-     - 4.50 mW
+   * - oscillator: V-to-I stage, ring core and level converter
+     - 7.01 mW
      - 1.0 GHz, band of the search's rule
-     - extracted ring, ``vco`` bench
+     - extracted ring, the V-to-I stage's schematic, ``vco`` bench
    * - level converter alone
      - 145 µW
      - 1.0 GHz, one ring stage copied as its driver
@@ -786,15 +846,15 @@ Each block's power comes from its own bench at typical, with its supply on a sou
      - 1.0 GHz into 150 fF
      - schematic, ``outbuf`` bench
    * - rest of the logic
-     - 361 µW
+     - 363 µW
      - two reference cycles of the bias wait, the tap at 125 MHz
      - synthesised gates on transistors, ``loop`` bench (its logic run)
    * - whole IP
-     - 5.72 mW
+     - 8.23 mW
      - 1.0 GHz, locked
      - ``loop`` bench, ten transistor cycles on the extracted ring and the logic run
 
-The ring core is the only drawn analog block. Its layout measures 6,868 µm² (``ring.toml``, row ``ring_area``, at most 10,000 µm²). The logic, placed and routed by the kit's OpenROAD flow scripts, takes a core of 63,348 µm² with 29,564 µm² of cells (``flow`` bench). The bias generator, the pumps, the loop filter, the PFD, the dividers, the level converter and the output buffer are not drawn, so their area and the IP's are not known. The loop filter's eight ``cap_cmim`` plates of 40.2 by 40.2 µm alone take 12,928 µm² of plate area (``cells/loop_filter.sch``). The datasheet's area stays open in ``signoff/pending``.
+The ring core is the only drawn analog block. Its layout measures 6,868 µm² (``ring.toml``, row ``ring_area``, at most 10,000 µm²). The logic, placed and routed by the kit's OpenROAD flow scripts, takes a core of 66,501 µm² with 30,809 µm² of cells (``flow`` bench). The bias generator, the pumps, the loop filter, the PFD, the dividers, the level converter and the output buffer are not drawn, so their area and the IP's are not known. The loop filter's eight ``cap_cmim`` plates of 40.2 by 40.2 µm alone take 12,928 µm² of plate area (``cells/loop_filter.sch``). The datasheet's area stays open in ``signoff/pending``.
 
 Ring core layout
 ----------------
@@ -931,9 +991,9 @@ On the circuits of b2dfe77, CP_l missed its zero-error charge limit at ``slow_co
 Logic
 -----
 
-``pll_logic`` maps to 1199 of the kit's standard cells, 261 of them flip-flops, with 22,135 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 47 cases with 0 failures and no listed miss (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 8b6548b). ``doc/logic.rst`` describes the modules, the registers and the sequence.
+``pll_logic`` maps to 1208 of the kit's standard cells, 264 of them flip-flops, with 22,291 µm² of cell area before placement (Yosys, ``make logic``). Its bench in cocotb against the model ran 51 cases with 0 failures and 4 listed misses, a drift past the band's reach faster than the loop follows and three searches of N = 32 that take the lower band on a tie of counts (``logic`` bench, RTL against the model's fits of the ring as drawn, no corner, CI run of 186fa47; the misses are in ``doc/failures.rst`` and ``signoff/pending``). ``doc/logic.rst`` describes the modules, the registers and the sequence.
 
-The kit's OpenROAD flow scripts place and route ``pll_logic`` (``make flow``, which runs ``flow/run.sh`` with ``flow/config.mk`` and the constraints of ``flow/constraint.sdc``). The reference is constrained at 31.25 MHz, the tap at 125 MHz and the APB clock at 100 MHz, with a 5% derate, and each clock-domain crossing is bound to its synchroniser's first flop or to the word that its handshake holds. The flow times the slow and fast Liberty of the kit (1.08 V and 125 °C, 1.32 V and -40 °C), wider than the specification's supply range. The ``flow`` bench gave these figures in the CI run of 8b6548b, the same as in the CI runs of c0d06a4 and 5378d24 and in three earlier runs of ``signoff sim signoff/pll.toml flow`` on the same flow sources:
+The kit's OpenROAD flow scripts place and route ``pll_logic`` (``make flow``, which runs ``flow/run.sh`` with ``flow/config.mk`` and the constraints of ``flow/constraint.sdc``). The reference is constrained at 31.25 MHz, the tap at 125 MHz and the APB clock at 100 MHz, with a 5% derate, and each clock-domain crossing is bound to its synchroniser's first flop or to the word that its handshake holds. The flow times the slow and fast Liberty of the kit (1.08 V and 125 °C, 1.32 V and -40 °C), wider than the specification's supply range. The ``flow`` bench gave these figures in the CI run of 186fa47, on the logic with the loss of lock after 32 cycles:
 
 .. list-table::
    :header-rows: 1
@@ -942,31 +1002,31 @@ The kit's OpenROAD flow scripts place and route ``pll_logic`` (``make flow``, wh
      - Slow
      - Fast
    * - worst setup slack, ns
-     - 0.923
-     - 2.075
+     - 1.011
+     - 2.107
    * - worst hold slack, ns
-     - 0.317
-     - 0.101
+     - 0.305
+     - 0.095
    * - power in the flow's report, mW
-     - 1.73
-     - 2.66
+     - 1.72
+     - 2.65
 
-After routing there are 1,743 standard cells (fill excluded) with 29,564 µm² of cell area, in a core of 63,348 µm² at 47% utilisation, and no detailed-route, antenna, slew, capacitance or fanout violation. The worst setup path is the APB read to ``prdata``. The flow's power uses OpenSTA's default switching activity and is not a workload; the ``power`` row takes 0.355 mW from the synthesised logic on transistors at typical instead. The tap runs up to about 216 MHz during the band search at fast, under the 446 MHz that the flow reports as the tap's highest frequency.
+After routing there are 1,804 standard cells (fill excluded) with 30,809 µm² of cell area, in a core of 66,501 µm² at 46% utilisation, and no detailed-route, antenna, slew, capacitance or fanout violation. In the run of 8b6548b, on the logic before the loss of lock took 32 cycles, the worst setup path was the APB read to ``prdata``; it was not read again. The flow's power uses OpenSTA's default switching activity and is not a workload; the ``power`` row takes 0.363 mW from the synthesised logic on transistors at typical instead. The tap runs up to about 216 MHz during the band search at fast, under the 528 MHz that the flow reports as the tap's highest frequency after routing.
 
 Plots
 -----
 
-``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and ``vcp`` after the 0.5 ns step at typical and N = 32 with the pump bound in each sense (the ``loop`` bench's settling runs: PFD, pumps, filter and bias on transistors, the oscillator behavioural on the fit of the extracted ring), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, and ``doc/img/ring_core_layout.png`` from the ring core's GDS. ``doc/img/lock_reset.png`` shows the lock from reset at N = 32 in the model, the logic's RTL in cocotb against the committed typical fit (``tests/cases/model_typical.json``, fitted to the block benches on the schematic netlists and the extracted ring core), with the ring's frequency, both filter nodes and the enables through the bias wait, the band search, acquisition on CP_h and tracking on CP_l up to the lock flag at 9.13 µs. ``make plots`` runs that case of the logic bench itself (case ``cold_start_n32`` with ``--trace``), so it needs no signoff run.
+``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and ``vcp`` after the 0.5 ns step at typical and N = 32 with the pump bound in each sense (the ``loop`` bench's settling runs: PFD, pumps, filter and bias on transistors, the oscillator behavioural on the fit of the extracted ring), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, and ``doc/img/ring_core_layout.png`` from the ring core's GDS. ``doc/img/lock_reset.png`` shows the lock from reset at N = 32 in the model, the logic's RTL in cocotb against the committed typical fit (``tests/cases/model_typical.json``, fitted to the block benches on the schematic netlists and the extracted ring core), with the ring's frequency, both filter nodes and the enables through the bias wait, the band search, acquisition on CP_h and tracking on CP_l up to the lock flag at 7.94 µs. ``make plots`` runs that case of the logic bench itself (case ``cold_start_n32`` with ``--trace``), so it needs no signoff run.
 
 Limitations
 -----------
 
 CP_h leaves -0.6 to -1.6 fC a cycle at zero phase error at N = 32 (typical, ``charge`` bench), up to about 200 ps of static phase error during acquisition. That stays well inside the lock window, and CP_l holds the loop once the lock indicator asserts.
 
-The V-to-I stage with its references gives 34 to 39 nV/√Hz at 1 MHz referred to ``vcp``, over the 20 nV/√Hz that the plan budgets for it, and is the largest source of jitter. The loop meets its jitter limit with it.
+The V-to-I stage with its references gives 23 to 28 nV/√Hz at 1 MHz referred to ``vcp``, over the 20 nV/√Hz that the plan budgets for it, and is the largest source of jitter. The loop meets its jitter limit and the stretch limit with it, and misses the project's target of 8 ps at N = 24 with 10.29 ps (Noise, above).
 
-After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift from the top of the window took the loop to 1.08 V before it lost lock 196 µs into the drift and relocked in a new band 7.3 µs later (model, typical fit of the schematic ring before it was drawn, logic bench run on the sources of commit 31d87bf; not run again on the fit of the ring as drawn). The logic has no check on the control voltage leaving the window.
+After lock the pumps and the band follow the control voltage up to about vdd - 0.1 V, where the pump's matching was not measured. An 8% drift in 200 µs from the top of the window took the loop to 1.08 V, and it lost lock 202 µs into the drift and relocked in band 5 8.63 µs later (model, committed typical fit, ``logic`` bench in the CI run of 186fa47). The logic has no check on the control voltage leaving the window.
 
-In the clean-clone CI run of 0321b65 the model's fall after the 0.5 ns phase step differs from the ten transistor cycles' by at most 10.92% of its own (slow, N = 24, 47.6 against 53.5 ps), and the model lies within 2.2 to 5.6% of the step from the settling runs. Against the whole transistor loop of earlier runs, on the first comparison (last cycle after a 100 ps step), the largest difference was 15.41% at slow and N = 32, and its cause was not found. The fit measures no leakage of the filter's precharge switches.
+In the clean-clone CI run of 186fa47 the model's fall after the 0.5 ns phase step differs from the ten transistor cycles' by at most 15.58% of its own (fast, N = 24, 99.5 against 117.9 ps), against 10.92% in the run of 0321b65 with the V-to-I stage before it, and the model lies within 3.0 to 7.3% of the step from the settling runs. Against the whole transistor loop of earlier runs, on the first comparison (last cycle after a 100 ps step), the largest difference was 15.41% at slow and N = 32, and its cause was not found. The fit measures no leakage of the filter's precharge switches.
 
 With the earlier bias unit of 9 µA the pump servo needed up to 2.4 µs (CP_l) and 0.94 µs (CP_h) after the bias started at slow. It was not measured again at 6.8 µA, and the bias must stay enabled through relock.

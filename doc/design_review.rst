@@ -139,9 +139,9 @@ The project as built, with the ring core drawn, the logic routed and the model a
    * - 18
      - A 5% supply step in 5 ns moves the ring by -2.0% at worst, the phase error peaks at 1.67 ns outside the 1.42 ns window for 10 cycles, and ``lock_detect`` drops lock after 4.
      - serious, lock over the supply range, ``monitor_quiet``
-     - not run here yet
-     - Loss of lock with hysteresis (32 cycles outside the window) and the ring's supply pushing measured and budgeted at 100 MHz/V, as the plan now says. Not built yet.
-     - Nothing yet. The case stands in ``signoff/pending`` (``review_supply_step``).
+     - yes: with the V-to-I stage of e09aae4 the model bench at typical, on its fit with the ring's measured step response, dropped the lock flag in 4 of its 16 steps of 60 mV; the ring ran 2.1% slow for 50 to 100 ns and settled at -0.47%
+     - Loss of lock after 32 consecutive cycles outside the window. The V-to-I stage's compensation capacitor goes to ground, and its supply canceller was widened so that the ring settles within 0.33% of its frequency after the step at every corner. The ``vco`` bench measures the supply pushing at each lock point (row ``supply_pushing``, at most 100 MHz/V; 25 to 60 MHz/V over the corners in the CI run of 186fa47).
+     - ``model`` bench at every corner: four steps of 60 mV in 5 ns at each N in both senses of the pump bound, the ring moved as its measured response moves it (row ``supply_step_drops``, none allowed; none in the CI run of 186fa47, largest error 712 to 1715 ps). ``vco`` bench (row ``supply_pushing``). Logic bench cases ``supply_step_n32``, ``supply_step_n24`` and ``supply_step_slow_n32``, and the unit tests of the sequencer and registers with loss of lock after 32 cycles.
    * - 19
      - The two-run form as built kept the 1 GHz oscillator's time step, computed the model's agreement and the logic's power only in the whole form, and its ten-cycle check would pass a static shift or a loop gain several times off.
      - serious, CI time, ``model_agreement``, ``power``
@@ -151,9 +151,9 @@ The project as built, with the ring core drawn, the logic routed and the model a
    * - 20
      - The V-to-I stage gives 64.1 and 39.6 nV/√Hz at 100 kHz and 1 MHz referred to ``vcp``, twice its budget of 20 nV/√Hz, which the plan's power cannot meet.
      - moderate, the plan's budget
-     - not rerun here: the ``noise`` bench gives 34 to 39 nV/√Hz at 1 MHz on the present stage, and ``jitter`` holds
-     - The budget stands with up to 3 mW more for the V-to-I stage, and the offset copy goes first. Not built yet.
-     - ``noise`` bench at typical for the jitter row. The redesign stands in ``signoff/pending`` (``review_vi_noise``).
+     - yes: the ``noise`` bench gave 39.2 and 34.4 nV/√Hz at 1 MHz at N = 32 and 24 on the stage before the redesign (CI run of 0321b65)
+     - The stage was redesigned for about 2.5 mW more at 1.0 GHz (``vco`` bench): reference and control paths at 3.3 and 3.5 times their current, and the offset copy taken from a short, dense diode into a long mirror after three other offsets were tried (``doc/failures.rst``). It gives 28.4 and 23.1 nV/√Hz at 1 MHz and 8.35 and 10.29 ps (CI run of 186fa47), so the budget of 20 nV/√Hz and the target of 8 ps at N = 24 are still missed. The ring's current legs alone give about 15 nV/√Hz at 1 MHz and 31 nV/√Hz of flicker at 100 kHz.
+     - ``noise`` bench at typical, jitter by source at both N (rows ``jitter`` and ``jitter_stretch``, both met). The budget and the target stand in ``signoff/pending`` (``review_vi_noise``, ``jitter_target``).
    * - 21
      - Unequal wire load on ``up``/``dn`` and ``upb``/``dnb`` moves CP_l's zero-error phase by about 6.5 ps a femtofarad, and a drawn CP_h across the filter would load ``up`` and ``dn`` alone.
      - serious once drawn, ``pump_zero_error_phase_crossed``, ``static_phase``
