@@ -445,7 +445,22 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, supp
     for pump in PUMPS:
         for n in RATIOS:
             figures.update(pump_figures(parameters, pump, n))
+    figures["acquire_static_share_pct"] = window_share(
+        [parameters.static_offset("acquire", n, parameters.oscillator.lock[n].control_v) for n in RATIOS],
+        pfd_values["window_lead_s"])
     return parameters, figures
+
+
+def window_share(statics_s, window_s):
+    """Largest static phase error, either sign, as a percentage of the PFD's lock window."""
+    statics = list(statics_s)
+    if not statics:
+        raise BenchError("no static phase error to compare with the lock window")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in statics):
+        raise BenchError(f"a static phase error must be a finite number, not {statics!r}")
+    if not (isinstance(window_s, (int, float)) and math.isfinite(window_s) and window_s > 0):
+        raise BenchError(f"the lock window must be a positive time, not {window_s!r}")
+    return 100 * max(abs(value) for value in statics) / window_s
 
 
 def steady_lock(parameters, folder, header, netlist, vdd):

@@ -986,7 +986,7 @@ The fast transistors at 125 °C were also run at 1.26 V (``--at vdd=1.26``), eve
 
 Every block without a row of its own still worked at each crossing. The bias currents came up within 1.3 µs of the enable, the feedback divider divided correctly, the TSPC stage ran to at least 4 GHz, and the level converter's duty cycle at 1 GHz stayed within 48.6 to 51.3%.
 
-On the circuits of b2dfe77, CP_l missed its zero-error charge limit at ``slow_cold``, with +258 ps at N = 32 and +302 ps at N = 24 at the window's middle, 0.6 V, because its minimum-size steering gates were close to off at mid-rail there. Its steering gates were widened and their PMOS wells tied to their outer terminals (``doc/failures.rst``), and the case is kept as the row ``pump_zero_error_phase_crossed``, for which the ``charge`` bench runs CP_l again at the slow corner at -40 °C and at the fast corner at 125 °C. The tightest crossing is now ``fast_hot`` at 1.26 V, with -85.0 ps. At ``slow_bcs`` the band overlap and the drift margin are met with little to spare, both at bands 0 and 1 near 750 MHz. There band 0, chosen at 0.790 V at -40 °C and 1.26 V, needs 0.835 V at 125 °C and 1.14 V. CP_h's zero-error charge reaches 529 ps at ``slow_bcs``, inside that corner's 1.26 ns lock window, and no row judges it.
+On the circuits of b2dfe77, CP_l missed its zero-error charge limit at ``slow_cold``, with +258 ps at N = 32 and +302 ps at N = 24 at the window's middle, 0.6 V, because its minimum-size steering gates were close to off at mid-rail there. Its steering gates were widened and their PMOS wells tied to their outer terminals (``doc/failures.rst``), and the case is kept as the row ``pump_zero_error_phase_crossed``, for which the ``charge`` bench runs CP_l again at the slow corner at -40 °C and at the fast corner at 125 °C. The tightest crossing is now ``fast_hot`` at 1.26 V, with -85.0 ps. At ``slow_bcs`` the band overlap and the drift margin are met with little to spare, both at bands 0 and 1 near 750 MHz. There band 0, chosen at 0.790 V at -40 °C and 1.26 V, needs 0.835 V at 125 °C and 1.14 V. CP_h's zero-error charge reaches 529 ps at ``slow_bcs``, 42% of that corner's 1.26 ns lock window (circuits of b2dfe77).
 
 Logic
 -----
@@ -1021,7 +1021,7 @@ Plots
 Limitations
 -----------
 
-CP_h leaves -0.6 to -1.6 fC a cycle at zero phase error at N = 32 (typical, ``charge`` bench), up to about 200 ps of static phase error during acquisition. That stays well inside the lock window, and CP_l holds the loop once the lock indicator asserts.
+CP_h leaves -0.4 to -2.0 fC a cycle at zero phase error at its lock points, which gives 68 to 311 ps of static phase error during acquisition over the corners (``model`` bench fit, CI run of 186fa47). The lock indicator needs 64 cycles inside the lock window, and the row ``acquire_static_phase`` holds the larger error of the two N to at most 50% of the corner's window. It was added after that run, so the rows table above lacks it, and from that run's printed errors and windows its figure is 11.5, 17.4 and 8.4% at typical, slow and fast. CP_l holds the loop once the lock indicator asserts.
 
 The V-to-I stage with its references gives 23 to 28 nV/√Hz at 1 MHz referred to ``vcp``, over the 20 nV/√Hz that the plan budgets for it, and is the largest source of jitter. The loop meets its jitter limit and the stretch limit with it, and misses the project's target of 8 ps at N = 24 with 10.29 ps (Noise, above).
 

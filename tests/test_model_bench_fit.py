@@ -217,3 +217,16 @@ def test_a_clear_pick_has_no_rival():
     assert fit.rivals(clear, 24, 1) == {1}
     assert fit.rivals(FAST, 32, 2) == {2}
     assert fit.rivals({7: 1.0e9, 6: 0.9e9}, 32, 7) == {7}
+
+
+def test_window_share_takes_the_larger_magnitude_in_either_order():
+    assert fit.window_share([160e-12, -311e-12], 1.4e-9) == pytest.approx(22.214, rel=1e-4)
+    assert fit.window_share([-311e-12, 160e-12], 1.4e-9) == pytest.approx(22.214, rel=1e-4)
+    assert fit.window_share([70e-12], 1.4e-9) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("statics, window", [([], 1.4e-9), ([float("nan")], 1.4e-9), (["160"], 1.4e-9),
+                                             ([160e-12], 0.0), ([160e-12], None)])
+def test_window_share_fails_on_missing_or_garbled_input(statics, window):
+    with pytest.raises(fit.BenchError):
+        fit.window_share(statics, window)

@@ -102,6 +102,8 @@ Other figures that no row judges, from the same run:
 | supply step of 60 mV in 5 ns, largest phase error in lock, ps | 712 | 1715 | 847 | `model`, with the logic |
 | supply ripple at 31.25 MHz for -35 dBc of spur, mV peak | 2.85 | 2.75 | 2.85 | `model`, the ring's step responses |
 
+The row `acquire_static_phase`, CP_h's static phase error at the lock points from its charge at zero phase error as a share of the lock window (at most 50%), was added after this run and is not in the table above. From the run's printed errors and windows its figure is 11.5, 17.4 and 8.4% at typical, slow and fast (`model` bench fit).
+
 The `noise` bench gives 8.35 ps rms at N = 32 and 10.29 ps at N = 24 (10 kHz to 15.6 MHz, estimate on the extracted ring at typical), of which the V-to-I stage gives 7.08 and 8.47 ps, the ring stages 3.05 and 3.74 ps, CP_l 2.22 and 3.01 ps and the filter 2.30 and 3.33 ps. With the whole IP's 8.23 mW, the figure of merit 10·log10(σ²·P / 1 mW) is -212.4 dB at N = 32 and -210.6 dB at N = 24. The V-to-I stage gives 28.4 and 23.1 nV/√Hz at 1 MHz referred to `vcp`, over its budget of 20 nV/√Hz, and the jitter at N = 24 misses the project's target of 8 ps. Both stand in `signoff/pending`. `doc/img/phase_noise.png` shows the phase noise by source.
 
 A supply step of 60 mV in 5 ns moves the ring by 1.7 to 2.4% at once and by at most 0.33% once the V-to-I stage's supply canceller has taken it back (the `model` bench's fit at each corner). Loss of lock takes 32 consecutive cycles outside the phase window, and in the model with the logic the lock flag held through every step at every corner, with the phase error peaking at 712, 1715 and 847 ps at typical, slow and fast (`doc/datasheet.rst`, Supply).
@@ -118,7 +120,7 @@ One unit test is kept as a listed miss (strict xfail) on the fits of the ring as
 
 Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. Every other row held at every crossing.
 
-Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), CP_h's charge at zero phase error, the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
+Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
 
 ## Using it
 
