@@ -988,6 +988,91 @@ Every block without a row of its own still worked at each crossing. The bias cur
 
 On the circuits of b2dfe77, CP_l missed its zero-error charge limit at ``slow_cold``, with +258 ps at N = 32 and +302 ps at N = 24 at the window's middle, 0.6 V, because its minimum-size steering gates were close to off at mid-rail there. Its steering gates were widened and their PMOS wells tied to their outer terminals (``doc/failures.rst``), and the case is kept as the row ``pump_zero_error_phase_crossed``, for which the ``charge`` bench runs CP_l again at the slow corner at -40 °C and at the fast corner at 125 °C. The tightest crossing is now ``fast_hot`` at 1.26 V, with -85.0 ps. At ``slow_bcs`` the band overlap and the drift margin are met with little to spare, both at bands 0 and 1 near 750 MHz. There band 0, chosen at 0.790 V at -40 °C and 1.26 V, needs 0.835 V at 125 °C and 1.14 V. CP_h's zero-error charge reaches 529 ps at ``slow_bcs``, 42% of that corner's 1.26 ns lock window (circuits of b2dfe77).
 
+The ``vco`` and ``model`` benches were run again at every crossing on the quieter V-to-I stage with its supply canceller (``signoff sim signoff/crossings.toml BENCH --corner CORNER`` on commit 2978673, whose circuits are those of 186fa47). The oscillator figures are from the extracted ring core with the V-to-I stage's schematic, and the loop figures from the model fitted at that crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``slow_cold``
+     - ``fast_hot``
+     - ``slow_bcs``
+     - ``fast_wcs``
+     - ``fast_hot`` at 1.26 V
+     - Limit
+   * - lowest and highest frequency, MHz
+     - 421, 1336
+     - 526, 1644
+     - 510, 1556
+     - 405, 1353
+     - 517, 1639
+     - at most 750, at least 1000
+   * - least band overlap, %
+     - 13.2
+     - 13.4
+     - 7.26
+     - 20.0
+     - 13.2
+     - at least 5
+   * - control voltage left after drift, V
+     - 0.112
+     - 0.108
+     - 0.122
+     - 0.143
+     - 0.108
+     - at least 0
+   * - supply pushing, MHz/V
+     - 76.3
+     - 61.7
+     - 4764 (second operating point at 1.08 V)
+     - 44.5
+     - 74.7
+     - at most 100
+   * - reset to lock flag; N from 32 to 24 to lock flag, µs
+     - 8.1; 9.6
+     - 9.0; 9.1
+     - 9.0; 8.7
+     - 9.1; 7.7
+     - 9.4; 9.4
+     - at most 40; at most 20
+   * - tracking bandwidth, N = 24; N = 32, MHz
+     - 0.66; 0.75
+     - 0.77; 0.75
+     - 0.66; 0.62
+     - 1.12; 1.14
+     - 0.68; 0.98
+     - 0.5 to 1.2
+   * - tracking peaking, N = 24; N = 32, dB
+     - 1.46; 1.30
+     - 1.56; 1.64
+     - 1.62; 1.70
+     - 1.40; 1.43
+     - 1.47; 1.71
+     - at most 2
+   * - supply steps of 60 mV: lock flag drops; largest phase error, ps
+     - 0; 2013
+     - 0; 1219
+     - 0; 752
+     - 0; 588
+     - 0; 1463
+     - no drop
+   * - CP_h's static phase error over the lock window, %
+     - 16.2
+     - 11.9
+     - 25.9
+     - 3.5
+     - 4.9
+     - at most 50
+   * - supply ripple at 31.25 MHz for -35 dBc of spur, mV peak
+     - 2.03
+     - 3.73
+     - 2.42
+     - 2.77
+     - 4.09
+     - no row
+
+At ``slow_bcs`` the supply pushing missed its row. Its figure comes from three operating points of the ring at 1.08, 1.14 and 1.20 V, each started from ngspice's DC solution, and at 1.08 V that solution is a second state of the V-to-I stage's reference loop, with 8.9 mA of supply current against 6.5 mA and the ring 29 and 38% fast at the lock points of N = 32 and 24. A supply step from 1.14 to 1.08 V in 5 ns and a power-up ramp to 1.08 V, both at the N = 32 lock point, reached the normal state, with 6.53 mA at 2 µs and the ring at about 991.5 MHz (scratch decks on the same cells), about -144 MHz/V between 1.14 and 1.08 V against the bench's point at 1.14 V. The model bench's fit, which steps the supply from the running state, settled 0.15% slow after the 60 mV fall, and no supply step dropped the lock flag. The second state lies 60 mV below the specification's lowest supply, and the case stands in ``signoff/pending``. Every other row held at every crossing. At ``slow_cold`` and at ``fast_hot`` with 1.26 V the supply steps took the error past the corner's lock window for fewer than 32 consecutive cycles.
+
 Logic
 -----
 

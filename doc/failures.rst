@@ -353,6 +353,9 @@ Asynchronous ports left unconstrained
 Corner crossings
 ----------------
 
+Second operating point of the V-to-I stage at slow transistors with fast passives
+  At ``slow_bcs`` (ss, 125 °C, fast passives) the ``vco`` bench gave 4764 MHz/V of supply pushing against its 100 MHz/V (``signoff sim signoff/crossings.toml vco --corner slow_bcs`` on commit 2978673). Its point at 1.08 V, 60 mV below the corner's supply, started from ngspice's DC solution, which there is a second state of the reference loop, 8.9 mA of supply current against 6.5 mA, with the ring 29% fast at the lock point of N = 32 and 38% at N = 24. A step from 1.14 to 1.08 V in 5 ns and a power-up ramp to 1.08 V reached the normal state (scratch decks at the N = 32 lock point, 6.53 mA at 2 µs, the ring near 991.5 MHz), and the model bench's fit at the same crossing, which steps the supply from the running state, settled 0.15% slow and dropped no lock. The start-up path that would keep the loop out of the second state was not changed here, and the case stands in ``signoff/pending``.
+
 CP_l's charge at zero phase error at slow and cold
   At ss, 1.14 V and -40 °C with slow passives, CP_l's charge at zero phase error through the PFD gave +258 ps at N = 32 and +302 ps at N = 24 at 0.6 V, against ±100 ps, while 0.35 and 0.85 V gave -60 to -100 ps (``signoff sim signoff/crossings.toml charge --corner slow_cold``, circuits of b2dfe77). Probes of the bench's decks showed the idle pump's current-source nodes held about +150 and -162 mV off ``vcp``, with the minimum-size steering transmission gates close to off at mid-rail, and each reset-overlap pulse moving about -0.45 fC where the other corners move about +0.1 fC. The buffer and servo nodes followed ``vcp`` within 1.5 mV. The PMOS halves of the gates had their wells at vdd, so at mid-rail their threshold carried about 0.55 V of body bias.
 
