@@ -41,6 +41,8 @@ CI over its time
 
   The clean-clone run of 8b6548b split its 231.1 CPU minutes as follows: the loop bench 114.8 over three corners (the typical run with the logic's power run), the charge bench 26.3, the model bench 16.2 (it measured most of the shared fit at each corner), the drift bench 12.9, the vco bench 12.3, the noise bench 7.1, the flow 7.4 and the filter fault's rerun of the model bench 0.45. The clean-clone run of 2a5efde, the two-run sign-off as it landed, ended in SIGNOFF PASS in 28.0 minutes and 184.2 CPU minutes on 8 cores, and in 105.0 minutes and 204.9 CPU minutes on a clean clone limited to 2 cores (``taskset -c 0,1``). The design review then found the shared fit a fault (case 24): the ``model``, ``loop`` and ``noise`` benches now each measure the block fit in their own run folder, 3.5 to 4.1 CPU minutes a fit, ten fits a CI run with the filter fault's rerun of the model bench at three corners, and the loop bench measures CP_l again on the netlist with the pump bound for the model comparisons of case 23, 0.6 to 0.9 CPU minutes for each N. Three cuts were tried against that. The fit measures the bands that the search does not pick at mid-window alone, where the model runs them: the fit took 4.0 to 4.3 CPU minutes at typical against 4.78 (``signoff sim`` of the model bench), its lock points moved by less than 0.1% and the mid-window points by up to 3.5e-4. The ``vco`` bench measures the fixed-band drift in the same run as the tuning and takes the corner's own points where the corner is one of the extremes; that shares 10 of 118 to 137 runs at slow and fast and none at typical, and the one bench took 19.6 CPU minutes over three corners against 19 for the two in the run of 2a5efde. A longer largest time step in the charge bench's runs, whose pulse tables the fit and the loop bench's second measurement of CP_l also take, was tried and dropped: at typical, 1 ns in place of 50 ps took the bench from 5.73 to 2.93 CPU minutes and 200 ps to 4.31, but moved CP_l's zero-error phase by up to 5.0 and 2.4 ps and its gain by up to 10%, where 25 ps (9.25 CPU minutes) stayed within 0.7 ps of 50 ps (``signoff sim`` of the charge bench at typical in copies of the project). The logic's power run over one reference cycle of the bias wait in place of two took 5.2 CPU minutes against 7.3 and gave 0.383 mW against 0.361 (``benches/logic_power.py`` at typical on signoff's typical header, outside signoff); it was dropped, since it saves 1% of CI's CPU and moves the figure by 6%. The ten transistor cycles at 40 steps a ring cycle in place of 50 took 5.65 CPU minutes against 6.58 at typical and N = 32 and failed ``model_agreement`` (next entry), so they keep 50. The clean-clone run of 0321b65, which has the fits of case 24, the model comparisons of case 23 and the first two cuts, ended in SIGNOFF PASS in 33.5 minutes and 226.3 CPU minutes on 8 cores with nothing beside it: the loop bench took 107.0 CPU minutes over the three corners (39.9 at typical with 7.3 for the logic's power run; its fit 3.5 to 4.1 and its settling runs 5.4 to 8.8 and transistor cycles 5.3 to 7.4 for each N), the charge bench 23.5, the vco bench 19.6, the model bench 12.7, the noise bench 10.1 with its fit's 4.1, the flow 6.3 and the logic bench 4.7, and the spec check 27.2 minutes of wall time and the faults 4.6. A clean clone of the same commit limited to 2 cores (``taskset -c 0,1 bash .ci/run``), started beside nothing but runs of single benches on the other six cores, ended in SIGNOFF PASS on both configurations in 129.1 minutes and 253.3 CPU minutes, every bench within its ``minutes``: the loop bench took 125.2 CPU minutes there against 107.0, the spec check 113.7 minutes of wall time and the faults 13.4; that is over the 100 minutes and over CI's 120. The 200 CPU minutes and the 100 minutes on 2 cores stay open in ``signoff/pending``.
 
+  On a slower machine, on which the flow, whose sources did not change, took 12.6 CPU minutes against 6.3, the clean-clone run of 186fa47, the first with the quieter V-to-I stage and the supply steps, ended in SIGNOFF PASS in 67.3 minutes and 444.1 CPU minutes on 8 cores: the loop bench 190.4 CPU minutes over the three corners, the vco bench 50.0 with its pushing runs, the noise bench 21.6, the model bench 36.6, the charge bench 43.5, the logic bench 13.3 and the flow 12.6. The clean-clone run of 35475be, started while five ``signoff sim`` runs of the crossings and two scratch decks held five of the eight cores, ended in SIGNOFF FAIL: the ``vco`` bench at typical had not finished after its 30 minutes of wall time (10 minutes with signoff's patience of 3), at its last pushing point, and every other item, the three planted faults included, passed. Run alone afterwards in the same clone (``signoff sim signoff/pll.toml vco --corner typical``), the bench finished in 15 minutes of wall time and 14.5 CPU minutes, with the figures of the run of 186fa47, its five rows met. A bench's time-out on a shared machine is not a figure of the design, and the run with nothing beside it stands.
+
 Ring time step of the ten transistor cycles
   The ten cycles' ring runs at most 1/50 of a ring cycle a step, as the steady reading of the lock points does, to which the model's oscillator is set. At 40 steps a cycle the ring ran about 7.5e-4 slow against that reading and drifted +24 ps a cycle in the quiet cycles, and at 100 steps about 1e-3 fast, -30 ps a cycle (typical, N = 32, ``signoff sim`` of the loop bench in a copy of 0321b65). The quiet cycles' straight line does not take such a drift out, since the pumps answer it, and the fall after the 0.5 ns phase step came to 98.7 and 42.2 ps against the model's 77.5 ps, 27% and 46% apart, against 75.7 ps and 2.4% at 50 steps; N = 24 gave 26% and 42%. The settling run and its comparison with the model did not move. The ring keeps the steady reading's 50 steps a cycle; any change to one of the two steps must change the other with it.
 
