@@ -446,8 +446,8 @@ def fit(folder, header, netlist, vdd, corner, with_charge=True, full=False, supp
         for n in RATIOS:
             figures.update(pump_figures(parameters, pump, n))
     figures["acquire_static_share_pct"] = window_share(
-        [parameters.static_offset("acquire", n, parameters.oscillator.lock[n].control_v) for n in RATIOS],
-        pfd_values["window_lead_s"])
+        [figures[f"acquire_n{n}_static_ps"] * 1e-12 for n in RATIOS],
+        min(pfd_values["window_lead_s"], pfd_values["window_lag_s"]))
     return parameters, figures
 
 
