@@ -34,35 +34,40 @@ build/xschem/%.spice: cells/%.sch xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; cat $@.log; exit 1; }
 
-# the drawn ring core, from the kit's device generators and the wires that the script states
+# the drawn blocks, each from the kit's device generators and the wires that its script states
+DRAWN := ring_core pfd cp_track cp_acq
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/ring_core.gds build/layout/ring_core.pex.spice
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds build/layout/$(cell)/$(cell).pex.spice)
 
-build/layout/ring_core.gds: layout/ring_core.tcl layout/write.tcl layout/markers.py
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/write.tcl > magic.log 2>&1
-	@grep -q '^drc errors 0$$' $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/markers.py $@
+# each drawn block in its own folder: magic draws it from layout/CELL.tcl, checks its own rules and
+# writes the GDS; the benches simulate the extraction, fingers joined, capacitance to every named net
+define drawn
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/primitives.tcl layout/write.tcl layout/markers.py
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	cd $$(@D) && CELL=$(1) magic -dnull -noconsole -rcfile $$(MAGICRC) ../../../layout/write.tcl > magic.log 2>&1
+	@grep -q '^drc errors 0$$$$' $$(@D)/magic.log || { tail -20 $$(@D)/magic.log; exit 1; }
+	$$(PYTHON_EXE) layout/markers.py $$@
 
-# the benches simulate this netlist: fingers joined, capacitance to every named net
-build/layout/ring_core.pex.spice: build/layout/ring_core.gds layout/extract.tcl layout/merge.py build/xschem/ring_core.spice
-	@rm -rf $(@D)/pex && mkdir -p $(@D)/pex
-	cd $(@D)/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > extract.log 2>&1
-	$(PYTHON) layout/merge.py $(@D)/pex/ring_core_flat.spice build/xschem/ring_core.spice > $@
+build/layout/$(1)/$(1).pex.spice: build/layout/$(1)/$(1).gds layout/extract.tcl layout/merge.py build/xschem/$(1).spice
+	@rm -rf $$(@D)/pex && mkdir -p $$(@D)/pex
+	cd $$(@D)/pex && CELL=$(1) magic -dnull -noconsole -rcfile $$(MAGICRC) ../../../../layout/extract.tcl > extract.log 2>&1
+	$$(PYTHON) layout/merge.py $(1) $$(@D)/pex/$(1)_flat.spice build/xschem/$(1).spice > $$@
+endef
+$(foreach cell,$(DRAWN),$(eval $(call drawn,$(cell))))
 
 # synthesised logic and its SPICE netlist
 -include syn/*.mk
 
+# every configuration runs, and any that fails fails the target after the pending list
+CONFIGS := ring pfd cp_track cp_acq pll
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ring.toml
-	signoff run signoff/pll.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@$(MAKE) --no-print-directory signoff
 
 signoff: all
-	signoff run signoff/ring.toml
-	signoff run signoff/pll.toml
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the logic through the kit's OpenROAD flow, in build/flow
 flow:
@@ -87,13 +92,15 @@ build/loop/whole_%/result.txt: all
 	  echo "exit = $$status" >> $(@D)/output.txt; mv $(@D)/output.txt $@
 
 # plots for the datasheet, from the vco, loop and noise benches of the last signoff run at typical,
-# the ring core's layout, and the logic's lock from reset against the committed typical fit of the model
+# the drawn blocks' layouts, and the logic's lock from reset against the committed typical fit of the model
 RUN := build/signoff/pll/spec
 plots:
 	$(PYTHON) doc/plots.py tuning $(RUN)/vco/typical/tuning.csv doc/img/tuning_typical.png
 	$(PYTHON) doc/plots.py lock $(RUN)/loop/typical/n32 doc/img/lock_typical.png
 	$(PYTHON) benches/noise.py plot $(RUN)/noise/typical/phase_noise.csv doc/img/phase_noise.png
-	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/img/ring_core_layout.png
+	$(PYTHON_EXE) layout/render.py doc/img/ring_core_layout.png build/layout/ring_core/ring_core.gds
+	$(PYTHON_EXE) layout/render.py doc/img/pfd_pumps_layout.png build/layout/pfd/pfd.gds build/layout/cp_track/cp_track.gds \
+	  build/layout/cp_acq/cp_acq.gds
 	$(PYTHON) benches/logic.py --out build/plots/logic --case cold_start_n32 --trace
 	$(PYTHON) doc/plots.py lock_reset build/plots/logic/cold_start_n32/trace.json doc/img/lock_reset.png
 

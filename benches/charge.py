@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from layout.floorplan import loads  # noqa: E402
 from measure import charge  # noqa: E402
 from measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
@@ -29,13 +30,19 @@ FINE = 15e-12
 # charge step from the cycle before, so points of different runs a few ps apart can fall out of order
 NEAR = FINE
 LIMIT = 2e-9
-ROUNDS = 4
+ROUNDS = 6
 # the specification's temperature range; at either end CP_l runs again at the other
 TEMPERATURES = (-40.0, 125.0)
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def wires():
+    """The floorplan's wire loads between the PFD and the pumps, as in the core."""
+    names = {"ref_clk": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "up_h": "up_h", "dn_h": "dn_h"}
+    return [f"cw{name} {name} 0 {value:g}f" for net, value in loads().items() if (name := names.get(net))]
 
 
 def clock(first, offsets, vdd):
@@ -69,18 +76,12 @@ def deck(name, header, netlist, vdd, pump, vc, ratio, offsets):
         f"vacq acq 0 {enable[1]}",
         f"vnsel nsel 0 {'{vdd}' if ratio == 32 else '0'}",
         "xbias vdd vmid ibias_cpl ibias_cph vdd 0 bias_gen",
-        "xpfd ref fb up upb dn dnb phase_err vdd 0 pfd",
+        "xpfd ref fb up upb dn dnb up_h dn_h phase_err vdd 0 pfd",
         "xcpl up upb dn dnb trk nsel ibias_cpl vcp vcz vdd 0 cp_track",
-        "xcph up dn acq nsel ibias_cph vcp vcz vdd 0 cp_acq",
+        "xcph up_h dn_h acq nsel ibias_cph vcp vcz vdd 0 cp_acq",
         "cvmid vmid 0 10f",
         "cerr phase_err 0 5f",
-        # wire loads between the blocks, as in the core
-        "cwref ref 0 10f",
-        "cwfb fb 0 5f",
-        "cwup up 0 8f",
-        "cwupb upb 0 6f",
-        "cwdn dn 0 8f",
-        "cwdnb dnb 0 6f",
+        *wires(),
         f"vcp vcp 0 {vc:.6f}",
         f"vcz vcz 0 {vc:.6f}",
         # the charge tolerance lets the step grow between edges without losing charge
@@ -154,7 +155,9 @@ class Bench:
             try:
                 low, high = charge.bracket(*zip(*points))
             except charge.BracketError:
-                guess = charge.estimate(*zip(*points))
+                # CP_h's charge flattens as it nears zero far from zero offset, and a line through
+                # every point then stalls short of the zero; the two points nearest it do not
+                guess = charge.estimate(*zip(*sorted(sorted(points, key=lambda point: abs(point[1]))[:2])))
                 if abs(guess) > LIMIT:
                     raise BenchError(f"{name}: the net charge would cancel at {guess * 1e9:.2f} ns, outside the lock window")
                 offsets = [guess - FINE, guess + FINE]

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # drawn cells are simulated from their extraction, as signoff does through the layout key
-DRAWN = {"ring_core": "build/layout/ring_core.pex.spice"}
+DRAWN = {cell: f"build/layout/{cell}/{cell}.pex.spice" for cell in ("ring_core", "pfd", "cp_track", "cp_acq")}
 
 
 class CornerError(ValueError):

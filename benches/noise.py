@@ -442,9 +442,9 @@ def pump_duty(spice, vc):
             "xr1 refsrc refmid vdrive 0 drive_inv", "xr2 refmid ref vdrive 0 drive_inv",
             "xf1 fbsrc fbmid vdrive 0 drive_inv", "xf2 fbmid fb vdrive 0 drive_inv",
             "xbias en vmid ibias_cpl ibias_cph vdd 0 bias_gen",
-            "xpfd ref fb up upb dn dnb perr vdd 0 pfd",
+            "xpfd ref fb up upb dn dnb up_h dn_h perr vdd 0 pfd",
             "xcpl up upb dn dnb trk nsel ibias_cpl vcp vcz vdd 0 cp_track",
-            "xcph up dn acq nsel ibias_cph vcp vcz vdd 0 cp_acq",
+            "xcph up_h dn_h acq nsel ibias_cph vcp vcz vdd 0 cp_acq",
             f"vp vcp 0 {vc:.6f}", f"vz vcz 0 {vc:.6f}",
             ".subckt drive_inv a y vdd vss", "xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1",
             "xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1", ".ends"]

@@ -577,39 +577,3 @@ C {sg13g2_pr/cap_cmim.sym} 2100 3940 0 0 {name=Cbuf model=cap_cmim w=18u l=18u m
 C {lab_pin.sym} 2100 3910 0 1 {name=l281 sig_type=std_logic lab=vidle}
 C {lab_pin.sym} 2100 3970 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {0.5 pf holds the idle node through a pulse} 2220 3920 0 0 0.2 0.2 {}
-C {capa.sym} 0 4160 0 0 {name=CWvcp m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 4130 0 1 {name=l283 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 0 4190 0 1 {name=l284 sig_type=std_logic lab=vss}
-T {estimated wire load} 120 4140 0 0 0.2 0.2 {}
-C {capa.sym} 700 4160 0 0 {name=CWvcz m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 4130 0 1 {name=l285 sig_type=std_logic lab=vcz}
-C {lab_pin.sym} 700 4190 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {estimated wire load} 820 4140 0 0 0.2 0.2 {}
-C {capa.sym} 1400 4160 0 0 {name=CWibias m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 4130 0 1 {name=l287 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1400 4190 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 4140 0 0 0.2 0.2 {}
-C {capa.sym} 2100 4160 0 0 {name=CWvbp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 4130 0 1 {name=l289 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2100 4190 0 1 {name=l290 sig_type=std_logic lab=vss}
-T {estimated wire load} 2220 4140 0 0 0.2 0.2 {}
-C {capa.sym} 0 4380 0 0 {name=CWvidle m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 4350 0 1 {name=l291 sig_type=std_logic lab=vidle}
-C {lab_pin.sym} 0 4410 0 1 {name=l292 sig_type=std_logic lab=vss}
-T {estimated wire load} 120 4360 0 0 0.2 0.2 {}
-C {capa.sym} 700 4380 0 0 {name=CWupi m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 4350 0 1 {name=l293 sig_type=std_logic lab=upi}
-C {lab_pin.sym} 700 4410 0 1 {name=l294 sig_type=std_logic lab=vss}
-T {estimated wire load} 820 4360 0 0 0.2 0.2 {}
-C {capa.sym} 1400 4380 0 0 {name=CWupbi m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 4350 0 1 {name=l295 sig_type=std_logic lab=upbi}
-C {lab_pin.sym} 1400 4410 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 4360 0 0 0.2 0.2 {}
-C {capa.sym} 2100 4380 0 0 {name=CWdni m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 4350 0 1 {name=l297 sig_type=std_logic lab=dni}
-C {lab_pin.sym} 2100 4410 0 1 {name=l298 sig_type=std_logic lab=vss}
-T {estimated wire load} 2220 4360 0 0 0.2 0.2 {}
-C {capa.sym} 0 4600 0 0 {name=CWdnbi m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 4570 0 1 {name=l299 sig_type=std_logic lab=dnbi}
-C {lab_pin.sym} 0 4630 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {estimated wire load} 120 4580 0 0 0.2 0.2 {}

@@ -854,7 +854,7 @@ Each block's power comes from its own bench at typical, with its supply on a sou
      - 1.0 GHz, locked
      - ``loop`` bench, ten transistor cycles on the extracted ring and the logic run
 
-The ring core is the only drawn analog block. Its layout measures 6,868 µm² (``ring.toml``, row ``ring_area``, at most 10,000 µm²). The logic, placed and routed by the kit's OpenROAD flow scripts, takes a core of 66,501 µm² with 30,809 µm² of cells (``flow`` bench). The bias generator, the pumps, the loop filter, the PFD, the dividers, the level converter and the output buffer are not drawn, so their area and the IP's are not known. The loop filter's eight ``cap_cmim`` plates of 40.2 by 40.2 µm alone take 12,928 µm² of plate area (``cells/loop_filter.sch``). The datasheet's area stays open in ``signoff/pending``.
+Four analog blocks are drawn: the ring core (6,868 µm², ``ring.toml``, row ``ring_area``, at most 10,000 µm²), the PFD (1,198 µm², ``pfd.toml``, row ``pfd_area``, at most 3,000 µm²), CP_l (18,053 µm², ``cp_track.toml``, row ``cp_track_area``, at most 20,000 µm²) and CP_h (6,764 µm², ``cp_acq.toml``, row ``cp_acq_area``, at most 8,000 µm²), each the bounding box of its own layout. The logic, placed and routed by the kit's OpenROAD flow scripts, takes a core of 66,501 µm² with 30,809 µm² of cells (``flow`` bench). The bias generator, the loop filter, the V-to-I stage, the level converter, the dividers, the retime flop and the output buffer are not drawn. The floorplan (``layout/floorplan.py``, below) places every block with estimates for those, and its box around all blocks and the routed logic measures 597 by 492 µm, 293,963 µm², of which the blocks take 124,297 µm². That figure is an estimate until the assembly is drawn, and the datasheet's area stays open in ``signoff/pending``.
 
 Ring core layout
 ----------------
@@ -879,7 +879,70 @@ Every bench that holds the ring simulates Magic's extraction of it, capacitance 
    * - inner: ``n1``, ``p1``, ``n2``, ``p2``; ``vr``
      - 85.7, 89.6, 89.5, 89.5; 446.1
 
-Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within 17.4 to 19.9 ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
+Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within 17.4 to 19.9 ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
+
+PFD layout
+----------
+
+The PFD is drawn by ``layout/pfd.tcl`` (``make layout``) in 55.6 by 21.6 µm, 1,198 µm², against the 3,000 µm² that its row allows, and passes the kit's DRC deck and LVS against ``cells/pfd.sch`` (``signoff run signoff/pfd.toml``). Its up and dn halves are mirror images about the vss tie, the up half above it and the dn half below, each a row of device columns with the NMOS devices next to the tie and the PMOS devices in the well beyond. The window sampler sits at the west end of both rows, the ramp resistor under the dn row and the ramp capacitor over the west end. Wires run on metal2 lanes along the rows, metal3 trunks across them and metal4 straps along the block. The PFD has no mirror or differential pair, so no device is drawn in a matched group; ``fb`` drives a dummy load under ``ref``'s clock inverter, so both inputs carry the same gates and wiring.
+
+The drawn wiring first made the reset overlap 274.6 ps at slow, over its 200 ps, and the window 2.04 ns (``nu`` and ``nd`` carry 15 to 18 fF where the schematic had 1 fF). The reset path and the pulse generator were resized on the schematic and the ramp resistor shortened from 40.5 to 34.4 µm (``doc/failures.rst``), and CP_h's copy of ``up`` and ``dn`` takes its input from ``nu`` and ``nd``, so that it puts no gate on ``up`` or ``dn``. An inverter's gate on each of ``upb`` and ``dnb`` brings CP_l's zero-error phase at fast and 125 °C back from -105.9 ps, where the drawn PFD had first moved it. On the extraction the reset overlap is 130.0, 179.9 and 95.0 ps at typical, slow and fast and the window 1.48, 1.87 and 1.15 ns (``pfd`` bench of ``signoff/pfd.toml``, run on the working tree before commit, the PFD as committed).
+
+CP_l and CP_h layout
+--------------------
+
+CP_l is drawn by ``layout/cp_track.tcl`` in 161.4 by 111.9 µm, 18,053 µm² (at most 20,000 µm²), and CP_h by ``layout/cp_acq.tcl`` in 108.4 by 62.4 µm, 6,764 µm² (at most 8,000 µm²). Both pass the kit's DRC deck and LVS against their schematics. Each pump's current mirrors are drawn as common-centroid arrays of unit fingers with dummies at the ends of every row (CP_h's tail mirror as one row centred on its reference). The steering pairs are drawn ABBA where their switches have two or more fingers and side by side between dummies where they have one, and the servo's and the buffer's input pairs are ABBA. Each script says which scheme each group uses. CP_l's inputs ``up``, ``upb``, ``dn`` and ``dnb`` enter on its west edge at 1 µm pitch, level with the PFD's outputs, and carry 12.3, 12.3, 11.9 and 11.8 fF of wiring. CP_l's script picks each trunk's column and each strap's height from the free tracks, and every wire is still a straight trunk or strap that the script states.
+
+The drawn pumps do not pump like their schematics. Their steering switches sit with their units across the arrays, so CP_l's four steering gate nets carry 166 to 193 fF of wiring against the 3 fF that the schematic and its drive inverters assume, and in the charge bench's deck at fast the extracted CP_l's charge does not rise with the phase offset (``doc/failures.rst``, Drawn pumps that do not pump through the PFD). Each pump's own configuration runs its deck on the extraction with an ideal bias and pulses of 90 ps: the net mismatch is 0.45, 1.72 and 0.59% for CP_l and 1.77, 2.94 and 1.27% for CP_h at typical, slow and fast, within ±20%, but the charge at zero phase error gives 27.6, -2.6 and 145.2 ps for CP_l against ±100 ps, and no rising charge at typical and fast for CP_h. Both rows stand in ``signoff/pending``, and the benches of ``signoff/pll.toml`` simulate both pumps' schematics until the switch blocks are drawn again beside drive sized for their wiring.
+
+.. list-table:: Wiring capacitance of each port, the sum of the extracted capacitances on the net, to ground and to every other net (fF)
+   :header-rows: 1
+
+   * - Block
+     - Port wiring
+   * - PFD
+     - ``ref`` 7.3, ``fb`` 7.2, ``up`` 4.3, ``upb`` 4.2, ``dn`` 4.6, ``dnb`` 3.9, ``up_h`` 3.7, ``dn_h`` 4.8, ``phase_err`` 1.1, ``vdd`` 61.0, ``vss`` 64.8
+   * - CP_l
+     - ``up`` 12.3, ``upb`` 12.3, ``dn`` 11.9, ``dnb`` 11.8, ``en`` 137.1, ``nsel`` 125.8, ``ibias`` 573.1, ``vcp`` 266.5, ``vcz`` 104.5, ``vdd`` 572.2, ``vss`` 1111.3
+   * - CP_h
+     - ``up`` 3.4, ``dn`` 5.0, ``en`` 12.0, ``nsel`` 4.7, ``ibias`` 277.0, ``vcp`` 79.6, ``vcz`` 45.0, ``vdd`` 206.9, ``vss`` 389.8
+
+``doc/img/pfd_pumps_layout.png`` shows the PFD, CP_l and CP_h from west to east at one scale.
+
+Floorplan
+---------
+
+Until the assembly is drawn, ``layout/floorplan.py`` places every block as a rectangle, the drawn ones at their size, and runs each wire between blocks from pin to pin as one horizontal leg on metal4 and one vertical leg on metal3, 0.3 µm wide between two neighbours. Its capacitance per micron comes from the kit's Magic extraction rules (area, fringe and sidewall), 0.20 fF/µm at the 0.7 µm spacing of the PFD-to-pump lines. The wire loads of ``spice/pll.spice`` are written from it (``python3 layout/floorplan.py spice``, held equal by a unit test), and the ``charge`` bench takes the same loads.
+
+.. list-table:: Wires between blocks
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Length, µm
+     - Load, fF
+   * - ``ref_clk``
+     - logic, PFD
+     - 131
+     - 30.6
+   * - ``fb``
+     - retime flop, PFD
+     - 21
+     - 5.1
+   * - ``up``, ``upb``, ``dn``, ``dnb``
+     - PFD, CP_l, side by side
+     - 2.4 each
+     - 0.5 each
+   * - ``up_h``; ``dn_h``
+     - PFD, CP_h
+     - 91; 89
+     - 16.9; 16.5
+   * - ``clk``
+     - level converter, dividers and output buffer
+     - 45
+     - 10.6
+
+CP_l sits east of the PFD with its inputs level with the PFD's outputs, so that the four lines run straight and equal, and CP_h north of CP_l, fed by its own copy of ``up`` and ``dn`` from the PFD's north edge. The loop filter lies east of CP_l, and the oscillator with its dividers west of the PFD.
 
 Corner crossings
 ----------------
@@ -1101,7 +1164,7 @@ After routing there are 1,804 standard cells (fill excluded) with 30,809 µm² o
 Plots
 -----
 
-``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and ``vcp`` after the 0.5 ns step at typical and N = 32 with the pump bound in each sense (the ``loop`` bench's settling runs: PFD, pumps, filter and bias on transistors, the oscillator behavioural on the fit of the extracted ring), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, and ``doc/img/ring_core_layout.png`` from the ring core's GDS. ``doc/img/lock_reset.png`` shows the lock from reset at N = 32 in the model, the logic's RTL in cocotb against the committed typical fit (``tests/cases/model_typical.json``, fitted to the block benches on the schematic netlists and the extracted ring core), with the ring's frequency, both filter nodes and the enables through the bias wait, the band search, acquisition on CP_h and tracking on CP_l up to the lock flag at 7.94 µs. ``make plots`` runs that case of the logic bench itself (case ``cold_start_n32`` with ``--trace``), so it needs no signoff run.
+``doc/img/tuning_typical.png`` shows the eight bands over the control window at typical (extracted ring, ``vco`` bench), ``doc/img/lock_typical.png`` the error and ``vcp`` after the 0.5 ns step at typical and N = 32 with the pump bound in each sense (the ``loop`` bench's settling runs: PFD, pumps, filter and bias on transistors, the oscillator behavioural on the fit of the extracted ring), and ``doc/img/phase_noise.png`` the phase noise by source at both N (estimate on the extracted ring, ``noise`` bench). ``make plots`` drew these three from the CI run named above, ``doc/img/ring_core_layout.png`` from the ring core's GDS and ``doc/img/pfd_pumps_layout.png`` from the PFD's and both pumps' GDS. ``doc/img/lock_reset.png`` shows the lock from reset at N = 32 in the model, the logic's RTL in cocotb against the committed typical fit (``tests/cases/model_typical.json``, fitted to the block benches on the schematic netlists and the extracted ring core), with the ring's frequency, both filter nodes and the enables through the bias wait, the band search, acquisition on CP_h and tracking on CP_l up to the lock flag at 7.94 µs. ``make plots`` runs that case of the logic bench itself (case ``cold_start_n32`` with ``--trace``), so it needs no signoff run.
 
 Limitations
 -----------

@@ -229,6 +229,9 @@ Refined charge points next to the first ones
 Charge runs out of order
   The pump bench combines the points of several charge runs, and a later run replaced only points within 5 ps of its own. Each cycle keeps about 5% of the charge step of the cycle before, so at typical, N = 32 and 0.6 V a point at -4.3 ps after a -150 ps cycle held more negative charge than one at -9.7 ps from the next run, and the bench stopped because the charge did not rise with the offset. A later run now replaces earlier points within the 15 ps of its own fine step.
 
+CP_h's own copy of up and dn at half size
+  CP_h first took its buffered copy of ``up`` and ``dn`` from a small inverter on ``nu`` (0.5 and 1 µm) into a half-size driver (2.6 and 3.8 µm), with CP_h's gates and 15.6 fF of floorplan wire on it. The charge bench stopped at typical, N = 32, 0.85 V, because CP_h's charge did not rise with the offset (+0.906 fC at +35 ps, +0.891 fC at +66 ps), and a scan of one run over -119 to +92 ps at 0.35 V jumped from -2.27 fC at +16 ps to -0.92 fC at +32 ps and +0.27 fC at +46 ps. The copy now has the same driver as ``up`` (5.2 and 7.6 µm) behind a 1 and 2 µm inverter, and the same scans rise smoothly, -1.57 to +0.12 fC at 0.35 V and -1.38 to +0.34 fC at 0.85 V (scratch decks of the charge bench, schematic, typical).
+
 Logic
 -----
 
@@ -339,6 +342,23 @@ Loop at fast that does not lock on the extracted ring
 
 Model tests on the fits of the ring as drawn
   With the typical fit of the drawn ring two unit tests of the model failed. The lock point at 0.620 V replaces band 3's table point at 0.6 V in the model's curve, so the free ring at 0.45 V runs 8e-5 away from the band table. The stand-in's lock case found its error tail rising from 3.3 to 4.6 ps towards the static offset, where the case expects it to decay. Both stay as listed misses (strict xfail), and the free ring's division by N is checked by a test of its own. On the fits taken again on 13c3eb0 the lock point of N = 32 lies in band 4, where its gain steps make the model's curve differ from the table by 4e-4 at 0.45 V, and the free-ring test now checks the lock band of N = 32 and stays a listed miss. The stand-in's lock case passes on those fits, and the cause of its earlier rise was not found.
+
+Pump and PFD layout
+-------------------
+
+Block configurations with an area row alone
+  The first ``signoff/cp_acq.toml``, ``cp_track.toml`` and ``pfd.toml`` held only their locked area row and ended in an error of the spec check, which wants a row of a drawn block measured by a bench. Each now runs its own deck on the extraction: the PFD bench with the reset overlap, and for each pump a deck of its own with an ideal bias (``benches/blocks/cp_track.sp``, ``cp_acq.sp``) that gives the net mismatch over the window and the charge at zero phase error from pulses of 90 ps.
+
+Drawn PFD's reset path slowed by its wiring
+  The first drawing of the PFD gave a reset overlap of 274.6 ps at slow against 200 ps, 195.4 ps at typical, and a window of 2.04 ns at slow against 2 ns (``pfd`` bench on its extraction, scratch configuration). ``nu`` and ``nd`` carried about 15 fF of wiring where the schematic had 1 fF, and ``yu``, ``yd``, ``xu`` and ``xd`` 5 to 7 fF. Taking the nu and nd wiring out of the extraction saved 47 ps at slow and taking out yu and yd 24 ps. A reordering of the columns cut ``nu`` to 13.5 fF but raised ``xu``, ``ua`` and ``pls`` and gave 277.1 ps, so it was dropped. On the schematic the reset pull-downs went from 1.2 to 1.8 µm, ``yu``'s and ``yd``'s PMOS from 3 to 4.4 µm, ``nu``'s and ``nd``'s NMOS from 3 to 6.6 µm, and the pulse generator's devices to twice their width, because with a shorter overlap the pulse at zero phase error no longer rewrote the window latch and the flag stayed set. The ramp resistor went from 40.5 to 34.4 µm to bring the window back near 1.45 ns. Smaller steps were tried on copies of the extraction (Mnur at 1.6, 2 and 2.4 µm, Mpux at 3.6 and 4.5 µm, Mnun at 4.5 µm, the latch's gate doubled), and at 1.8 and 6.6 µm the schematic's complements still reach full swing. CP_h's copy of ``up`` and ``dn`` was briefly taken from ``up`` and ``dn`` to keep its 3 µm of gate off ``nu``, which saved about 8 ps, but that put the copy's gate on ``up`` and ``dn`` and not on ``upb`` and ``dnb``, against design review case 21, so it takes ``nu`` and ``nd`` again. The extraction then gives 130.0, 179.9 and 95.0 ps of overlap and a window of 1.48, 1.87 and 1.15 ns at typical, slow and fast (``signoff run signoff/pfd.toml``, run before this commit, with the load on ``upb`` and ``dnb`` below).
+
+CP_l's zero-error phase at fast and hot on the drawn PFD
+  With the extracted PFD and the floorplan's loads, ``pump_zero_error_phase_crossed`` gave -105.9 ps at fast and 125 °C against ±100 ps (``signoff sim signoff/pll.toml charge --corner fast``, before this commit), where the schematic PFD had given -85.0 ps in the CI run of 186fa47. Scratch runs of the worst point (N = 24, 0.35 V) gave -105.6 ps as built, -97.1 ps with CP_l's former estimated wire loads put back, -36.4 ps with those loads and the PFD's schematic in place of its extraction, and -37.7 ps with 5 fF more on ``upb`` and ``dnb`` beside the extraction, so the drawn PFD moved CP_l's zero-error phase by about -60 ps, and load on ``upb`` and ``dnb`` brings it back at about 12 ps a femtofarad. The PFD now carries an inverter of 0.5 and 1 µm on each of ``upb`` and ``dnb`` as that load, drawn beside their drivers.
+
+Drawn pumps that do not pump through the PFD
+  Both pumps pass DRC and LVS, but their extractions do not pump like their schematics. In the charge bench's deck at fast, 0.35 V and N = 32, through the PFD's schematic, CP_l's extraction gave -0.340, -0.033, -0.010, +0.005 and -0.247 fC a cycle at offsets of -190, -39, +10, +60 and +110 ps, where its schematic gave -0.435 to +0.174 fC rising with the offset, and CP_h's extraction -4.72 to -2.21 fC against the schematic's -1.52 to +1.15 fC. The charge bench at fast stopped on CP_l's first run. Probes of that run showed CP_l's steering gate ``upi`` reaching only 0.9 V in the pulse and settling 300 ps after it. The drawing put 166 to 193 fF of wiring on CP_l's four steering gate nets (``upi``, ``upbi``, ``dni``, ``dnbi``), where the schematic had assumed 3 fF and its 2 and 4 µm drive inverters were sized for that, and 120 to 135 fF on each switched current-source node, because the switches of the four units sit with their units across the common-centroid arrays. CP_h's inner nets carried 28 to 111 fF. With every wiring capacitor taken out, each extraction gave its schematic's figures, so the devices and their connections are right and only the wiring is at fault.
+
+  Two reworks of each script were tried (scratch copies of the charge bench's deck, ``signoff run`` on each block). CP_l's switches were gathered into one group beside their drive inverters in five steps, which brought its gate nets to 107 to 114 fF and its area to 16,285 µm², but its charge still did not rise with the offset at any corner, and with its gate wiring scaled to a tenth it still did not. CP_h's mirrors were regrouped into columns under their own switches and its switches drawn one finger each, which brought its gate nets to 9 to 14 fF and its switched nodes to 9 to 19 fF. Its charge then rose with the offset only at fast and 0.85 V, and stayed 0.4 to 2.4 fC off elsewhere; with the gate wiring halved it still fell short by up to 1.2 fC. Both reworks also gave up the common-centroid or interdigitated grouping that the drawing rules ask for, so the first drawings, which keep it, are the ones committed, and the benches of ``signoff/pll.toml`` still simulate both pumps' schematics. The fix left is in the schematic first: wire loads on the steering gates and switched nodes of the size that a four-unit array draws, drive inverters sized for them, and the pump rows met again on the schematic, before the switch block is drawn beside its drivers.
 
 Logic flow
 ----------

@@ -1,10 +1,12 @@
-# capacitance extraction of the drawn ring core, flat, from its gds
+# capacitance extraction of one drawn block, flat, from its gds; the Makefile names the block in CELL
+# and runs this from build/layout/CELL/pex
+set cell $env(CELL)
 crashbackups stop
 drc off
-gds read ../ring_core.gds
-load ring_core
-flatten ring_core_flat
-load ring_core_flat
+gds read ../$cell.gds
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 extract do local
 ext2spice lvs
@@ -14,5 +16,5 @@ ext2spice cthresh 0
 extract no resistance
 extract do aliases
 extract all
-ext2spice -o ring_core_flat.spice
+ext2spice -o ${cell}_flat.spice
 quit -noprompt

@@ -1,8 +1,9 @@
-"""Adds the rhigh marker layers that Magic leaves out of its GDS.
+"""Adds the resistor marker layers that Magic leaves out of its GDS.
 
-Magic's IHP output style writes no EXTBlock (111/0) and no nSD (7/0) over an rhigh, so the kit's
-extraction sees plain poly there. Both are drawn as one box over each rhigh's heads and body, 0.18 um
-past the heads (Rhi.c) and 0.2 um past the sides (the salicide block), as the kit's rhigh cell has them.
+Magic's IHP output style writes no EXTBlock (111/0) over an rhigh or an rppd, and no nSD (7/0) over an
+rhigh, so the kit's extraction sees plain poly there. They are drawn as one box over each resistor's
+heads and body, 0.18 um past the heads (Rhi.c) and 0.2 um past the sides (the salicide block), as the
+kit's resistor cells have them. A block with no resistor passes through unchanged.
 """
 
 import sys
@@ -11,7 +12,7 @@ import klayout.db as db
 
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
-MARKERS = [(111, 0), (7, 0)]
+MARKERS = {"rhigh": [(111, 0), (7, 0)], "rppd": [(111, 0)]}
 SIDE_UM = 0.2
 END_UM = 0.18
 
@@ -24,19 +25,19 @@ def main(path):
     side, end = round(SIDE_UM / layout.dbu), round(END_UM / layout.dbu)
     marked = 0
     for cell in layout.each_cell():
-        if not cell.name.startswith("rhigh"):
+        kind = next((kind for kind in MARKERS if cell.name.startswith(kind)), None)
+        if kind is None:
             continue
         resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
         if db.Region(cell.shapes(body)).is_empty():
             sys.exit(f"markers: {cell.name} has no resistor body")
         box = resistor.bbox().enlarged(side, end)
-        for marker in MARKERS:
+        for marker in MARKERS[kind]:
             cell.shapes(layout.layer(*marker)).insert(box)
         marked += 1
-    if marked == 0:
-        sys.exit(f"markers: no rhigh cell in {path}")
-    layout.write(path)
-    print(f"markers: {marked} rhigh cells marked")
+    if marked:
+        layout.write(path)
+    print(f"markers: {marked} resistor cells marked in {path}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,13 @@
-"""Joins the fingers of each transistor in Magic's flat extraction of ring_core.
+"""Joins the fingers of each transistor in Magic's flat extraction of a drawn block.
 
-Magic gives every finger its own device, about 1,100 in all, which makes the loop benches several
-times slower than the schematic's 54 devices. Fingers with the same model, length, finger width,
+Magic gives every finger its own device (about 1,100 in the ring core), which makes the loop benches
+several times slower than the schematic's devices. Fingers with the same model, length, finger width,
 gate, bulk and pair of diffusion nets become one device of their summed width with ng fingers and
 their summed junction areas and perimeters, each finger's drain and source taken in the group's
 sense. Capacitors and other devices pass through, and the
 ports take the schematic's names and order.
 
-    merge.py FLAT.spice SCHEMATIC.spice > OUT.spice
+    merge.py CELL FLAT.spice SCHEMATIC.spice > OUT.spice
 """
 
 import re
@@ -52,7 +52,7 @@ def subckt_ports(text, name):
     raise NetlistError(f"no subckt {name}")
 
 
-def merge(flat_text, ports):
+def merge(flat_text, ports, cell):
     body = [card for card in cards(flat_text) if not card.lower().startswith((".subckt", ".ends", ".end"))]
     found = [card.split()[1:] for card in cards(flat_text) if card.lower().startswith(".subckt")]
     if len(found) != 1:
@@ -112,7 +112,7 @@ def merge(flat_text, ports):
     # sits near a decision; sorted by their nets and renamed, the netlist is the same every time
     kept += [f"C{number} {first} {second} {text}" for number, (first, second, _, text) in enumerate(sorted(capacitors))]
 
-    lines = [f".subckt ring_core {' '.join(ports)}"]
+    lines = [f".subckt {cell} {' '.join(ports)}"]
     for number, group in enumerate(groups.values()):
         lines.append(f"XM{number} {group['drain']} {group['gate']} {group['source']} {group['bulk']} {group['model']} "
                      f"w={group['w'] * 1e6:.4g}u l={group['l']} ng={group['ng']} "
@@ -123,17 +123,17 @@ def merge(flat_text, ports):
     return "\n".join(lines) + "\n", sum(group["ng"] for group in groups.values()), len(groups)
 
 
-def main(flat_path, schematic_path):
+def main(name, flat_path, schematic_path):
     try:
-        ports = subckt_ports(open(schematic_path).read(), "ring_core")
-        text, fingers, devices = merge(open(flat_path).read(), ports)
+        ports = subckt_ports(open(schematic_path).read(), name)
+        text, fingers, devices = merge(open(flat_path).read(), ports, name)
     except (OSError, NetlistError) as error:
         sys.exit(f"merge: {error}")
-    sys.stdout.write(f"* ring_core, extracted by Magic with capacitance only; {fingers} fingers joined into "
+    sys.stdout.write(f"* {name}, extracted by Magic with capacitance only; {fingers} fingers joined into "
                      f"{devices} devices by layout/merge.py\n" + text)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
     main(*sys.argv[1:])

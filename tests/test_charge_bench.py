@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,6 +60,31 @@ def test_zero_error_refines_across_a_kink(tmp_path):
     offset, _, points = bench.zero_error("p", "cp_track", 0.6, 32)
     assert offset == pytest.approx(50e-12, abs=0.1e-12)
     assert len(points) >= 4
+
+
+class Flattening(Linear):
+    """CP_h's charge at slow, N = 32 and 0.6 V through the drawn PFD: 9 uA far below its zero at
+    about 309 ps and 6 uA near it, between the points of one run of the charge bench."""
+
+    OFFSETS = [-180e-12, -30e-12, 120e-12, 225e-12, 276e-12, 306e-12, 340e-12]
+    CHARGES = [-3.84e-15, -2.50e-15, -1.09e-15, -0.468e-15, -0.196e-15, -0.016e-15, 0.19e-15]
+
+    def cycles(self, name, pump, vc, ratio, offsets):
+        self.runs += 1
+        found = []
+        for offset in offsets:
+            pins = offset + SKEW
+            q = float(np.interp(pins, self.OFFSETS, self.CHARGES))
+            found.append((pins, 0.7 * q, 0.3 * q))
+        return found
+
+
+def test_zero_error_far_out_on_a_flattening_charge(tmp_path):
+    # a line through every point stalled short of the zero, run after run
+    bench = Flattening(tmp_path, 0.0, 0.0)
+    offset, _, _ = bench.zero_error("p", "cp_acq", 0.6, 32)
+    assert offset == pytest.approx(308.7e-12, abs=0.5e-12)
+    assert bench.runs <= charge.ROUNDS
 
 
 def test_zero_error_out_of_range_fails(tmp_path):

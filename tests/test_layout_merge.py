@@ -29,7 +29,7 @@ def devices(text):
 
 
 def test_flipped_fingers_join_in_the_groups_sense():
-    text, fingers, count = merge(FLAT, PORTS)
+    text, fingers, count = merge(FLAT, PORTS, "ring_core")
     assert (fingers, count) == (3, 2)
     joined = devices(text)[0]
     assert joined[1:6] == ["a", "b", "vss", "vss", "sg13_lv_nmos"]
@@ -40,13 +40,13 @@ def test_flipped_fingers_join_in_the_groups_sense():
 
 
 def test_other_length_stays_apart():
-    text, _, _ = merge(FLAT, PORTS)
+    text, _, _ = merge(FLAT, PORTS, "ring_core")
     second = devices(text)[1]
     assert "l=0.5u" in second and "ng=1" in second and "w=2u" in second
 
 
 def test_ports_in_the_schematics_order_and_capacitors_kept_or_dropped():
-    text, _, _ = merge(FLAT, ["vss", "b", "a", "vdd"])
+    text, _, _ = merge(FLAT, ["vss", "b", "a", "vdd"], "ring_core")
     assert text.splitlines()[0] == ".subckt ring_core vss b a vdd"
     assert "C0 a vss 12f" in text
     assert "X3 a vdd vss rhigh l=0.5u w=8u" in text
@@ -55,27 +55,27 @@ def test_ports_in_the_schematics_order_and_capacitors_kept_or_dropped():
 
 def test_missing_port_fails():
     with pytest.raises(NetlistError, match="named out"):
-        merge(FLAT, PORTS + ["out"])
+        merge(FLAT, PORTS + ["out"], "ring_core")
 
 
 def test_garbled_value_fails():
     with pytest.raises(NetlistError, match="value"):
-        merge(FLAT.replace("ad=0.38p pd=2.38u as=0.68p", "ad=0.38q pd=2.38u as=0.68p"), PORTS)
+        merge(FLAT.replace("ad=0.38p pd=2.38u as=0.68p", "ad=0.38q pd=2.38u as=0.68p"), PORTS, "ring_core")
 
 
 def test_missing_area_fails():
     with pytest.raises(NetlistError, match="lacks ad"):
-        merge(FLAT.replace("X2 a b vss vss sg13_lv_nmos ad=0.38p ", "X2 a b vss vss sg13_lv_nmos "), PORTS)
+        merge(FLAT.replace("X2 a b vss vss sg13_lv_nmos ad=0.38p ", "X2 a b vss vss sg13_lv_nmos "), PORTS, "ring_core")
 
 
 def test_unknown_card_fails():
     with pytest.raises(NetlistError, match="cannot read the card"):
-        merge(FLAT.replace("C2 a body 3f", "R2 a body 3k"), PORTS)
+        merge(FLAT.replace("C2 a body 3f", "R2 a body 3k"), PORTS, "ring_core")
 
 
 def test_no_subckt_fails():
     with pytest.raises(NetlistError, match="0 subckts"):
-        merge(FLAT.replace(".subckt ring_core_flat", ""), PORTS)
+        merge(FLAT.replace(".subckt ring_core_flat", ""), PORTS, "ring_core")
 
 
 def test_capacitors_in_any_order_give_the_same_netlist():
@@ -84,7 +84,12 @@ def test_capacitors_in_any_order_give_the_same_netlist():
     ordered = FLAT.replace("C0 a vss 12f $ **FLOATING\nC1 b vss 0\nC2 a body 3f\n",
                            "C0 a vss 12f\nC1 b vss 2f\nC2 b vss 0\n")
     assert shuffled != ordered
-    first, _, _ = merge(shuffled, PORTS)
-    second, _, _ = merge(ordered, PORTS)
+    first, _, _ = merge(shuffled, PORTS, "ring_core")
+    second, _, _ = merge(ordered, PORTS, "ring_core")
     assert first == second
     assert [line for line in first.splitlines() if line.startswith("C")] == ["C0 a vss 12f", "C1 b vss 2f"]
+
+
+def test_subckt_takes_the_cells_name():
+    text, _, _ = merge(FLAT, PORTS, "cp_track")
+    assert text.splitlines()[0] == ".subckt cp_track a b vdd vss"

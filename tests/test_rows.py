@@ -79,7 +79,7 @@ def test_every_row_of_the_project_in_order():
     assert result.returncode == 0, result.stderr
     _, table = markdown_rows(result.stdout)
     assert list(table) == names
-    assert table["pump_zero_error_phase"][1:] == ["23.624", "", "", "-100 to 100 ps", "schematic"]
+    assert table["pump_zero_error_phase"][1:] == ["23.624", "", "", "-100 to 100 ps", "schematic, pfd extracted"]
     assert table["pfd_overlap"][1:4] == ["", "not run", "not run"]
 
 

@@ -28,12 +28,15 @@ XPF1 fmid sfb vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u ng=1
 XNF2 fb fmid 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1
 XPF2 fb fmid vdrv vdrv sg13_lv_pmos w=1.4u l=0.13u ng=1
 
-* device under test, loaded by both pumps' drive gates with the wires between the blocks, and the logic's input
-Xpfd ref fb up upb dn dnb phase_err vdd 0 pfd
-Cup up 0 27f
-Cdn dn 0 27f
-Cupb upb 0 23f
-Cdnb dnb 0 23f
+* device under test, loaded by the pumps' drive gates at about 1.7 fF/um with the floorplan's wires
+* (CP_l's 5.2 and 10 um on up and upb, CP_h's 6 um and 16.6 fF of run on up_h), and the logic's input
+Xpfd ref fb up upb dn dnb up_h dn_h phase_err vdd 0 pfd
+Cup up 0 9f
+Cdn dn 0 9f
+Cupb upb 0 17f
+Cdnb dnb 0 17f
+Cuph up_h 0 26f
+Cdnh dn_h 0 26f
 Cerr phase_err 0 5f
 
 .control

@@ -1,6 +1,6 @@
 # Ring PLL for the network-on-chip clock, IHP SG13G2
 
-This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by 24 or 32 and clocks the network-on-chip of a switch ASIC at 750 MHz or 1.0 GHz. It is built in IHP SG13G2 with the 1.2 V core devices and works from 1.14 to 1.26 V between -40 and 125 °C. The oscillator is a three-stage differential ring with two control inputs: the main input follows the loop filter's `vcp` node with gain K1, and a weaker input follows the `vcz` node with gain β·K1 (β < 0). Two gear-shifted charge pumps drive both nodes at once in a current ratio α, which raises the filter's effective capacitance. The acquisition pump CP_h acquires lock, and the matched tracking pump CP_l holds it. The logic starts the PLL, searches the band, hands the loop from CP_h to CP_l, watches the lock and the output frequency, and holds the registers. The ring core with its band switches is drawn in Magic, and every bench that holds it simulates its extracted netlist.
+This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by 24 or 32 and clocks the network-on-chip of a switch ASIC at 750 MHz or 1.0 GHz. It is built in IHP SG13G2 with the 1.2 V core devices and works from 1.14 to 1.26 V between -40 and 125 °C. The oscillator is a three-stage differential ring with two control inputs: the main input follows the loop filter's `vcp` node with gain K1, and a weaker input follows the `vcz` node with gain β·K1 (β < 0). Two gear-shifted charge pumps drive both nodes at once in a current ratio α, which raises the filter's effective capacitance. The acquisition pump CP_h acquires lock, and the matched tracking pump CP_l holds it. The logic starts the PLL, searches the band, hands the loop from CP_h to CP_l, watches the lock and the output frequency, and holds the registers. The ring core, the PFD and both pumps are drawn in Magic. Every bench that holds the ring core or the PFD simulates its extracted netlist; the drawn pumps' extractions do not pump through the PFD yet, so the benches simulate the pumps' schematics.
 
 ```
                  +-----+  up/dn  +------+  vcp  +--------+        +-------+  clk   +---------+
@@ -23,7 +23,7 @@ CI's time, clean clone of 186fa47: 67.3 minutes of wall time and 444.1 CPU minut
 
 Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`. CI's limits are 40 minutes on 8 cores, 200 CPU minutes and 100 minutes on 2 cores; the wall time on 8 cores, the CPU minutes and the time on 2 cores are over, the last also over the 120 minutes that CI allows in all, and stand in `signoff/pending` (`ci_time`) with the cuts made (`doc/failures.rst`, CI over its time).
 
-The ring core with its band switches is drawn (`layout/ring_core.tcl`), and every bench that holds it simulates its extraction, capacitance only, beside the other blocks' schematics. `doc/rows.py` wrote the second table from the run's `values.csv` (`make rows`), and the first was typed from `ring.toml`'s `values.csv`, whose area has no corner. In the Source column, "schematic, ring_core extracted" means the ring core's extraction beside the other blocks' schematics, and "model" means the loop model fitted to the block benches of the same corner. The loop rows (`lock_typical`, `lock_corners`, `ref_spur`, `static_phase`, `model_agreement`, `power` and the three N = 24 rows) come from the `loop` bench's two runs, and the table below it says which run made each figure. A figure given as a range is the least and greatest over samples or points.
+The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn, and every bench that holds them simulates their extraction, capacitance only, beside the other blocks' schematics. CP_l and CP_h are drawn too (`layout/cp_track.tcl`, `layout/cp_acq.tcl`) and pass DRC, LVS and their area rows, but their extractions do not pump through the PFD, so `signoff/pll.toml` simulates their schematics and their rows of charge at zero phase error stand in `signoff/pending`. `doc/rows.py` wrote both tables from the run's `values.csv` files (`make rows`). In the Source column, "schematic, ring_core, pfd extracted" means those blocks' extractions beside the other blocks' schematics, and "model" means the loop model fitted to the block benches of the same corner. The loop rows (`lock_typical`, `lock_corners`, `ref_spur`, `static_phase`, `model_agreement`, `power` and the three N = 24 rows) come from the `loop` bench's two runs, and the table below it says which run made each figure. A figure given as a range is the least and greatest over samples or points.
 
 | Row | About | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -120,13 +120,13 @@ One unit test is kept as a listed miss (strict xfail) on the fits of the ring as
 
 Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. On the quieter V-to-I stage the `vco` and `model` benches were run again at every crossing (commit 2978673). At slow transistors with fast passives the pushing point at 1.08 V, 60 mV below the specified supply, starts from a second DC state of the V-to-I stage's reference loop with the ring 29 to 38% fast, so `supply_pushing` reads 4764 MHz/V there; a supply step and a power-up ramp to 1.08 V reached the normal state, and the case stands in `signoff/pending`. Every other row held at every crossing.
 
-Open items stand in `signoff/pending`, which `make test` prints: the area of the blocks that are not drawn (the PFD, CP_l and CP_h among them), the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, the V-to-I stage's second state at 1.08 V at slow transistors with fast passives, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
+Open items stand in `signoff/pending`, which `make test` prints: the drawn pumps, whose extractions do not pump through the PFD, with their rows of charge at zero phase error, the IP's area, which is the floorplan's estimate until the assembly is drawn, the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, the V-to-I stage's second state at 1.08 V at slow transistors with fast passives, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
 
 ## Using it
 
 The project needs the tools of this kind of machine on the path: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Magic, Netgen, OpenROAD with the kit's stock flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), a Python (`$PYTHON_EXE`) with KLayout's module, and `signoff`, the sign-off tool, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The Python packages that the project imports (numpy, scipy, matplotlib, pytest, cocotb 2.1.0, klayout) come from the package registry.
 
-Build everything from source (xschem netlists, the synthesised logic and divider with their SPICE netlists, and the ring core's GDS and extracted netlist):
+Build everything from source (xschem netlists, the synthesised logic and divider with their SPICE netlists, and the drawn blocks' GDS and extracted netlists):
 
     make all
 
@@ -134,7 +134,7 @@ Run the tests and the sign-off, and print the open items:
 
     make test
 
-Both commands first run `make setup`, which stops with the name of the first tool or kit that the machine lacks and installs the Python packages with `pip`. `.ci/run` installs the system packages it uses, runs the same two commands and prints its wall time and CPU minutes, children included. `make test` runs the unit tests, then `signoff run` on `signoff/ring.toml` (the drawn ring core) and `signoff/pll.toml` (every row of the specification). Other targets are `make layout` (the ring core's GDS under `build/layout/` and its extraction), `make loop CORNER=typical` (the loop bench's two runs at both ratios at one corner outside signoff), `make -j6 loop-all` (the whole transistor loop at every corner and both ratios, results gathered in `build/loop/whole.txt`), `make logic` (synthesis alone), `make flow` (the logic placed and routed under `build/flow/`), `make plots` (the datasheet's plots from the last sign-off run, and the lock from reset in the model with the logic) and `make rows` or `make rows-rst` (the table of every row from the last sign-off run).
+Both commands first run `make setup`, which stops with the name of the first tool or kit that the machine lacks and installs the Python packages with `pip`. `.ci/run` installs the system packages it uses, runs the same two commands and prints its wall time and CPU minutes, children included. `make test` runs the unit tests, then `signoff run` on `signoff/ring.toml`, `signoff/pfd.toml`, `signoff/cp_track.toml` and `signoff/cp_acq.toml` (the drawn blocks, each on its own) and `signoff/pll.toml` (every row of the specification), every one of them even after one has failed, and fails if any did. Other targets are `make layout` (each drawn block's GDS and extraction under `build/layout/CELL/`), `make loop CORNER=typical` (the loop bench's two runs at both ratios at one corner outside signoff), `make -j6 loop-all` (the whole transistor loop at every corner and both ratios, results gathered in `build/loop/whole.txt`), `make logic` (synthesis alone), `make flow` (the logic placed and routed under `build/flow/`), `make plots` (the datasheet's plots from the last sign-off run, and the lock from reset in the model with the logic) and `make rows` or `make rows-rst` (the table of every row from the last sign-off run).
 
 Each command bench of `signoff/pll.toml` runs through `benches/own_folder`, which gives it the project read-only but for its own run folder, `$SIGNOFF_DIR`, in a mount namespace of its own, so that a bench that writes anywhere else in the project fails. The namespace needs root, as in CI, and the wrapper stops with a one-line message where it cannot make one or where `$SIGNOFF_DIR` is not a folder. Run by hand, the flow and logic benches take their run folder from `--out`.
 
