@@ -159,7 +159,7 @@ The project as built, with the ring core drawn, the logic routed and the model a
      - serious once drawn, ``pump_zero_error_phase_crossed``, ``static_phase``
      - not run here before the fix: the PFD and pumps were not drawn
      - CP_h takes its own copy of ``up`` and ``dn`` from the PFD's ``nu`` and ``nd`` through an inverter and a driver of ``up``'s size, so ``up``, ``upb``, ``dn`` and ``dnb`` carry only CP_l's gates. The PFD is drawn with its outputs at 1 µm pitch level with CP_l's inputs, and the floorplan (``layout/floorplan.py``) runs the four lines straight and side by side (2.4 µm, 0.5 fF each) and CP_h's copy 89 to 91 µm to CP_h. An inverter's gate on each of ``upb`` and ``dnb`` centres CP_l's zero-error phase on the drawn PFD (``doc/failures.rst``). The extracted PFD carries 4.3, 4.2, 4.6 and 3.9 fF on ``up``, ``upb``, ``dn`` and ``dnb``, and the drawn CP_l 12.3, 12.3, 11.9 and 11.8 fF.
-     - ``charge`` bench on the extracted PFD with the floorplan's loads at every corner and the crossed temperature (rows ``pump_zero_error_phase``, 39.7 ps at typical and 28.0 ps at fast, and ``pump_zero_error_phase_crossed``, -72.8 ps at fast and 125 °C, where the drawn PFD first gave -105.9 ps; ``signoff sim signoff/pll.toml charge`` on the working tree before commit). The pumps in it are still their schematics: their drawn extractions do not pump through the PFD and stand in ``signoff/pending`` (``pumps_extracted``).
+     - ``charge`` bench on the extracted PFD with the floorplan's loads at every corner and the crossed temperature (rows ``pump_zero_error_phase``, 40.0, 44.7 and 27.9 ps at typical, slow and fast, and ``pump_zero_error_phase_crossed``, 75.8 ps at slow and -40 °C and -72.7 ps at fast and 125 °C, clean-clone CI run of f27d977; the drawn PFD first gave -105.9 ps at fast and 125 °C). The pumps in it are still their schematics: their drawn extractions do not pump through the PFD and stand in ``signoff/pending`` (``pumps_extracted``).
    * - 22
      - Supply and ground coupling into the filter is seen by no bench, because every supply is ideal and the extraction is capacitance only.
      - moderate, ``ref_spur`` once drawn

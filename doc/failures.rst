@@ -355,6 +355,9 @@ Drawn PFD's reset path slowed by its wiring
 CP_l's zero-error phase at fast and hot on the drawn PFD
   With the extracted PFD and the floorplan's loads, ``pump_zero_error_phase_crossed`` gave -105.9 ps at fast and 125 °C against ±100 ps (``signoff sim signoff/pll.toml charge --corner fast``, before this commit), where the schematic PFD had given -85.0 ps in the CI run of 186fa47. Scratch runs of the worst point (N = 24, 0.35 V) gave -105.6 ps as built, -97.1 ps with CP_l's former estimated wire loads put back, -36.4 ps with those loads and the PFD's schematic in place of its extraction, and -37.7 ps with 5 fF more on ``upb`` and ``dnb`` beside the extraction, so the drawn PFD moved CP_l's zero-error phase by about -60 ps, and load on ``upb`` and ``dnb`` brings it back at about 12 ps a femtofarad. The PFD now carries an inverter of 0.5 and 1 µm on each of ``upb`` and ``dnb`` as that load, drawn beside their drivers.
 
+Charge search stalled short of CP_h's zero
+  With the drawn PFD, the charge bench stopped at slow on CP_h at N = 32 and 0.6 V, with no zero of the net charge after four runs, and again after eight. CP_h's zero lies near +309 ps there, and its charge rises at about 9 µA far below it and 6 µA near it, so the straight line through every point found so far put each new pair of offsets at 276 and 306 ps, run after run. The search now extrapolates through the two points nearest the zero, and a unit test on those charges finds 308.7 ps where the former search stops with an error (``tests/test_charge_bench.py``). The rerun at slow then gave 44.7 ps for ``pump_zero_error_phase`` and 75.8 ps at -40 °C (``signoff sim signoff/pll.toml charge --corner slow``, before commit).
+
 Drawn pumps that do not pump through the PFD
   Both pumps pass DRC and LVS, but their extractions do not pump like their schematics. In the charge bench's deck at fast, 0.35 V and N = 32, through the PFD's schematic, CP_l's extraction gave -0.340, -0.033, -0.010, +0.005 and -0.247 fC a cycle at offsets of -190, -39, +10, +60 and +110 ps, where its schematic gave -0.435 to +0.174 fC rising with the offset, and CP_h's extraction -4.72 to -2.21 fC against the schematic's -1.52 to +1.15 fC. The charge bench at fast stopped on CP_l's first run. Probes of that run showed CP_l's steering gate ``upi`` reaching only 0.9 V in the pulse and settling 300 ps after it. The drawing put 166 to 193 fF of wiring on CP_l's four steering gate nets (``upi``, ``upbi``, ``dni``, ``dnbi``), where the schematic had assumed 3 fF and its 2 and 4 µm drive inverters were sized for that, and 120 to 135 fF on each switched current-source node, because the switches of the four units sit with their units across the common-centroid arrays. CP_h's inner nets carried 28 to 111 fF. With every wiring capacitor taken out, each extraction gave its schematic's figures, so the devices and their connections are right and only the wiring is at fault.
 

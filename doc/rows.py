@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+# a drawn block's area has no corner
+BOX = re.compile(r"the bounding box of \S+")
 
 
 class Garbled(Exception):
@@ -66,8 +68,8 @@ def read_values(path, rows, corners):
             name, where = entry["row"], entry["where"]
             if name not in units:
                 raise Garbled(f"{place}: row {name!r} is in no [[spec]] of the configuration")
-            corner = re.split(r"[ ,]", where, maxsplit=1)[0]
-            if corner not in corners:
+            corner = "box" if BOX.fullmatch(where) else re.split(r"[ ,]", where, maxsplit=1)[0]
+            if corner != "box" and corner not in corners:
                 raise Garbled(f"{place}: {where!r} names no corner of the configuration ({', '.join(corners)})")
             try:
                 value = float(entry["value"])
@@ -108,9 +110,10 @@ def source(row, netlists, drawn):
     about = row.get("about", "")
     if re.match(r"(model|cocotb with the model)\b", about):
         return "model"
-    if netlists == ["configured"] and ":" in about:
-        return about.split(":")[0]
     cells = drawn.get(row.get("figure", "").split(".")[0], [])
+    if netlists == ["configured"] and ":" in about:
+        text = about.split(":")[0]
+        return f"{text}, {', '.join(cells)} extracted" if cells else text
     text = ", ".join({"layout": "extracted"}.get(netlist, netlist) for netlist in netlists)
     return f"{text}, {', '.join(cells)} extracted" if cells and text == "schematic" else text
 
@@ -119,7 +122,10 @@ def tabulate(rows, corners, found, drawn):
     table, absent = [], []
     for row in rows:
         name = row["name"]
-        if name in found:
+        if name in found and "box" in found[name]["corners"]:
+            cells = [f"{figure(found[name]['corners']['box'])} (bounding box, no corner)"] + [""] * (len(corners) - 1)
+            netlist = source(row, found[name]["netlists"], drawn)
+        elif name in found:
             cells = [figure(found[name]["corners"][corner]) if corner in found[name]["corners"] else "" for corner in corners]
             netlist = source(row, found[name]["netlists"], drawn)
         else:

@@ -109,3 +109,26 @@ def test_garbled_input_fails(case, words):
     assert result.returncode != 0
     assert words in result.stderr
     assert result.stdout == ""
+
+
+# a drawn block's area has no corner
+
+def test_area_goes_in_the_first_corner():
+    result = run("md", CASES / "rows_box.csv", CASES / "rows_box.toml")
+    assert result.returncode == 0, result.stderr
+    _, table = markdown_rows(result.stdout)
+    assert table["area"][1:] == ["1198.4 (bounding box, no corner)", "", "", "at most 3000 um2", "extracted"]
+    assert table["gain"][1:4] == ["52.5", "", ""]
+
+
+def test_bounding_box_without_its_cell_fails():
+    result = run("md", CASES / "rows_box_garbled.csv", CASES / "rows_box.toml")
+    assert result.returncode != 0
+    assert "names no corner" in result.stderr
+
+
+def test_configured_deck_names_its_drawn_cells():
+    result = run("md", CASES / "rows_box.csv", CASES / "rows_box.toml")
+    assert result.returncode == 0, result.stderr
+    _, table = markdown_rows(result.stdout)
+    assert table["overlap"][1:] == ["130", "", "", "at most 200 ps", "transistors, ring extracted"]

@@ -17,41 +17,50 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 186fa47 with an empty HOME, which ran the unit tests (642 passed, 1 listed miss) and ended in SIGNOFF PASS on `signoff/ring.toml` and on `signoff/pll.toml` at the typical, slow and fast corners, with all 38 items of its spec check met and all three planted faults caught.
+The rows tables below come from one run of `.ci/run` on a clean clone of commit f27d977 with an empty HOME, which ran the unit tests (660 passed, 1 listed miss), ended in SIGNOFF PASS on `signoff/ring.toml`, `signoff/pfd.toml` and `signoff/pll.toml` at the typical, slow and fast corners, with all 39 items of the last one's spec check met and all three of its planted faults caught, and in SIGNOFF OPEN on `signoff/cp_track.toml` and `signoff/cp_acq.toml`, whose rows of charge at zero phase error stand in `signoff/pending`. The loop table, the other figures and the paragraphs after them were typed from the clean-clone CI run of 186fa47, before the PFD was drawn, and were not taken again.
 
-CI's time, clean clone of 186fa47: 67.3 minutes of wall time and 444.1 CPU minutes on 8 cores, over the 40 minutes and the 200 CPU minutes (the spec check of `signoff/pll.toml` 53.5 minutes of wall time, its faults 10.8, the loop bench 190.4 CPU minutes over the three corners). On an earlier machine, on which every bench took about half its CPU minutes of this one (the flow, whose sources did not change, 6.3 against 13.1), the clean clone of 0321b65 took 33.5 minutes of wall time and 226.3 CPU minutes on 8 cores, and 129.1 minutes of wall time and 253.3 CPU minutes on 2 cores (`taskset -c 0,1`), also in SIGNOFF PASS on both configurations; no run on 2 cores was made on 186fa47.
+CI's time, clean clone of f27d977: 63.4 minutes of wall time and 388.2 CPU minutes on 8 cores, over the 40 minutes and the 200 CPU minutes (the spec check of `signoff/pll.toml` 43.7 minutes of wall time, its faults 9.4, the loop bench 161.8 CPU minutes over the three corners, the charge bench 39.3). The clean clone of 186fa47 had taken 67.3 minutes and 444.1 CPU minutes on the same kind of machine. On an earlier machine, on which every bench took about half its CPU minutes of this one (the flow, whose sources did not change, 6.3 against 13.1), the clean clone of 0321b65 took 33.5 minutes of wall time and 226.3 CPU minutes on 8 cores, and 129.1 minutes of wall time and 253.3 CPU minutes on 2 cores (`taskset -c 0,1`), also in SIGNOFF PASS on both configurations; no run on 2 cores was made on 186fa47 or f27d977.
 
 Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`. CI's limits are 40 minutes on 8 cores, 200 CPU minutes and 100 minutes on 2 cores; the wall time on 8 cores, the CPU minutes and the time on 2 cores are over, the last also over the 120 minutes that CI allows in all, and stand in `signoff/pending` (`ci_time`) with the cuts made (`doc/failures.rst`, CI over its time).
 
-The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn, and every bench that holds them simulates their extraction, capacitance only, beside the other blocks' schematics. CP_l and CP_h are drawn too (`layout/cp_track.tcl`, `layout/cp_acq.tcl`) and pass DRC, LVS and their area rows, but their extractions do not pump through the PFD, so `signoff/pll.toml` simulates their schematics and their rows of charge at zero phase error stand in `signoff/pending`. `doc/rows.py` wrote both tables from the run's `values.csv` files (`make rows`). In the Source column, "schematic, ring_core, pfd extracted" means those blocks' extractions beside the other blocks' schematics, and "model" means the loop model fitted to the block benches of the same corner. The loop rows (`lock_typical`, `lock_corners`, `ref_spur`, `static_phase`, `model_agreement`, `power` and the three N = 24 rows) come from the `loop` bench's two runs, and the table below it says which run made each figure. A figure given as a range is the least and greatest over samples or points.
+The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn, and every bench that holds them simulates their extraction, capacitance only, beside the other blocks' schematics. CP_l and CP_h are drawn too (`layout/cp_track.tcl`, `layout/cp_acq.tcl`) and pass DRC, LVS and their area rows, but their extractions do not pump through the PFD, so `signoff/pll.toml` simulates their schematics and their rows of charge at zero phase error stand in `signoff/pending`. `doc/rows.py` wrote both tables from the run's `values.csv` files (`make rows` for the second, and `doc/rows.py md VALUES --config signoff/CONFIG.toml` for each drawn block's configuration in the first). The PFD bench is a plain deck, so its rows' Source says "transistors"; it simulates the extracted PFD. In the Source column, "schematic, ring_core, pfd extracted" means those blocks' extractions beside the other blocks' schematics, and "model" means the loop model fitted to the block benches of the same corner. The loop rows (`lock_typical`, `lock_corners`, `ref_spur`, `static_phase`, `model_agreement`, `power` and the three N = 24 rows) come from the `loop` bench's two runs, and the table below it says which run made each figure. A figure given as a range is the least and greatest over samples or points.
 
+<!-- generated by doc/rows.py from build/signoff/CONFIG/spec/values.csv of ring, pfd, cp_track and cp_acq, CI run of f27d977 -->
 | Row | About | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| `ring_area` | extracted layout: ring core with its band switches, current legs and load capacitors | 6867.9 (bounding box, no corner) | | | at most 10000 µm² | layout |
-| `ring_start` | extracted ring with its level converter: four full cycles within the sequencer's bias wait, from power-up at band 0 | 19.284 | 19.893 | 17.423 | at most 512 ns | extracted |
+| `ring_area` | extracted layout: ring core with its band switches, current legs and load capacitors | 6867.9 (bounding box, no corner) |  |  | at most 10000 um2 | extracted |
+| `ring_start` | extracted ring with its level converter: four full cycles within the sequencer's bias wait, from power-up at band 0 with the control and band currents below the window's bottom | 19.284 | 19.893 | 17.423 | at most 512 ns | extracted |
+| `pfd_area` | extracted layout: tristate PFD with its reset path, window sampler and output drivers, CP_h's buffered copy of up and dn included | 1198.4 (bounding box, no corner) |  |  | at most 3000 um2 | extracted |
+| `pfd_drawn_overlap` | extracted PFD alone: width of the up and dn pulses at zero phase error | 129.98 | 179.85 | 95.03 | at most 200 ps | extracted |
+| `cp_track_area` | extracted layout: CP_l with its transfer path, servo, idle-node buffer, unit select and dummies | 18053 (bounding box, no corner) |  |  | at most 20000 um2 | extracted |
+| `cp_track_drawn_mismatch` | extracted CP_l alone, nominal devices, from an ideal bias: net current into the filter, up minus down over their mean, worst of 0.35, 0.6 and 0.85 V at N = 32 and 24 | 0.44766 | 1.7196 | 0.58612 | -20 to 20 % | extracted |
+| `cp_track_drawn_zero_error` | extracted CP_l alone at N = 32 and 0.6 V, from an ideal bias and pulses of 90 ps (the PFD's shortest reset overlap) through two inverters: the offset at which a cycle's net charge would cancel, from equal pulses and up 100 ps longer | 27.615 | -2.6059 | 145.21 | -100 to 100 ps | extracted |
+| `cp_acq_area` | extracted layout: CP_h with its transfer path, servo and unit select | 6764.2 (bounding box, no corner) |  |  | at most 8000 um2 | extracted |
+| `cp_acq_drawn_mismatch` | extracted CP_h alone, nominal devices, from an ideal bias: net current into the filter, up minus down over their mean, worst of 0.35, 0.6 and 0.85 V at N = 32 and 24 | 1.7731 | 2.938 | 1.269 | -20 to 20 % | extracted |
+| `cp_acq_drawn_zero_error` | extracted CP_h alone at N = 32 and 0.6 V, from an ideal bias and pulses of 90 ps (the PFD's shortest reset overlap) through two inverters: the offset at which a cycle's net charge would cancel, from equal pulses and up 100 ps longer, at most half of the smallest lock window (1 ns), as acquire_static_phase allows | 999 | -7.705 | 999 | -500 to 500 ps | extracted |
 
-<!-- generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of 186fa47 -->
+<!-- generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of f27d977 -->
 | Row | About | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | `vco_low_end` | transistors: lowest frequency of the lowest band inside the control window | 446.91 | 405.13 | 497.55 | at most 750 MHz | schematic, ring_core extracted |
 | `vco_high_end` | transistors: highest frequency of the highest band inside the control window | 1488 | 1313.8 | 1657.9 | at least 1000 MHz | schematic, ring_core extracted |
 | `vco_band_overlap` | transistors: least overlap of adjacent bands, as a share of the upper band's lowest frequency | 13.816 | 11.272 | 15.892 | at least 5 % | schematic, ring_core extracted |
 | `pump_mismatch` | transistors: net current into the filter (into vcp less out of vcz), up minus down over their mean, worse pump and worst point of the control window | -12.016 to 14.601 |  |  | -20 to 20 % | schematic |
-| `lock_time` | model with the logic: reset to the lock flag, band search included | 8.294 | 8.87 | 9.414 | at most 40 µs | model |
-| `relock_time` | model with the logic: N from 32 to 24 to the lock flag, band search included | 9.7 | 9.804 | 9.1 | at most 20 µs | model |
-| `bandwidth_n24` | model: tracking closed-loop -3 dB bandwidth at N = 24 | 0.7415 | 0.601 | 1.1043 | 0.5 to 1.2 MHz | model |
-| `bandwidth_n32` | model: tracking closed-loop -3 dB bandwidth at N = 32 | 0.8809 | 0.6345 | 1.1136 | 0.5 to 1.2 MHz | model |
-| `peaking_n24` | model: tracking closed-loop peaking at N = 24 | 1.552 | 1.4625 | 1.671 | at most 2 dB | model |
-| `peaking_n32` | model: tracking closed-loop peaking at N = 32 | 1.2604 | 1.3185 | 1.6042 | at most 2 dB | model |
-| `jitter` | model estimate from simulated oscillator and pump noise: rms, 10 kHz to 15.6 MHz, worse of N = 24 and N = 32 | 10.291 |  |  | at most 15 ps | model |
-| `jitter_stretch` | model estimate, stretch | 10.291 |  |  | at most 12 ps (stretch) | model |
-| `lock_typical` | transistors: the closed loop reaches and holds lock | 1 |  |  | at least 1 | schematic, ring_core extracted |
-| `lock_corners` | transistors: the closed loop reaches and holds lock | 1 | 1 | 1 | at least 1 | schematic, ring_core extracted |
-| `ref_spur` | transistors, locked at 1.0 GHz with the pump row's bound added in the adverse sense: reference spur | -86.807 | -96.188 | -78.871 | at most -35 dBc | schematic, ring_core extracted |
-| `ref_spur_stretch` | transistors: reference spur, stretch | -86.807 | -96.188 | -78.871 | at most -45 dBc (stretch) | schematic, ring_core extracted |
-| `static_phase` | transistors, locked, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error | 18.58 | 24.458 | 16.76 | at most 200 ps | schematic, ring_core extracted |
-| `model_agreement` | transistors against the model on the same phase step: largest phase difference over the step size | 13.34 to 13.344 | 12.639 to 12.64 | 13.443 to 15.58 | at most 20 % | schematic, ring_core extracted |
-| `power` | schematic at 1.0 GHz: supply power of the whole IP, logic included | 8.232 |  |  | at most 20 mW | schematic, ring_core extracted |
+| `lock_time` | model with the logic: reset to the lock flag, band search included | 8.294 | 8.742 | 9.414 | at most 40 µs | model |
+| `relock_time` | model with the logic: N from 32 to 24 to the lock flag, band search included | 9.636 | 9.766 | 9.036 | at most 20 µs | model |
+| `bandwidth_n24` | model: tracking closed-loop -3 dB bandwidth at N = 24 | 0.6578 | 0.5161 | 1.0267 | 0.5 to 1.2 MHz | model |
+| `bandwidth_n32` | model: tracking closed-loop -3 dB bandwidth at N = 32 | 0.8338 | 0.5766 | 1.045 | 0.5 to 1.2 MHz | model |
+| `peaking_n24` | model: tracking closed-loop peaking at N = 24 | 1.4602 | 1.4788 | 1.4147 | at most 2 dB | model |
+| `peaking_n32` | model: tracking closed-loop peaking at N = 32 | 1.5371 | 1.3102 | 1.3536 | at most 2 dB | model |
+| `jitter` | model estimate from simulated oscillator and pump noise: rms, 10 kHz to 15.6 MHz, worse of N = 24 and N = 32 | 11.055 |  |  | at most 15 ps | model |
+| `jitter_stretch` | model estimate, stretch | 11.055 |  |  | at most 12 ps (stretch) | model |
+| `lock_typical` | transistors: the closed loop reaches and holds lock | 1 |  |  | at least 1 | schematic, pfd, ring_core extracted |
+| `lock_corners` | transistors: the closed loop reaches and holds lock | 1 | 1 | 1 | at least 1 | schematic, pfd, ring_core extracted |
+| `ref_spur` | transistors, locked at 1.0 GHz with the pump row's bound added in the adverse sense: reference spur | -85.663 | -89.199 | -73.957 | at most -35 dBc | schematic, pfd, ring_core extracted |
+| `ref_spur_stretch` | transistors: reference spur, stretch | -85.663 | -89.199 | -73.957 | at most -45 dBc (stretch) | schematic, pfd, ring_core extracted |
+| `static_phase` | transistors, locked, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error | 14.658 | 24.82 | 16.375 | at most 200 ps | schematic, pfd, ring_core extracted |
+| `model_agreement` | transistors against the model on the same phase step: largest phase difference over the step size | 9.9882 to 11.76 | 14.71 to 14.712 | 15.66 to 15.662 | at most 20 % | schematic, pfd, ring_core extracted |
+| `power` | schematic at 1.0 GHz: supply power of the whole IP, logic included | 8.248 |  |  | at most 20 mW | schematic, pfd, ring_core extracted |
 | `logic_bench` | cocotb with the model: failed checks of the self-checking bench | 0 |  |  | at most 0 | model |
 | `reset_test` | Icarus: outputs unknown after reset | 0 |  |  | at most 0 | Icarus |
 | `monitor_detect` | cocotb with the model: windows to flag a 2% frequency error, worst of both signs and both ratios | 2 |  |  | at most 2 | model |
@@ -60,19 +69,20 @@ The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn,
 | `setup_slack` | routed logic: worst setup slack at the slow and fast corners with a 5% derate | 1.011 |  |  | at least 0 ns | routed logic |
 | `hold_slack` | routed logic: worst hold slack at the slow and fast corners with a 5% derate | 0.0952 |  |  | at least 0 ns | routed logic |
 | `pump_systematic` | transistors, nominal devices: net pump mismatch of the worse pump at the worst window point, half the locked bound | 0.43136 | 1.4387 | 0.41395 | -10 to 10 % | schematic |
-| `pump_zero_error_phase` | transistors: static phase error from CP_l's charge at zero phase error through the PFD, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32 | 23.798 | 38.288 | -17.761 | -100 to 100 ps | schematic |
-| `pump_zero_error_phase_crossed` | transistors: static phase error from CP_l's charge at zero phase error through the PFD at the crossed temperature, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32 |  | -36.032 | -85.028 | -100 to 100 ps | schematic |
-| `pump_leakage` | transistors: net current into the filter with CP_l idle and CP_h off | 0.052821 | 0.50966 | 0.104 | at most 3 nA | schematic |
-| `pfd_overlap` | transistors: width of the up and dn pulses at zero phase error |  | 168.2 | 89.76 | at most 200 ps | schematic |
-| `pfd_window_low` | transistors: smallest phase error flagged by the window sampler, reference early or late | 1.418 | 1.7696 | 1.1347 | at least 1 ns | schematic |
-| `pfd_window_high` | transistors: largest phase error left unflagged by the window sampler, reference early or late | 1.4179 | 1.7696 | 1.125 | at most 2 ns | schematic |
+| `pump_zero_error_phase` | transistors: static phase error from CP_l's charge at zero phase error through the PFD, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32 | 39.988 | 44.666 | 27.911 | -100 to 100 ps | schematic, pfd extracted |
+| `pump_zero_error_phase_crossed` | transistors: static phase error from CP_l's charge at zero phase error through the PFD at the crossed temperature, worst of 0.35, 0.6 and 0.85 V at N = 24 and 32 |  | 75.802 | -72.694 | -100 to 100 ps | schematic, pfd extracted |
+| `pump_leakage` | transistors: net current into the filter with CP_l idle and CP_h off | 0.052825 | 0.50967 | 0.104 | at most 3 nA | schematic |
+| `pfd_overlap` | transistors: width of the up and dn pulses at zero phase error |  | 179.85 | 95.03 | at most 200 ps | transistors |
+| `pfd_window_low` | transistors: smallest phase error flagged by the window sampler, reference early or late | 1.4765 | 1.867 | 1.164 | at least 1 ns | transistors |
+| `pfd_window_high` | transistors: largest phase error left unflagged by the window sampler, reference early or late | 1.4763 | 1.8673 | 1.1543 | at most 2 ns | transistors |
 | `outbuf_runt` | transistors: runt pulses at clk_out over a sweep of the enable's edges | 0 | 0 | 0 | at most 0 | schematic |
 | `drift_margin` | transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other | 0.063703 | 0.11188 | 0.10834 | at least 0 V | schematic, ring_core extracted |
 | `supply_pushing` | transistors: magnitude of the ring's frequency change per volt of supply at the lock point of each N, worst of 60 mV down and up | 40.187 | 60.398 | 59.176 | at most 100 MHz/V | schematic, ring_core extracted |
+| `acquire_static_phase` | model fit: CP_h's static phase error from its charge at zero phase error at the lock points of N = 24 and 32, the larger, as a share of the corner's lock window, which the lock indicator needs for 64 cycles | 12.313 | 18.181 | 9.3907 | at most 50 % | model |
 | `supply_step_drops` | model with the logic: falls of the lock flag while the supply steps by 60 mV down and up in 5 ns, and back, at N = 32 and 24, the ring moved as its measured response moves it, both senses of the pump row's bound | 0 | 0 | 0 | at most 0 | model |
-| `lock_n24` | transistors at N = 24: the settling run locks, and in the ten cycles on transistors every period holds N ring cycles and the error falls after the phase step | 1 | 1 | 1 | at least 1 | schematic, ring_core extracted |
-| `static_phase_n24` | transistors, settling run at 750 MHz, the worse sense of the pump row's bound, before any trim: magnitude of the static phase error once settled | 51.685 | 49.958 | 15.813 | at most 200 ps | schematic, ring_core extracted |
-| `ref_spur_n24` | transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur | -78.155 | -89.403 | -67.82 | at most -35 dBc | schematic, ring_core extracted |
+| `lock_n24` | transistors at N = 24: the settling run locks, and in the ten cycles on transistors every period holds N ring cycles and the error falls after the phase step | 1 | 1 | 1 | at least 1 | schematic, pfd, ring_core extracted |
+| `static_phase_n24` | transistors, settling run at 750 MHz, the worse sense of the pump row's bound, before any trim: magnitude of the static phase error once settled | 66.933 | 65.944 | 14.778 | at most 200 ps | schematic, pfd, ring_core extracted |
+| `ref_spur_n24` | transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur | -71.374 | -87.112 | -71.265 | at most -35 dBc | schematic, pfd, ring_core extracted |
 
 Loop figures of the same run, by the run that made them (`loop` bench, both N at each corner):
 
@@ -92,7 +102,7 @@ Loop figures of the same run, by the run that made them (`loop` bench, both N at
 | power of the analog core and divider, N = 32; N = 24, mW | 7.87; 7.44 | 7.13; 6.36 | 8.86; 7.98 | ten transistor cycles |
 | CPU minutes: fit, steady lock points, settling N = 32 and 24, CP_l measured again N = 32 and 24, transistors N = 32 and 24, logic power, whole bench | 9.3, 3.3, 13.1, 12.0, 1.4, 1.4, 11.4, 9.4, 13.1, 75.3 | 8.0, 2.8, 14.6, 13.7, 1.3, 1.3, 9.2, 8.3, -, 60.0 | 9.6, 2.7, 8.7, 8.6, 1.6, 1.7, 11.8, 9.9, -, 55.1 | `loop` bench |
 
-Other figures that no row judges, from the same run:
+Other figures that no row judges, from the CI run of 186fa47:
 
 | figure | typical | slow | fast | bench, source |
 |---|---|---|---|---|
@@ -102,7 +112,7 @@ Other figures that no row judges, from the same run:
 | supply step of 60 mV in 5 ns, largest phase error in lock, ps | 712 | 1715 | 847 | `model`, with the logic |
 | supply ripple at 31.25 MHz for -35 dBc of spur, mV peak | 2.85 | 2.75 | 2.85 | `model`, the ring's step responses |
 
-The row `acquire_static_phase`, CP_h's static phase error at the lock points from its charge at zero phase error as a share of the lock window (at most 50%), was added after this run and is not in the table above. From the run's printed errors and windows its figure is 11.5, 17.4 and 8.4% at typical, slow and fast (`model` bench fit).
+The row `acquire_static_phase`, CP_h's static phase error at the lock points from its charge at zero phase error as a share of the lock window (at most 50%), gave 12.3, 18.2 and 9.4% at typical, slow and fast in the run of f27d977 (`model` bench fit).
 
 The `noise` bench gives 8.35 ps rms at N = 32 and 10.29 ps at N = 24 (10 kHz to 15.6 MHz, estimate on the extracted ring at typical), of which the V-to-I stage gives 7.08 and 8.47 ps, the ring stages 3.05 and 3.74 ps, CP_l 2.22 and 3.01 ps and the filter 2.30 and 3.33 ps. With the whole IP's 8.23 mW, the figure of merit 10·log10(σ²·P / 1 mW) is -212.4 dB at N = 32 and -210.6 dB at N = 24. The V-to-I stage gives 28.4 and 23.1 nV/√Hz at 1 MHz referred to `vcp`, over its budget of 20 nV/√Hz, and the jitter at N = 24 misses the project's target of 8 ps. Both stand in `signoff/pending`. `doc/img/phase_noise.png` shows the phase noise by source.
 
