@@ -42,11 +42,11 @@ layout: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds build/layout/$(
 # each drawn block in its own folder: magic draws it from layout/CELL.tcl, checks its own rules and
 # writes the GDS; the benches simulate the extraction, fingers joined, capacitance to every named net
 define drawn
-build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/primitives.tcl layout/write.tcl layout/markers.py
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/primitives.tcl layout/write.tcl layout/markers.py build/xschem/$(1).spice
 	@rm -rf $$(@D) && mkdir -p $$(@D)
 	cd $$(@D) && CELL=$(1) magic -dnull -noconsole -rcfile $$(MAGICRC) ../../../layout/write.tcl > magic.log 2>&1
 	@grep -q '^drc errors 0$$$$' $$(@D)/magic.log || { tail -20 $$(@D)/magic.log; exit 1; }
-	$$(PYTHON_EXE) layout/markers.py $$@
+	$$(PYTHON_EXE) layout/markers.py $$@ build/xschem/$(1).spice
 
 build/layout/$(1)/$(1).pex.spice: build/layout/$(1)/$(1).gds layout/extract.tcl layout/merge.py build/xschem/$(1).spice
 	@rm -rf $$(@D)/pex && mkdir -p $$(@D)/pex

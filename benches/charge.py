@@ -157,7 +157,7 @@ class Bench:
             except charge.BracketError:
                 # CP_h's charge flattens as it nears zero far from zero offset, and a line through
                 # every point then stalls short of the zero; the two points nearest it do not
-                guess = charge.estimate(*zip(*sorted(sorted(points, key=lambda point: abs(point[1]))[:2])))
+                guess = charge.estimate(*zip(*sorted(points, key=lambda point: abs(point[1]))[:2]))
                 if abs(guess) > LIMIT:
                     raise BenchError(f"{name}: the net charge would cancel at {guess * 1e9:.2f} ns, outside the lock window")
                 offsets = [guess - FINE, guess + FINE]

@@ -6,8 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-# drawn cells are simulated from their extraction, as signoff does through the layout key
-DRAWN = {cell: f"build/layout/{cell}/{cell}.pex.spice" for cell in ("ring_core", "pfd", "cp_track", "cp_acq")}
+CONFIG = ROOT / "signoff/pll.toml"
 
 
 class CornerError(ValueError):
@@ -38,9 +37,18 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(Path(folder).resolve())}
 
 
+def drawn():
+    """Extracted netlist of each cell with a layout key in signoff/pll.toml, which signoff simulates
+    in its place."""
+    with open(CONFIG, "rb") as stream:
+        cells = tomllib.load(stream).get("cell", [])
+    return {cell["name"]: cell["extracted"] for cell in cells if "layout" in cell and "extracted" in cell}
+
+
 def cell_netlists(cells):
     """The netlist text of cells: a drawn cell's extraction, the others' schematics."""
-    paths = [ROOT / DRAWN.get(cell, f"build/xschem/{cell}.spice") for cell in cells]
+    extracted = drawn()
+    paths = [ROOT / extracted.get(cell, f"build/xschem/{cell}.spice") for cell in cells]
     missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
     if missing:
         raise CornerError(f"no netlist {', '.join(missing)}: run make all")
