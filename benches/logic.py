@@ -7,6 +7,7 @@ own time from zero.
 """
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -730,8 +731,12 @@ class BenchError(RuntimeError):
     pass
 
 
+# the cases run in this many simulators at once, each case in its own folder
+WORKERS = 4
+
+
 def simulate(selected, folder, trace=False):
-    from cocotb_tools.runner import get_results, get_runner
+    from cocotb_tools.runner import get_runner
 
     for path in (str(HERE), str(ROOT)):
         if path not in sys.path:
@@ -744,41 +749,51 @@ def simulate(selected, folder, trace=False):
     except SystemExit:
         raise BenchError(f"the RTL does not build, see {build / 'build.log'}") from None
 
-    records = []
-    for case in selected:
-        where = folder / case.name
-        where.mkdir(parents=True, exist_ok=True)
-        record = where / "record.json"
-        results = where / "results.xml"
-        for stale in (record, results, where / "trace.json"):
-            stale.unlink(missing_ok=True)
-        env = {"LOGIC_CASE": json.dumps(asdict(case)), "LOGIC_RECORD": str(record)}
-        if trace:
-            env["LOGIC_TRACE"] = str(where / "trace.json")
-        try:
-            runner.test(test_module="logic", hdl_toplevel="pll_logic", build_dir=build, test_dir=where,
-                        extra_env=env, seed=1, results_xml=str(results), log_file=where / "test.log")
-        except SystemExit:
-            pass
-        try:
-            total, failed = get_results(results)
-            found = Record(**json.loads(record.read_text()))
-        except (OSError, RuntimeError, ValueError, TypeError) as error:
-            found = Record(case.name, misses=[f"the case did not run to its end: {error}"])
-            total, failed = 1, 1
-        if failed and not found.misses:
-            found.misses.append("the simulator reported a failure")
-        records.append(found)
-    return records
+    # each case's simulator is a process of its own, so a thread is enough to wait for it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda case: run_case(build, folder / case.name, case, trace), selected))
+
+
+def run_case(build, where, case, trace):
+    """One case in a simulator of its own, on the RTL built in build; its record, with a miss where
+    the case did not run to its end."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    where.mkdir(parents=True, exist_ok=True)
+    record = where / "record.json"
+    results = where / "results.xml"
+    for stale in (record, results, where / "trace.json"):
+        stale.unlink(missing_ok=True)
+    env = {"LOGIC_CASE": json.dumps(asdict(case)), "LOGIC_RECORD": str(record)}
+    if trace:
+        env["LOGIC_TRACE"] = str(where / "trace.json")
+    runner = get_runner("icarus")
+    try:
+        # the RTL is built already, so this build finds it up to date and only sets the runner up
+        runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="pll_logic", build_args=["-g2012"],
+                     build_dir=build, timescale=("1ns", "1ps"), log_file=where / "build.log")
+        runner.test(test_module="logic", hdl_toplevel="pll_logic", build_dir=build, test_dir=where,
+                    extra_env=env, seed=1, results_xml=str(results), log_file=where / "test.log")
+    except SystemExit:
+        pass
+    try:
+        _, failed = get_results(results)
+        found = Record(**json.loads(record.read_text()))
+    except (OSError, RuntimeError, ValueError, TypeError) as error:
+        found = Record(case.name, misses=[f"the case did not run to its end: {error}"])
+        failed = 1
+    if failed and not found.misses:
+        found.misses.append("the simulator reported a failure")
+    return found
 
 
 def reset_test(folder, sources, name):
     image = folder / f"reset_{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(RESET_BENCH),
-                               *map(str, sources)], capture_output=True, text=True, timeout=300)
+                               *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError(f"reset test ({name}) does not compile:\n{compiled.stderr}")
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / f"reset_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BenchError(f"reset test ({name}) exited with {result.returncode}:\n{result.stdout}{result.stderr}")

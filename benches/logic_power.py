@@ -165,11 +165,8 @@ def power_mw(folder, header, vdd, ratio):
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, **spiceinit(folder))
     (folder / "logic_power.sp").write_text(deck(Path(header).resolve(), vdd, ratio))
-    try:
-        done = subprocess.run(["ngspice", "-b", "logic_power.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=3600)
-    except subprocess.TimeoutExpired:
-        raise PowerError("ngspice ran over an hour") from None
+    done = subprocess.run(["ngspice", "-b", "logic_power.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
     (folder / "logic_power.log").write_text(log)
     if done.returncode:

@@ -102,11 +102,7 @@ class Simulator:
         wave = self.workdir / f"{name}.txt"
         if wave.exists():
             wave.unlink()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True, text=True,
-                                  timeout=600)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran over 10 minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         self.runs += 1
         if done.returncode != 0:

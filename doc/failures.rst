@@ -43,6 +43,8 @@ CI over its time
 
   On a slower machine, on which the flow, whose sources did not change, took 12.6 CPU minutes against 6.3, the clean-clone run of 186fa47, the first with the quieter V-to-I stage and the supply steps, ended in SIGNOFF PASS in 67.3 minutes and 444.1 CPU minutes on 8 cores: the loop bench 190.4 CPU minutes over the three corners, the vco bench 50.0 with its pushing runs, the noise bench 21.6, the model bench 36.6, the charge bench 43.5, the logic bench 13.3 and the flow 12.6. The clean-clone run of 35475be, started while five ``signoff sim`` runs of the crossings and two scratch decks held five of the eight cores, ended in SIGNOFF FAIL: the ``vco`` bench at typical had not finished after its 30 minutes of wall time (10 minutes with signoff's patience of 3), at its last pushing point, and every other item, the three planted faults included, passed. Run alone afterwards in the same clone (``signoff sim signoff/pll.toml vco --corner typical``), the bench finished in 15 minutes of wall time and 14.5 CPU minutes, with the figures of the run of 186fa47, its five rows met. A bench's time-out on a shared machine is not a figure of the design, and the run with nothing beside it stands.
 
+  The CI run of 83ea279 ended in SIGNOFF FAIL after 84.5 minutes and 522.6 CPU minutes: the ``logic_bench`` row failed in the spec check, so the logic fault could not be judged. The part of that run's output on record does not show the bench's own message. The same bench run alone on the same commit met its four rows in 10.0 minutes of wall time and 9.92 CPU minutes (``signoff sim signoff/pll.toml logic``), and in the clean-clone run of f27d977 it had taken 15.6 minutes of wall time beside the loop runs against signoff's 20, so a time-out on the slower, loaded machine is the likely cause. The bench now runs its 51 cases in four simulators at once, each case in its own folder as before: 5.3 minutes of wall time and 15.2 CPU minutes with every case's verdict as before (``signoff sim signoff/pll.toml logic``, with about ten other simulations holding the eight cores, where the bench alone had taken 9.92 CPU minutes). The loop bench runs the two senses of the pump bound side by side, since they are independent runs, and takes each run's CPU time from its own exit status; its figures at typical equal those of the run of f27d977 to the printed digit (``signoff sim signoff/pll.toml loop --corner typical``). The time-outs in seconds that some benches and unit tests set on their own runs were removed, so that only signoff's ``minutes`` and CI's own limit bound a run.
+
 Ring time step of the ten transistor cycles
   The ten cycles' ring runs at most 1/50 of a ring cycle a step, as the steady reading of the lock points does, to which the model's oscillator is set. At 40 steps a cycle the ring ran about 7.5e-4 slow against that reading and drifted +24 ps a cycle in the quiet cycles, and at 100 steps about 1e-3 fast, -30 ps a cycle (typical, N = 32, ``signoff sim`` of the loop bench in a copy of 0321b65). The quiet cycles' straight line does not take such a drift out, since the pumps answer it, and the fall after the 0.5 ns phase step came to 98.7 and 42.2 ps against the model's 77.5 ps, 27% and 46% apart, against 75.7 ps and 2.4% at 50 steps; N = 24 gave 26% and 42%. The settling run and its comparison with the model did not move. The ring keeps the steady reading's 50 steps a cycle; any change to one of the two steps must change the other with it.
 

@@ -13,8 +13,8 @@ def run_bench(workdir, sources, defines=()):
     image = workdir / "fb_divider_tb.vvp"
     flags = [f"-D{name}" for name in defines]
     subprocess.run(["iverilog", "-g2012", *flags, "-o", str(image), str(BENCH), *map(str, sources)],
-                   check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     found = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(found) == 1, "no failure count in:\n" + result.stdout

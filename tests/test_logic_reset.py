@@ -12,8 +12,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2
 def unknown_outputs(workdir, sources):
     image = workdir / "reset_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(BENCH),
-                    *map(str, sources)], check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+                    *map(str, sources)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     found = re.findall(r"^reset_unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
     assert len(found) == 1, result.stdout
@@ -26,7 +26,7 @@ def test_rtl(tmp_path):
 
 
 def test_gate_level(tmp_path):
-    subprocess.run(["make", "-s", "logic"], cwd=ROOT, check=True, timeout=600)
+    subprocess.run(["make", "-s", "logic"], cwd=ROOT, check=True)
     sources = [ROOT / "build" / "logic" / "pll_logic.v", KIT / "sg13g2_stdcell.v", KIT / "sg13g2_udp.v"]
     count, log = unknown_outputs(tmp_path, sources)
     assert count == 0, log

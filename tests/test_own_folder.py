@@ -32,7 +32,7 @@ def confined(root, command, run="build/signoff/run", cwd=None, wrapper=True):
     if run is not None:
         env["SIGNOFF_DIR"] = str(run)
     prefix = [str(root / "benches" / "own_folder")] if wrapper else []
-    return subprocess.run(prefix + command, cwd=cwd or root, env=env, capture_output=True, text=True, timeout=60)
+    return subprocess.run(prefix + command, cwd=cwd or root, env=env, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("target", ["build/signoff/run/result.txt", "{root}/build/signoff/run/result.txt"])

@@ -19,7 +19,7 @@ PORTS = (["ref_clk", "tap", "rst_n", "phase_err", "pclk", "presetn", "psel", "pe
 
 
 def build():
-    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 

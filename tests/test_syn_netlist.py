@@ -11,7 +11,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2
 
 
 def build():
-    subprocess.run(["make", "-s", "divider"], cwd=ROOT, check=True, timeout=300)
+    subprocess.run(["make", "-s", "divider"], cwd=ROOT, check=True)
 
 
 def kit_ports():
@@ -57,5 +57,5 @@ def test_equivalent_to_rtl():
     build()
     env = dict(os.environ, TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-q", "-c", "syn/fb_divider_equiv.tcl"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
