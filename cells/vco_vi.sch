@@ -10,14 +10,14 @@ C {opin.sym} 240 0 0 0 {name=p3 lab=ictl}
 C {opin.sym} 360 0 0 0 {name=p4 lab=iband}
 C {iopin.sym} 480 0 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 600 0 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=2u w=79.2u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=2u w=77.6u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
-as=15.642p ad=15.048p ps=98.96u pd=94.4u}
+as=15.326p ad=14.744p ps=97.28u pd=92.8u}
 C {lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {senses vgs over r1b, wide for gm} 120 180 0 0 0.2 0.2 {}
+T {senses vgs over r1b, wide for gm, trimmed for r3} 120 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MP2 l=4u w=792u ng=198 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=151.68p ad=150.48p ps=875.84u pd=867.24u}
@@ -34,10 +34,10 @@ C {lab_pin.sym} 1380 200 0 0 {name=l10 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1420 230 0 1 {name=l11 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1420 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {drives the band line} 1520 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R3 w=3.3u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R3 w=3.3u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 1 {name=l13 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 2100 230 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {caps loop current, no high state} 2220 180 0 0 0.2 0.2 {}
+T {caps loop current, mp2 drops out before mp5} 2220 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=MP1 l=1u w=52.8u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
 as=10.6412p ad=10.032p ps=67.3415u pd=62.68u}

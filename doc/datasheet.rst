@@ -886,7 +886,7 @@ Every bench that holds the ring simulates Magic's extraction of it, capacitance 
    * - inner: ``n1``, ``p1``, ``n2``, ``p2``; ``vr``
      - 85.7, 89.6, 89.5, 89.5; 446.1
 
-Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core/ring_core.pex.spice``). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within 17.4 to 19.9 ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
+Each figure is the sum of the extracted capacitances on the net, to ground and to every other net (``build/layout/ring_core/ring_core.pex.spice``, from ``make layout`` on commit f27d977, whose layout scripts are those of this release). From power-up at band 0, with the control and band currents below the window's bottom, the ring gives four cycles at the level converter's output within 17.4 to 19.9 ns of the supply (extracted, ``ring`` bench of ``signoff/ring.toml``, row ``ring_start``, at most 512 ns, the sequencer's bias wait).
 
 PFD layout
 ----------
@@ -902,7 +902,7 @@ CP_l is drawn by ``layout/cp_track.tcl`` in 161.4 by 111.9 µm, 18,053 µm² (at
 
 The drawn pumps do not pump like their schematics. Their steering switches sit with their units across the arrays, so CP_l's four steering gate nets carry 166 to 193 fF of wiring against the 3 fF that the schematic and its drive inverters assume, and in the charge bench's deck at fast the extracted CP_l's charge does not rise with the phase offset (``doc/failures.rst``, Drawn pumps that do not pump through the PFD). Each pump's own configuration runs its deck on the extraction with an ideal bias and pulses of 90 ps: the net mismatch is 0.45, 1.72 and 0.59% for CP_l and 1.77, 2.94 and 1.27% for CP_h at typical, slow and fast, within ±20%, but the charge at zero phase error gives 27.6, -2.6 and 145.2 ps for CP_l against ±100 ps, and no rising charge at typical and fast for CP_h. Both rows stand in ``signoff/pending``, and the benches of ``signoff/pll.toml`` simulate both pumps' schematics until the switch blocks are drawn again beside drive sized for their wiring.
 
-.. list-table:: Wiring capacitance of each port, the sum of the extracted capacitances on the net, to ground and to every other net (fF)
+.. list-table:: Wiring capacitance of each port, the sum of the extracted capacitances on the net, to ground and to every other net (fF), from ``make layout`` on commit f27d977
    :header-rows: 1
 
    * - Block
@@ -921,7 +921,7 @@ Floorplan
 
 Until the assembly is drawn, ``layout/floorplan.py`` places every block as a rectangle, the drawn ones at their size, and runs each wire between blocks from pin to pin as one horizontal leg on metal4 and one vertical leg on metal3, 0.3 µm wide between two neighbours. Its capacitance per micron comes from the kit's Magic extraction rules (area, fringe and sidewall), 0.20 fF/µm at the 0.7 µm spacing of the PFD-to-pump lines. The wire loads of ``spice/pll.spice`` are written from it (``python3 layout/floorplan.py spice``, held equal by a unit test), and the ``charge`` bench takes the same loads.
 
-.. list-table:: Wires between blocks
+.. list-table:: Wires between blocks (``python3 layout/floorplan.py table`` on commit f27d977, an estimate)
    :header-rows: 1
 
    * - Net
@@ -1094,7 +1094,7 @@ The ``vco`` and ``model`` benches were run again at every crossing on the quiete
    * - supply pushing, MHz/V
      - 76.3
      - 61.7
-     - 4764 (second operating point at 1.08 V)
+     - 77.9
      - 44.5
      - 74.7
      - at most 100
@@ -1141,7 +1141,7 @@ The ``vco`` and ``model`` benches were run again at every crossing on the quiete
      - 4.09
      - no row
 
-At ``slow_bcs`` the supply pushing missed its row. Its figure comes from three operating points of the ring at 1.08, 1.14 and 1.20 V, each started from ngspice's DC solution, and at 1.08 V that solution is a second state of the V-to-I stage's reference loop, with 8.9 mA of supply current against 6.5 mA and the ring 29 and 38% fast at the lock points of N = 32 and 24. A supply step from 1.14 to 1.08 V in 5 ns and a power-up ramp to 1.08 V, both at the N = 32 lock point, reached the normal state, with 6.53 mA at 2 µs and the ring at about 991.5 MHz (scratch decks on the same cells), about -144 MHz/V between 1.14 and 1.08 V against the bench's point at 1.14 V. The model bench's fit, which steps the supply from the running state, settled 0.15% slow after the 60 mV fall, and no supply step dropped the lock flag. The second state lies 60 mV below the specification's lowest supply, and the case stands in ``signoff/pending``. Every other row held at every crossing. At ``slow_cold`` and at ``fast_hot`` with 1.26 V the supply steps took the error past the corner's lock window for fewer than 32 consecutive cycles.
+At ``slow_bcs`` the supply pushing first read 4764 MHz/V, because the pushing point at 1.08 V started from a second DC state of the V-to-I stage's reference loop, with the ring 29 and 38% fast at the lock points of N = 32 and 24. R3 was lengthened from 10 to 20 µm and MN1 trimmed from 79.2 to 77.6 µm, which leaves the loop one operating point at every corner and supply from 0.90 to 1.26 V and moves its currents at typical by at most 0.003% (``doc/failures.rst``). The ``vco`` bench then gave 77.9 MHz/V at ``slow_bcs``, with 510 and 1556 MHz, 7.25% of overlap and 0.121 V left after drift (``signoff sim signoff/crossings.toml vco --corner slow_bcs`` on the circuits of commit 83ea279 with the change); the table's other figures at ``slow_bcs`` are from the stage before the change. Every other row held at every crossing. At ``slow_cold`` and at ``fast_hot`` with 1.26 V the supply steps took the error past the corner's lock window for fewer than 32 consecutive cycles.
 
 Logic
 -----

@@ -365,6 +365,8 @@ Drawn pumps that do not pump through the PFD
 
   Two reworks of each script were tried (scratch copies of the charge bench's deck, ``signoff run`` on each block). CP_l's switches were gathered into one group beside their drive inverters in five steps, which brought its gate nets to 107 to 114 fF and its area to 16,285 µm², but its charge still did not rise with the offset at any corner, and with its gate wiring scaled to a tenth it still did not. CP_h's mirrors were regrouped into columns under their own switches and its switches drawn one finger each, which brought its gate nets to 9 to 14 fF and its switched nodes to 9 to 19 fF. Its charge then rose with the offset only at fast and 0.85 V, and stayed 0.4 to 2.4 fC off elsewhere; with the gate wiring halved it still fell short by up to 1.2 fC. Both reworks also gave up the common-centroid or interdigitated grouping that the drawing rules ask for, so the first drawings, which keep it, are the ones committed, and the benches of ``signoff/pll.toml`` still simulate both pumps' schematics. The fix left is in the schematic first: wire loads on the steering gates and switched nodes of the size that a four-unit array draws, drive inverters sized for them, and the pump rows met again on the schematic, before the switch block is drawn beside its drivers.
 
+  A third attempt on CP_l took its extraction apart by wiring class (copies of the extracted netlist with one class of wiring capacitors scaled or removed, scratch copies of the charge bench's deck through the extracted PFD at fast 0.35 V, typical 0.6 V, slow 0.6 V with N = 24 and fast 0.85 V). Each of four classes stops the pumping alone, and the first hides the others. The steering gates barely switch (``upi`` peaks at 0.885 V and ``dni`` at 0.343 V at fast), so at typical and slow the extraction moves about zero charge at every offset. With drive inverters four times wider the gates switch, but every femtofarad of coupling from a gate line to a switched current-source node then moves about C·vdd between ``vbuf`` and the filter each cycle (0.7 to 1.1 fC for 1 fF added from ``upbi`` to a switched node), and the 120 to 135 fF on each switched node, whose mirror drains run across the arrays, gave -3.34 to -6.95 fC. The charge-cancelling nodes carry 27 to 51 fF of wiring against their 1.7 to 3.1 µm capacitors (+0.96 to +1.27 fC alone), and the rest of the wiring about 0.1 fC. A cascode on every unit and on both replicas beside the switches, biased from ``vbpt`` and ``ibias``, moves the long drain wiring to a node that does not switch: with it, the wider drivers, and the gate and cancelling wiring taken out, the charge rose with the offset and sat -0.10 to +0.21 fC off the cascoded schematic, where 1 fF from ``upbi`` behind the cascode moved 0.1 to 0.2 fC. The cascodes cost mismatch at fast (3σ of 19.2% at 0.3 µm against 15.8%, ``signoff sim`` of the ``pump`` bench on a copy of the schematic) and were not taken into the schematic. Loads added to the schematic at typical set the budget: about 5 aC of charge error for each femtofarad on a gate net and 7.5 aC on a switched node, so agreement within 0.03 fC allows roughly 4 fF a net, where the drawing has 120 to 190 fF. A redraw of the committed placement with the straps ordered so that each gate strap runs between quiet ones (DRC and LVS clean, 18,706 µm²) brought the gate nets to 154 to 176 fF and the largest imbalance of a gate's coupling to a switched node to 1.5 fF, but still moved no charge at typical and slow. With a NAND or NOR followed by an 8/16 µm inverter on each gate net (netlist copies of that redraw) it pumped at typical, 0.2 to 2 fC off its schematic, and the buffers moved the schematic's own figures by up to 0.2 fC, so the redraw was not kept. The drawing that the figures ask for is a new switch block: cascodes, switches and cancelling capacitors of each unit together, drivers beside them, and gate lines shielded from every net that carries pump current. That has not been drawn, and the rows stay in ``signoff/pending``.
+
 Logic flow
 ----------
 
@@ -381,7 +383,7 @@ Corner crossings
 ----------------
 
 Second operating point of the V-to-I stage at slow transistors with fast passives
-  At ``slow_bcs`` (ss, 125 °C, fast passives) the ``vco`` bench gave 4764 MHz/V of supply pushing against its 100 MHz/V (``signoff sim signoff/crossings.toml vco --corner slow_bcs`` on commit 2978673). Its point at 1.08 V, 60 mV below the corner's supply, started from ngspice's DC solution, which there is a second state of the reference loop, 8.9 mA of supply current against 6.5 mA, with the ring 29% fast at the lock point of N = 32 and 38% at N = 24. A step from 1.14 to 1.08 V in 5 ns and a power-up ramp to 1.08 V reached the normal state (scratch decks at the N = 32 lock point, 6.53 mA at 2 µs, the ring near 991.5 MHz), and the model bench's fit at the same crossing, which steps the supply from the running state, settled 0.15% slow and dropped no lock. The start-up path that would keep the loop out of the second state was not changed here, and the case stands in ``signoff/pending``.
+  At ``slow_bcs`` (ss, 125 °C, fast passives) the ``vco`` bench gave 4764 MHz/V of supply pushing against its 100 MHz/V (``signoff sim signoff/crossings.toml vco --corner slow_bcs`` on commit 2978673). Its point at 1.08 V, 60 mV below the corner's supply, started from ngspice's DC solution, which there is a second state of the reference loop, 8.9 mA of supply current against 6.5 mA, with the ring 29% fast at the lock point of N = 32 and 38% at N = 24. A step from 1.14 to 1.08 V in 5 ns and a power-up ramp to 1.08 V reached the normal state (scratch decks at the N = 32 lock point, 6.53 mA at 2 µs, the ring near 991.5 MHz), and the model bench's fit at the same crossing, which steps the supply from the running state, settled 0.15% slow and dropped no lock. A DC sweep of a source forcing node ``b`` (the loop's net current into ``b`` against its voltage, the V-to-I stage alone at vcp = vcz = 0.6 V) found three states at ``slow_bcs`` from 1.02 to 1.08 V, stable at 0.558 V (4.51 mA) and 0.799 V (6.15 mA) with an unstable one between, and one state at 1.14 and 1.20 V and at every other corner; ``.nodeset`` runs on ``b`` from 0 V to vdd found the same. The high state is MP5 out of headroom: as ``b`` rises from 0.55 to 0.775 V, MN3's current rises from 0.127 to 0.239 mA, but MP5's drain climbs to within 0.14 V of the supply, so MN1's gate stalls while MP2's pull-up keeps following the loop current, and their currents cross again. Fast passives give MP5 the most current and slow PMOS at 125 °C need the most headroom, so only this crossing shows it. The start-up path acts only with node ``a`` near zero and is off in all three states. Three changes were tried on a copy of the cell. R3 from 10 to 15 µm, so that a higher ``b`` takes MP2 out of saturation before MP5, left one state at every setting but moved the band line 0.45% at typical, and at 1.01 to 1.02 V at ``slow_bcs`` ``b`` still jumped by 92 mV. R1A from 5 to 3.5 µm, for more headroom on MP5, left one state but weakened the line's fall with supply that offsets the ring's own pushing, which then reached +114.5 MHz/V at ``slow_bcs`` (scratch decks at N = 32), over its 100. The change kept is R3 at 20 µm with MN1 trimmed from 79.2 to 77.6 µm to take back the 0.87% that the higher ``b`` pulls from the line: one state at the six settings and at twelve more, one smoothly moving state at ``slow_bcs`` from 0.90 to 1.20 V in 10 mV steps, the line, MP5, the offset and ``ictl`` within 0.003% of before at typical and 0.1% at the other corners, 70.6 to 75.3° of phase margin against 62.3 to 74.0°, and no change in the noise on ``iband`` and ``ictl`` at 100 kHz and 1 MHz. The ``vco`` bench then met every row at ``slow_bcs``, 77.9 MHz/V of supply pushing (``signoff sim signoff/crossings.toml vco --corner slow_bcs``), and at typical, 39.2 MHz/V against 40.2 (``signoff sim signoff/pll.toml vco --corner typical``), both on the circuits of commit 83ea279 with the change.
 
 CP_l's charge at zero phase error at slow and cold
   At ss, 1.14 V and -40 °C with slow passives, CP_l's charge at zero phase error through the PFD gave +258 ps at N = 32 and +302 ps at N = 24 at 0.6 V, against ±100 ps, while 0.35 and 0.85 V gave -60 to -100 ps (``signoff sim signoff/crossings.toml charge --corner slow_cold``, circuits of b2dfe77). Probes of the bench's decks showed the idle pump's current-source nodes held about +150 and -162 mV off ``vcp``, with the minimum-size steering transmission gates close to off at mid-rail, and each reset-overlap pulse moving about -0.45 fC where the other corners move about +0.1 fC. The buffer and servo nodes followed ``vcp`` within 1.5 mV. The PMOS halves of the gates had their wells at vdd, so at mid-rail their threshold carried about 0.55 V of body bias.

@@ -128,9 +128,9 @@ Two runs of the same circuits gave loop figures that differed by up to 1.2 ps of
 
 One unit test is kept as a listed miss (strict xfail) on the fits of the ring as drawn: the model's free ring at 0.45 V differs from the band table by 4e-4 where the lock point of N = 32 and its gain steps replace band 4's table points.
 
-Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. On the quieter V-to-I stage the `vco` and `model` benches were run again at every crossing (commit 2978673). At slow transistors with fast passives the pushing point at 1.08 V, 60 mV below the specified supply, starts from a second DC state of the V-to-I stage's reference loop with the ring 29 to 38% fast, so `supply_pushing` reads 4764 MHz/V there; a supply step and a power-up ramp to 1.08 V reached the normal state, and the case stands in `signoff/pending`. Every other row held at every crossing.
+Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. On the quieter V-to-I stage the `vco` and `model` benches were run again at every crossing (commit 2978673). At slow transistors with fast passives the pushing point at 1.08 V, 60 mV below the specified supply, started from a second DC state of the V-to-I stage's reference loop, so `supply_pushing` read 4764 MHz/V there; with R3 lengthened and MN1 trimmed the loop has one operating point at every corner, and the bench gives 77.9 MHz/V there. Every other row held at every crossing.
 
-Open items stand in `signoff/pending`, which `make test` prints: the drawn pumps, whose extractions do not pump through the PFD, with their rows of charge at zero phase error, the IP's area, which is the floorplan's estimate until the assembly is drawn, the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, the V-to-I stage's second state at 1.08 V at slow transistors with fast passives, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
+Open items stand in `signoff/pending`, which `make test` prints: the drawn pumps, whose extractions do not pump through the PFD, with their rows of charge at zero phase error, the IP's area, which is the floorplan's estimate until the assembly is drawn, the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
 
 ## Using it
 
