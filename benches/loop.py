@@ -14,8 +14,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -114,7 +112,6 @@ class Runs:
         self.cpu = {}
         self.steps = {}
         self.lines = []
-        self.tally = threading.Lock()
         # ngspice keeps every node of every time point in memory unless told which to save; the
         # whole loop reached 4 GB at 4.4 us of its 12 us, so its decks save their probes alone
         self.save_probes = False
@@ -179,14 +176,11 @@ class Runs:
         return path
 
     def simulate(self, path, probes, kind):
+        before = children_cpu()
         log = path.with_suffix(".log")
-        # the run's own CPU time from its exit status, as both senses of the bound run at once
         with open(log, "w") as output:
-            done = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(done.pid, 0)
-            done.returncode = os.waitstatus_to_exitcode(status)
-        with self.tally:
-            self.cpu[kind] = self.cpu.get(kind, 0.0) + usage.ru_utime + usage.ru_stime
+            done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        self.cpu[kind] = self.cpu.get(kind, 0.0) + children_cpu() - before
         text = log.read_text(errors="replace")
         if "operating point could not be simulated" in text or "Transient op failed" in text:
             raise OperatingPointError(f"no operating point for {path.name}; see {log}")
@@ -195,8 +189,7 @@ class Runs:
         if "IC on non-existent node" in text:
             raise BenchError(f"an initial condition of {path.name} names a node that is not in the netlist; see {log}")
         time, values = waveform.read_wrdata(path.with_suffix(".txt"), list(probes))
-        with self.tally:
-            self.steps[kind] = self.steps.get(kind, 0) + len(time)
+        self.steps[kind] = self.steps.get(kind, 0) + len(time)
         return time, values
 
     def warm_up(self, name, netlist, vcp, vcz, step_limit):
@@ -437,19 +430,14 @@ def ratio_run(folder, header, netlist, vdd, parameters, ratio, form):
           f"K1 {fit['k1'] / 1e6:.1f} MHz/V, beta {fit['beta']:.3f}, zero at {1e-3 / (2 * math.pi * tau):.1f} kHz "
           f"({tau * 1e6:.2f} us)")
 
-    def bounded_settle(sense):
-        offset = pump_offset(folder / f"offset_{sense}", header, netlist, vdd, fit["vc"], ratio, SENSES[sense])
+    senses = {}
+    for sense, sign in SENSES.items():
+        offset = pump_offset(folder / f"offset_{sense}", header, netlist, vdd, fit["vc"], ratio, sign)
         bounded = folder / f"cells_{sense}.spice"
         bounded.write_text(offset["text"])
         settled = settle(runs, bounded, fit, tau, f"settle_{sense}")
         settled.update(offset=offset, netlist=bounded)
-        return settled
-
-    # the two senses of the bound are independent runs, so they run side by side
-    with ThreadPoolExecutor(max_workers=len(SENSES)) as pool:
-        senses = dict(zip(SENSES, pool.map(bounded_settle, SENSES)))
-    for sense, settled in senses.items():
-        offset = settled["offset"]
+        senses[sense] = settled
         if not settled["locked"]:
             runs.say(f"# N = {ratio}, settling run, bound {sense}: {settled['reason']}")
             return {"locked": 0}, runs

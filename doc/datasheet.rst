@@ -900,7 +900,7 @@ CP_l and CP_h layout
 
 CP_l is drawn by ``layout/cp_track.tcl`` in 161.4 by 111.9 µm, 18,053 µm² (at most 20,000 µm²), and CP_h by ``layout/cp_acq.tcl`` in 108.4 by 62.4 µm, 6,764 µm² (at most 8,000 µm²). Both pass the kit's DRC deck and LVS against their schematics. Each pump's current mirrors are drawn as common-centroid arrays of unit fingers with dummies at the ends of every row (CP_h's tail mirror as one row centred on its reference). The steering pairs are drawn ABBA where their switches have two or more fingers and side by side between dummies where they have one, and the servo's and the buffer's input pairs are ABBA. Each script says which scheme each group uses. CP_l's inputs ``up``, ``upb``, ``dn`` and ``dnb`` enter on its west edge at 1 µm pitch, level with the PFD's outputs, and carry 12.3, 12.3, 11.9 and 11.8 fF of wiring. CP_l's script picks each trunk's column and each strap's height from the free tracks, and every wire is still a straight trunk or strap that the script states.
 
-The drawn pumps do not pump like their schematics. Their steering switches sit with their units across the arrays, so CP_l's four steering gate nets carry 166 to 193 fF of wiring against the 3 fF that the schematic and its drive inverters assume, and in the charge bench's deck at fast the extracted CP_l's charge does not rise with the phase offset (``doc/failures.rst``, Drawn pumps that do not pump through the PFD). Each pump's own configuration runs its deck on the extraction with an ideal bias and pulses of 90 ps: the net mismatch is 0.45, 1.72 and 0.59% for CP_l and 1.77, 2.94 and 1.27% for CP_h at typical, slow and fast, within ±20%, but the charge at zero phase error gives 27.6, -2.6 and 145.2 ps for CP_l against ±100 ps, and no rising charge at typical and fast for CP_h. Both rows stand in ``signoff/pending``, and the benches of ``signoff/pll.toml`` simulate both pumps' schematics until the switch blocks are drawn again beside drive sized for their wiring.
+The drawn pumps do not pump like their schematics. Their steering switches sit with their units across the arrays, so CP_l's four steering gate nets carry 166 to 193 fF of wiring against the 3 fF that the schematic and its drive inverters assume, and in the charge bench's deck at fast the extracted CP_l's charge does not rise with the phase offset (``doc/failures.rst``, Drawn pumps that do not pump through the PFD). Each pump's own configuration runs its deck on the extraction with an ideal bias and pulses of 90 ps: the net mismatch is 0.45, 1.72 and 0.59% for CP_l and 1.77, 2.94 and 1.27% for CP_h at typical, slow and fast, within ±20%, but the charge at zero phase error gives 27.6, -2.6 and 145.2 ps for CP_l against ±100 ps, and no rising charge at typical and fast for CP_h. Both rows stand in ``signoff/pending`` with three attempts on each pump in ``doc/failures.rst``. Loads added to CP_l's schematic show that it tolerates about 4 fF on each switched net, so it needs a switch block with cascodes on its units, its drivers beside the switches and shielded gate lines, and CP_h its final drivers beside its switches. Until then the benches of ``signoff/pll.toml`` simulate both pumps' schematics.
 
 .. list-table:: Wiring capacitance of each port, the sum of the extracted capacitances on the net, to ground and to every other net (fF), from ``make layout`` on commit f27d977
    :header-rows: 1
