@@ -365,9 +365,9 @@ Drawn pumps that do not pump through the PFD
 
   Two reworks of each script were tried (scratch copies of the charge bench's deck, ``signoff run`` on each block). CP_l's switches were gathered into one group beside their drive inverters in five steps, which brought its gate nets to 107 to 114 fF and its area to 16,285 µm², but its charge still did not rise with the offset at any corner, and with its gate wiring scaled to a tenth it still did not. CP_h's mirrors were regrouped into columns under their own switches and its switches drawn one finger each, which brought its gate nets to 9 to 14 fF and its switched nodes to 9 to 19 fF. Its charge then rose with the offset only at fast and 0.85 V, and stayed 0.4 to 2.4 fC off elsewhere; with the gate wiring halved it still fell short by up to 1.2 fC. Both reworks also gave up the common-centroid or interdigitated grouping that the drawing rules ask for, so the first drawings, which keep it, are the ones committed, and the benches of ``signoff/pll.toml`` still simulate both pumps' schematics. The fix left is in the schematic first: wire loads on the steering gates and switched nodes of the size that a four-unit array draws, drive inverters sized for them, and the pump rows met again on the schematic, before the switch block is drawn beside its drivers.
 
-  A third attempt on CP_l took its extraction apart by wiring class (copies of the extracted netlist with one class of wiring capacitors scaled or removed, scratch copies of the charge bench's deck through the extracted PFD at fast 0.35 V, typical 0.6 V, slow 0.6 V with N = 24 and fast 0.85 V). Each of four classes stops the pumping alone, and the first hides the others. The steering gates barely switch (``upi`` peaks at 0.885 V and ``dni`` at 0.343 V at fast), so at typical and slow the extraction moves about zero charge at every offset. With drive inverters four times wider the gates switch, but every femtofarad of coupling from a gate line to a switched current-source node then moves about C·vdd between ``vbuf`` and the filter each cycle (0.7 to 1.1 fC for 1 fF added from ``upbi`` to a switched node), and the 120 to 135 fF on each switched node, whose mirror drains run across the arrays, gave -3.34 to -6.95 fC. The charge-cancelling nodes carry 27 to 51 fF of wiring against their 1.7 to 3.1 µm capacitors (+0.96 to +1.27 fC alone), and the rest of the wiring about 0.1 fC. A cascode on every unit and on both replicas beside the switches, biased from ``vbpt`` and ``ibias``, moves the long drain wiring to a node that does not switch: with it, the wider drivers, and the gate and cancelling wiring taken out, the charge rose with the offset and sat -0.10 to +0.21 fC off the cascoded schematic, where 1 fF from ``upbi`` behind the cascode moved 0.1 to 0.2 fC. The cascodes cost mismatch at fast (3σ of 19.2% at 0.3 µm against 15.8%, ``signoff sim`` of the ``pump`` bench on a copy of the schematic) and were not taken into the schematic. Loads added to the schematic at typical set the budget: about 5 aC of charge error for each femtofarad on a gate net and 7.5 aC on a switched node, so agreement within 0.03 fC allows roughly 4 fF a net, where the drawing has 120 to 190 fF. A redraw of the committed placement with the straps ordered so that each gate strap runs between quiet ones (DRC and LVS clean, 18,706 µm²) brought the gate nets to 154 to 176 fF and the largest imbalance of a gate's coupling to a switched node to 1.5 fF, but still moved no charge at typical and slow. With a NAND or NOR followed by an 8/16 µm inverter on each gate net (netlist copies of that redraw) it pumped at typical, 0.2 to 2 fC off its schematic, and the buffers moved the schematic's own figures by up to 0.2 fC, so the redraw was not kept. The drawing that the figures ask for is a new switch block: cascodes, switches and cancelling capacitors of each unit together, drivers beside them, and gate lines shielded from every net that carries pump current. That has not been drawn, and the rows stay in ``signoff/pending``.
+  A third attempt on CP_l, on the circuits and drawing of 83ea279, took its extraction apart by wiring class (copies of the extracted netlist with one class of wiring capacitors scaled or removed, scratch copies of the charge bench's deck through the extracted PFD at fast 0.35 V, typical 0.6 V, slow 0.6 V with N = 24 and fast 0.85 V). Each of four classes stops the pumping alone, and the first hides the others. The steering gates barely switch (``upi`` peaks at 0.885 V and ``dni`` at 0.343 V at fast), so at typical and slow the extraction moves about zero charge at every offset. With drive inverters four times wider the gates switch, but every femtofarad of coupling from a gate line to a switched current-source node then moves about C·vdd between ``vbuf`` and the filter each cycle (0.7 to 1.1 fC for 1 fF added from ``upbi`` to a switched node), and the 120 to 135 fF on each switched node, whose mirror drains run across the arrays, gave -3.34 to -6.95 fC. The charge-cancelling nodes carry 27 to 51 fF of wiring against their 1.7 to 3.1 µm capacitors (+0.96 to +1.27 fC alone), and the rest of the wiring about 0.1 fC. A cascode on every unit and on both replicas beside the switches, biased from ``vbpt`` and ``ibias``, moves the long drain wiring to a node that does not switch: with it, the wider drivers, and the gate and cancelling wiring taken out, the charge rose with the offset and sat -0.10 to +0.21 fC off the cascoded schematic, where 1 fF from ``upbi`` behind the cascode moved 0.1 to 0.2 fC. The cascodes cost mismatch at fast (3σ of 19.2% at 0.3 µm against 15.8% at fast, ``signoff sim`` of the ``pump`` bench on a copy of the schematic) and were not taken into the schematic. Loads added to the schematic at typical set the budget: about 5 aC of charge error for each femtofarad on a gate net and 7.5 aC on a switched node, so agreement within 0.03 fC allows roughly 4 fF a net, where the drawing has 120 to 190 fF. A redraw of the committed placement with the straps ordered so that each gate strap runs between quiet ones (DRC and LVS clean, 18,706 µm²) brought the gate nets to 154 to 176 fF and the largest imbalance of a gate's coupling to a switched node to 1.5 fF, but still moved no charge at typical and slow. With a NAND or NOR followed by an 8/16 µm inverter on each gate net (netlist copies of that redraw) it pumped at typical, 0.2 to 2 fC off its schematic, and the buffers moved the schematic's own figures by up to 0.2 fC, so the redraw was not kept. The drawing that the figures ask for is a new switch block: cascodes, switches and cancelling capacitors of each unit together, drivers beside them, and gate lines shielded from every net that carries pump current. That has not been drawn, and the rows stay in ``signoff/pending``.
 
-  A third attempt on CP_h found the same mechanism at a smaller scale. Its net charge is the difference of about ±2 fC moved into ``vcp`` by PMOS switches on ``upbi`` and ``dnbi`` and out of ``vcz`` by NMOS switches on ``upi`` and ``dni``, so about 4.6 ps of skew between the two kinds is worth 0.1 fC. Each gate net had two metal4 straps of about 50 µm at minimum space beside its complement, 28 to 40 fF in all with 13 to 21 fF to the complement, which switches the other way at the same moment, and within the PFD's pulses the gates never completed their swing (at fast 0.35 V and +15 ps ``upbi`` stopped at 0.3 V, ``upi`` at 0.5 V). The PMOS switches, whose sources sit only about 0.26 V above the filter node, then delivered nothing. In copies of the extraction the gate nets were the one class whose removal restored pumping, and the rest of the error, 0.2 to 0.57 fC, came from device geometry that the schematic did not describe (switches drawn as two half-width fingers, mirror units with unshared junctions). A redraw with one strap per gate net 1.05 µm from the next, the NAND widened to 6.0/4.8 µm and the inverter to 4/4.8 µm, and the schematic carrying the drawn switch halves and junctions, brought the gate nets to 15 to 21 fF with 1.2 to 1.4 fF between complements and passed DRC and LVS at the same area. Its charge rose with the offset at fast 0.35 and 0.85 V but dipped at one offset at typical and at slow, 0.02 to 1.12 fC off its schematic, and the block's own row gave 136.0, 999 and 84.3 ps at typical, slow and fast. The schematic's ``pump_systematic`` rose from 0.43 to 1.70%, because the replica switches no longer copy the drawn halves. It was not kept. A netlist copy with a buffered chain onto each gate net (NAND, 2/4 µm and 6/9 µm inverters) came within 0.35 fC at fast but 0.82 fC at typical, so the pump needs its final drivers drawn beside the switches and less wiring on its current-source nodes (49 to 111 fF), which needs a driver row that the present block has no room for.
+  A third attempt on CP_h, on the circuits and drawing of 83ea279, found the same mechanism at a smaller scale. Its net charge is the difference of about ±2 fC moved into ``vcp`` by PMOS switches on ``upbi`` and ``dnbi`` and out of ``vcz`` by NMOS switches on ``upi`` and ``dni``, so about 4.6 ps of skew between the two kinds is worth 0.1 fC. Each gate net had two metal4 straps of about 50 µm at minimum space beside its complement, 28 to 40 fF in all with 13 to 21 fF to the complement, which switches the other way at the same moment, and within the PFD's pulses the gates never completed their swing (at fast 0.35 V and +15 ps ``upbi`` stopped at 0.3 V, ``upi`` at 0.5 V). The PMOS switches, whose sources sit only about 0.26 V above the filter node, then delivered nothing. In copies of the extraction the gate nets were the one class whose removal restored pumping, and the rest of the error, 0.2 to 0.57 fC, came from device geometry that the schematic did not describe (switches drawn as two half-width fingers, mirror units with unshared junctions). A redraw with one strap per gate net 1.05 µm from the next, the NAND widened to 6.0/4.8 µm and the inverter to 4/4.8 µm, and the schematic carrying the drawn switch halves and junctions, brought the gate nets to 15 to 21 fF with 1.2 to 1.4 fF between complements and passed DRC and LVS at the same area. Its charge rose with the offset at fast 0.35 and 0.85 V but dipped at one offset at typical and at slow, 0.02 to 1.12 fC off its schematic, and the block's own row gave 136.0, 999 and 84.3 ps at typical, slow and fast (``signoff run signoff/cp_acq.toml`` on a copy of the project with the redraw). The schematic's ``pump_systematic`` rose from 0.43 to 1.70%, because the replica switches no longer copy the drawn halves. It was not kept. A netlist copy with a buffered chain onto each gate net (NAND, 2/4 µm and 6/9 µm inverters) came within 0.35 fC at fast but 0.82 fC at typical, so the pump needs its final drivers drawn beside the switches and less wiring on its current-source nodes (49 to 111 fF), which needs a driver row that the present block has no room for.
 
 Logic flow
 ----------

@@ -17,15 +17,15 @@ This IP is an integer-N charge-pump PLL that multiplies a 31.25 MHz reference by
 
 ## Results
 
-The rows tables below come from one run of `.ci/run` on a clean clone of commit f27d977 with an empty HOME, which ran the unit tests (660 passed, 1 listed miss), ended in SIGNOFF PASS on `signoff/ring.toml`, `signoff/pfd.toml` and `signoff/pll.toml` at the typical, slow and fast corners, with all 39 items of the last one's spec check met and all three of its planted faults caught, and in SIGNOFF OPEN on `signoff/cp_track.toml` and `signoff/cp_acq.toml`, whose rows of charge at zero phase error stand in `signoff/pending`. The loop table, the other figures and the paragraphs after them were typed from the clean-clone CI run of 186fa47, before the PFD was drawn, and were not taken again.
+The rows tables below come from one run of `.ci/run` on a clean clone of commit 42305c0 with an empty HOME, which ran the unit tests (666 passed, 1 listed miss), ended in SIGNOFF PASS on `signoff/ring.toml`, `signoff/pfd.toml` and `signoff/pll.toml` at the typical, slow and fast corners, with all 39 items of the last one's spec check met and all three of its planted faults caught, and in SIGNOFF OPEN on `signoff/cp_track.toml` and `signoff/cp_acq.toml`, whose rows of charge at zero phase error stand in `signoff/pending`. The loop table, the other figures and the paragraphs after them were typed from the clean-clone CI run of 186fa47, before the PFD was drawn and the V-to-I stage's R3 and MN1 were changed, and were not taken again.
 
-CI's time, clean clone of f27d977: 63.4 minutes of wall time and 388.2 CPU minutes on 8 cores, over the 40 minutes and the 200 CPU minutes (the spec check of `signoff/pll.toml` 43.7 minutes of wall time, its faults 9.4, the loop bench 161.8 CPU minutes over the three corners, the charge bench 39.3). The clean clone of 186fa47 had taken 67.3 minutes and 444.1 CPU minutes on the same kind of machine. On an earlier machine, on which every bench took about half its CPU minutes of this one (the flow, whose sources did not change, 6.3 against 13.1), the clean clone of 0321b65 took 33.5 minutes of wall time and 226.3 CPU minutes on 8 cores, and 129.1 minutes of wall time and 253.3 CPU minutes on 2 cores (`taskset -c 0,1`), also in SIGNOFF PASS on both configurations; no run on 2 cores was made on 186fa47 or f27d977.
+CI's time, clean clone of 42305c0: 64.5 minutes of wall time and 392.2 CPU minutes on 8 cores, over the 40 minutes and the 200 CPU minutes (the spec check of `signoff/pll.toml` 44.7 minutes of wall time, its faults 8.8). The clean clone of f27d977 had taken 63.4 minutes and 388.2 CPU minutes (the loop bench 161.8 CPU minutes over the three corners, the charge bench 39.3). The clean clone of 186fa47 had taken 67.3 minutes and 444.1 CPU minutes on the same kind of machine. On an earlier machine, on which every bench took about half its CPU minutes of this one (the flow, whose sources did not change, 6.3 against 13.1), the clean clone of 0321b65 took 33.5 minutes of wall time and 226.3 CPU minutes on 8 cores, and 129.1 minutes of wall time and 253.3 CPU minutes on 2 cores (`taskset -c 0,1`), also in SIGNOFF PASS on both configurations; no run on 2 cores was made on 186fa47, f27d977 or 42305c0.
 
 Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every item that failed stands in `signoff/pending`. CI's limits are 40 minutes on 8 cores, 200 CPU minutes and 100 minutes on 2 cores; the wall time on 8 cores, the CPU minutes and the time on 2 cores are over, the last also over the 120 minutes that CI allows in all, and stand in `signoff/pending` (`ci_time`) with the cuts made (`doc/failures.rst`, CI over its time).
 
 The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn, and every bench that holds them simulates their extraction, capacitance only, beside the other blocks' schematics. CP_l and CP_h are drawn too (`layout/cp_track.tcl`, `layout/cp_acq.tcl`) and pass DRC, LVS and their area rows, but their extractions do not pump through the PFD, so `signoff/pll.toml` simulates their schematics and their rows of charge at zero phase error stand in `signoff/pending`. `doc/rows.py` wrote both tables from the run's `values.csv` files (`make rows` for the second, and `doc/rows.py md VALUES --config signoff/CONFIG.toml` for each drawn block's configuration in the first). The PFD bench is a plain deck, so its rows' Source says "transistors"; it simulates the extracted PFD. In the Source column, "schematic, ring_core, pfd extracted" means those blocks' extractions beside the other blocks' schematics, and "model" means the loop model fitted to the block benches of the same corner. The loop rows (`lock_typical`, `lock_corners`, `ref_spur`, `static_phase`, `model_agreement`, `power` and the three N = 24 rows) come from the `loop` bench's two runs, and the table below it says which run made each figure. A figure given as a range is the least and greatest over samples or points.
 
-<!-- generated by doc/rows.py from build/signoff/CONFIG/spec/values.csv of ring, pfd, cp_track and cp_acq, CI run of f27d977 -->
+<!-- generated by doc/rows.py from build/signoff/CONFIG/spec/values.csv of ring, pfd, cp_track and cp_acq, CI run of 42305c0 -->
 | Row | About | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | `ring_area` | extracted layout: ring core with its band switches, current legs and load capacitors | 6867.9 (bounding box, no corner) |  |  | at most 10000 um2 | extracted |
@@ -39,28 +39,28 @@ The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn,
 | `cp_acq_drawn_mismatch` | extracted CP_h alone, nominal devices, from an ideal bias: net current into the filter, up minus down over their mean, worst of 0.35, 0.6 and 0.85 V at N = 32 and 24 | 1.7731 | 2.938 | 1.269 | -20 to 20 % | extracted |
 | `cp_acq_drawn_zero_error` | extracted CP_h alone at N = 32 and 0.6 V, from an ideal bias and pulses of 90 ps (the PFD's shortest reset overlap) through two inverters: the offset at which a cycle's net charge would cancel, from equal pulses and up 100 ps longer, at most half of the smallest lock window (1 ns), as acquire_static_phase allows | 999 | -7.705 | 999 | -500 to 500 ps | extracted |
 
-<!-- generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of f27d977 -->
+<!-- generated by doc/rows.py from build/signoff/pll/spec/values.csv of the CI run of 42305c0 -->
 | Row | About | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| `vco_low_end` | transistors: lowest frequency of the lowest band inside the control window | 446.91 | 405.13 | 497.55 | at most 750 MHz | schematic, ring_core extracted |
-| `vco_high_end` | transistors: highest frequency of the highest band inside the control window | 1488 | 1313.8 | 1657.9 | at least 1000 MHz | schematic, ring_core extracted |
-| `vco_band_overlap` | transistors: least overlap of adjacent bands, as a share of the upper band's lowest frequency | 13.816 | 11.272 | 15.892 | at least 5 % | schematic, ring_core extracted |
+| `vco_low_end` | transistors: lowest frequency of the lowest band inside the control window | 446.9 | 405.38 | 497.31 | at most 750 MHz | schematic, ring_core extracted |
+| `vco_high_end` | transistors: highest frequency of the highest band inside the control window | 1488 | 1314.2 | 1657.5 | at least 1000 MHz | schematic, ring_core extracted |
+| `vco_band_overlap` | transistors: least overlap of adjacent bands, as a share of the upper band's lowest frequency | 13.814 | 11.254 | 15.899 | at least 5 % | schematic, ring_core extracted |
 | `pump_mismatch` | transistors: net current into the filter (into vcp less out of vcz), up minus down over their mean, worse pump and worst point of the control window | -12.016 to 14.601 |  |  | -20 to 20 % | schematic |
-| `lock_time` | model with the logic: reset to the lock flag, band search included | 8.294 | 8.742 | 9.414 | at most 40 µs | model |
-| `relock_time` | model with the logic: N from 32 to 24 to the lock flag, band search included | 9.636 | 9.766 | 9.036 | at most 20 µs | model |
-| `bandwidth_n24` | model: tracking closed-loop -3 dB bandwidth at N = 24 | 0.6578 | 0.5161 | 1.0267 | 0.5 to 1.2 MHz | model |
-| `bandwidth_n32` | model: tracking closed-loop -3 dB bandwidth at N = 32 | 0.8338 | 0.5766 | 1.045 | 0.5 to 1.2 MHz | model |
-| `peaking_n24` | model: tracking closed-loop peaking at N = 24 | 1.4602 | 1.4788 | 1.4147 | at most 2 dB | model |
-| `peaking_n32` | model: tracking closed-loop peaking at N = 32 | 1.5371 | 1.3102 | 1.3536 | at most 2 dB | model |
-| `jitter` | model estimate from simulated oscillator and pump noise: rms, 10 kHz to 15.6 MHz, worse of N = 24 and N = 32 | 11.055 |  |  | at most 15 ps | model |
-| `jitter_stretch` | model estimate, stretch | 11.055 |  |  | at most 12 ps (stretch) | model |
+| `lock_time` | model with the logic: reset to the lock flag, band search included | 8.294 | 8.678 | 8.966 | at most 40 µs | model |
+| `relock_time` | model with the logic: N from 32 to 24 to the lock flag, band search included | 9.636 | 9.772 | 9.062 | at most 20 µs | model |
+| `bandwidth_n24` | model: tracking closed-loop -3 dB bandwidth at N = 24 | 0.657 | 0.5185 | 1.0286 | 0.5 to 1.2 MHz | model |
+| `bandwidth_n32` | model: tracking closed-loop -3 dB bandwidth at N = 32 | 0.8351 | 0.5832 | 1.0423 | 0.5 to 1.2 MHz | model |
+| `peaking_n24` | model: tracking closed-loop peaking at N = 24 | 1.4666 | 1.491 | 1.4289 | at most 2 dB | model |
+| `peaking_n32` | model: tracking closed-loop peaking at N = 32 | 1.5438 | 1.3035 | 1.3385 | at most 2 dB | model |
+| `jitter` | model estimate from simulated oscillator and pump noise: rms, 10 kHz to 15.6 MHz, worse of N = 24 and N = 32 | 11.078 |  |  | at most 15 ps | model |
+| `jitter_stretch` | model estimate, stretch | 11.078 |  |  | at most 12 ps (stretch) | model |
 | `lock_typical` | transistors: the closed loop reaches and holds lock | 1 |  |  | at least 1 | schematic, pfd, ring_core extracted |
 | `lock_corners` | transistors: the closed loop reaches and holds lock | 1 | 1 | 1 | at least 1 | schematic, pfd, ring_core extracted |
-| `ref_spur` | transistors, locked at 1.0 GHz with the pump row's bound added in the adverse sense: reference spur | -85.663 | -89.199 | -73.957 | at most -35 dBc | schematic, pfd, ring_core extracted |
-| `ref_spur_stretch` | transistors: reference spur, stretch | -85.663 | -89.199 | -73.957 | at most -45 dBc (stretch) | schematic, pfd, ring_core extracted |
-| `static_phase` | transistors, locked, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error | 14.658 | 24.82 | 16.375 | at most 200 ps | schematic, pfd, ring_core extracted |
-| `model_agreement` | transistors against the model on the same phase step: largest phase difference over the step size | 9.9882 to 11.76 | 14.71 to 14.712 | 15.66 to 15.662 | at most 20 % | schematic, pfd, ring_core extracted |
-| `power` | schematic at 1.0 GHz: supply power of the whole IP, logic included | 8.248 |  |  | at most 20 mW | schematic, pfd, ring_core extracted |
+| `ref_spur` | transistors, locked at 1.0 GHz with the pump row's bound added in the adverse sense: reference spur | -85.294 | -88.707 | -74.381 | at most -35 dBc | schematic, pfd, ring_core extracted |
+| `ref_spur_stretch` | transistors: reference spur, stretch | -85.294 | -88.707 | -74.381 | at most -45 dBc (stretch) | schematic, pfd, ring_core extracted |
+| `static_phase` | transistors, locked, with the pump row's bound added in the adverse sense and before any trim: magnitude of the static phase error | 14.671 | 24.826 | 16.373 | at most 200 ps | schematic, pfd, ring_core extracted |
+| `model_agreement` | transistors against the model on the same phase step: largest phase difference over the step size | 9.9528 to 11.22 | 13.62 to 13.621 | 13.81 to 13.814 | at most 20 % | schematic, pfd, ring_core extracted |
+| `power` | schematic at 1.0 GHz: supply power of the whole IP, logic included | 8.247 |  |  | at most 20 mW | schematic, pfd, ring_core extracted |
 | `logic_bench` | cocotb with the model: failed checks of the self-checking bench | 0 |  |  | at most 0 | model |
 | `reset_test` | Icarus: outputs unknown after reset | 0 |  |  | at most 0 | Icarus |
 | `monitor_detect` | cocotb with the model: windows to flag a 2% frequency error, worst of both signs and both ratios | 2 |  |  | at most 2 | model |
@@ -76,13 +76,13 @@ The ring core (`layout/ring_core.tcl`) and the PFD (`layout/pfd.tcl`) are drawn,
 | `pfd_window_low` | transistors: smallest phase error flagged by the window sampler, reference early or late | 1.4765 | 1.867 | 1.164 | at least 1 ns | transistors |
 | `pfd_window_high` | transistors: largest phase error left unflagged by the window sampler, reference early or late | 1.4763 | 1.8673 | 1.1543 | at most 2 ns | transistors |
 | `outbuf_runt` | transistors: runt pulses at clk_out over a sweep of the enable's edges | 0 | 0 | 0 | at most 0 | schematic |
-| `drift_margin` | transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other | 0.063703 | 0.11188 | 0.10834 | at least 0 V | schematic, ring_core extracted |
-| `supply_pushing` | transistors: magnitude of the ring's frequency change per volt of supply at the lock point of each N, worst of 60 mV down and up | 40.187 | 60.398 | 59.176 | at most 100 MHz/V | schematic, ring_core extracted |
-| `acquire_static_phase` | model fit: CP_h's static phase error from its charge at zero phase error at the lock points of N = 24 and 32, the larger, as a share of the corner's lock window, which the lock indicator needs for 64 cycles | 12.313 | 18.181 | 9.3907 | at most 50 % | model |
+| `drift_margin` | transistors: control voltage left inside the window when a band chosen at one extreme of temperature and supply is kept at the other | 0.062543 | 0.11325 | 0.10789 | at least 0 V | schematic, ring_core extracted |
+| `supply_pushing` | transistors: magnitude of the ring's frequency change per volt of supply at the lock point of each N, worst of 60 mV down and up | 39.227 | 62.887 | 58.513 | at most 100 MHz/V | schematic, ring_core extracted |
+| `acquire_static_phase` | model fit: CP_h's static phase error from its charge at zero phase error at the lock points of N = 24 and 32, the larger, as a share of the corner's lock window, which the lock indicator needs for 64 cycles | 12.315 | 18.101 | 9.418 | at most 50 % | model |
 | `supply_step_drops` | model with the logic: falls of the lock flag while the supply steps by 60 mV down and up in 5 ns, and back, at N = 32 and 24, the ring moved as its measured response moves it, both senses of the pump row's bound | 0 | 0 | 0 | at most 0 | model |
 | `lock_n24` | transistors at N = 24: the settling run locks, and in the ten cycles on transistors every period holds N ring cycles and the error falls after the phase step | 1 | 1 | 1 | at least 1 | schematic, pfd, ring_core extracted |
-| `static_phase_n24` | transistors, settling run at 750 MHz, the worse sense of the pump row's bound, before any trim: magnitude of the static phase error once settled | 66.933 | 65.944 | 14.778 | at most 200 ps | schematic, pfd, ring_core extracted |
-| `ref_spur_n24` | transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur | -71.374 | -87.112 | -71.265 | at most -35 dBc | schematic, pfd, ring_core extracted |
+| `static_phase_n24` | transistors, settling run at 750 MHz, the worse sense of the pump row's bound, before any trim: magnitude of the static phase error once settled | 66.874 | 65.638 | 14.751 | at most 200 ps | schematic, pfd, ring_core extracted |
+| `ref_spur_n24` | transistors, ten cycles at 750 MHz started at the settled offset of the worse sense, before their phase step: reference spur | -71.853 | -86.796 | -64.54 | at most -35 dBc | schematic, pfd, ring_core extracted |
 
 Loop figures of the same run, by the run that made them (`loop` bench, both N at each corner):
 
@@ -112,7 +112,7 @@ Other figures that no row judges, from the CI run of 186fa47:
 | supply step of 60 mV in 5 ns, largest phase error in lock, ps | 712 | 1715 | 847 | `model`, with the logic |
 | supply ripple at 31.25 MHz for -35 dBc of spur, mV peak | 2.85 | 2.75 | 2.85 | `model`, the ring's step responses |
 
-The row `acquire_static_phase`, CP_h's static phase error at the lock points from its charge at zero phase error as a share of the lock window (at most 50%), gave 12.3, 18.2 and 9.4% at typical, slow and fast in the run of f27d977 (`model` bench fit).
+The row `acquire_static_phase`, CP_h's static phase error at the lock points from its charge at zero phase error as a share of the lock window (at most 50%), gave 12.3, 18.1 and 9.4% at typical, slow and fast in the run of 42305c0 (`model` bench fit).
 
 The `noise` bench gives 8.35 ps rms at N = 32 and 10.29 ps at N = 24 (10 kHz to 15.6 MHz, estimate on the extracted ring at typical), of which the V-to-I stage gives 7.08 and 8.47 ps, the ring stages 3.05 and 3.74 ps, CP_l 2.22 and 3.01 ps and the filter 2.30 and 3.33 ps. With the whole IP's 8.23 mW, the figure of merit 10·log10(σ²·P / 1 mW) is -212.4 dB at N = 32 and -210.6 dB at N = 24. The V-to-I stage gives 28.4 and 23.1 nV/√Hz at 1 MHz referred to `vcp`, over its budget of 20 nV/√Hz, and the jitter at N = 24 misses the project's target of 8 ps. Both stand in `signoff/pending`. `doc/img/phase_noise.png` shows the phase noise by source.
 
@@ -128,7 +128,7 @@ Two runs of the same circuits gave loop figures that differed by up to 1.2 ps of
 
 One unit test is kept as a listed miss (strict xfail) on the fits of the ring as drawn: the model's free ring at 0.45 V differs from the band table by 4e-4 where the lock point of N = 32 and its gain steps replace band 4's table points.
 
-Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. On the quieter V-to-I stage the `vco` and `model` benches were run again at every crossing (commit 2978673). At slow transistors with fast passives the pushing point at 1.08 V, 60 mV below the specified supply, started from a second DC state of the V-to-I stage's reference loop, so `supply_pushing` read 4764 MHz/V there; with R3 lengthened and MN1 trimmed the loop has one operating point at every corner, and the bench gives 77.9 MHz/V there. Every other row held at every crossing.
+Each block's own bench was also run once at the crossings of the specification's ranges, outside CI (`signoff/crossings.toml`, figures in `doc/datasheet.rst`). CP_l's charge at zero phase error missed its ±100 ps at slow transistors and -40 °C with +301.8 ps (schematic) until its steering gates were widened, and that case is now the row `pump_zero_error_phase_crossed`. The wider gates raised CP_l's gain in lock, and the bias unit was cut by 8% to keep the tracking bandwidth at fast under 1.2 MHz. On the quieter V-to-I stage the `vco` and `model` benches were run again at every crossing (commit 2978673). At slow transistors with fast passives the pushing point at 1.08 V, 60 mV below the specified supply, started from a second DC state of the V-to-I stage's reference loop, so `supply_pushing` read 4764 MHz/V there; with R3 lengthened and MN1 trimmed the loop has one operating point at every corner, and the bench gives 77.9 MHz/V there (extracted ring with the V-to-I stage's schematic, `signoff sim signoff/crossings.toml vco --corner slow_bcs` on the circuits of 83ea279 with the change). Every other row held at every crossing.
 
 Open items stand in `signoff/pending`, which `make test` prints: the drawn pumps, whose extractions do not pump through the PFD, with their rows of charge at zero phase error, the IP's area, which is the floorplan's estimate until the assembly is drawn, the spread of CP_l's zero-error phase over mismatch samples, CP_l with the pump bound near the top of the window, the V-to-I stage's noise over its budget and the jitter over its target of 8 ps at N = 24, the logic bench's listed misses, CI's time, and the locked description of `model_agreement`, which still names one comparison where the row now judges two.
 
