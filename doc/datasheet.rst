@@ -16,7 +16,7 @@ The analog core with its feedback divider is ``pll_core`` in ``spice/pll.spice``
      - Function
    * - ``ref_clk``
      - in
-     - 31.25 MHz reference, CMOS, about 12 fF. Every phase figure assumes the benches' drive, a linear source edge of 100 ps through two inverters in series on the corner's supply, each of a 2 µm nMOS and a 4 µm pMOS at 0.13 µm. A weaker drive raises the static phase error, because the PFD switches at its own input thresholds rather than at the pin's 50% point. With a kit ``sg13g2_buf_1`` driving the pin through its wire, the static phase row fails at slow transistors, 1.14 V and -40 °C with the control near vdd/2.
+     - 31.25 MHz reference, CMOS, about 12 fF. Every phase figure assumes the benches' drive, a linear source edge of 100 ps through two inverters in series on the corner's supply, each of a 2 µm nMOS and a 4 µm pMOS at 0.13 µm. A weaker drive raises the static phase error, because the PFD switches at its own input thresholds rather than at the pin's 50% point. With a kit ``sg13g2_buf_1`` driving the pin through its wire, the static phase row fails at slow transistors, 1.14 V, -40 °C and N = 32 with the control near vdd/2 (the extracted PFD with the pumps' schematics and the pump row's bound, in a deck outside the project's benches, which no CI run repeats).
    * - ``clk_out``
      - out
      - 750 MHz or 1.0 GHz, drives 150 fF, low until the lock flag and from a write of N or a loss of lock
